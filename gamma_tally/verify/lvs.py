@@ -1,0 +1,153 @@
+"""Run the kit's KLayout LVS and judge the result from the lvsdb cross-reference.
+
+run_lvs.py exits 0 even when the netlists differ. Worse, with KLayout 0.30 a
+swap of topologically symmetric inputs (nand2 A/B) or an unlabelled input
+leaves *every* xref pair at status Match: the only trace is a per-circuit
+"Port mismatch 'A' vs. 'B'" log entry in the lvsdb, which the Python API does
+not expose. So a result is a mismatch when any of these holds:
+
+* a circuit/net/pin/device/subcircuit pair in the xref is not Match;
+* a pin pair has a missing side, or its layout and schematic names differ;
+* the lvsdb's cross-reference section carries an error/warning message;
+* the run log says "Netlists don't match".
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .drc import ToolError, kit_env, kit_tool, python_exe
+
+OK = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+
+
+@dataclass
+class LvsResult:
+    problems: list = field(default_factory=list)   # human-readable non-matches
+    seconds: float = 0.0
+    lvsdb: str = ""
+    log: str = ""
+
+    @property
+    def ok(self):
+        return not self.problems
+
+
+def _name(obj, kind):
+    if obj is None:
+        return "-"
+    if kind == "pin":
+        return obj.name() or obj.expanded_name()
+    if kind in ("net", "device", "subcircuit"):
+        return obj.expanded_name()
+    return obj.name
+
+
+def xref_problems(lvsdb_path):
+    """Every non-Match pair in the lvsdb cross-reference, as strings."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(lvsdb_path)
+    xref = lvs.xref()
+    if xref is None:
+        return ["lvsdb has no cross-reference (comparison did not run)"]
+    out = []
+    pairs = list(xref.each_circuit_pair())
+    if not pairs:
+        out.append("cross-reference has no circuit pairs")
+    for cp in pairs:
+        cname = f"{_name(cp.first(), 'circuit')}/{_name(cp.second(), 'circuit')}"
+        if cp.status() not in OK:
+            out.append(f"circuit {cname}: {cp.status()}")
+        for kind, it in (("net", xref.each_net_pair), ("pin", xref.each_pin_pair),
+                         ("device", xref.each_device_pair),
+                         ("subcircuit", xref.each_subcircuit_pair)):
+            for p in it(cp):
+                a, b = _name(p.first(), kind), _name(p.second(), kind)
+                if p.status() not in OK:
+                    out.append(f"{cname} {kind} layout={a} schematic={b}: {p.status()}")
+                elif kind == "pin" and a.upper() != b.upper():
+                    # status Match but the port is unlabelled or carries another name
+                    why = "missing" if "-" in (a, b) else "name differs"
+                    out.append(f"{cname} pin layout={a} schematic={b}: {why}")
+    return out + xref_messages(lvsdb_path)
+
+
+# Short lvsdb format: M(E B('text')); long format: message(error description('text'))
+_MSG = re.compile(r"\b(?:M|message)\((E|W|error|warning)\s+(?:B|description)\('((?:[^'\\]|\\.)*)'\)")
+_CIRCUIT = re.compile(r"^\s*(?:X|circuit)\((\S+)\s+(\S+)", re.M)
+
+
+def xref_messages(lvsdb_path):
+    """Error/warning messages of the lvsdb cross-reference section (not in the API)."""
+    with open(lvsdb_path, errors="replace") as fh:
+        text = fh.read()
+    m = re.search(r"^(?:Z|xref)\(", text, re.M)   # top-level xref section
+    if not m:
+        return []
+    out, circuit = [], "?"
+    for line in text[m.end():].splitlines():
+        c = _CIRCUIT.match(line)
+        if c:
+            circuit = f"{c.group(1)}/{c.group(2)}"
+        for sev, msg in _MSG.findall(line):
+            msg = msg.replace("\\'", "'")
+            out.append(f"{circuit} {'error' if sev[0] == 'E' else 'warning'}: {msg}")
+    return out
+
+
+def run_lvs(gds, cell, netlist, run_dir):
+    """LVS `cell` of `gds` against `netlist` in `run_dir`; returns an LvsResult."""
+    for f in (gds, netlist):
+        if not os.path.isfile(f):
+            raise FileNotFoundError(f"input file not found: {f}")
+    os.makedirs(run_dir, exist_ok=True)
+    # the runner names its outputs after the layout file, not the top cell
+    base = os.path.splitext(os.path.basename(gds))[0]
+    lvsdb = os.path.join(run_dir, f"{base}.lvsdb")
+    if os.path.exists(lvsdb):
+        os.remove(lvsdb)               # never judge a stale database
+    cmd = [python_exe(), kit_tool("lvs", "run_lvs.py"), f"--layout={os.path.abspath(gds)}",
+           f"--netlist={os.path.abspath(netlist)}", f"--topcell={cell}",
+           f"--run_dir={os.path.abspath(run_dir)}"]
+    log = os.path.join(run_dir, "lvs.log")
+    t0 = time.monotonic()
+    with open(log, "w") as fh:
+        proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit_env())
+    seconds = time.monotonic() - t0
+    if proc.returncode != 0 or not os.path.isfile(lvsdb):
+        raise ToolError(f"run_lvs.py exit {proc.returncode}, lvsdb "
+                        f"{'present' if os.path.isfile(lvsdb) else 'missing'}; see {log}")
+    problems = xref_problems(lvsdb)
+    with open(log, errors="replace") as fh:
+        text = fh.read()
+    if "Netlists don't match" in text:
+        problems.append("log: Netlists don't match")
+    return LvsResult(problems, seconds, lvsdb, log)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("gds")
+    ap.add_argument("cell")
+    ap.add_argument("netlist")
+    ap.add_argument("--run-dir", default=None, help="default build/lvs/<cell>")
+    a = ap.parse_args(argv)
+    try:
+        res = run_lvs(a.gds, a.cell, a.netlist, a.run_dir or os.path.join("build", "lvs", a.cell))
+    except (ToolError, FileNotFoundError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    print(f"{a.cell}: {'MATCH' if res.ok else 'MISMATCH'} in {res.seconds:.1f} s ({res.lvsdb})")
+    for p in res.problems:
+        print(f"    {p}")
+    return 0 if res.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
