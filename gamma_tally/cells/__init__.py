@@ -1,0 +1,7 @@
+"""Cell families. Each cell's definition (family, parameters) is in cells/<name>/definition.json."""
+from . import buffers, fillers
+
+FAMILIES = {
+    "fill": fillers.fill,
+    "ckbuf": buffers.ckbuf,
+}

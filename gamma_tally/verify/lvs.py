@@ -131,15 +131,81 @@ def run_lvs(gds, cell, netlist, run_dir):
     return LvsResult(problems, seconds, lvsdb, log)
 
 
+def has_devices(netlist):
+    """True when the netlist's first subckt holds any device (M, X, R, C ... line)."""
+    with open(netlist, errors="replace") as fh:
+        body = False
+        for line in fh:
+            word = line.strip().lower()
+            if word.startswith(".subckt"):
+                body = True
+            elif word.startswith(".ends"):
+                return False
+            elif body and word and word[0] not in "*+.":
+                return True
+    return False
+
+
+def run_lvs_beside(gds, cell, partner_gds, partner, partner_netlist, run_dir):
+    """LVS a device-less cell (a filler) abutted to the left of a cell with devices.
+
+    The kit deck cannot compare a circuit without devices (the kit's own sg13g2_fill_2
+    fails the same way: no circuit pair), so the filler is judged in a row: the flat
+    pair [cell | partner] must match the partner's netlist alone, i.e. the filler adds
+    no device, no net and no short, and its rails join the partner's.
+    """
+    from .context import pr_box, read_layout
+
+    for f in (gds, partner_gds, partner_netlist):
+        if not os.path.isfile(f):
+            raise FileNotFoundError(f"input file not found: {f}")
+    os.makedirs(run_dir, exist_ok=True)
+    top_name = f"{cell}_beside"
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(top_name)
+    x = 0
+    for path, name in ((gds, cell), (partner_gds, partner)):
+        src = read_layout(path)
+        sc = src.cell(name)
+        if sc is None:
+            raise ToolError(f"cell {name} not in {path}")
+        box = pr_box(src, sc.cell_index())
+        tmp = ly.create_cell(name)
+        tmp.copy_tree(sc)
+        top.insert(db.CellInstArray(tmp.cell_index(), db.Trans(x - box.left, 0)))
+        x += box.width()
+    top.flatten(True)
+    gds_out = os.path.join(run_dir, f"{top_name}.gds")
+    ly.write(gds_out)
+    with open(partner_netlist, errors="replace") as fh:
+        text = fh.read()
+    text = re.sub(rf"(?im)^(\.subckt\s+){re.escape(partner)}\b", rf"\g<1>{top_name}", text, count=1)
+    net_out = os.path.join(run_dir, f"{top_name}.spice")
+    with open(net_out, "w") as fh:
+        fh.write(text)
+    return run_lvs(gds_out, top_name, net_out, run_dir)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("gds")
     ap.add_argument("cell")
     ap.add_argument("netlist")
     ap.add_argument("--run-dir", default=None, help="default build/lvs/<cell>")
+    ap.add_argument("--beside", nargs=3, metavar=("GDS", "CELL", "NETLIST"),
+                    help="for a device-less cell: compare it abutted to this cell, against its netlist")
     a = ap.parse_args(argv)
+    run_dir = a.run_dir or os.path.join("build", "lvs", a.cell)
     try:
-        res = run_lvs(a.gds, a.cell, a.netlist, a.run_dir or os.path.join("build", "lvs", a.cell))
+        if a.beside:
+            res = run_lvs_beside(a.gds, a.cell, *a.beside, run_dir)
+        else:
+            if not has_devices(a.netlist):
+                print(f"error: {a.netlist} has no devices; the kit deck cannot compare it alone: "
+                      "use --beside", file=sys.stderr)
+                return 2
+            res = run_lvs(a.gds, a.cell, a.netlist, run_dir)
     except (ToolError, FileNotFoundError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
