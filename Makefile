@@ -1,0 +1,50 @@
+# gamma-tally: build and verify the library.
+#   make        generate every cell, netlist its schematic, run DRC/LVS/XOR
+#   make test   run the test suite (installs pytest into .venv first)
+PDK := ihp-sg13g2
+export PDK
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+# The system Python carries KLayout's klayout.db module; the kit's runners use $PYTHON_EXE.
+PY ?= /usr/bin/python3
+VENV := .venv
+SHARED ?= ../shared
+
+CELLS := $(patsubst cells/%/definition.json,%,$(wildcard cells/*/definition.json))
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SOURCES := $(wildcard gamma_tally/*.py gamma_tally/cells/*.py)
+
+.PHONY: all gds netlists check test venv refs clean
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+all: check
+
+gds: $(GDS)
+netlists: $(NETLISTS)
+
+build/gds/%.gds: cells/%/definition.json $(SOURCES)
+	$(PY) -m gamma_tally.build $* --out build/gds
+
+build/netlist/%.spice: cells/$$*/$$*.sch gamma_tally/netlist.py
+	$(PY) -m gamma_tally.netlist $< build/netlist
+
+check: $(GDS) $(NETLISTS)
+	$(PY) -m gamma_tally.check $(CELLS)
+
+venv: $(VENV)/bin/pytest
+$(VENV)/bin/pytest:
+	$(PY) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
+
+test: venv $(GDS) $(NETLISTS)
+	$(VENV)/bin/python -m pytest -q tests
+
+# The reference documents, copied unchanged with their index.
+refs:
+	mkdir -p docs/refs
+	cp $(SHARED)/refs/* docs/refs/
+
+clean:
+	rm -rf build
