@@ -91,18 +91,18 @@ class PinStub(_Base):
 
     def __init__(self):
         super().__init__()
-        self.param("name", self.TypeString, "Pin name", default="A")
+        self.param("label", self.TypeString, "Pin name", default="A")
         self.param("track", self.TypeInt, "Metal1 track (from the VSS rail)", default=4)
         self.param("width", self.TypeDouble, "Width", default=0.32, unit="um")
         self.param("height", self.TypeDouble, "Height", default=0.30, unit="um")
 
     def display_text_impl(self):
-        return f"pin {self.name}"
+        return f"pin {self.label}"
 
     def produce_impl(self):
         y = self.track * tech().template.m1_pitch
         w, h = um(self.width), um(self.height)
-        pin(self.canvas(), self.name, kdb.Box(-w // 2, y - h // 2, w // 2, y + h // 2))
+        pin(self.canvas(), self.label, kdb.Box(-w // 2, y - h // 2, w // 2, y + h // 2))
 
 
 class Fill(_Base):

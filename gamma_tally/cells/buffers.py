@@ -16,7 +16,8 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-from ..primitives import Canvas, ParameterError, check_row_width, finger_stack, pin, stack_pitches
+from ..primitives import (Canvas, ParameterError, check_finger_stack, check_row_width, finger_stack, pin,
+                          row_frame, stack_pitches)
 from ..tech import snap_up, tech, um
 
 
@@ -56,6 +57,8 @@ def ckbuf(canvas: Canvas, *, fingers: int = 4, wn1: float = 0.60, wp1: float = 1
     _check_fingers(fingers)
     if abs(wn1 - wn2) > 1e-9 or abs(wp1 - wp2) > 1e-9:
         raise ParameterError("wn1/wn2 and wp1/wp2 must match: both stages share one band per row")
+    for mos, w in (("nmos", wn2), ("pmos", wp2)):
+        check_finger_stack(mos, fingers, w, l, "none")
     t = canvas.t
     tp = t.template
     a = t.rule("Cnt.a")
@@ -71,7 +74,6 @@ def ckbuf(canvas: Canvas, *, fingers: int = 4, wn1: float = 0.60, wp1: float = 1
     x0 = ((width - span) // 2 // t.grid) * t.grid
     x2 = x0 + w1 + t.rule("Act.b")
 
-    from ..primitives import row_frame
     row_frame(canvas, width * 0.001)
     stacks = {}
     for mos, y, w in (("nmos", yn, wn), ("pmos", yp, wp)):

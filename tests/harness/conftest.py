@@ -17,9 +17,6 @@ needs_kit = pytest.mark.skipif(not (KIT / "libs.ref").is_dir(),
                                reason="needs PDK_ROOT with the ihp-sg13g2 kit")
 
 
-def pytest_configure(config):
-    config.addinivalue_line("markers", "slow: runs the kit DRC (10-20 s each)")
-
 
 def copy_kit_cell(name, out):
     """Write kit cell `name` (with hierarchy) as the only top cell of GDS `out`."""
