@@ -1,0 +1,82 @@
+# gamma-tally
+
+KLayout Python PCells generating compound standard cells for hit-counting pixel logic on
+IHP SG13G2 (toggle and counter/shift flops, LFSR and Gray bits, hit and trim latches,
+column mux, tri-state driver, clock buffer, filler). The cells sit on the kit's
+`CoreSite` rows (0.48 x 3.78 um, Metal1 rails) and abut `sg13g2_stdcell`.
+
+## Set-up (fresh machine)
+
+```sh
+make          # generate every cell, netlist its xschem schematic, run kit DRC / LVS / XOR
+make test     # install pytest into .venv, then run the test suite
+```
+
+Both need the image's tools (KLayout, xschem, the kit under `$PDK_ROOT`, default
+`/opt/pdk`); the Makefile sets `PDK=ihp-sg13g2`. `make refs` copies the reference
+documents from `../shared/refs/` into `docs/refs/`. CI runs `.ci/run`, which calls
+`make test`.
+
+Built and tested with: KLayout 0.30.8 (`klayout.db` in `/usr/bin/python3`; the kit
+runners use 0.30.12 in `$PYTHON_EXE`), xschem 3.4.7, ngspice 45, Magic 8.3.629,
+Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, kit ihp-sg13g2 0.3.0.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `gamma_tally/tech.py` | reads the kit once: rule values (`sg13g2_tech_mod.json`, `drc_rules`), site and track pitches (LEF), well/implant template (the kit's filler), layers (`sg13g2.lyp`) |
+| `gamma_tally/primitives.py` | finger stacks, tap strips, row frame (rails, ties, pins), pin stubs, guard ring; every parameter checked before anything is drawn |
+| `gamma_tally/cells/*.py` | one source per cell family, assembling the primitives |
+| `gamma_tally/pcells.py` | the PCells and the `gamma_tally` KLayout library |
+| `gamma_tally/build.py`, `netlist.py` | GDS of each cell from its definition; LVS netlist from its schematic via xschem |
+| `gamma_tally/verify/` | harness: `drc.py`, `lvs.py`, `xor.py`, `context.py` (alone / between kit cells / abutment array) |
+| `gamma_tally/check.py` | all checks on all cells, report in `build/reports/verification.md` |
+| `cells/<cell>/` | hand-made views: `<cell>.sch` (xschem, drawn first) and `definition.json` (family and PCell parameters) |
+| `library/` | merged LEF and Liberty (later issues) |
+| `flow/` | reference blocks (later issues) |
+| `tests/<subsystem>/` | pytest, by subsystem; `tests/cases/` inputs we wrote, `tests/fixtures/` files from elsewhere |
+| `docs/refs/` | reference documents, copied by `make refs` |
+
+Nothing built is committed: GDS, netlists, DRC/LVS databases all go to `build/`.
+
+## Using the library in KLayout
+
+```python
+import sys; sys.path.insert(0, "path/to/gamma-tally")
+import klayout.db as kdb
+from gamma_tally.pcells import register
+register()                                   # KLayout library "gamma_tally"
+ly = kdb.Layout(); ly.dbu = 0.001
+buf = ly.create_cell("gt_ckbuf", "gamma_tally", {"fingers": 4})
+```
+
+The same script runs under `klayout -zz -r script.py` (set
+`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`). PCells: `gt_mos_stack`,
+`gt_tap_strip`, `gt_row_frame`, `gt_pin_stub`, `gt_fill`, `gt_ckbuf`. A bad parameter
+raises `ParameterError` naming the parameter and the rule (drawing functions), or
+leaves an empty variant with KLayout's error marker (PCells).
+
+## Checking one cell
+
+```sh
+python3 -m gamma_tally.build gt_ckbuf_4                       # build/gds/gt_ckbuf_4.gds
+python3 -m gamma_tally.netlist cells/gt_ckbuf_4/gt_ckbuf_4.sch build/netlist
+python3 -m gamma_tally.verify.drc build/gds/gt_ckbuf_4.gds gt_ckbuf_4 --context all
+python3 -m gamma_tally.verify.lvs build/gds/gt_ckbuf_4.gds gt_ckbuf_4 build/netlist/gt_ckbuf_4.spice
+python3 -m gamma_tally.verify.xor build/gds/gt_ckbuf_4.gds gt_ckbuf_4
+```
+
+DRC is the kit's `run_drc.py --no_density` with the extra rules (`sg13g2_maximal.drc`)
+on. LVS is the kit's `run_lvs.py`; it exits 0 on a mismatch, so `verify.lvs` judges the
+lvsdb itself: every cross-reference pair, every pin pair's names, the lvsdb's port
+mismatch messages and the log. The kit deck cannot compare a cell without devices (the
+kit's own `sg13g2_fill_2` fails the same way), so a filler is compared abutted to
+`gt_ckbuf_4` against the buffer's netlist (`--beside`): it must add no device, net or short.
+
+## Cells
+
+| cell | sites | area um2 | kit nearest | kit area um2 | notes |
+|---|---|---|---|---|---|
+| gt_fill_1 | 1 | 1.814 | sg13g2_fill_1 | 1.814 | rails, ties, wells only |
+| gt_ckbuf_4 | 8 | 14.515 | sg13g2_buf_4 | 14.515 | PMOS:NMOS 2:1 in both stages, tpLH/tpHL 151/157 ps at 65 fF (schematic, typ) |
