@@ -60,8 +60,11 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     return m.group(1).replace("\n+", " ").split()
 
 
-def extract(gds: Path, cell: str, out_dir: Path, engine: str = "magic") -> Path:
-    """Extract `cell` of `gds` into out_dir/<cell>_pex.spice; returns that path."""
+def extract(gds: Path, cell: str, out_dir: Path, engine: str = "magic", expect_devices: bool = True) -> Path:
+    """Extract `cell` of `gds` into out_dir/<cell>_pex.spice; returns that path.
+
+    expect_devices=False for cells without transistors (fillers).
+    """
     if engine not in ENGINES:
         raise ExtractionError(f"engine={engine!r} is not one of {', '.join(ENGINES)}")
     gds = Path(gds).resolve()
@@ -91,7 +94,7 @@ def extract(gds: Path, cell: str, out_dir: Path, engine: str = "magic") -> Path:
             tail = (proc.stdout + proc.stderr)[-2000:]
             raise ExtractionError(f"{engine} extraction of {cell} failed (exit {proc.returncode}):\n{tail}")
         text = tmp_out.read_text()
-        if not re.search(r"^\s*X\S*\s.*\bsg13_lv_[np]mos\b", text, re.M | re.I) and "fill" not in cell:
+        if not re.search(r"^\s*X\S*\s.*\bsg13_lv_[np]mos\b", text, re.M | re.I) and expect_devices:
             raise ExtractionError(f"{engine} extraction of {cell} holds no sg13_lv device")
         subckt_ports(tmp_out, cell)
         shutil.move(str(tmp_out), out)
