@@ -1,0 +1,326 @@
+"""Abstract (LEF) view of each cell, generated from its layout.
+
+    python3 -m gamma_tally.views.lef [CELL ...] [--gds-dir build/gds] [--check]
+
+Writes cells/<cell>/<cell>.lef and the merged library/gamma_tally.lef (all cells).
+With --check nothing is written: the generated text is compared with the committed
+files and any difference is reported (exit 1).
+
+What goes in, and where it comes from:
+
+* SIZE from the prBoundary (189/4), which must sit at (0, 0) and be a whole number of
+  the kit's CoreSite wide and one row high; SITE CoreSite, SYMMETRY X Y, ORIGIN 0 0.
+* CLASS CORE, or CORE SPACER for a cell without signal pins (fillers), as the kit does.
+* Pins: every Metal1 pin shape (8/2) must carry exactly one Metal1 text label (8/25)
+  naming a pin of the cell's definition.json, and every pin there must have a shape.
+  DIRECTION from the definition's pin type; USE SIGNAL, or POWER/GROUND with SHAPE
+  ABUTMENT (their port must span the cell's width: the rail) and NETEXPR as the kit
+  writes them.
+* Antenna: ANTENNAGATEAREA (ANTENNAMODEL OXIDE1) is the sum of W*L of the transistors
+  whose gate is on the pin's net, ANTENNADIFFAREA the sum of ad/as of those whose
+  drain/source is on it, both from the Magic-extracted netlist (extracted afresh
+  into a temporary folder).
+* OBS: all Metal1 not covered by a pin port.
+
+Numbers are printed from integer database units (coordinates) or rounded to 1e-6 um2
+(areas), so the output is byte-for-byte reproducible.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..tech import STDCELL_LEF, _kit_file, _lef_block, tech
+from .extract import ExtractionError, extract
+from .spice import mos_devices, subckt_body
+
+REPO = Path(__file__).resolve().parents[2]
+CELLS_DIR = REPO / "cells"
+LIBRARY_LEF = REPO / "library" / "gamma_tally.lef"
+SITE = "CoreSite"
+
+# definition.json pin type -> (LEF DIRECTION, USE)
+PIN_TYPES = {
+    "input": ("INPUT", "SIGNAL"),
+    "output": ("OUTPUT", "SIGNAL"),
+    "tristate": ("OUTPUT TRISTATE", "SIGNAL"),
+    "inout": ("INOUT", "SIGNAL"),
+    "clock": ("INPUT", "CLOCK"),
+    "power": ("INOUT", "POWER"),
+    "ground": ("INOUT", "GROUND"),
+}
+SUPPLY = ("power", "ground")
+
+
+class LefError(ValueError):
+    """The layout or definition cannot give a correct abstract; the message says why."""
+
+
+def fmt_um(dbu: int) -> str:
+    """Integer dbu (1 nm) as micrometres, shortest exact form: 3560 -> 3.56, 0 -> 0."""
+    sign = "-" if dbu < 0 else ""
+    whole, frac = divmod(abs(int(dbu)), 1000)
+    return f"{sign}{whole}" + (f".{frac:03d}".rstrip("0") if frac else "")
+
+
+def fmt_area(um2: float) -> str:
+    s = f"{round(um2, 6):.6f}".rstrip("0").rstrip(".")
+    return s or "0"
+
+
+def _rects(region: kdb.Region) -> list[kdb.Box]:
+    """A merged Manhattan region as sorted, non-overlapping rectangles."""
+    boxes = []
+    for poly in region.merged().each():
+        if not poly.is_rectilinear():
+            raise LefError(f"Metal1 polygon {poly} is not rectilinear")
+        for part in poly.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+            boxes.append(part.bbox())
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+@dataclass
+class Pin:
+    name: str
+    kind: str  # definition.json pin type
+    ports: kdb.Region
+    gate_area: float = 0.0
+    diff_area: float = 0.0
+
+
+@dataclass
+class Abstract:
+    name: str
+    width: int
+    height: int
+    spacer: bool
+    pins: list[Pin] = field(default_factory=list)
+    obs: kdb.Region = field(default_factory=kdb.Region)
+
+
+def _definition(name: str, cells_dir: Path) -> dict:
+    path = cells_dir / name / "definition.json"
+    if not path.is_file():
+        raise LefError(f"{name}: no definition at {path}")
+    d = json.loads(path.read_text())
+    pins = d.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise LefError(f"{path}: no 'pins' table")
+    for pin, kind in pins.items():
+        if kind not in PIN_TYPES:
+            raise LefError(f"{path}: pin {pin} has type {kind!r}, not one of {', '.join(PIN_TYPES)}")
+    return d
+
+
+def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = None) -> Abstract:
+    """Read the abstract of cell `name` from `gds`; pins maps pin name -> type.
+
+    netlist: the Magic-extracted netlist for the antenna areas (extracted afresh if None).
+    """
+    gds = Path(gds)
+    if not gds.is_file():
+        raise LefError(f"{name}: layout not found: {gds}")
+    t = tech()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(name)
+    if cell is None:
+        raise LefError(f"{gds}: no cell {name}")
+
+    def region(key: str) -> kdb.Region:
+        li = ly.find_layer(*t.layers[key])
+        return kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
+
+    pr = region("prBoundary")
+    if pr.is_empty():
+        raise LefError(f"{name}: no prBoundary {t.layers['prBoundary']} shape")
+    box = pr.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{name}: prBoundary lower-left is ({box.left}, {box.bottom}) nm, must be (0, 0)")
+    tp = t.template
+    if box.width() % tp.site_width or box.height() != tp.row_height:
+        raise LefError(f"{name}: prBoundary {fmt_um(box.width())} x {fmt_um(box.height())} um is not a whole "
+                       f"number of {SITE} ({fmt_um(tp.site_width)} x {fmt_um(tp.row_height)} um)")
+
+    metal = region("Metal1").merged()
+    pin_shapes = region("Metal1.pin").merged()
+    li_text = ly.find_layer(*t.layers["Metal1.text"])
+    labels = []
+    if li_text is not None:
+        it = cell.begin_shapes_rec(li_text)
+        while not it.at_end():
+            s = it.shape()
+            if s.is_text():
+                tr = it.trans()
+                labels.append((s.text_string, tr * s.text_pos))
+            it.next()
+
+    ports: dict[str, kdb.Region] = {}
+    used = set()
+    for poly in sorted(pin_shapes.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
+        hits = [i for i, (_, pos) in enumerate(labels) if poly.inside(pos)]
+        used.update(hits)
+        names = sorted({labels[i][0] for i in hits})
+        where = f"({fmt_um(poly.bbox().left)}, {fmt_um(poly.bbox().bottom)}) um"
+        if not names:
+            raise LefError(f"{name}: Metal1 pin shape at {where} carries no Metal1 label "
+                           f"{t.layers['Metal1.text']}")
+        if len(names) > 1:
+            raise LefError(f"{name}: Metal1 pin shape at {where} carries labels {' and '.join(names)} (short)")
+        ports.setdefault(names[0], kdb.Region()).insert(poly)
+    for i, (lab, pos) in enumerate(labels):
+        if i not in used:
+            raise LefError(f"{name}: label {lab} at ({fmt_um(pos.x)}, {fmt_um(pos.y)}) um is on no Metal1 "
+                           f"pin shape {t.layers['Metal1.pin']}")
+    for lab in ports:
+        if lab not in pins:
+            raise LefError(f"{name}: layout pin {lab} is not in definition.json (pins: {', '.join(pins)})")
+    for pin in pins:
+        if pin not in ports:
+            raise LefError(f"{name}: pin {pin} of definition.json has no labelled Metal1 pin shape in {gds.name}")
+    for pin, reg in ports.items():
+        if not (reg - metal).is_empty():
+            raise LefError(f"{name}: pin {pin}'s pin shape is not covered by Metal1 drawing")
+        if pins[pin] in SUPPLY:
+            rb = reg.bbox()
+            if rb.left > 0 or rb.right < box.width():
+                raise LefError(f"{name}: {pins[pin]} pin {pin} does not span the cell width "
+                               "(SHAPE ABUTMENT needs the rail)")
+
+    signal = [p for p in pins if pins[p] not in SUPPLY]
+    ab = Abstract(name, box.width(), box.height(), spacer=not signal)
+    all_ports = kdb.Region()
+    for r in ports.values():
+        all_ports += r
+    ab.obs = (metal - all_ports).merged()
+
+    with tempfile.TemporaryDirectory(prefix=f"lef_{name}_") as tmp:
+        if netlist is None:
+            try:
+                netlist = extract(gds.resolve(), name, Path(tmp), expect_devices=bool(signal))
+            except ExtractionError as exc:
+                raise LefError(f"{name}: extraction for antenna areas failed: {exc}") from exc
+        sub_ports, _ = subckt_body(netlist, name)
+        devs = mos_devices(netlist, name)
+    for pin in pins:
+        p = Pin(pin, pins[pin], ports[pin])
+        if pins[pin] not in SUPPLY:
+            if pin not in sub_ports:
+                raise LefError(f"{name}: pin {pin} is not a port of the extracted netlist "
+                               f"(ports: {' '.join(sub_ports)})")
+            p.gate_area = sum(d.gate_area_um2 for d in devs if d.gate == pin)
+            p.diff_area = sum((d.ad_um2 if d.drain == pin else 0.0) + (d.as_um2 if d.source == pin else 0.0)
+                              for d in devs)
+        ab.pins.append(p)
+    return ab
+
+
+def macro_text(ab: Abstract) -> str:
+    """The MACRO block of one cell, kit style."""
+    out = [f"MACRO {ab.name}",
+           f"  CLASS {'CORE SPACER' if ab.spacer else 'CORE'} ;",
+           "  ORIGIN 0 0 ;",
+           f"  FOREIGN {ab.name} 0 0 ;",
+           f"  SIZE {fmt_um(ab.width)} BY {fmt_um(ab.height)} ;",
+           "  SYMMETRY X Y ;",
+           f"  SITE {SITE} ;"]
+    for p in ab.pins:
+        direction, use = PIN_TYPES[p.kind]
+        out += [f"  PIN {p.name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if p.kind in SUPPLY:
+            out += ["    SHAPE ABUTMENT ;", f'    NETEXPR "{p.name} {p.name}!" ;']
+        if round(p.diff_area, 6) > 0:
+            out.append(f"    ANTENNADIFFAREA {fmt_area(p.diff_area)} LAYER Metal1 ;")
+        if round(p.gate_area, 6) > 0:
+            out += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {fmt_area(p.gate_area)} LAYER Metal1 ;"]
+        out += ["    PORT", "      LAYER Metal1 ;"]
+        out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
+                for b in _rects(p.ports)]
+        out += ["    END", f"  END {p.name}"]
+    obs = _rects(ab.obs)
+    if obs:
+        out += ["  OBS", "    LAYER Metal1 ;"]
+        out += [f"      RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;" for b in obs]
+        out.append("  END")
+    out.append(f"END {ab.name}")
+    return "\n".join(out) + "\n"
+
+
+def _header(what: str) -> str:
+    # The site is defined in the kit's cell LEF, not its tech LEF: repeat it (read from
+    # the kit) so that our LEF reads after the tech LEF alone.
+    site = _lef_block(_kit_file(STDCELL_LEF).read_text(), "SITE", SITE)
+    body = "\n".join("  " + " ".join(l.split()) for l in site.strip().splitlines())
+    return (f"# {what}\n# Generated by gamma_tally.views.lef from the layout; do not edit.\n"
+            'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+            f"SITE {SITE}\n{body}\nEND {SITE}\n\n")
+
+
+def lef_text(macros: list[str], what: str) -> str:
+    return _header(what) + "\n".join(macros) + "\nEND LIBRARY\n"
+
+
+def cell_names(cells_dir: Path = CELLS_DIR) -> list[str]:
+    return sorted(p.parent.name for p in cells_dir.glob("*/definition.json"))
+
+
+def generate(names: list[str], gds_dir: Path, cells_dir: Path = CELLS_DIR) -> dict[Path, str]:
+    """Text of every file to write: {path: text}. Raises LefError before anything is written."""
+    files: dict[Path, str] = {}
+    macros = []
+    for name in names:
+        d = _definition(name, cells_dir)
+        m = macro_text(abstract(gds_dir / f"{name}.gds", name, d["pins"]))
+        macros.append(m)
+        files[cells_dir / name / f"{name}.lef"] = lef_text([m], f"{name}: gamma-tally cell abstract")
+    files[LIBRARY_LEF] = lef_text(macros, "gamma_tally: cell abstracts of the whole library")
+    return files
+
+
+def write_files(files: dict[Path, str]) -> None:
+    for path, text in files.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_name(f".{path.name}.tmp")
+        tmp.write_text(text)
+        os.replace(tmp, path)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", help="cell names (default: all; the merged LEF always takes all)")
+    ap.add_argument("--gds-dir", default=str(REPO / "build" / "gds"))
+    ap.add_argument("--check", action="store_true", help="compare with the committed files, write nothing")
+    a = ap.parse_args(argv)
+    names = cell_names()
+    for c in a.cells:
+        if c not in names:
+            print(f"error: no cell {c} (cells: {', '.join(names)})", file=sys.stderr)
+            return 1
+    try:
+        files = generate(names, Path(a.gds_dir))
+    except (LefError, ExtractionError, ValueError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    if a.cells:
+        keep = {CELLS_DIR / c / f"{c}.lef" for c in a.cells} | {LIBRARY_LEF}
+        files = {p: t for p, t in files.items() if p in keep}
+    if a.check:
+        bad = [p for p, t in files.items() if not p.is_file() or p.read_text() != t]
+        for p in bad:
+            print(f"differs from generated: {p.relative_to(REPO)}", file=sys.stderr)
+        return 1 if bad else 0
+    write_files(files)
+    for p in files:
+        print(p.relative_to(REPO))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
