@@ -2,8 +2,9 @@
 
 Everything a PCell needs to size or space a shape comes from here:
 
-* rule values from the kit's ``sg13g2_tech_mod.json`` (key ``drc_rules``, the DRC
-  deck's defaults), exposed as ``TECH.rule("Cnt.a")`` in micrometres;
+* rule values from the kit's ``sg13g2_tech_mod.json`` (key ``drc_rules``), completed by
+  the DRC deck's own ``sg13g2_tech_default.json`` (metal rules Mn.*); the two must agree.
+  ``tech().rule("Cnt.a")`` gives dbu, ``rule_um`` micrometres;
 * the row template (site, Metal1/Metal2 track pitches, rail widths) from the kit's LEF;
 * the well and implant template (NWell edge, pSD boxes) from the kit's filler cell, so
   our cells share the kit's well boundary and abut its cells;
@@ -52,6 +53,8 @@ def _kit_file(rel: str) -> Path:
 
 
 TECH_JSON = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json"
+# The DRC deck's own defaults: the same values plus the metal rules (Mn.*) the PCell file lacks.
+DECK_JSON = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 LYP = "libs.tech/klayout/tech/sg13g2.lyp"
 STDCELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -130,6 +133,13 @@ class Tech:
                            if isinstance(v, (int, float))}
         except KeyError as exc:
             raise KitError(f"{TECH_JSON} has no drc_rules") from exc
+        deck = json.loads(_kit_file(DECK_JSON).read_text()).get("drc_rules", {})
+        for k, v in deck.items():
+            key = k.replace("_", ".", 1)
+            if isinstance(v, (int, float)):
+                if key in self._rules and abs(self._rules[key] - float(v)) > 1e-9:
+                    raise KitError(f"rule {key}: {TECH_JSON} says {self._rules[key]}, {DECK_JSON} says {v}")
+                self._rules.setdefault(key, float(v))
         self.grid = um(self._rules["grid"])
         lyp = _parse_lyp(_kit_file(LYP))
         self.layers = {}
