@@ -30,6 +30,9 @@ from __future__ import annotations
 import argparse
 import json
 import os
+import re
+import shutil
+import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
@@ -37,7 +40,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..tech import STDCELL_LEF, _kit_file, _lef_block, tech
+from ..tech import STDCELL_LEF, TECH_LEF, _kit_file, _lef_block, tech
 from .extract import ExtractionError, extract
 from .spice import mos_devices, subckt_body
 
@@ -163,11 +166,15 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
             it.next()
 
     ports: dict[str, kdb.Region] = {}
-    used = set()
-    for poly in sorted(pin_shapes.each(), key=lambda p: (p.bbox().bottom, p.bbox().left)):
-        hits = [i for i, (_, pos) in enumerate(labels) if poly.inside(pos)]
-        used.update(hits)
-        names = sorted({labels[i][0] for i in hits})
+    shapes = sorted(pin_shapes.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    hits = [[i for i, (_, pos) in enumerate(labels) if poly.inside(pos)] for poly in shapes]
+    used = {i for h in hits for i in h}
+    for i, (lab, pos) in enumerate(labels):
+        if i not in used:
+            raise LefError(f"{name}: label {lab} at ({fmt_um(pos.x)}, {fmt_um(pos.y)}) um is on no Metal1 "
+                           f"pin shape {t.layers['Metal1.pin']}")
+    for poly, hit in zip(shapes, hits):
+        names = sorted({labels[i][0] for i in hit})
         where = f"({fmt_um(poly.bbox().left)}, {fmt_um(poly.bbox().bottom)}) um"
         if not names:
             raise LefError(f"{name}: Metal1 pin shape at {where} carries no Metal1 label "
@@ -175,10 +182,6 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
         if len(names) > 1:
             raise LefError(f"{name}: Metal1 pin shape at {where} carries labels {' and '.join(names)} (short)")
         ports.setdefault(names[0], kdb.Region()).insert(poly)
-    for i, (lab, pos) in enumerate(labels):
-        if i not in used:
-            raise LefError(f"{name}: label {lab} at ({fmt_um(pos.x)}, {fmt_um(pos.y)}) um is on no Metal1 "
-                           f"pin shape {t.layers['Metal1.pin']}")
     for lab in ports:
         if lab not in pins:
             raise LefError(f"{name}: layout pin {lab} is not in definition.json (pins: {', '.join(pins)})")
@@ -290,6 +293,24 @@ def write_files(files: dict[Path, str]) -> None:
         tmp = path.with_name(f".{path.name}.tmp")
         tmp.write_text(text)
         os.replace(tmp, path)
+
+
+def openroad_read(lefs: list[Path], timeout: float = 120) -> list[str]:
+    """Read the kit's tech LEF, then `lefs`, in OpenROAD; returns its warning and error
+    lines (empty: read cleanly). Raises LefError if OpenROAD is missing or crashes."""
+    if shutil.which("openroad") is None:
+        raise LefError("openroad is not on PATH")
+    tech_lef = _kit_file(TECH_LEF)
+    with tempfile.TemporaryDirectory(prefix="lef_read_") as tmp:
+        script = Path(tmp) / "read.tcl"
+        script.write_text("".join(f"read_lef {{{p}}}\n" for p in [tech_lef, *map(Path, lefs)]))
+        proc = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
+                              capture_output=True, text=True, timeout=timeout, cwd=tmp)
+    out = proc.stdout + proc.stderr
+    problems = [l for l in out.splitlines() if re.search(r"\b(WARNING|ERROR|Error)\b", l)]
+    if proc.returncode != 0 and not problems:
+        problems = [f"openroad exit {proc.returncode}: {out[-500:]}"]
+    return problems
 
 
 def main(argv=None) -> int:
