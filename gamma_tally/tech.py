@@ -28,6 +28,7 @@ DBU_UM = 0.001  # the kit's GDS database unit in micrometres
 # Rules only written in sg13g2_maximal.drc, not in sg13g2_tech_mod.json.
 GAT_E_MIN_AREA_UM2 = 0.09  # Gat.e: min. GatPoly area
 GAT_F_RECTANGULAR_ONLY = True  # Gat.f: no 45/90-degree bends of GatPoly over Activ
+M2_C1_ENDCAP_UM = 0.05  # M2.c1: min. Metal2 endcap enclosure of Via1
 
 
 class KitError(RuntimeError):
@@ -73,6 +74,8 @@ LAYER_NAMES = {
     "Metal1": "Metal1.drawing",
     "Metal1.pin": "Metal1.pin",
     "Metal1.text": "Metal1.text",
+    "Via1": "Via1.drawing",
+    "Metal2": "Metal2.drawing",
     "NWell": "NWell.drawing",
     "prBoundary": "prBoundary.boundary",
 }
