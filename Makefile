@@ -48,3 +48,17 @@ refs:
 
 clean:
 	rm -rf build
+
+# Views (issue 3): LEF and Verilog are committed; CI regenerates and compares them
+# (`make lef-check verilog-check`). funcheck compares each model with its extracted netlist.
+.PHONY: lef lef-check verilog verilog-check funcheck
+lef: $(GDS)
+	$(PY) -m gamma_tally.views.lef --gds-dir build/gds
+lef-check: $(GDS)
+	$(PY) -m gamma_tally.views.lef --gds-dir build/gds --check
+verilog:
+	$(PY) -m gamma_tally.views.verilog
+verilog-check:
+	$(PY) -m gamma_tally.views.verilog --check
+funcheck: $(GDS)
+	$(PY) -m gamma_tally.views.funcheck --gds-dir build/gds $(CELLS)
