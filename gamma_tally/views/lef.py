@@ -55,7 +55,7 @@ PIN_TYPES = {
     "output": ("OUTPUT", "SIGNAL"),
     "tristate": ("OUTPUT TRISTATE", "SIGNAL"),
     "inout": ("INOUT", "SIGNAL"),
-    "clock": ("INPUT", "CLOCK"),
+    "clock": ("INPUT", "SIGNAL"),  # the kit writes USE SIGNAL on CLK too
     "power": ("INOUT", "POWER"),
     "ground": ("INOUT", "GROUND"),
 }
