@@ -80,3 +80,16 @@ kit's own `sg13g2_fill_2` fails the same way), so a filler is compared abutted t
 |---|---|---|---|---|---|
 | gt_fill_1 | 1 | 1.814 | sg13g2_fill_1 | 1.814 | rails, ties, wells only |
 | gt_ckbuf_4 | 8 | 14.515 | sg13g2_buf_4 | 14.515 | PMOS:NMOS 2:1 in both stages, tpLH/tpHL 151/157 ps at 65 fF (schematic, typ) |
+
+## Views: LEF, Verilog, function check
+
+```sh
+make lef        # cells/<cell>/<cell>.lef + library/gamma_tally.lef, from the layout (committed)
+make verilog    # cells/<cell>/<cell>.v (generated for combinational cells and fillers) + library/gamma_tally.v
+make funcheck   # each model against its Magic-extracted netlist in ngspice, typ and slow
+```
+
+`make lef-check` / `make verilog-check` regenerate and compare with the committed files.
+Sequential cells carry a hand-written model `cells/<cell>/<cell>.v` (no "Generated" header:
+the generator never overwrites it) and a `"funcheck": {"clock": "CLK", "async": {"RESET_B": 0}}`
+entry (or an explicit `"stimulus"`) in `definition.json`.
