@@ -100,24 +100,28 @@ def read_netlist(path: Path, cell: str) -> tuple[list[str], list[Device]]:
 
 @dataclass(frozen=True)
 class Grid:
-    """Slot pitch, tracks and bands in dbu, all derived from the kit's rules."""
+    """Slot pitch, tracks and their roles in dbu, all derived from the kit's rules and the
+    widest NMOS and PMOS finger of the cell."""
 
     hp: int  # half gate pitch: distance between a diffusion slot and a gate slot
     l: int
     diff_half: int  # Activ reach beyond a diffusion slot centre (Cnt.a/2 + Cnt.c)
     yn: int  # NMOS Activ bottom
-    wn_max: int
     p_top: int  # PMOS Activ top
-    wp_max: int
-    tracks: tuple[int, ...]  # y of each track
-    n_track: int
-    p_tracks: tuple[int, ...]
+    tracks: tuple[int, ...]  # y of each track, bottom up
+    n_tracks: tuple[int, ...]  # tracks that can contact NMOS diffusion
+    p_tracks: tuple[int, ...]  # tracks that can contact PMOS diffusion (widest first last)
     pad_tracks: tuple[int, ...]  # tracks that may carry a poly pad
-    split_tracks: tuple[int, int]  # (N pad, P pad) track of a split-gate column
-    cap: int  # poly end cap
+    cap: int  # poly end cap (Gat.c)
 
 
-def make_grid(l: int) -> Grid:
+def make_grid(l: int, wn: int, wp: int) -> Grid:
+    """The track plan for gate length l and widest fingers wn/wp (dbu).
+
+    Tracks run at the tightest pitch that keeps plain Metal1 apart (Cnt.a + M1.b) from
+    the lowest NMOS contact to the highest PMOS contact; a via pad is taller than a wire,
+    so the router keeps other nets off all eight neighbours of a via.
+    """
     t = tech()
     tp = t.template
     a, cc, cf, ce = t.rule("Cnt.a"), t.rule("Cnt.c"), t.rule("Cnt.f"), t.rule("Cnt.e")
@@ -125,27 +129,29 @@ def make_grid(l: int) -> Grid:
     diff_half = a // 2 + cc
     if 2 * hp - 2 * diff_half < t.rule("Act.b"):
         raise AssemblyError("an empty gate slot is narrower than Act.b")
-    via_half = t.rule("V1.a") // 2 + t.rule("V1.c")
-    pitch = via_half + a // 2 + t.rule("M1.b")  # a via pad beside a plain Metal1 wire
     yn = max(tp.psd_tap[2] + t.rule("pSD.j"), tp.tap_half_height + t.rule("Gat.d") + t.rule("Gat.c"))
-    n0 = yn + diff_half
-    p_top = min(tp.psd_pmos[2] - t.rule("pSD.i"), tp.row_height - tp.tap_half_height - t.rule("Gat.d") - t.rule("Gat.c"))
+    p_top = min(tp.psd_pmos[2] - t.rule("pSD.i"),
+                tp.row_height - tp.tap_half_height - t.rule("Gat.d") - t.rule("Gat.c"))
     p_bot_min = max(tp.nwell_bottom + t.rule("NW.c"), tp.psd_pmos[1] + t.rule("pSD.i"))
-    p1 = p_top - diff_half
-    p0 = p1 - pitch
-    m1 = snap_up(max(n0 + pitch, yn + 500 + ce + a // 2), t.grid)  # NMOS up to 0.50 um
-    wn_max = m1 - a // 2 - ce - yn
-    mids = [m1, m1 + pitch, m1 + 2 * pitch]
-    # the last pad track must keep Cnt.e to the PMOS Activ: that bounds the PMOS width
-    wp_max = p_top - (mids[-1] + a // 2 + ce)
-    wp_max = min(wp_max, p_top - p_bot_min)
-    free = mids[-1] + pitch  # a routing-only track above the pad tracks
-    if free + pitch > p0 + 1 or p0 - diff_half < p_bot_min:
-        raise AssemblyError("the row is too short for the track plan")
-    tracks = (n0, *mids, free, p0, p1)
-    return Grid(hp=hp, l=l, diff_half=diff_half, yn=yn, wn_max=wn_max, p_top=p_top, wp_max=wp_max,
-                tracks=tracks, n_track=0, p_tracks=(5, 6), pad_tracks=(1, 2, 3), split_tracks=(1, 3),
-                cap=t.rule("Gat.c"))
+    lo, hi = yn + diff_half, p_top - diff_half
+    n = (hi - lo) // (a + t.rule("M1.b")) + 1
+    pitch = ((hi - lo) // (n - 1) // t.grid) * t.grid
+    tracks = tuple(lo + k * pitch for k in range(n))
+    n_top, p_bot = yn + wn, p_top - wp
+    if p_bot < p_bot_min:
+        raise ParameterError(f"PMOS width {wp / 1000} um exceeds the row (NW.c, pSD.i)")
+    pad_half = a // 2 + ce  # a poly contact keeps Cnt.e from any Activ
+    n_tr = tuple(k for k, y in enumerate(tracks) if y - diff_half >= yn and y + diff_half <= n_top)
+    p_tr = tuple(k for k, y in enumerate(tracks) if y - diff_half >= p_bot and y + diff_half <= p_top)
+    pads = tuple(k for k, y in enumerate(tracks) if y - pad_half >= n_top and y + pad_half <= p_bot)
+    if not n_tr or not p_tr:
+        raise ParameterError(f"fingers of {wn / 1000}/{wp / 1000} um hold no contact track")
+    pad = a + 2 * t.rule("Cnt.d")
+    if len(pads) < 2 or tracks[pads[-1]] - tracks[pads[0]] < pad + t.rule("Gat.b"):
+        raise ParameterError(f"NMOS {wn / 1000} um and PMOS {wp / 1000} um leave too little room "
+                             "for split-gate poly pads between the rows (Cnt.e, Gat.b)")
+    return Grid(hp=hp, l=l, diff_half=diff_half, yn=yn, p_top=p_top, tracks=tracks, n_tracks=n_tr,
+                p_tracks=p_tr, pad_tracks=pads, cap=t.rule("Gat.c"))
 
 
 # ---- placement --------------------------------------------------------------------------
@@ -210,16 +216,62 @@ class Placement:
         return 2 * len(self.slots) + 1
 
 
-def order_columns(cols: list[Column], tries: int, seed: int) -> list[Placement]:
-    """Greedy chains from random starts; returns distinct placements, fewest breaks first."""
+def _slots(chain: list[Column]) -> list[Column | None]:
+    """Gate slots of a column chain: an empty slot wherever two columns cannot share."""
+    slots: list[Column | None] = [chain[0]]
+    for c in chain[1:]:
+        if not all(_joins(slots[-1], c)):
+            slots.append(None)
+        slots.append(c)
+    return slots
+
+
+def placement_cost(slots: list[Column | None]) -> float:
+    """Width (in gate slots) first, then wiring demand: total and peak net span."""
+    pl = Placement(slots)
+    return 6 * len(slots) + wirelength(pl) + 4 * peak_density(pl)
+
+
+def _anneal(chain: list[Column], rng: random.Random, steps: int) -> list[Column]:
+    cur = [Column(c.n, c.p, c.n_flip, c.p_flip) for c in chain]
+    cost = placement_cost(_slots(cur))
+    best, best_cost = cur[:], cost
+    temp = 8.0
+    for k in range(steps):
+        new = [Column(c.n, c.p, c.n_flip, c.p_flip) for c in cur]
+        move = rng.random()
+        i, j = rng.randrange(len(new)), rng.randrange(len(new))
+        if move < 0.3:
+            new[i], new[j] = new[j], new[i]
+        elif move < 0.55:
+            new.insert(j, new.pop(i))
+        elif move < 0.7:
+            lo, hi = sorted((i, j))
+            new[lo:hi + 1] = [Column(c.n, c.p, not c.n_flip, not c.p_flip) for c in reversed(new[lo:hi + 1])]
+        elif move < 0.85:
+            new[i].n_flip = not new[i].n_flip
+        else:
+            new[i].p_flip = not new[i].p_flip
+        c = placement_cost(_slots(new))
+        if c <= cost or rng.random() < pow(2.718, (cost - c) / temp):
+            cur, cost = new, c
+            if c < best_cost:
+                best, best_cost = [Column(x.n, x.p, x.n_flip, x.p_flip) for x in new], c
+        temp = max(0.2, temp * 0.999)
+    return best
+
+
+def order_columns(cols: list[Column], tries: int, seed: int, anneal_steps: int = 6000,
+                  keep: int = 8) -> list[Placement]:
+    """Greedy diffusion-sharing chains from random starts, the best few then annealed for
+    wiring demand; returns distinct placements, cheapest first."""
     rng = random.Random(seed)
-    found = {}
+    chains = []
     for _ in range(tries):
         pool = cols[:]
         rng.shuffle(pool)
         first = pool.pop()
-        first.n_flip, first.p_flip = rng.random() < 0.5, rng.random() < 0.5
-        chain = [Column(first.n, first.p, first.n_flip, first.p_flip)]
+        chain = [Column(first.n, first.p, rng.random() < 0.5, rng.random() < 0.5)]
         while pool:
             best, best_score = None, None
             for c in pool:
@@ -233,19 +285,19 @@ def order_columns(cols: list[Column], tries: int, seed: int) -> list[Placement]:
                         best, best_score = (c, cand), score
             pool.remove(best[0])
             chain.append(best[1])
-        slots: list[Column | None] = [chain[0]]
-        for c in chain[1:]:
-            if not all(_joins(slots[-1], c)):
-                slots.append(None)
-            slots.append(c)
+        chains.append((placement_cost(_slots(chain)), len(chains), chain))
+    chains.sort(key=lambda x: x[:2])
+    found = {}
+    for _, _, chain in chains[:keep]:
+        slots = _slots(_anneal(chain, rng, anneal_steps))
         key = tuple((c.n.name if c and c.n else "-", c.p.name if c and c.p else "-",
                      c.n_flip if c else 0, c.p_flip if c else 0) for c in slots)
         found[key] = Placement(slots)
-    return sorted(found.values(), key=lambda p: (len(p.slots), wirelength(p)))
+    return sorted(found.values(), key=lambda p: placement_cost(p.slots))
 
 
-def wirelength(pl: Placement) -> int:
-    """Sum over signal nets of the slot span of their terminals: a routing-demand estimate."""
+def _spans(pl: Placement) -> dict[str, tuple[int, int]]:
+    """(first, last) slot of every signal net's device terminals."""
     spans = {}
     for i, col in enumerate(pl.slots):
         if col is None:
@@ -259,7 +311,18 @@ def wirelength(pl: Placement) -> int:
                 if net not in SUPPLIES:
                     lo, hi = spans.get(net, (s, s))
                     spans[net] = (min(lo, s), max(hi, s))
-    return sum(hi - lo for lo, hi in spans.values())
+    return spans
+
+
+def wirelength(pl: Placement) -> int:
+    """Sum over signal nets of their slot span: a routing-demand estimate."""
+    return sum(hi - lo for lo, hi in _spans(pl).values())
+
+
+def peak_density(pl: Placement) -> int:
+    """Most signal nets crossing any one slot."""
+    spans = list(_spans(pl).values())
+    return max((sum(1 for lo, hi in spans if lo <= x < hi) for x in range(pl.n_slots)), default=0)
 
 
 # ---- terminals --------------------------------------------------------------------------
@@ -309,7 +372,7 @@ def terminals(pl: Placement, grid: Grid, devices: list[Device], ports: list[str]
         for net in (d.d, d.s, d.g):
             uses[net] = uses.get(net, 0) + 1
     terms = []
-    pw = _widths(pl, "p")
+    widths = {"n": _widths(pl, "n"), "p": _widths(pl, "p")}
     for (s, row), net in sorted(diff.items()):
         if net in SUPPLIES:
             continue
@@ -318,72 +381,104 @@ def terminals(pl: Placement, grid: Grid, devices: list[Device], ports: list[str]
         local = sum(1 for c in (left_col, right_col) if c and (c.n if row == "n" else c.p))
         if uses.get(net, 0) <= local and net not in ports:
             continue  # internal series node
+        w = widths[row][s]
         if row == "n":
-            options = [(s, grid.n_track)]
+            options = [(s, k) for k in grid.n_tracks if grid.tracks[k] + grid.diff_half <= grid.yn + w]
         else:
-            options = [(s, t) for t in grid.p_tracks
-                       if grid.tracks[t] - grid.diff_half >= grid.p_top - pw[s]]
+            options = [(s, k) for k in grid.p_tracks if grid.tracks[k] - grid.diff_half >= grid.p_top - w]
         terms.append(Terminal(net, options, "diff", (s, row)))
     for i, col in enumerate(pl.slots):
         if col is None:
             continue
         g = 2 * i + 1
+        every = [(g, k) for k in grid.pad_tracks]
         if col.n and col.p and col.n.g == col.p.g:
-            terms.append(Terminal(col.n.g, [(g, t) for t in grid.pad_tracks], "gate", (g, "np")))
+            terms.append(Terminal(col.n.g, every, "gate", (g, "np")))
+        elif col.n and col.p:
+            # split gate: N poly ends on the lowest pad track, P poly on the highest
+            terms.append(Terminal(col.n.g, [(g, grid.pad_tracks[0])], "gate", (g, "n")))
+            terms.append(Terminal(col.p.g, [(g, grid.pad_tracks[-1])], "gate", (g, "p")))
+        elif col.n:
+            terms.append(Terminal(col.n.g, every, "gate", (g, "n")))
         else:
-            if col.n and col.p:
-                terms.append(Terminal(col.n.g, [(g, grid.split_tracks[0])], "gate", (g, "n")))
-                terms.append(Terminal(col.p.g, [(g, grid.split_tracks[1])], "gate", (g, "p")))
-            elif col.n:
-                terms.append(Terminal(col.n.g, [(g, t) for t in grid.pad_tracks], "gate", (g, "n")))
-            else:
-                terms.append(Terminal(col.p.g, [(g, t) for t in grid.pad_tracks], "gate", (g, "p")))
+            terms.append(Terminal(col.p.g, every, "gate", (g, "p")))
     return terms
 
 
 # ---- routing ----------------------------------------------------------------------------
 
 M1, M2 = 0, 1
-COST = {"m1h": 1.0, "m1v": 2.5, "m2": 1.2, "via": 4.0, "reserved": 30.0}
+BASE = {"m1h": 1.0, "m1v": 2.0, "m2": 1.5, "via": 3.0}
+AROUND = tuple((ds, dt) for ds in (-1, 0, 1) for dt in (-1, 0, 1))
+BESIDE = ((-1, 0), (0, 0), (1, 0))
 
 
 @dataclass
 class Routing:
-    occ: list[dict] = field(default_factory=lambda: [{}, {}])  # layer -> {(s, t): net}
-    edges: dict = field(default_factory=dict)  # net -> set of ((s,t,L),(s,t,L))
-    vias: dict = field(default_factory=dict)  # net -> set of (s, t)
+    occ: list = field(default_factory=lambda: [{}, {}])  # layer -> {(s, t): net}
+    edges: dict = field(default_factory=dict)  # net -> {(node, node)} on one layer
+    vias: dict = field(default_factory=dict)  # net -> {(s, t)}
     chosen: dict = field(default_factory=dict)  # id(terminal) -> (s, t)
 
 
 class Router:
-    def __init__(self, n_slots: int, n_tracks: int, fixed: dict[tuple[int, int, int], str]):
+    """Negotiated-congestion (PathFinder) maze router on the cell grid.
+
+    Spacing is kept by neighbourhoods: a Metal1 node excludes other nets from its left and
+    right neighbour (M1.b at half the gate pitch); a Via1 pad excludes them from all eight
+    Metal1 neighbours (its pad is taller than a wire); a Metal2 node from all eight Metal2
+    neighbours (Mn.b). Every net is routed, overlaps are priced, and nets are ripped up and
+    re-routed with rising prices until no node is shared.
+    """
+
+    def __init__(self, n_slots: int, n_tracks: int, fixed: dict):
         self.S, self.T = n_slots, n_tracks
-        self.fixed = fixed  # pre-occupied nodes (supply straps)
+        self.fixed = fixed  # {(s, t, layer): net}, supply straps
 
-    def _free(self, r: Routing, s: int, t: int, layer: int, net: str) -> bool:
-        if not (0 <= s < self.S and 0 <= t < self.T):
-            return False
-        occ = r.occ[layer]
-        if occ.get((s, t), net) != net:
-            return False
-        around = ((-1, 0), (1, 0)) if layer == M1 else \
-            tuple((ds, dt) for ds in (-1, 0, 1) for dt in (-1, 0, 1) if ds or dt)
-        return all(occ.get((s + ds, t + dt), net) == net for ds, dt in around)
+    def _inside(self, s, t):
+        return 0 <= s < self.S and 0 <= t < self.T
 
-    def _neighbours(self, r, node, net):
+    def _others(self, use, s, t, net, around):
+        n = 0
+        for ds, dt in around:
+            for other, k in use.get((s + ds, t + dt), {}).items():
+                if other != net and k:
+                    n += 1
+        return n
+
+    def _conflicts(self, node, net, via_step=False):
         s, t, layer = node
         if layer == M1:
-            steps = [((s + 1, t, M1), COST["m1h"]), ((s - 1, t, M1), COST["m1h"]),
-                     ((s, t + 1, M1), COST["m1v"]), ((s, t - 1, M1), COST["m1v"]),
-                     ((s, t, M2), COST["via"])]
-        else:
-            steps = [((s, t + 1, M2), COST["m2"]), ((s, t - 1, M2), COST["m2"]), ((s, t, M1), COST["via"])]
-        for nxt, c in steps:
-            if self._free(r, *nxt, net):
-                yield nxt, c
+            c = self._others(self.use[M1], s, t, net, BESIDE) + self._others(self.use["via"], s, t, net, AROUND)
+            if via_step:
+                c += self._others(self.use[M1], s, t, net, AROUND) + self._others(self.use[M2], s, t, net, AROUND)
+            return c
+        return self._others(self.use[M2], s, t, net, AROUND)
 
-    def connect(self, r: Routing, net: str, sources: set, targets: set, reserved: set):
-        """Cheapest path from any source node to any target node, or None."""
+    def _blocked(self, node, net, via_step=False):
+        """Whether a node touches another net's supply strap or single-place terminal."""
+        s, t, layer = node
+        if layer == M2:
+            return False
+        around = AROUND if via_step else BESIDE
+        return any(self.hard.get((s + ds, t + dt), net) != net for ds, dt in around)
+
+    def _steps(self, node):
+        s, t, layer = node
+        if layer == M1:
+            yield (s + 1, t, M1), BASE["m1h"], False
+            yield (s - 1, t, M1), BASE["m1h"], False
+            yield (s, t + 1, M1), BASE["m1v"], False
+            yield (s, t - 1, M1), BASE["m1v"], False
+            yield (s, t, M2), BASE["via"], True
+        else:
+            yield (s + 1, t, M2), BASE["m2"], False
+            yield (s - 1, t, M2), BASE["m2"], False
+            yield (s, t + 1, M2), BASE["m2"], False
+            yield (s, t - 1, M2), BASE["m2"], False
+            yield (s, t, M1), BASE["via"], True
+
+    def _path(self, net, sources, targets):
         dist = {n: 0.0 for n in sources}
         heap = [(0.0, n) for n in sources]
         heapq.heapify(heap)
@@ -397,74 +492,128 @@ class Router:
                 while path[-1] in prev:
                     path.append(prev[path[-1]])
                 return path[::-1]
-            for nxt, c in self._neighbours(r, node, net):
-                if (nxt[0], nxt[1]) in reserved and nxt not in targets:
-                    c += COST["reserved"]
-                nd = d + c
-                if nd < dist.get(nxt, 1e18):
-                    dist[nxt] = nd
+            for nxt, base, via in self._steps(node):
+                if not self._inside(nxt[0], nxt[1]) or self._blocked(nxt, net, via):
+                    continue
+                c = base + self.hist.get(nxt, 0.0) + self.pres * self._conflicts(nxt, net, via)
+                if d + c < dist.get(nxt, 1e18):
+                    dist[nxt] = d + c
                     prev[nxt] = node
-                    heapq.heappush(heap, (nd, nxt))
+                    heapq.heappush(heap, (d + c, nxt))
         return None
 
-    def occupy(self, r: Routing, net: str, path: list):
-        for node in path:
-            r.occ[node[2]][(node[0], node[1])] = net
-        for a, b in zip(path, path[1:]):
-            if a[2] != b[2]:
-                r.vias.setdefault(net, set()).add((a[0], a[1]))
-            else:
-                r.edges.setdefault(net, set()).add((a, b))
+    def _add(self, net, nodes, vias, k):
+        for s, t, layer in nodes:
+            u = self.use[layer].setdefault((s, t), {})
+            u[net] = u.get(net, 0) + k
+        for s, t in vias:
+            u = self.use["via"].setdefault((s, t), {})
+            u[net] = u.get(net, 0) + k
 
-    def route(self, terms: list[Terminal], order: list[str]) -> tuple[Routing, str | None]:
-        """Route all nets in `order`; returns the routing and the first net that failed (or None)."""
-        r = Routing()
-        for (s, t, layer), net in self.fixed.items():
-            r.occ[layer][(s, t)] = net
+    def _route_net(self, net, group):
+        """Connect a net's terminals: a tree grown by cheapest paths. Returns (nodes, edges, vias, choice)."""
+        group = sorted(group, key=lambda tm: len(tm.options))
+        first = group[0]
+        tree = {(s, t, M1) for s, t in first.options}
+        nodes, edges, vias, choice = set(), set(), set(), {}
+        if len(group) == 1:
+            best = min(first.options, key=lambda o: self._conflicts((*o, M1), net))
+            return {(*best, M1)}, edges, vias, {id(first): best}
+        rooted = False
+        for tm in group[1:]:
+            targets = {(s, t, M1) for s, t in tm.options}
+            if targets & tree and rooted:
+                hit = next(iter(targets & tree))
+                choice[id(tm)] = hit[:2]
+                continue
+            path = self._path(net, tree, targets)
+            if path is None:
+                return None
+            if not rooted:
+                choice[id(first)] = path[0][:2]
+                tree = {path[0]}
+                rooted = True
+            choice[id(tm)] = path[-1][:2]
+            for a_, b_ in zip(path, path[1:]):
+                if a_[2] != b_[2]:
+                    vias.add(a_[:2])
+                else:
+                    edges.add((a_, b_))
+            tree |= set(path)
+        nodes = set(tree)
+        return nodes, edges, vias, choice
+
+    def route(self, terms: list[Terminal], iterations: int = 40):
+        """Route every net; returns (Routing, None) or (None, the most congested net)."""
         by_net = {}
-        for term in terms:
-            by_net.setdefault(term.net, []).append(term)
-        # single-option terminals are claimed first so no other net takes them
-        for term in terms:
-            if len(term.options) == 1:
-                s, t = term.options[0]
-                if not self._free(r, s, t, M1, term.net):
-                    return r, term.net
-                r.occ[M1][(s, t)] = term.net
-                r.chosen[id(term)] = (s, t)
-        for net in order:
-            group = by_net[net]
-            reserved = {o for other, ts in by_net.items() if other != net and other not in r.edges
-                        for term in ts for o in term.options}
-            start = next((tm for tm in group if id(tm) in r.chosen), None)
-            if start is None:
-                start = group[0]
-                opts = [o for o in start.options if self._free(r, *o, M1, net)]
-                if not opts:
-                    return r, net
-                r.occ[M1][opts[0]] = net
-                r.chosen[id(start)] = opts[0]
-            tree = {(*r.chosen[id(start)], M1)}
-            remaining = [tm for tm in group if tm is not start]
-            while remaining:
-                # the terminal nearest the tree (in slots) next
-                remaining.sort(key=lambda tm: min(abs(o[0] - n[0]) for o in self._opts(r, tm) for n in tree))
-                tm = remaining.pop(0)
-                targets = {(s, t, M1) for s, t in self._opts(r, tm) if self._free(r, s, t, M1, net)}
-                if not targets:
-                    return r, net
-                path = self.connect(r, net, tree, targets, reserved)
-                if path is None:
-                    return r, net
-                self.occupy(r, net, path)
-                r.chosen[id(tm)] = (path[-1][0], path[-1][1])
-                tree |= set(path)
-            r.edges.setdefault(net, set())
-        return r, None
+        for tm in terms:
+            by_net.setdefault(tm.net, []).append(tm)
+        self.use = {M1: {}, M2: {}, "via": {}}
+        self.hist = {}
+        self.pres = 0.5
+        self.trace = []  # shared-node count per iteration, for diagnosis
+        self.hard = {}  # Metal1 nodes no other net may touch
+        for (s, t, layer), net in self.fixed.items():
+            self.use[layer].setdefault((s, t), {})[net] = 1
+            self.hard[(s, t)] = net
+        for tm in terms:  # a terminal with one place to go holds it from the start
+            if len(tm.options) == 1:
+                self.use[M1].setdefault(tm.options[0], {})[tm.net] = 1
+                self.hard[tm.options[0]] = tm.net
+        result = {}
+        order = sorted(by_net, key=lambda n: -len(by_net[n]))
+        worst = order[0]
+        for it in range(iterations):
+            for net in order:
+                if net in result:
+                    nodes, _, vias, _ = result.pop(net)
+                    self._add(net, nodes, vias, -1)
+                r = self._route_net(net, by_net[net])
+                if r is None:
+                    return None, net
+                result[net] = r
+                self._add(net, r[0], r[2], 1)
+            shared = {}
+            for net, (nodes, _, vias, _) in result.items():
+                for node in nodes:
+                    c = self._conflicts(node, net, node[:2] in vias)
+                    if c:
+                        shared[net] = shared.get(net, 0) + c
+                        self.hist[node] = self.hist.get(node, 0.0) + 1.0
+            if not shared:
+                routing = Routing()
+                for (s, t, layer), net in self.fixed.items():
+                    routing.occ[layer][(s, t)] = net
+                for net, (nodes, edges, vias, choice) in result.items():
+                    for s, t, layer in nodes:
+                        routing.occ[layer][(s, t)] = net
+                    routing.edges[net] = edges
+                    routing.vias[net] = vias
+                    routing.chosen.update(choice)
+                return routing, None
+            worst = max(shared, key=shared.get)
+            self.trace.append(sum(shared.values()))
+            self.pres *= 1.6
+        return None, worst
 
-    @staticmethod
-    def _opts(r: Routing, tm: Terminal):
-        return [r.chosen[id(tm)]] if id(tm) in r.chosen else tm.options
+    def free(self, routing: Routing, s: int, t: int, layer: int, net: str) -> bool:
+        """Whether `net` may take node (s, t) in a finished routing (for Metal1 growth)."""
+        if not self._inside(s, t):
+            return False
+        occ = routing.occ[layer]
+        if occ.get((s, t), net) != net:
+            return False
+        if any(occ.get((s + ds, t), net) != net for ds in (-1, 1)):
+            return False
+        return not any(routing.occ[M1].get((s + ds, t + dt), net) != net
+                       for ds, dt in AROUND if (s + ds, t + dt) in
+                       {v for n, vs in routing.vias.items() if n != net for v in vs})
+
+    def occupy(self, routing: Routing, net: str, path: list) -> None:
+        for s, t, layer in path:
+            routing.occ[layer][(s, t)] = net
+        for a_, b_ in zip(path, path[1:]):
+            routing.edges.setdefault(net, set()).add((a_, b_))
 
 
 # ---- the assembled cell ---------------------------------------------------------------
@@ -493,10 +642,9 @@ def _supply_straps(pl: Placement, grid: Grid) -> tuple[dict, list]:
         if (row == "n") != (net == "VSS"):
             raise AssemblyError(f"{net} on the {row.upper()} row at slot {s}: not a rail this row reaches")
         if row == "n":
-            fixed[(s, grid.n_track, M1)] = net
+            fixed[(s, grid.n_tracks[0], M1)] = net
         else:
-            for t in grid.p_tracks[1:]:
-                fixed[(s, t, M1)] = net
+            fixed[(s, grid.p_tracks[-1], M1)] = net
         taps.append((s, row, net))
     return fixed, taps
 
@@ -509,36 +657,28 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
     lengths = {d.l for d in devices}
     if len(lengths) != 1:
         raise ParameterError(f"{cell}: devices of several gate lengths {sorted(lengths)}; one per cell")
-    grid = make_grid(lengths.pop())
-    for d in devices:
-        limit = grid.wn_max if d.kind == "nmos" else grid.wp_max
-        if d.w > limit:
-            raise ParameterError(f"{cell}: {d.name} w={d.w / 1000} um exceeds the {d.kind} band "
-                                 f"({limit / 1000} um per finger); use more fingers (ng)")
+    wn = max(d.w for d in devices if d.kind == "nmos")
+    wp = max(d.w for d in devices if d.kind == "pmos")
+    grid = make_grid(lengths.pop(), wn, wp)
     cols = pair_columns(devices)
     errors = []
     for pl in order_columns(cols, tries, seed)[:max_attempts]:
         terms = terminals(pl, grid, devices, ports)
         fixed, taps = _supply_straps(pl, grid)
         router = Router(pl.n_slots, len(grid.tracks), fixed)
-        nets = sorted({t.net for t in terms}, key=lambda n: -len([t for t in terms if t.net == n]))
-        for attempt in range(12):
-            routing, failed = router.route(terms, nets)
-            if failed is None:
-                missing = [p for p in ports if p not in SUPPLIES and p not in routing.edges]
-                if missing:
-                    raise AssemblyError(f"{cell}: ports {missing} touch no device")
-                t = tech()
-                span = (pl.n_slots - 1) * grid.hp + 2 * grid.hp
-                sites = -(-span // t.template.site_width)
-                width = sites * t.template.site_width
-                x0 = ((width - (pl.n_slots - 1) * grid.hp) // 2 // t.grid) * t.grid
-                asm = Assembly(grid, pl, terms, routing, x0, width, fixed, taps)
-                if grow_small_m1(asm, router):
-                    return asm
-                failed = small_m1(asm)[0][0]
-            nets.remove(failed)
-            nets.insert(0, failed)
+        routing, failed = router.route(terms)
+        if failed is None:
+            missing = [p for p in ports if p not in SUPPLIES and p not in routing.edges]
+            if missing:
+                raise AssemblyError(f"{cell}: ports {missing} touch no device")
+            t = tech()
+            span = (pl.n_slots - 1) * grid.hp + 2 * grid.hp
+            width = -(-span // t.template.site_width) * t.template.site_width
+            x0 = ((width - (pl.n_slots - 1) * grid.hp) // 2 // t.grid) * t.grid
+            asm = Assembly(grid, pl, terms, routing, x0, width, fixed, taps)
+            if grow_small_m1(asm, router):
+                return asm
+            failed = small_m1(asm)[0][0]
         errors.append(failed)
     raise AssemblyError(f"{cell}: no routable placement (last failing nets: {errors[-5:]})")
 
@@ -577,34 +717,42 @@ def m1_boxes(asm: Assembly, net: str) -> list[kdb.Box]:
     return boxes
 
 
-def m2_boxes(asm: Assembly, net: str) -> list[kdb.Box]:
-    """Metal2 of one net, each vertical run stretched to the area rule Mn.d."""
+def m2_region(asm: Assembly, net: str) -> kdb.Region:
+    """Metal2 of one net: wires with via endcaps (M2.c1), each piece stretched along its
+    run to the area rule Mn.d."""
     t = tech()
     w = t.rule("Mn.a")
-    half_pad = t.rule("V1.a") // 2 + um(M2_C1_ENDCAP_UM)
+    reach = t.rule("V1.a") // 2 + um(M2_C1_ENDCAP_UM)
     g = asm.grid
-    nodes = {(s, tr) for (s, tr), n in asm.routing.occ[M2].items() if n == net}
-    runs = []
-    for s in sorted({s for s, _ in nodes}):
-        trs = sorted(tr for ss, tr in nodes if ss == s)
-        start = prev = trs[0]
-        for tr in trs[1:] + [None]:
-            if tr is not None and tr == prev + 1:
-                prev = tr
-                continue
-            runs.append((s, start, prev))
-            if tr is not None:
-                start = prev = tr
-    boxes = []
-    min_len = snap_up(int(-(-t.rule_um("Mn.d") * 1e6 // w)), 2 * t.grid)
-    for s, t0, t1 in runs:
-        x = asm.x(s)
-        y0, y1 = g.tracks[t0] - half_pad, g.tracks[t1] + half_pad
-        if y1 - y0 < min_len:
-            grow = (min_len - (y1 - y0) + 1) // 2
-            y0, y1 = y0 - grow, y1 + grow
-        boxes.append(kdb.Box(x - w // 2, y0, x + w // 2, y1))
-    return boxes
+    region = kdb.Region()
+    for p, q in asm.routing.edges.get(net, ()):
+        if p[2] != M2:
+            continue
+        x1, x2 = sorted((asm.x(p[0]), asm.x(q[0])))
+        y1, y2 = sorted((g.tracks[p[1]], g.tracks[q[1]]))
+        if y1 == y2:
+            region.insert(kdb.Box(x1 - reach, y1 - w // 2, x2 + reach, y1 + w // 2))
+        else:
+            region.insert(kdb.Box(x1 - w // 2, y1 - reach, x1 + w // 2, y2 + reach))
+    for s_, tr in asm.routing.vias.get(net, ()):
+        x, y = asm.x(s_), g.tracks[tr]
+        region.insert(kdb.Box(x - w // 2, y - reach, x + w // 2, y + reach))
+    limit = t.rule_um("Mn.d") * 1e6
+    out = kdb.Region()
+    for poly in region.merged().each():
+        out.insert(poly)
+        missing = limit - poly.area()
+        if missing <= 0:
+            continue
+        bb, c = poly.bbox(), poly.bbox().center()
+        # stretch along the piece's longer side, both ways, until the area rule holds
+        if bb.height() >= bb.width():
+            grow = snap_up(int(-(-missing // w)) // 2 + 1, t.grid)
+            out.insert(kdb.Box(c.x - w // 2, bb.bottom - grow, c.x + w // 2, bb.top + grow))
+        else:
+            grow = snap_up(int(-(-missing // w)) // 2 + 1, t.grid)
+            out.insert(kdb.Box(bb.left - grow, c.y - w // 2, bb.right + grow, c.y + w // 2))
+    return out.merged()
 
 
 def small_m1(asm: Assembly) -> list[tuple[str, kdb.Polygon]]:
@@ -622,7 +770,8 @@ def small_m1(asm: Assembly) -> list[tuple[str, kdb.Polygon]]:
 
 
 def grow_small_m1(asm: Assembly, router: Router) -> bool:
-    """Lengthen each too-small Metal1 piece along its track into free nodes; False if stuck."""
+    """Lengthen each too-small Metal1 piece into free neighbouring nodes (along its track
+    first, then across); False if a piece cannot grow to the area rule M1.d."""
     for _ in range(64):
         small = small_m1(asm)
         if not small:
@@ -632,15 +781,22 @@ def grow_small_m1(asm: Assembly, router: Router) -> bool:
         nodes = [(s, tr) for (s, tr), n in asm.routing.occ[M1].items()
                  if n == net and box.contains(kdb.Point(asm.x(s), asm.grid.tracks[tr]))]
         grown = False
-        for (s, tr), ds in itertools.product(nodes, (1, -1)):
-            nxt = (s + ds, tr)
-            if router._free(asm.routing, *nxt, M1, net) and asm.routing.occ[M1].get(nxt) is None:
+        for (s, tr), (ds, dt) in itertools.product(nodes, ((1, 0), (-1, 0), (0, 1), (0, -1))):
+            nxt = (s + ds, tr + dt)
+            if router.free(asm.routing, *nxt, M1, net) and asm.routing.occ[M1].get(nxt) is None:
                 router.occupy(asm.routing, net, [(s, tr, M1), (*nxt, M1)])
                 grown = True
                 break
         if not grown:
             return False
     return False
+
+
+def close_notches(region: kdb.Region, space: int) -> kdb.Region:
+    """Fill gaps narrower than `space` between pieces of one net (a DRC space rule does not
+    know nets); other nets keep `space` from every piece, so they stay clear of the fill."""
+    half = space // 2
+    return region.merged().sized(half).sized(-half)
 
 
 def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
@@ -691,25 +847,24 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
         x, y = asm.x(s), g.tracks[tr]
         canvas.box("Cont", x - a // 2, y - a // 2, x + a // 2, y + a // 2)
     # supply diffusion straight to its rail
-    e1 = t.rule("M1.c1")
     for s, row, net in asm.supply_taps:
         x = asm.x(s)
-        y = g.tracks[g.n_track] if row == "n" else g.tracks[g.p_tracks[-1]]
+        y = g.tracks[g.n_tracks[0]] if row == "n" else g.tracks[g.p_tracks[-1]]
         canvas.box("Cont", x - a // 2, y - a // 2, x + a // 2, y + a // 2)
+        # end caps (M1.c1) sideways, as on every contact node; the strap runs to the rail
+        e1 = t.rule("M1.c1")
+        canvas.box("Metal1", x - a // 2 - e1, y - a // 2, x + a // 2 + e1, y + a // 2)
         if row == "n":
-            canvas.box("Metal1", x - a // 2, 0, x + a // 2, y + a // 2 + e1)
+            canvas.box("Metal1", x - a // 2, 0, x + a // 2, y + a // 2)
         else:
-            canvas.box("Metal1", x - a // 2, y - a // 2 - e1, x + a // 2, tp.row_height)
+            canvas.box("Metal1", x - a // 2, y - a // 2, x + a // 2, tp.row_height)
     # routed metal
     v = t.rule("V1.a")
     for net in sorted(asm.routing.edges):
-        m1 = kdb.Region()
-        for b in m1_boxes(asm, net):
-            m1.insert(b)
-        m1.merge()
+        boxes = m1_boxes(asm, net)
+        m1 = close_notches(kdb.Region(boxes), t.rule("M1.b"))
         canvas.region("Metal1", m1)
-        for b in m2_boxes(asm, net):
-            canvas.box("Metal2", b.left, b.bottom, b.right, b.top)
+        canvas.region("Metal2", close_notches(m2_region(asm, net), t.rule("Mn.b")))
         for s, tr in sorted(asm.routing.vias.get(net, ())):
             x, y = asm.x(s), g.tracks[tr]
             canvas.box("Via1", x - v // 2, y - v // 2, x + v // 2, y + v // 2)
@@ -717,6 +872,6 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
             # the whole Metal1 of a port net is its pin, labelled on its largest piece
             for poly in m1.each():
                 canvas.cell.shapes(canvas.layer("Metal1.pin")).insert(poly)
-            biggest = max(m1.each(), key=lambda p: p.area()).bbox()
-            c = biggest.center()
+            # label inside the metal: the centre of the net's longest wire or pad
+            c = max(boxes, key=lambda b: (b.width() * b.height(), b.left, b.bottom)).center()
             canvas.text("Metal1.text", net, c.x, c.y)

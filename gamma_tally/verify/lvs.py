@@ -110,8 +110,11 @@ def run_lvs(gds, cell, netlist, run_dir):
     # the runner names its outputs after the layout file, not the top cell
     base = os.path.splitext(os.path.basename(gds))[0]
     lvsdb = os.path.join(run_dir, f"{base}.lvsdb")
-    if os.path.exists(lvsdb):
-        os.remove(lvsdb)               # never judge a stale database
+    # never judge a stale database; and the runner's summary quotes errors from every log
+    # it finds in run_dir, so an earlier run's "Netlists don't match" must not remain
+    for name in os.listdir(run_dir):
+        if name == f"{base}.lvsdb" or name.endswith(".log"):
+            os.remove(os.path.join(run_dir, name))
     cmd = [python_exe(), kit_tool("lvs", "run_lvs.py"), f"--layout={os.path.abspath(gds)}",
            f"--netlist={os.path.abspath(netlist)}", f"--topcell={cell}",
            f"--run_dir={os.path.abspath(run_dir)}"]
