@@ -1,0 +1,69 @@
+# gt_tffr_1 — toggle flip-flop, async active-low reset
+
+Pins: `CLK RESET_B T` in, `Q` out, `VDD VSS` (schematic port order).
+Function: `RESET_B=0` -> `Q=0` (asynchronous, either clock phase, and Q stays 0 after
+release until the next rising edge); otherwise on CLK rising `Q <= Q ^ T`.
+
+## Circuit (30 transistors, 15 N + 15 P, all l = 0.13 um, single finger)
+
+Source of the device list: `gamma_tally/counters.py` (`tffr`); the schematic
+`gt_tffr_1.sch` is the reference view. Node names below are the schematic's.
+
+| block | devices | sizes W (um) N/P |
+|---|---|---|
+| clock: `cn = !CLK`, `cp = !cn` | 2 inverters, 4T | 0.42 / 0.62 |
+| XOR on the flop's own nodes: `x = T ? s1 : s2` (`s1 = !Q`, `s2 = Q`) | NMOS gate T (x-s1), PMOS gate T (x-s2), TG passing T while Q=0 (gates s1/s2): 4T, no T inverter | 0.30 / 0.42 |
+| master input TG (on while CLK low) | 2T | 0.30 / 0.42 |
+| master forward `m2 = NAND(m1, RESET_B)` | 4T | 0.30 / 0.42 |
+| master keeper, clocked inverter `m2 -> m1` (on while CLK high) | 4T | 0.30 / 0.42 |
+| slave TG `m2 -> s1` (on while CLK high) | 2T | 0.30 / 0.42 |
+| slave forward `s2 = !s1` | 2T | 0.30 / 0.42 |
+| slave keeper `s2 -> s1` (on while CLK low) with reset: PMOS gate RESET_B pulls s1 high in parallel, NMOS gate RESET_B in series | 6T | 0.30 / 0.42 |
+| output buffer `Q = !s1` | 2T | 0.74 / 1.12 (kit _1 output stage) |
+
+Why the XOR needs no T inverter: when T=1 the NMOS connects x to s1 (= !Q), when T=0 the
+PMOS connects x to s2 (= Q). Each alone passes one level weakly; the TG controlled by the
+slave (on while Q=0) passes T itself, which equals the wanted value exactly when Q=0, so
+every combination is full swing: Q=1,T=1: NMOS passes 0; Q=1,T=0: PMOS passes 1; Q=0: TG
+passes T. No path ever connects two opposite levels (checked case by case), so there is no
+ratioed fight; T only sees two gates and one TG (it is pass data while Q=0).
+
+Reset: no ratioed fight either: the master NAND forces m2=1 and the slave pull-up forces
+s1=1, which is also what the slave TG passes from m2 while CLK is high.
+
+Risks checked in the bench (all corners): reset asserted during CLK high and released
+during CLK high two cycles later (Q stays 0 until the next edge), reset asserted and
+released during CLK low, T=0 holds, runs of toggles. Charge sharing at CLK fall (the
+master TG opens onto x, which hangs on s1/s2 while the slave keeper turns on): s1 is also
+held through the closing slave TG by m2 at the same level; the bench's 20-edge sequence
+passes at all corners including fast/-40 C with 0.0966 ns clock slew.
+
+Kit reference: `sg13g2_dfrbpq_1` + `sg13g2_xor2_1` = 42 transistors (D = Q ^ T).
+
+## Measured (schematic, no parasitics; clock/data slew 0.0966 ns, 10 fF on Q)
+
+Bench: `python3 cells/gt_tffr_1/bench/bench.py --char` (ngspice 45, kit models; the kit
+pair is simulated from the kit CDL at run time). Setup/hold: smallest data-to-clock offset
+at which the new (setup) / old (hold) value is captured with clock-to-Q pushed out by at
+most 10 % and, when Q must not change, no excursion past mid-rail. Scenario names: pin,
+r/f = rising/falling data, Q0/Q1 = Q before the edge. Energy from VDD per 4 ns cycle,
+T=1 (toggle every cycle) and T=0 (clock only).
+
+| quantity | typ cell | typ kit | slow cell | slow kit |
+|---|---|---|---|---|
+| tcq_rise | 304 ps | 222 ps | 478 ps | 328 ps |
+| tcq_fall | 285 ps | 210 ps | 436 ps | 314 ps |
+| setup_Tr_Q0 | 71 ps | 211 ps | 123 ps | 344 ps |
+| hold_Tr_Q0 | -55 ps | -188 ps | -97 ps | -300 ps |
+| setup_Tr_Q1 | 148 ps | 162 ps | 260 ps | 267 ps |
+| hold_Tr_Q1 | -136 ps | -139 ps | -237 ps | -223 ps |
+| setup_Tf_Q0 | 39 ps | 141 ps | 57 ps | 221 ps |
+| hold_Tf_Q0 | -31 ps | -108 ps | -48 ps | -164 ps |
+| setup_Tf_Q1 | 67 ps | 144 ps | 106 ps | 228 ps |
+| hold_Tf_Q1 | -52 ps | -118 ps | -80 ps | -184 ps |
+| reset_to_q | 206 ps | 268 ps | 291 ps | 412 ps |
+| e_toggle | 31.8 fJ | 60.7 fJ | 25.4 fJ | 48.5 fJ |
+| e_idle | 11.6 fJ | 19.0 fJ | 9.2 fJ | 15.2 fJ |
+| leak | 193 pA | 493 pA | 1271 pA | 2667 pA |
+
+(fast corner: function verified; timing table to follow.)
