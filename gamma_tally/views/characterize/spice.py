@@ -1,0 +1,171 @@
+"""ngspice decks of many independent copies of one cell, run in batch mode.
+
+A deck holds N instances of the extracted subcircuit, each with its own input sources,
+output loads and supply source (so its supply current, hence its energy, is its own).
+Every waveform is piecewise linear: an event is (time of the 50 % crossing, new level,
+20-80 % slew). The edge has a smooth (tanh) shape, sampled at 11 points, whose 20-80 %
+time is the slew: its tails reach the rails more slowly than a linear ramp, as a real
+driver's do; the accuracy anchor showed a linear ramp 5-10 % fast at mid slews against
+the kit's Liberty (docs/accuracy.md). CHAR_WAVE=linear selects the linear ramp.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import Corner, kit_path
+
+
+class SimError(RuntimeError):
+    pass
+
+
+# Simulator time step (ns): ngspice's maximum internal step is min(step, span/50); the
+# accuracy anchor (docs/accuracy.md) measured the error it costs. Override: CHAR_TSTEP_PS.
+def tstep_ns() -> float:
+    return float(os.environ.get("CHAR_TSTEP_PS", "10")) / 1000
+
+
+# Largest internal step (ns): away from edges the truncation-error control lengthens the
+# step up to this. Override: CHAR_TMAX_PS.
+def tmax_ns() -> float:
+    return float(os.environ.get("CHAR_TMAX_PS", "10")) / 1000
+
+
+@dataclass
+class Instance:
+    """One copy of the cell: input events, output loads, optional pull resistors."""
+    init: dict[str, int]                         # input pin -> level at t=0
+    events: list[tuple[float, str, int, float]] = field(default_factory=list)  # (t50 ns, pin, level, slew ns)
+    loads: dict[str, float] = field(default_factory=dict)   # output -> pF
+    pulls: dict[str, tuple[float, int]] = field(default_factory=dict)  # output -> (kohm, rail level)
+
+    def add(self, t: float, pin: str, level: int, slew: float):
+        self.events.append((t, pin, level, slew))
+
+
+def ramp(slew: float, lo: float, hi: float) -> float:
+    """Full length of an edge of 20-80 % slew `slew` (ns)."""
+    shp = shape(lo, hi)
+    return (shp[-1][0] - shp[0][0]) * slew
+
+
+def shape(lo: float, hi: float):
+    """Normalised edge [(time in units of the 20-80 % slew, relative to the 50 % point, fraction)]."""
+    kind = os.environ.get("CHAR_WAVE", "tanh")
+    if kind == "linear":
+        r = 1 / (hi - lo)
+        return [(-r / 2, 0.0), (r / 2, 1.0)]
+    if kind == "tanh":
+        import math
+        k = 2 * math.atanh(hi - lo)          # 20-80 % in units of tau
+        # tanh edge between 2 % and 98 %, closed by straight segments to the rails
+        fr = [0.02, 0.08, 0.2, 0.35, 0.5, 0.65, 0.8, 0.92, 0.98]
+        pts = [(math.atanh(2 * f - 1) / k, f) for f in fr]
+        end = pts[-1][0] + (pts[-1][0] - pts[-2][0]) * 0.02 / (0.98 - 0.92)
+        return [(-end, 0.0)] + pts + [(end, 1.0)]
+    raise SimError(f"CHAR_WAVE={kind!r}")
+
+
+def _pwl(inst: Instance, pin: str, vdd: float, lo: float, hi: float) -> str:
+    """Superposition of the pin's edges: overlapping edges (a pulse narrower than its
+    ramps) give the runt pulse a real driver would."""
+    shp = shape(lo, hi)
+    level = inst.init[pin]
+    edges = []
+    for t, p, lv, slew in sorted(e for e in inst.events if e[1] == pin):
+        if lv != level:
+            edges.append((t, lv - level, slew))
+            level = lv
+
+    def frac(x):
+        if x <= shp[0][0]:
+            return 0.0
+        for (x0, f0), (x1, f1) in zip(shp, shp[1:]):
+            if x <= x1:
+                return f0 + (f1 - f0) * (x - x0) / (x1 - x0)
+        return 1.0
+
+    times = sorted({0.0} | {round(t + x * s, 7) for t, _, s in edges for x, _ in shp})
+    times = [t for t in times if t >= 0.0]
+    pts = []
+    for t in times:
+        v = inst.init[pin] + sum(d * frac((t - te) / s) for te, d, s in edges)
+        pts.append((t, min(max(v, 0.0), 1.0) * vdd))
+    return " ".join(f"{t:.6f}n {v:.6g}" for t, v in pts)
+
+
+def node(k: int, pin: str) -> str:
+    return f"n{k}_{pin.lower()}"
+
+
+def build_deck(netlist: Path, cell: str, ports: list[str], supplies: dict[str, str], corner: Corner,
+               insts: list[Instance], tstop: float, meas: list[str], lo: float, hi: float) -> str:
+    """supplies: port -> 'power' | 'ground'. Measurements are ngspice `meas tran` lines."""
+    v = corner.vdd
+    out = [f"* {cell} characterization deck, corner {corner.name}",
+           f".lib cornerMOSlv.lib {corner.models}",
+           f".include {netlist}",
+           f".temp {corner.temp:g}",
+           ".option noinit"]
+    for k, inst in enumerate(insts):
+        conns = []
+        for p in ports:
+            kind = supplies.get(p)
+            if kind == "power":
+                conns.append(f"{node(k, 'vdd')}")
+            elif kind == "ground":
+                conns.append(f"{node(k, 'vss')}")
+            else:
+                conns.append(node(k, p))
+        out.append(f"Vdd{k} {node(k, 'vdd')} 0 {v:.6g}")
+        out.append(f"Vss{k} {node(k, 'vss')} 0 0")
+        out.append(f"X{k} {' '.join(conns)} {cell}")
+        for p in inst.init:
+            out.append(f"V{p.lower()}{k} {node(k, p)} 0 PWL({_pwl(inst, p, v, lo, hi)})")
+        for p, c in inst.loads.items():
+            out.append(f"Cl{p.lower()}{k} {node(k, p)} 0 {c:.6g}p")
+        for p, (r, lv) in inst.pulls.items():
+            out.append(f"Rp{p.lower()}{k} {node(k, p)} {'npullhi' if lv else '0'} {r:.6g}k")
+    if any(i.pulls for i in insts):
+        out.append(f"Vpullhi npullhi 0 {v:.6g}")   # pulls draw from their own source, not the cell's
+    out.append(".control")
+    out.append(f"tran {tstep_ns():.6g}n {tstop:.6f}n 0 {tmax_ns():.6g}n")
+    out += meas
+    out += [".endc", ".end", ""]
+    return "\n".join(out)
+
+
+_MEAS = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
+
+
+def run(deck: str, name: str = "deck") -> dict[str, float]:
+    """Run a deck with ngspice -b; {measurement name: value}. Failed measurements are absent."""
+    init = kit_path("libs.tech", "ngspice", ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with tempfile.TemporaryDirectory(prefix="char_") as tmp:
+        shutil.copy(init, Path(tmp, ".spiceinit"))
+        with open(Path(tmp, ".spiceinit"), "a") as f:
+            f.write("\nset num_threads=1\n")   # one process per core: no threads inside
+        Path(tmp, f"{name}.sp").write_text(deck)
+        try:
+            proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp, capture_output=True,
+                                  text=True, env=env, timeout=1800)
+        except FileNotFoundError:
+            raise SimError("ngspice is not on PATH") from None
+        log = proc.stdout + proc.stderr
+        if os.environ.get("CHAR_KEEP"):
+            keep = Path(os.environ["CHAR_KEEP"])
+            keep.mkdir(parents=True, exist_ok=True)
+            (keep / f"{name}.sp").write_text(deck)
+            (keep / f"{name}.log").write_text(log)
+    if proc.returncode != 0 or re.search(r"^\s*(Error|fatal)", log, re.M | re.I) and "tran" not in log:
+        raise SimError(f"ngspice failed on {name} (exit {proc.returncode}):\n{log[-3000:]}")
+    if re.search(r"Transient solution failed|timestep too small", log, re.I):
+        raise SimError(f"ngspice: transient did not converge in {name}:\n{log[-3000:]}")
+    return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log)}
