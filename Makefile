@@ -62,3 +62,20 @@ verilog-check:
 	$(PY) -m gamma_tally.views.verilog --check
 funcheck: $(GDS)
 	$(PY) -m gamma_tally.views.funcheck --gds-dir build/gds $(CELLS)
+
+# Characterization (issue 3 items 2-4, 8): extraction of every cell with a liberty section,
+# one Liberty per corner in library/ (committed; `make test` regenerates and compares),
+# the accuracy anchor on kit cells (docs/accuracy.md) and the benchmark. JOBS=N workers.
+PEX := $(CELLS:%=build/pex/%_pex.spice)
+CHAR_SOURCES := $(wildcard gamma_tally/views/characterize/*.py)
+.PHONY: pex liberty anchor bench-char
+pex: $(PEX)
+build/pex/%_pex.spice: build/gds/%.gds gamma_tally/views/extract.py
+	$(PY) -m gamma_tally.views.characterize.pex $* --out build/pex
+liberty: $(PEX) $(CHAR_SOURCES)
+	$(PY) -m gamma_tally.views.characterize --out library
+anchor:
+	$(PY) -m gamma_tally.views.characterize.anchor --out docs/accuracy.md
+bench-char: $(PEX)
+	$(PY) -m gamma_tally.views.characterize.bench
+test: $(PEX)
