@@ -1,0 +1,183 @@
+"""Characterization: the committed Liberty files regenerate byte for byte from fresh
+layouts, OpenSTA and Yosys read them cleanly, one arc per cell re-simulates within 10 %,
+and the model finds the arcs of sequential and tri-state cells; planted faults fail."""
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gamma_tally.build import CELLS_DIR, REPO
+from gamma_tally.views.characterize import engine, resim
+from gamma_tally.views.characterize.__main__ import load_cells, write_libraries
+from gamma_tally.views.characterize.engine import CellRef
+from gamma_tally.views.characterize.kit import CORNERS, grids
+from gamma_tally.views.characterize.logic import Expr, SpecError
+from gamma_tally.views.characterize.spec import parse
+from gamma_tally.views.extract import extract
+
+LIBS = {c: REPO / "library" / f"gamma_tally_{CORNERS[c].tag}.lib" for c in ("typ", "slow")}
+CASES = REPO / "tests" / "cases" / "anchor"
+
+
+def liberty_cells():
+    return sorted(json.loads(p.read_text())["name"] for p in CELLS_DIR.glob("*/definition.json")
+                  if "liberty" in json.loads(p.read_text()))
+
+
+@pytest.fixture(scope="module")
+def fresh(lib_gds, tmp_path_factory):
+    """Every cell with a liberty section extracted afresh and characterized at typ and slow."""
+    tmp = tmp_path_factory.mktemp("char")
+    gds_dir = next(iter(lib_gds.values())).parent
+    for n in liberty_cells():
+        filler = json.loads((CELLS_DIR / n / "definition.json").read_text())["liberty"].get("filler", False)
+        extract(lib_gds[n], n, tmp / "pex", expect_devices=not filler)
+    cells = load_cells([], CELLS_DIR, tmp / "pex", gds_dir)
+    paths = write_libraries(cells, ["typ", "slow"], tmp / "lib")
+    return cells, {p.name: p for p in paths}
+
+
+# ---------------------------------------------------------------- committed files
+
+def test_regenerated_equals_committed(fresh):
+    _, paths = fresh
+    for c, lib in LIBS.items():
+        assert lib.is_file(), f"{lib} is not committed (run make liberty)"
+        assert paths[lib.name].read_text() == lib.read_text(), f"{lib} differs from a fresh run (run make liberty)"
+
+
+def _sta(path):
+    script = path.parent / f"{path.stem}_read.tcl"
+    script.write_text(f"read_liberty {path}\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       capture_output=True, text=True, timeout=120)
+    return p.returncode, (p.stdout + p.stderr).strip()
+
+
+def _yosys(path):
+    p = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                       timeout=120, env=dict(os.environ, TMPDIR="/tmp"))
+    return p.returncode, (p.stdout + p.stderr).strip()
+
+
+@pytest.mark.parametrize("corner", sorted(LIBS))
+def test_opensta_and_yosys_read_cleanly(corner, tmp_path):
+    lib = tmp_path / LIBS[corner].name
+    shutil.copy(LIBS[corner], lib)
+    assert _sta(lib) == (0, "")
+    assert _yosys(lib) == (0, "")
+
+
+def test_read_check_catches_a_broken_liberty(tmp_path):
+    lib = tmp_path / "broken.lib"
+    lib.write_text(LIBS["typ"].read_text().replace("timing_type : combinational;", "timing_type : combinational", 1))
+    rc, out = _sta(lib)
+    assert rc != 0 or out, "OpenSTA accepted a Liberty with a missing ';'"
+    rc, out = _yosys(lib)
+    assert rc != 0 or out
+
+
+def test_library_holds_every_cell_and_kit_grids():
+    for c, lib in LIBS.items():
+        text = lib.read_text()
+        g = grids(c)
+        for n in liberty_cells():
+            assert f"cell ({n})" in text
+        assert 'index_1 ("' + ", ".join(f"{x:g}" for x in g.slew) + '")' in text
+        assert 'index_2 ("' + ", ".join(f"{x:g}" for x in g.load) + '")' in text
+        assert "is_filler_cell : true;" in text
+
+
+# ---------------------------------------------------------------- re-simulation
+
+@pytest.fixture(scope="module")
+def typ_refs(fresh):
+    cells, _ = fresh
+    return {n: CellRef(n, text, str(net), "typ") for n, text, net, _ in cells}
+
+
+def test_one_arc_per_cell_resimulates_within_10_percent(typ_refs):
+    assert resim.check(LIBS["typ"].read_text(), typ_refs) == []
+
+
+def test_resimulation_catches_a_scaled_table(typ_refs):
+    text = LIBS["typ"].read_text()
+    start = text.index("cell_rise (", text.index("cell (gt_ckbuf_4)"))
+    end = text.index(");", start)
+    head, vals = text[start:end].split("values", 1)
+    vals = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group(0)) * 1.5:.5f}", vals)
+    bad = text[:start] + head + "values" + vals + text[end:]
+    problems = resim.check(bad, typ_refs)
+    assert problems and all("gt_ckbuf_4" in p and "cell_rise" in p for p in problems)
+
+
+# ---------------------------------------------------------------- model and schema
+
+def _flop(next_state="T^IQ"):
+    return {"name": "x", "pins": {"CLK": "input", "T": "input", "RESET_B": "input", "Q": "output",
+                                  "VDD": "power", "VSS": "ground"},
+            "liberty": {"pins": {"CLK": {"direction": "input"}, "T": {"direction": "input"},
+                                 "RESET_B": {"direction": "input"},
+                                 "Q": {"direction": "output", "function": "IQ"}},
+                        "ff": {"clocked_on": "CLK", "next_state": next_state, "clear": "!RESET_B"}}}
+
+
+def test_toggle_flop_arcs_and_constraints_found():
+    spec = parse(_flop())
+    arcs = {(a.rel, a.out, a.ttype) for a in engine.arcs(spec)}
+    assert arcs == {("CLK", "Q", "rising_edge"), ("RESET_B", "Q", "clear")}
+    kinds = {(c.kind, c.pin, c.direction) for c in engine.checks(spec)}
+    assert {("setup", "T", "rise"), ("setup", "T", "fall"), ("hold", "T", "rise"), ("hold", "T", "fall"),
+            ("recovery", "RESET_B", "rise"), ("removal", "RESET_B", "rise"),
+            ("mpw", "CLK", "rise"), ("mpw", "CLK", "fall"), ("mpw", "RESET_B", "fall")} == kinds
+    assert spec.is_clock("CLK") and not spec.is_clock("T")
+
+
+def test_count_shift_flop_with_carry_output():
+    d = _flop("(MODE&SI)|(!MODE&(T^IQ))")
+    d["liberty"]["pins"].update({"MODE": {"direction": "input"}, "SI": {"direction": "input"},
+                                 "CO": {"direction": "output", "function": "T&IQ"}})
+    spec = parse(d)
+    arcs = {(a.rel, a.out, a.ttype, a.sense) for a in engine.arcs(spec)}
+    assert ("T", "CO", "combinational", "positive_unate") in arcs
+    assert ("CLK", "CO", "rising_edge", "non_unate") in arcs
+    assert {c.pin for c in engine.checks(spec) if c.kind == "setup"} == {"T", "MODE", "SI"}
+
+
+def test_tristate_and_latch_arcs():
+    spec = parse(json.loads((CASES / "sg13g2_ebufn_2.json").read_text()))
+    tt = {(a.rel, a.ttype, a.sense) for a in engine.arcs(spec)}
+    assert tt == {("A", "combinational", "positive_unate"), ("TE_B", "three_state_enable", "negative_unate"),
+                  ("TE_B", "three_state_disable", "positive_unate")}
+    spec = parse(json.loads((CASES / "sg13g2_dlhq_1.json").read_text()))
+    assert {(c.kind, c.timing_type) for c in engine.checks(spec)} >= {("setup", "setup_falling"),
+                                                                       ("hold", "hold_falling")}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda d: d["liberty"].pop("pins"), "liberty.pins is empty"),
+    (lambda d: d["liberty"]["pins"]["Q"].pop("function"), "output without function"),
+    (lambda d: d["liberty"]["ff"].update(next_state="T^X"), "X not an input"),
+    (lambda d: d["liberty"]["ff"].pop("clocked_on"), "missing clocked_on"),
+    (lambda d: d["liberty"]["pins"]["T"].update(direction="inout"), "liberty.pins.T: direction"),
+    (lambda d: d["liberty"].update(statetable="x"), "unknown key(s) statetable"),
+    (lambda d: d["liberty"]["ff"].update(next_state="T^^IQ"), "unexpected '^'"),
+])
+def test_bad_description_is_named(edit, message):
+    d = _flop()
+    edit(d)
+    with pytest.raises(SpecError, match=None) as exc:
+        parse(d)
+    assert message in str(exc.value)
+
+
+def test_expression_evaluation():
+    e = Expr("!(A&B)|C'^D")
+    assert e.names == ["A", "B", "C", "D"]
+    assert e({"A": 1, "B": 1, "C": 1, "D": 1}) == 1
+    assert e({"A": 1, "B": 1, "C": 0, "D": 0}) == 1
+    assert e({"A": 1, "B": 1, "C": 1, "D": 0}) == 0
