@@ -93,3 +93,20 @@ make funcheck   # each model against its Magic-extracted netlist in ngspice, typ
 Sequential cells carry a hand-written model `cells/<cell>/<cell>.v` (no "Generated" header:
 the generator never overwrites it) and a `"funcheck": {"clock": "CLK", "async": {"RESET_B": 0}}`
 entry (or an explicit `"stimulus"`) in `definition.json`.
+
+## Characterization (Liberty)
+
+```sh
+make pex          # Magic extraction of every cell -> build/pex/<cell>_pex.spice
+make liberty      # library/gamma_tally_typ_1p20V_25C.lib, library/gamma_tally_slow_1p08V_125C.lib
+make anchor       # kit cells through the same flow, compared with the kit's Liberty -> docs/accuracy.md
+make bench-char   # wall/CPU time: one flip-flop at one corner, the whole library at both corners
+```
+
+`gamma_tally/views/characterize/` runs ngspice 45 on the extracted netlists with the
+kit's models, on the kit's own grids (read from the kit's Liberty at run time). What to
+characterize comes from the `"liberty"` section of each `definition.json`
+(schema: `cells/README.md`): arcs, constraints and leakage states are derived from the
+cell's function. `JOBS=N` sets the number of parallel ngspice processes (default: all
+cores). `make test` regenerates both Liberty files from fresh layouts and compares them
+with the committed ones byte for byte.
