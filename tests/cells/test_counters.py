@@ -19,6 +19,7 @@ pytestmark = pytest.mark.skipif(
 # cell: (ports in order, NMOS count, PMOS count, output-stage fingers)
 CELLS = {
     "gt_tffr_1": ("CLK RESET_B T Q VDD VSS", 15, 15, 1),
+    "gt_cntsh_1": ("CLK RESET_B MODE T SI Q CO VDD VSS", 21, 20, 1),
 }
 
 
@@ -73,7 +74,7 @@ def test_netlist_devices(cell, tmp_path):
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_function_typ(cell):
     mod = bench_module(cell)
-    errors = mod.function(corners=("typ",))["typ"]
+    errors = mod.function(corners=("typ",))["typ"]   # one bit (and, for gt_cntsh, a chain)
     assert errors == []
 
 
