@@ -20,6 +20,7 @@ pytestmark = pytest.mark.skipif(
 CELLS = {
     "gt_tffr_1": ("CLK RESET_B T Q VDD VSS", 15, 15, 1),
     "gt_cntsh_1": ("CLK RESET_B MODE T SI Q CO VDD VSS", 21, 20, 1),
+    "gt_lfsrb_1": ("CLK RESET_B MODE A B Q VDD VSS", 19, 19, 1),
 }
 
 
