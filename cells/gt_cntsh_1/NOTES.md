@@ -37,4 +37,21 @@ counts wrapping past 7, hold, shifting a pattern in, counting on from it, a rese
 `python3 cells/gt_cntsh_1/bench/bench.py --char`; definitions as in gt_tffr_1's NOTES.
 Kit column: sdfrbpq_1 (SCE = MODE, SCD = SI, D = xor2(Q, T)) + and2 for CO.
 
-(timing table: running; appended when the characterisation finishes)
+Partial (typ, cell only; the full run was stopped at the time box):
+
+| quantity | typ cell |
+|---|---|
+| tcq_rise / tcq_fall (T=1, so Q also drives CO's 10 fF through the carry TG) | 378 / 353 ps |
+| setup / hold T rising, Q 0->1 | 295 / -283 ps |
+| setup / hold T falling, Q stays 1 | 130 / -125 ps |
+| setup / hold SI rising / falling | 64 / -59 ps, 57 / -55 ps |
+| setup / hold MODE rising (hold -> shift 1) | 88 / -83 ps |
+| setup MODE falling (shift 0 -> count with T=1) | not found in the -0.3..0.9 ns window: to investigate |
+| hold MODE falling | -181 ps |
+| reset to Q | 240 ps |
+| energy per cycle, T=1 / T=0 | 45.3 / 11.6 fJ |
+| leakage | 246 pA |
+
+Open: the T-rising setup (295 ps) is large because the new T must flip tb and then the
+count TGs and the mode TG in series; the MODE-falling setup search failed (either a bench
+scenario issue or a real pushout > 10 %); both need a look before Liberty is made.

@@ -49,21 +49,28 @@ most 10 % and, when Q must not change, no excursion past mid-rail. Scenario name
 r/f = rising/falling data, Q0/Q1 = Q before the edge. Energy from VDD per 4 ns cycle,
 T=1 (toggle every cycle) and T=0 (clock only).
 
-| quantity | typ cell | typ kit | slow cell | slow kit |
-|---|---|---|---|---|
-| tcq_rise | 304 ps | 222 ps | 478 ps | 328 ps |
-| tcq_fall | 285 ps | 210 ps | 436 ps | 314 ps |
-| setup_Tr_Q0 | 71 ps | 211 ps | 123 ps | 344 ps |
-| hold_Tr_Q0 | -55 ps | -188 ps | -97 ps | -300 ps |
-| setup_Tr_Q1 | 148 ps | 162 ps | 260 ps | 267 ps |
-| hold_Tr_Q1 | -136 ps | -139 ps | -237 ps | -223 ps |
-| setup_Tf_Q0 | 39 ps | 141 ps | 57 ps | 221 ps |
-| hold_Tf_Q0 | -31 ps | -108 ps | -48 ps | -164 ps |
-| setup_Tf_Q1 | 67 ps | 144 ps | 106 ps | 228 ps |
-| hold_Tf_Q1 | -52 ps | -118 ps | -80 ps | -184 ps |
-| reset_to_q | 206 ps | 268 ps | 291 ps | 412 ps |
-| e_toggle | 31.8 fJ | 60.7 fJ | 25.4 fJ | 48.5 fJ |
-| e_idle | 11.6 fJ | 19.0 fJ | 9.2 fJ | 15.2 fJ |
-| leak | 193 pA | 493 pA | 1271 pA | 2667 pA |
+| quantity | typ cell | typ kit | slow cell | slow kit | fast cell | fast kit |
+|---|---|---|---|---|---|---|
+| tcq_rise | 304 ps | 222 ps | 478 ps | 328 ps | 209 ps | 155 ps |
+| tcq_fall | 285 ps | 210 ps | 436 ps | 314 ps | 191 ps | 150 ps |
+| setup_Tr_Q0 | 71 ps | 211 ps | 123 ps | 344 ps | 46 ps | 141 ps |
+| hold_Tr_Q0 | -55 ps | -188 ps | -97 ps | -300 ps | -38 ps | -125 ps |
+| setup_Tr_Q1 | 148 ps | 162 ps | 260 ps | 267 ps | 99 ps | 102 ps |
+| hold_Tr_Q1 | -136 ps | -139 ps | -237 ps | -223 ps | -94 ps | -90 ps |
+| setup_Tf_Q0 | 39 ps | 141 ps | 57 ps | 221 ps | 29 ps | 92 ps |
+| hold_Tf_Q0 | -31 ps | -108 ps | -48 ps | -164 ps | -24 ps | -73 ps |
+| setup_Tf_Q1 | 67 ps | 144 ps | 106 ps | 228 ps | 46 ps | 95 ps |
+| hold_Tf_Q1 | -52 ps | -118 ps | -80 ps | -184 ps | -34 ps | -83 ps |
+| reset_to_q | 206 ps | 268 ps | 291 ps | 412 ps | 146 ps | 186 ps |
+| e_toggle | 31.8 fJ | 60.7 fJ | 25.4 fJ | 48.5 fJ | 40.0 fJ | 76.2 fJ |
+| e_idle | 11.6 fJ | 19.0 fJ | 9.2 fJ | 15.2 fJ | 14.8 fJ | 24.5 fJ |
+| leak | 193 pA | 493 pA | 1271 pA | 2667 pA | 361 pA | 951 pA |
 
-(fast corner: function verified; timing table to follow.)
+
+Reading: clock-to-Q is 35-45 % slower than the kit pair (the slave is a minimum TG from
+a NAND with a 0.30 um two-NMOS stack driving s1, which carries the output buffer's gate;
+the kit uses 0.74/1.0 um slave devices and a two-stage output). Upsizing the slave TG to
+0.42/0.62 and the clock inverters to 0.6/0.9 buys only ~18 ps at typ, so the minimum
+sizes are kept: a 40 MHz pixel counter has > 20 ns of slack. Setup is smaller than the
+kit's in every case (no separate XOR stage before the master), hold is negative in every
+case (no hold risk), energy per cycle is about half and leakage 40-50 % of the kit pair.
