@@ -79,3 +79,16 @@ anchor:
 bench-char: $(PEX)
 	$(PY) -m gamma_tally.views.characterize.bench
 test: $(PEX)
+
+# Datasheet (issue 3 item 7): cells/<cell>/<cell>_datasheet.md (committed, tables only;
+# `make test` compares) and build/datasheets/<cell>.pdf/.png (one page, with pictures).
+# The page needs matplotlib and cairosvg in .venv.
+.PHONY: datasheet datasheet-check
+venv: $(VENV)/.datasheet-deps
+$(VENV)/.datasheet-deps: $(VENV)/bin/pytest
+	$(VENV)/bin/pip install --quiet matplotlib==3.11.2 cairosvg==2.9.1
+	touch $@
+datasheet: venv $(GDS)
+	$(VENV)/bin/python -m gamma_tally.views.datasheet --gds-dir build/gds
+datasheet-check:
+	$(PY) -m gamma_tally.views.datasheet --check
