@@ -47,3 +47,31 @@ inputs 0, state unknown) and finds by breadth-first search every reachable
 
 One state bit per cell (one `ff` or `latch` group). A `statetable` is not supported yet:
 describe the cell with `ff`/`latch` and a `next_state` expression.
+
+## `"function_table"` (datasheet)
+
+The datasheet (`gamma_tally.views.datasheet`) derives the function table from the
+`"liberty"` section: a truth table for combinational cells, a next-state table for an
+`ff`/`latch` (asynchronous controls, then the storing event per data combination, then
+hold; `IQ` = stored bit, `IQ+` = after the event). A cell whose function is only in its
+hand-written Verilog model gives the table itself; when present it is used instead of
+the derived one:
+
+```json
+"function_table": {
+  "columns": ["RESET_B", "CLK", "MODE", "T", "SI", "Q+"],
+  "rows": [["0", "x", "x", "x", "x", "0"],
+           ["1", "↑", "0", "1", "x", "!Q"]],
+  "note": "optional line printed under the table"
+}
+```
+
+| key | meaning |
+|---|---|
+| `columns` | non-empty list of column names (pins, then results) |
+| `rows` | non-empty list; each row has one string (or 0/1) per column |
+| `note` | optional string |
+
+Without `"liberty"` and without `"function_table"` the datasheet stops with an error
+naming the definition (fillers: `"liberty": {"filler": true}` or no signal pins).
+`cells/<cell>/<cell>_datasheet.md` is generated (`make datasheet`) and committed.
