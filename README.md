@@ -110,3 +110,20 @@ characterize comes from the `"liberty"` section of each `definition.json`
 cell's function. `JOBS=N` sets the number of parallel ngspice processes (default: all
 cores). `make test` regenerates both Liberty files from fresh layouts and compares them
 with the committed ones byte for byte.
+
+## Datasheet
+
+```sh
+make datasheet        # cells/<cell>/<cell>_datasheet.md (committed) + build/datasheets/<cell>.pdf, .png
+make datasheet-check  # regenerate the .md files and compare with the committed ones
+```
+
+One A4 page per cell: function or next-state table, pins with input capacitance (typ),
+layout picture (KLayout, kit layer colours) and schematic (xschem SVG via cairosvg), area
+and sites beside the kit equivalent, delay/transition/constraints, internal energy and
+leakage at typ and slow beside the kit equivalent's Liberty values. Table values are
+interpolated at 0.0966 ns input slew and 20 fF load (the kit grids differ per drive
+strength, so both are read at the same point). A cell missing from `library/*.lib` shows
+"not characterised yet" and the kit's arcs. The page uses matplotlib and cairosvg from
+`.venv` (`make venv`); `python3 -m gamma_tally.views.datasheet --md-only` needs neither.
+A new cell needs its `_datasheet.md` committed: `make test` compares it.
