@@ -113,6 +113,13 @@ class Grid:
     p_tracks: tuple[int, ...]  # tracks that can contact PMOS diffusion (widest first last)
     pad_tracks: tuple[int, ...]  # tracks that may carry a poly pad
     cap: int  # poly end cap (Gat.c)
+    pad_half: int  # a poly contact's reach that must stay off Activ (Cnt.a/2 + Cnt.e)
+
+    def pads_between(self, wn: int, wp: int) -> tuple[int, ...]:
+        """Pad tracks clear of NMOS up to wn and PMOS down to wp (local widths)."""
+        n_top, p_bot = self.yn + wn, self.p_top - wp
+        return tuple(k for k, y in enumerate(self.tracks)
+                     if y - self.pad_half >= n_top and y + self.pad_half <= p_bot)
 
 
 def make_grid(l: int, wn: int, wp: int) -> Grid:
@@ -151,7 +158,7 @@ def make_grid(l: int, wn: int, wp: int) -> Grid:
         raise ParameterError(f"NMOS {wn / 1000} um and PMOS {wp / 1000} um leave too little room "
                              "for split-gate poly pads between the rows (Cnt.e, Gat.b)")
     return Grid(hp=hp, l=l, diff_half=diff_half, yn=yn, p_top=p_top, tracks=tracks, n_tracks=n_tr,
-                p_tracks=p_tr, pad_tracks=pads, cap=t.rule("Gat.c"))
+                p_tracks=p_tr, pad_tracks=pads, cap=t.rule("Gat.c"), pad_half=pad_half)
 
 
 # ---- placement --------------------------------------------------------------------------
@@ -169,6 +176,15 @@ class Column:
             return None, None
         flip = self.n_flip if row == "n" else self.p_flip
         return (dev.d, dev.s) if flip else (dev.s, dev.d)
+
+
+# An empty gate slot left for routing where a diffusion continues under it (no gate).
+SPACER = Column(None, None)
+
+
+def real(col) -> bool:
+    """A gate slot holding devices (not a break and not a routing spacer)."""
+    return col is not None and col is not SPACER
 
 
 def pair_columns(devices: list[Device]) -> list[Column]:
@@ -300,7 +316,7 @@ def _spans(pl: Placement) -> dict[str, tuple[int, int]]:
     """(first, last) slot of every signal net's device terminals."""
     spans = {}
     for i, col in enumerate(pl.slots):
-        if col is None:
+        if not real(col):
             continue
         g = 2 * i + 1
         for dev, row in ((col.n, "n"), (col.p, "p")):
@@ -339,7 +355,7 @@ def _diff_nets(pl: Placement) -> dict[tuple[int, str], str]:
     """Net of every diffusion slot per row: {(slot, row): net}."""
     nets = {}
     for i, col in enumerate(pl.slots):
-        if col is None:
+        if not real(col):
             continue
         g = 2 * i + 1
         for row in ("n", "p"):
@@ -354,12 +370,45 @@ def _widths(pl: Placement, row: str) -> dict[int, int]:
     """Narrowest device width touching each diffusion slot of a row."""
     out = {}
     for i, col in enumerate(pl.slots):
-        dev = None if col is None else (col.n if row == "n" else col.p)
+        dev = (col.n if row == "n" else col.p) if real(col) else None
         if dev is None:
             continue
         for s in (2 * i, 2 * i + 2):
             out[s] = min(out.get(s, dev.w), dev.w)
     return out
+
+
+def diffusion_groups(pl: Placement) -> list[tuple[str, list[int], str]]:
+    """(row, diffusion slots, net) of every diffusion node; a spacer joins the slots on
+    either side when both carry the same net (the Activ runs on under the empty slot)."""
+    diff = _diff_nets(pl)
+    out = []
+    for row in ("n", "p"):
+        slots = sorted(s for s, r in diff if r == row)
+        group = []
+        for s in slots:
+            if group and s == group[-1] + 2 and pl.slots[(s - 1) // 2] is SPACER \
+                    and diff[(group[-1], row)] == diff[(s, row)]:
+                group.append(s)
+                continue
+            if group:
+                out.append((row, group, diff[(group[0], row)]))
+            group = [s]
+        if group:
+            out.append((row, group, diff[(group[0], row)]))
+    return out
+
+
+def _adjacent_devices(pl: Placement, row: str, group: list[int]) -> int:
+    """Devices whose source/drain is this diffusion node."""
+    n = 0
+    for slot in group:
+        for gi in ((slot - 1) // 2, (slot + 1) // 2):
+            if 0 <= gi < len(pl.slots):
+                col = pl.slots[gi]
+                if real(col) and (col.n if row == "n" else col.p):
+                    n += 1
+    return n
 
 
 def terminals(pl: Placement, grid: Grid, devices: list[Device], ports: list[str]) -> list[Terminal]:
@@ -373,31 +422,35 @@ def terminals(pl: Placement, grid: Grid, devices: list[Device], ports: list[str]
             uses[net] = uses.get(net, 0) + 1
     terms = []
     widths = {"n": _widths(pl, "n"), "p": _widths(pl, "p")}
-    for (s, row), net in sorted(diff.items()):
+    for row, group, net in diffusion_groups(pl):
         if net in SUPPLIES:
             continue
-        left_col = pl.slots[(s - 1) // 2] if s > 0 else None
-        right_col = pl.slots[(s + 1) // 2] if (s + 1) // 2 < len(pl.slots) else None
-        local = sum(1 for c in (left_col, right_col) if c and (c.n if row == "n" else c.p))
-        if uses.get(net, 0) <= local and net not in ports:
+        if uses.get(net, 0) <= _adjacent_devices(pl, row, group) and net not in ports:
             continue  # internal series node
-        w = widths[row][s]
-        if row == "n":
-            options = [(s, k) for k in grid.n_tracks if grid.tracks[k] + grid.diff_half <= grid.yn + w]
-        else:
-            options = [(s, k) for k in grid.p_tracks if grid.tracks[k] - grid.diff_half >= grid.p_top - w]
-        terms.append(Terminal(net, options, "diff", (s, row)))
+        options = []
+        for slot in group:
+            w = widths[row][slot]
+            if row == "n":
+                options += [(slot, k) for k in grid.n_tracks if grid.tracks[k] + grid.diff_half <= grid.yn + w]
+            else:
+                options += [(slot, k) for k in grid.p_tracks if grid.tracks[k] - grid.diff_half >= grid.p_top - w]
+        terms.append(Terminal(net, options, "diff", (group[0], row)))
     for i, col in enumerate(pl.slots):
-        if col is None:
+        if not real(col):
             continue
         g = 2 * i + 1
-        every = [(g, k) for k in grid.pad_tracks]
+        # pads may use every track clear of this column's and its neighbours' Activ
+        near = [c for c in pl.slots[max(0, i - 1):i + 2] if real(c)]
+        wn = max((c.n.w for c in near if c.n), default=0)
+        wp = max((c.p.w for c in near if c.p), default=0)
+        local = grid.pads_between(wn, wp) or grid.pad_tracks
+        every = [(g, k) for k in local]
         if col.n and col.p and col.n.g == col.p.g:
             terms.append(Terminal(col.n.g, every, "gate", (g, "np")))
         elif col.n and col.p:
             # split gate: N poly ends on the lowest pad track, P poly on the highest
-            terms.append(Terminal(col.n.g, [(g, grid.pad_tracks[0])], "gate", (g, "n")))
-            terms.append(Terminal(col.p.g, [(g, grid.pad_tracks[-1])], "gate", (g, "p")))
+            terms.append(Terminal(col.n.g, [(g, local[0])], "gate", (g, "n")))
+            terms.append(Terminal(col.p.g, [(g, local[-1])], "gate", (g, "p")))
         elif col.n:
             terms.append(Terminal(col.n.g, every, "gate", (g, "n")))
         else:
@@ -493,9 +546,16 @@ class Router:
                     path.append(prev[path[-1]])
                 return path[::-1]
             for nxt, base, via in self._steps(node):
-                if not self._inside(nxt[0], nxt[1]) or self._blocked(nxt, net, via):
+                if not self._inside(nxt[0], nxt[1]):
                     continue
-                c = base + self.hist.get(nxt, 0.0) + self.pres * self._conflicts(nxt, net, via)
+                # a via is priced and checked by its Metal1 pad and its Metal2 pad alike
+                here = (nxt[0], nxt[1], M1) if via else nxt
+                if self._blocked(here, net, via):
+                    continue
+                conflicts = self._conflicts(here, net, via)
+                if via:
+                    conflicts += self._conflicts((nxt[0], nxt[1], M2), net)
+                c = (base + self.hist.get(nxt, 0.0)) * (1.0 + self.pres * conflicts)
                 if d + c < dist.get(nxt, 1e18):
                     dist[nxt] = d + c
                     prev[nxt] = node
@@ -563,7 +623,10 @@ class Router:
         result = {}
         order = sorted(by_net, key=lambda n: -len(by_net[n]))
         worst = order[0]
+        rng = random.Random(7)
         for it in range(iterations):
+            if it:
+                rng.shuffle(order)
             for net in order:
                 if net in result:
                     nodes, _, vias, _ = result.pop(net)
@@ -579,7 +642,7 @@ class Router:
                     c = self._conflicts(node, net, node[:2] in vias)
                     if c:
                         shared[net] = shared.get(net, 0) + c
-                        self.hist[node] = self.hist.get(node, 0.0) + 1.0
+                        self.hist[node] = self.hist.get(node, 0.0) + 0.4
             if not shared:
                 routing = Routing()
                 for (s, t, layer), net in self.fixed.items():
@@ -593,8 +656,18 @@ class Router:
                 return routing, None
             worst = max(shared, key=shared.get)
             self.trace.append(sum(shared.values()))
-            self.pres *= 1.6
+            self.pres *= 1.3
         return None, worst
+
+    def hot_slot(self) -> int:
+        """The slot with the most contested nodes after a failed routing."""
+        heat = {}
+        for layer in (M1, M2):
+            for (s_, t_), u in self.use[layer].items():
+                for net, k in u.items():
+                    if k and self._conflicts((s_, t_, layer), net):
+                        heat[s_] = heat.get(s_, 0) + 1
+        return max(heat, key=lambda k: (heat[k], -k)) if heat else 0
 
     def free(self, routing: Routing, s: int, t: int, layer: int, net: str) -> bool:
         """Whether `net` may take node (s, t) in a finished routing (for Metal1 growth)."""
@@ -649,7 +722,14 @@ def _supply_straps(pl: Placement, grid: Grid) -> tuple[dict, list]:
     return fixed, taps
 
 
-def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 60) -> Assembly:
+def with_spacer(pl: Placement, slot: int) -> Placement:
+    """The placement with an empty gate slot inserted next to diffusion slot `slot`."""
+    i = max(0, min(len(pl.slots), (slot + 1) // 2))
+    return Placement(pl.slots[:i] + [SPACER] + pl.slots[i:])
+
+
+def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 4,
+             max_spacers: int = 8, iterations: int = 30) -> Assembly:
     """Place and route `cell` from its LVS netlist; raises AssemblyError if no placement routes."""
     ports, devices = read_netlist(netlist, cell)
     if not devices:
@@ -662,11 +742,16 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
     grid = make_grid(lengths.pop(), wn, wp)
     cols = pair_columns(devices)
     errors = []
-    for pl in order_columns(cols, tries, seed)[:max_attempts]:
+    attempts = [(pl, 0) for pl in order_columns(cols, tries, seed)[:max_attempts]]
+    while attempts:
+        pl, spacers = attempts.pop(0)
         terms = terminals(pl, grid, devices, ports)
         fixed, taps = _supply_straps(pl, grid)
         router = Router(pl.n_slots, len(grid.tracks), fixed)
-        routing, failed = router.route(terms)
+        routing, failed = router.route(terms, iterations=iterations)
+        if failed is not None and spacers < max_spacers:
+            # widen the placement where the router fought most, and try it first
+            attempts.insert(0, (with_spacer(pl, router.hot_slot()), spacers + 1))
         if failed is None:
             missing = [p for p in ports if p not in SUPPLIES and p not in routing.edges]
             if missing:
@@ -808,11 +893,21 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
     pad = a + 2 * t.rule("Cnt.d")
     row_frame(canvas, asm.width * 0.001)
     # Activ per device; shared diffusion merges
+    diff = _diff_nets(asm.placement)
     for i, col in enumerate(asm.placement.slots):
-        if col is None:
-            continue
         x = asm.x(2 * i + 1)
         reach = g.hp + g.diff_half
+        if col is SPACER:
+            # the diffusion runs on under an empty slot when both sides are one net
+            for row in ("n", "p"):
+                left, right = diff.get((2 * i, row)), diff.get((2 * i + 2, row))
+                if left is not None and left == right:
+                    w = min(_widths(asm.placement, row)[2 * i], _widths(asm.placement, row)[2 * i + 2])
+                    y0, y1 = (g.yn, g.yn + w) if row == "n" else (g.p_top - w, g.p_top)
+                    canvas.box("Activ", x - reach, y0, x + reach, y1)
+            continue
+        if col is None:
+            continue
         if col.n:
             canvas.box("Activ", x - reach, g.yn, x + reach, g.yn + col.n.w)
         if col.p:
@@ -823,7 +918,7 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
         if tm.kind == "gate":
             pads[tm.info] = asm.routing.chosen[id(tm)][1]
     for i, col in enumerate(asm.placement.slots):
-        if col is None:
+        if not real(col):
             continue
         gs = 2 * i + 1
         x = asm.x(gs)
