@@ -908,10 +908,20 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
             continue
         if col is None:
             continue
-        if col.n:
-            canvas.box("Activ", x - reach, g.yn, x + reach, g.yn + col.n.w)
-        if col.p:
-            canvas.box("Activ", x - reach, g.p_top - col.p.w, x + reach, g.p_top)
+        slots = asm.placement.slots
+        for row, dev in (("n", col.n), ("p", col.p)):
+            if dev is None:
+                continue
+            # where a narrower neighbour shares the diffusion, the wider Activ stops Gat.d
+            # short of the neighbour's poly (it runs on above or below the narrower Activ)
+            ends = []
+            for j in (i - 1, i + 1):
+                other = slots[j] if 0 <= j < len(slots) and real(slots[j]) else None
+                od = (other.n if row == "n" else other.p) if other else None
+                narrower = od is not None and od.w < dev.w
+                ends.append(2 * g.hp - g.l // 2 - t.rule("Gat.d") if narrower else reach)
+            y0, y1 = (g.yn, g.yn + dev.w) if row == "n" else (g.p_top - dev.w, g.p_top)
+            canvas.box("Activ", x - ends[0], y0, x + ends[1], y1)
     # gates and pads
     pads = {}
     for tm in asm.terms:

@@ -1,0 +1,81 @@
+"""The netlist-driven assembler: reading netlists, the rule-derived grid, placement, and a
+hand-written test cell assembled clean in the kit's DRC and LVS."""
+import klayout.db as kdb
+import pytest
+
+from conftest import REPO
+from gamma_tally import assembler as A
+from gamma_tally.primitives import Canvas, ParameterError
+from gamma_tally.verify.drc import run_drc
+from gamma_tally.verify.lvs import run_lvs
+
+MUX = REPO / "tests" / "cases" / "assembler" / "t_mux2.spice"
+
+
+def test_read_netlist_splits_fingers(tmp_path):
+    net = tmp_path / "x.spice"
+    net.write_text(".subckt x A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=2 m=1\n"
+                   "MP0 Y A VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=2 m=1\n.ends\n")
+    ports, devs = A.read_netlist(net, "x")
+    assert ports == ["A", "Y", "VDD", "VSS"]
+    assert [(d.kind, d.w) for d in devs] == [("nmos", 500), ("nmos", 500), ("pmos", 800), ("pmos", 800)]
+    # consecutive fingers mirror so they can share a terminal
+    assert (devs[0].d, devs[0].s) == (devs[1].s, devs[1].d)
+
+
+@pytest.mark.parametrize("line,message", [
+    ("R1 A Y 1k", "unsupported device"),
+    ("MN0 Y A VSS VSS nfet w=1u l=0.13u", "not sg13_lv_nmos"),
+])
+def test_read_netlist_rejects(tmp_path, line, message):
+    net = tmp_path / "x.spice"
+    net.write_text(f".subckt x A Y VDD VSS\n{line}\n.ends\n")
+    with pytest.raises(ParameterError, match=message):
+        A.read_netlist(net, "x")
+
+
+def test_missing_subckt(tmp_path):
+    with pytest.raises(ParameterError, match="no .subckt nothere"):
+        A.read_netlist(MUX, "nothere")
+
+
+def test_grid_from_rules():
+    g = A.make_grid(130, 500, 800)
+    assert g.hp == 255  # (L + 2*Cnt.f + Cnt.a) / 2
+    pitches = {b - a for a, b in zip(g.tracks, g.tracks[1:])}
+    assert min(pitches) >= 160 + 180  # Cnt.a + M1.b
+    assert g.n_tracks == (0,) and g.p_tracks[-1] == len(g.tracks) - 1
+    # split-gate pads need Gat.b between them: lowest and highest pad tracks far enough
+    assert g.tracks[g.pad_tracks[-1]] - g.tracks[g.pad_tracks[0]] >= 300 + 180
+
+
+def test_grid_refuses_wide_fingers():
+    with pytest.raises(ParameterError, match="too little room"):
+        A.make_grid(130, 600, 1200)
+
+
+def test_placement_shares_diffusion():
+    _, devs = A.read_netlist(MUX, "t_mux2")
+    best = A.order_columns(A.pair_columns(devs), 200, 1)[0]
+    # 10 devices: 3 shared-gate pairs (sb, yb, Y inverters) and 2 split-gate transmission gates
+    assert len([c for c in best.slots if A.real(c)]) == 5
+    assert sum(1 for c in best.slots if c is None) <= 3
+
+
+@pytest.mark.slow
+def test_mux_assembles_drc_and_lvs_clean(tmp_path):
+    asm = A.assemble(MUX, "t_mux2")
+    ports, _ = A.read_netlist(MUX, "t_mux2")
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    A.draw(Canvas(ly.create_cell("t_mux2")), asm, ports)
+    gds = tmp_path / "t_mux2.gds"
+    ly.write(str(gds))
+    drc = run_drc(str(gds), "t_mux2", str(tmp_path / "drc"))
+    assert drc.total == 0, drc.counts
+    lvs = run_lvs(str(gds), "t_mux2", str(MUX), str(tmp_path / "lvs"))
+    assert lvs.ok, lvs.problems
+    # a copy with one device's gate moved to another net must not match
+    bad = tmp_path / "bad.spice"
+    bad.write_text(MUX.read_text().replace("MN3 yb m VSS", "MN3 yb S VSS"))
+    assert not run_lvs(str(gds), "t_mux2", str(bad), str(tmp_path / "lvs_bad")).ok
