@@ -1,5 +1,6 @@
 # gamma-tally: build and verify the library.
-#   make        generate every cell, netlist its schematic, run DRC/LVS/XOR
+#   make        generate every cell, netlist its schematic, run DRC/LVS/XOR, then
+#               write every view (LEF, Verilog, Liberty typ/slow, datasheets)
 #   make test   run the test suite (installs pytest into .venv first)
 PDK := ihp-sg13g2
 export PDK
@@ -19,7 +20,7 @@ SOURCES := $(wildcard gamma_tally/*.py gamma_tally/cells/*.py)
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: check
+all: check views
 
 gds: $(GDS)
 netlists: $(NETLISTS)
@@ -92,3 +93,7 @@ datasheet: venv $(GDS)
 	$(VENV)/bin/python -m gamma_tally.views.datasheet --gds-dir build/gds
 datasheet-check:
 	$(PY) -m gamma_tally.views.datasheet --check
+
+# Every view of every cell from one command (after the sign-off checks in `make`).
+.PHONY: views
+views: lef verilog liberty datasheet

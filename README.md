@@ -8,7 +8,7 @@ column mux, tri-state driver, clock buffer, filler). The cells sit on the kit's
 ## Set-up (fresh machine)
 
 ```sh
-make          # generate every cell, netlist its xschem schematic, run kit DRC / LVS / XOR
+make          # generate every cell, run kit DRC / LVS / XOR, write every view (LEF, Verilog, Liberty, datasheets)
 make test     # install pytest into .venv, then run the test suite
 ```
 
