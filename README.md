@@ -127,3 +127,15 @@ strength, so both are read at the same point). A cell missing from `library/*.li
 "not characterised yet" and the kit's arcs. The page uses matplotlib and cairosvg from
 `.venv` (`make venv`); `python3 -m gamma_tally.views.datasheet --md-only` needs neither.
 A new cell needs its `_datasheet.md` committed: `make test` compares it.
+
+## Assembler (netlist-driven layout, in progress)
+
+`gamma_tally/assembler.py` places a cell's transistors from its LVS netlist as gate columns
+on the row template (shared-gate CMOS pairs, split-gate transmission gates, diffusion
+sharing found by annealing, empty slots for Act.b) and routes it on a rule-derived grid
+(8 Metal1 tracks, Metal2 both ways, Via1) with a negotiated-congestion router. Every size
+comes from `tech.py`. A transmission-gate mux (`tests/cases/assembler/t_mux2.spice`) comes
+out clean in the kit's DRC and LVS (`tests/assembler/`). The counter flip-flops
+(`cells/gt_tffr_1` and family: schematics, benches and Verilog models are in) do not route
+yet: the router's conflicts fall to about 35 nodes and stall, also with extra spacer slots,
+so those cells have no `definition.json` and are not part of `make` yet.
