@@ -221,7 +221,10 @@ def table_job(ref: CellRef, arc_key: tuple, si: int) -> dict:
                 continue
             smp = arc.dirs[d]
             if arc.ttype == "three_state_enable":
-                tl.goto(_precharge(spec, smp, tl.node))   # leave Z at the other level
+                n, pins = _precharge(spec, smp, tl.node)   # leave Z at the other level
+                tl.goto(n)
+                for k, p in enumerate(pins):     # the load settles before the release
+                    tl.toggle(p, tl.fast, S if k == 0 else PREFIX_NS)
             tl.goto(smp.node)
             t = tl.toggle(arc.rel, slew, S)
             lv = tl.node[0][spec.model.inputs.index(arc.rel)]
@@ -248,20 +251,53 @@ def table_job(ref: CellRef, arc_key: tuple, si: int) -> dict:
 
 def _precharge(spec: CellSpec, smp: Sample, start):
     """A node where the output drives the level opposite to the one the enable edge will
-    bring, from which the way to the sample's node keeps the output released (Z holds it)."""
+    bring, from which a way to the sample's node exists that releases the output first
+    and keeps it released (so the load holds the level)."""
     m = spec.model
     want = 1 - smp.o1
     reach = m.reachable(start)
+
+    def released(n):
+        return m.out(smp.out, _vec(m, n), n[1]) == Z
+
     for n in sorted(reach, key=lambda n: (len(reach[n]), n[0])):
         if m.out(smp.out, _vec(m, n), n[1]) != want:
             continue
-        path = m.reachable(n).get(smp.node)
-        if path is None:
-            continue
-        outs = [m.out(smp.out, dict(zip(m.inputs, v)), None) for v in path[1:]]
-        if all(o == Z for o in outs):
-            return n
+        for p in m.inputs:
+            n1 = m.next_node(n, p)
+            if not released(n1):
+                continue
+            seen, queue = {n1}, [n1]          # breadth-first among released nodes only
+            while queue:
+                cur = queue.pop(0)
+                if cur == smp.node:
+                    return n, [p] + _path_within(m, n1, smp.node, released)
+                for q in m.inputs:
+                    nx = m.next_node(cur, q)
+                    if nx not in seen and released(nx):
+                        seen.add(nx)
+                        queue.append(nx)
     raise spice.SimError(f"{spec.name}: no way to precharge {smp.out} before enabling it")
+
+
+def _path_within(m, a, b, ok):
+    """Pins to toggle to go from node a to node b through nodes where ok() holds."""
+    prev, queue = {a: None}, [a]
+    while queue:
+        cur = queue.pop(0)
+        if cur == b:
+            break
+        for q in m.inputs:
+            nx = m.next_node(cur, q)
+            if nx not in prev and ok(nx):
+                prev[nx] = (cur, q)
+                queue.append(nx)
+    pins = []
+    cur = b
+    while prev[cur] is not None:
+        cur, q = prev[cur]
+        pins.append(q)
+    return list(reversed(pins))
 
 
 def _table_single_dir(ref, arc, si, d):

@@ -1,7 +1,8 @@
 """Plan every simulation of a set of cells and corners, run them in parallel, gather.
 
 JOBS (environment) sets the number of worker processes, default os.cpu_count(); each
-worker runs one single-threaded ngspice at a time.
+worker runs one single-threaded ngspice at a time. CHAR_CACHE=DIR keeps each job's result
+keyed by its inputs (used by make anchor; never by make liberty or the tests).
 """
 from __future__ import annotations
 
@@ -40,7 +41,39 @@ def n_jobs() -> int:
     return n
 
 
+def _key(job) -> str:
+    """Cache key: the job, the cell's description and netlist, the characterizer's sources."""
+    import hashlib
+    from pathlib import Path
+    kind, ref, args = job
+    h = hashlib.sha256(repr((kind, ref.name, ref.corner, ref.definition, repr(args))).encode())
+    h.update(Path(ref.netlist).read_bytes())
+    for p in sorted(Path(__file__).parent.glob("*.py")):
+        h.update(p.read_bytes())
+    h.update(repr(sorted((k, v) for k, v in os.environ.items() if k.startswith("CHAR_") and k != "CHAR_CACHE")).encode())
+    return h.hexdigest()
+
+
 def _do(job):
+    """Run one job; with CHAR_CACHE=DIR, reuse a result computed from identical inputs
+    (a failed or interrupted run keeps what was done)."""
+    import pickle
+    from pathlib import Path
+    cache = os.environ.get("CHAR_CACHE")
+    if cache:
+        f = Path(cache) / f"{_key(job)}.pkl"
+        if f.is_file():
+            return job, pickle.loads(f.read_bytes()), 0.0
+    out, dt = _compute(job)
+    if cache:
+        Path(cache).mkdir(parents=True, exist_ok=True)
+        tmp = f.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_bytes(pickle.dumps(out))
+        os.replace(tmp, f)
+    return job, out, dt
+
+
+def _compute(job):
     kind, ref, args = job
     t = time.perf_counter()
     if kind == "table":
@@ -51,7 +84,7 @@ def _do(job):
         out = engine.leakage_job(ref)
     else:
         out = engine.bisect_job(ref, *args)
-    return job, out, time.perf_counter() - t
+    return out, time.perf_counter() - t
 
 
 def plan(refs: list[CellRef]):
