@@ -76,7 +76,7 @@ build/pex/%_pex.spice: build/gds/%.gds gamma_tally/views/extract.py
 liberty: $(PEX) $(CHAR_SOURCES)
 	$(PY) -m gamma_tally.views.characterize --out library
 anchor:
-	$(PY) -m gamma_tally.views.characterize.anchor --out docs/accuracy.md
+	CHAR_CACHE=build/anchor/cache $(PY) -m gamma_tally.views.characterize.anchor --out docs/accuracy.md
 bench-char: $(PEX)
 	$(PY) -m gamma_tally.views.characterize.bench
 test: $(PEX)
