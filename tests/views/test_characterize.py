@@ -74,9 +74,13 @@ def test_opensta_and_yosys_read_cleanly(corner, tmp_path):
 
 def test_read_check_catches_a_broken_liberty(tmp_path):
     lib = tmp_path / "broken.lib"
-    lib.write_text(LIBS["typ"].read_text().replace("timing_type : combinational;", "timing_type : combinational", 1))
+    # the library group's closing brace removed: both readers must refuse it
+    # (a missing ';' is not a planted fault: OpenSTA and Yosys both tolerate it)
+    text = LIBS["typ"].read_text()
+    end = text.rindex("}")
+    lib.write_text(text[:end] + text[end + 1:])
     rc, out = _sta(lib)
-    assert rc != 0 or out, "OpenSTA accepted a Liberty with a missing ';'"
+    assert rc != 0 or out, "OpenSTA accepted a Liberty without its closing brace"
     rc, out = _yosys(lib)
     assert rc != 0 or out
 
@@ -107,7 +111,7 @@ def test_one_arc_per_cell_resimulates_within_10_percent(typ_refs):
 def test_resimulation_catches_a_scaled_table(typ_refs):
     text = LIBS["typ"].read_text()
     start = text.index("cell_rise (", text.index("cell (gt_ckbuf_4)"))
-    end = text.index(");", start)
+    end = text.index(");", text.index("values", start))
     head, vals = text[start:end].split("values", 1)
     vals = re.sub(r"\d+\.\d+", lambda m: f"{float(m.group(0)) * 1.5:.5f}", vals)
     bad = text[:start] + head + "values" + vals + text[end:]
