@@ -25,7 +25,8 @@ from .spec import CellSpec, parse
 
 PREFIX_NS = 1.0        # gap between stimulus steps that only set a state
 RESOLUTION_NS = 0.004  # constraint bisection stops below this bracket
-PULL_KOHM = 10.0       # resistive pull used to see an output go to Z (three_state_disable)
+PULL_KOHM = 50.0       # resistive pull used to see an output go to Z (three_state_disable)
+DISABLE_MOVE = 0.1     # a disable's delay ends when the output has moved 10 % of VDD off its rail
 ORDER = ("combinational", "rising_edge", "falling_edge", "clear", "preset",
          "three_state_enable", "three_state_disable")
 
@@ -301,6 +302,10 @@ def _path_within(m, a, b, ok):
 
 
 def _table_single_dir(ref, arc, si, d):
+    """three_state_disable, one output direction: the output, on the smallest load, is
+    pulled (PULL_KOHM) towards the other rail; delay from the enable pin's 50 % to the
+    output's 10 % move, transition 20-80 % of the pulled edge (load independent, as the
+    kit's tables are)."""
     spec, ports, c, g = context(ref)
     smp = arc.dirs[d]
     slew = g.slew[si]
@@ -317,8 +322,9 @@ def _table_single_dir(ref, arc, si, d):
         windows.append((j, d, ws, we))
         nm = f"{d[0]}{j}"
         n_rel, n_out = spice.node(j, arc.rel), spice.node(j, arc.out)
+        moved = DISABLE_MOVE if d == "rise" else 1 - DISABLE_MOVE
         meas.append(f"meas tran dl{nm} trig v({n_rel}) val={_v(c, g.delay_th)} td={ws:.6f}n {_edge(lv)}=1 "
-                    f"targ v({n_out}) val={_v(c, g.delay_th)} td={ws:.6f}n {d}=1")
+                    f"targ v({n_out}) val={_v(c, moved)} td={ws:.6f}n {d}=1")
         a, b = (g.slew_lo, g.slew_hi) if d == "rise" else (g.slew_hi, g.slew_lo)
         meas.append(f"meas tran tr{nm} trig v({n_out}) val={_v(c, a)} td={ws:.6f}n {d}=1 "
                     f"targ v({n_out}) val={_v(c, b)} td={ws:.6f}n {d}=1")

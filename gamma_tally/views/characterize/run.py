@@ -41,16 +41,20 @@ def n_jobs() -> int:
     return n
 
 
+# Change whenever a measurement changes: cached results of older versions are then ignored.
+CACHE_VERSION = "1"
+
+
 def _key(job) -> str:
     """Cache key: the job, the cell's description and netlist, the characterizer's sources."""
     import hashlib
     from pathlib import Path
     kind, ref, args = job
     h = hashlib.sha256(repr((kind, ref.name, ref.corner, ref.definition, repr(args))).encode())
-    h.update(Path(ref.netlist).read_bytes())
-    for p in sorted(Path(__file__).parent.glob("*.py")):
-        h.update(p.read_bytes())
-    h.update(repr(sorted((k, v) for k, v in os.environ.items() if k.startswith("CHAR_") and k != "CHAR_CACHE")).encode())
+    # Magic writes the same netlist with its capacitors in varying order: hash the sorted lines
+    h.update("\n".join(sorted(Path(ref.netlist).read_text().splitlines())).encode())
+    h.update(CACHE_VERSION.encode())
+    h.update(repr(sorted((k, v) for k, v in os.environ.items() if k in ("CHAR_TSTEP_PS", "CHAR_TMAX_PS", "CHAR_WAVE"))).encode())
     return h.hexdigest()
 
 
