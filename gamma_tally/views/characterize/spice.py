@@ -104,13 +104,43 @@ def node(k: int, pin: str) -> str:
     return f"n{k}_{pin.lower()}"
 
 
+def canonical(netlist: Path) -> str:
+    """The netlist with continuation lines joined and the elements of each subcircuit
+    sorted: Magic writes the same extraction with its elements in varying order, and the
+    simulator's summation order must not depend on that (byte-identical Liberty)."""
+    lines = []
+    for raw in Path(netlist).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    out, body = [], None
+    for ln in lines:
+        low = ln.lower()
+        if low.startswith(".subckt"):
+            out.append(ln)
+            body = []
+        elif low.startswith(".ends"):
+            # order and names by what an element is, not by Magic's numbering
+            ents = sorted(body or [], key=lambda x: (x[0].upper(), x.split(None, 1)[1]))
+            out += [f"{x[0].upper()}{i} {x.split(None, 1)[1]}" for i, x in enumerate(ents)]
+            out.append(ln)
+            body = None
+        elif body is not None:
+            if ln.strip() and not ln.startswith("*"):
+                body.append(ln)
+        elif ln.strip() and not ln.startswith("*"):
+            out.append(ln)
+    return "\n".join(out)
+
+
 def build_deck(netlist: Path, cell: str, ports: list[str], supplies: dict[str, str], corner: Corner,
                insts: list[Instance], tstop: float, meas: list[str], lo: float, hi: float) -> str:
     """supplies: port -> 'power' | 'ground'. Measurements are ngspice `meas tran` lines."""
     v = corner.vdd
     out = [f"* {cell} characterization deck, corner {corner.name}",
            f".lib cornerMOSlv.lib {corner.models}",
-           f".include {netlist}",
+           canonical(netlist),
            f".temp {corner.temp:g}",
            ".option noinit"]
     for k, inst in enumerate(insts):
