@@ -48,28 +48,65 @@ def kit_cells(names, out: Path) -> dict[str, Path]:
     return paths
 
 
+def _grid(tab):
+    """(rows, index_1, index_2) of a table group (indices None when absent)."""
+    def idx(k):
+        v = tab.attrs.get(k)
+        return [float(x) for x in v[0].split(",")] if v else None
+    return (libparse.values(tab), idx("index_1"), idx("index_2"))
+
+
+def _interp(xs, ys, x):
+    """Linear interpolation; None outside the table (no extrapolation is compared)."""
+    if len(xs) == 1:
+        return ys[0]
+    if x is None or x < xs[0] - 1e-12 or x > xs[-1] + 1e-12 or any(y is None for y in ys):
+        return None
+    i = max(1, min(len(xs) - 1, next((k for k, v in enumerate(xs) if v >= x), len(xs) - 1)))
+    x0, x1 = xs[i - 1], xs[i]
+    return ys[i - 1] + (ys[i] - ys[i - 1]) * (x - x0) / (x1 - x0)
+
+
+def _on_grid(kit, ours):
+    """Kit table values at our table's index points: the kit uses other load indices for
+    some cells (sg13g2_ebufn_2: twice the loads plus the pin's own capacitance)."""
+    rows, i1, i2 = kit
+    _, j1, j2 = ours
+    if (i1, i2) == (j1, j2) or j1 is None:
+        return rows
+    cols = [[_interp(i2, r, x) for x in j2] for r in rows] if i2 and j2 and i2 != j2 else rows
+    if i1 != j1:
+        cols = [[_interp(i1, [c[k] for c in cols], x) for k in range(len(cols[0]))] for x in j1]
+    return cols
+
+
 def _tables(cell):
     """{(kind, pin, related, type, name, when): rows} of one Liberty cell group."""
     res = {}
     for pin in cell.find("pin"):
         p = pin.args[0]
         for k in ("rise_capacitance", "fall_capacitance"):
-            if k in pin.attrs:
-                res[("capacitance", p, "", "", k, "")] = [[float(pin.attrs[k])]]
+            if k in pin.attrs and pin.attrs.get("direction") == "input":
+                res[("capacitance", p, "", "", k, "")] = ([[float(pin.attrs[k])]], None, None)
         for t in pin.find("timing"):
             rel, tt = t.attrs.get("related_pin", ""), t.attrs.get("timing_type", "combinational")
             for tab in t.groups:
                 kind = ("delay" if tab.kind.startswith("cell_") else "transition" if tab.kind.endswith("_transition")
                         else "constraint")
-                res[(kind, p, rel, tt, tab.kind, "")] = libparse.values(tab)
+                res[(kind, p, rel, tt, tab.kind, "")] = _grid(tab)
         for ip in pin.find("internal_power"):
             if "when" in ip.attrs or "related_pin" not in ip.attrs:
                 continue
             for tab in ip.groups:
                 if tab.args and tab.args[0].startswith("POWER_7x7"):
-                    res[("power", p, ip.attrs["related_pin"], "", tab.kind, "")] = libparse.values(tab)
+                    res[("power", p, ip.attrs["related_pin"], "", tab.kind, "")] = _grid(tab)
+    inputs = {p.args[0] for p in cell.find("pin") if p.attrs.get("direction") == "input"}
+    outputs = {p.args[0] for p in cell.find("pin") if p.attrs.get("direction") == "output"}
+    comb = not cell.find("ff") and not cell.find("latch")
     for lk in cell.find("leakage_power"):
-        res[("leakage", "", "", "", "value", lk.attrs.get("when", ""))] = [[float(lk.attrs["value"])]]
+        when = "&".join(t for t in lk.attrs.get("when", "").replace("*", "&").replace(" ", "").split("&")
+                        if t.lstrip("!") in inputs or not comb)
+        res[("leakage", "", "", "", "value", when)] = ([[float(lk.attrs["value"])]], None, None)
     return res
 
 
@@ -83,10 +120,12 @@ def compare(ours_lib: Path, kit_lib: Path, cells) -> list[dict]:
             if key not in b:
                 rows.append(dict(cell=n, key=key, missing="kit"))
                 continue
-            va, vb = a[key], b[key]
+            va, vb = a[key][0], _on_grid(b[key], a[key])
             errs = []
             for ra, rb in zip(va, vb):
                 for x, y in zip(ra, rb):
+                    if y is None:
+                        continue
                     errs.append(100 * (x - y) / max(abs(y), FLOOR[key[0]]) if (abs(y) or FLOOR[key[0]]) else 0.0)
             rows.append(dict(cell=n, key=key, errs=errs))
         for key in sorted(set(b) - set(a)):
@@ -106,19 +145,26 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", action="append")
     ap.add_argument("--out", default=str(REPO / "docs" / "accuracy.md"))
     ap.add_argument("--cells", nargs="*")
+    ap.add_argument("--compare-only", action="store_true",
+                    help="only compare the anchor Liberty files already in build/anchor/lib")
     a = ap.parse_args(argv)
     corners = a.corner or ["typ", "slow"]
     cases = sorted(CASES.glob("*.json"))
     names = a.cells or [p.stem for p in cases]
     t0 = time.time()
-    gds = kit_cells(names, WORK / "gds")
-    cells = []
-    for n in names:
-        net = extract(gds[n], n, WORK / "pex")
-        cells.append((n, (CASES / f"{n}.json").read_text(), net, cell_area(gds[n], n)))
-    libs = write_libraries(cells, corners, WORK / "lib", lib="anchor",
-                           comment="kit cells characterized by gamma_tally (accuracy anchor only)")
-    wall = time.time() - t0
+    if a.compare_only:
+        libs = [WORK / "lib" / f"{get_corner(c).library_name('anchor')}.lib" for c in corners]
+        wall = float((WORK / "lib" / "wall_s").read_text())
+    else:
+        gds = kit_cells(names, WORK / "gds")
+        cells = []
+        for n in names:
+            net = extract(gds[n], n, WORK / "pex")
+            cells.append((n, (CASES / f"{n}.json").read_text(), net, cell_area(gds[n], n)))
+        libs = write_libraries(cells, corners, WORK / "lib", lib="anchor",
+                               comment="kit cells characterized by gamma_tally (accuracy anchor only)")
+        wall = time.time() - t0
+        (WORK / "lib" / "wall_s").write_text(f"{wall:.0f}\n")
     out = ["# Accuracy anchor: our characterizer on kit cells vs the kit's Liberty", "",
            "Generated by `make anchor` (`python3 -m gamma_tally.views.characterize.anchor`): kit cells "
            f"{', '.join(names)} copied from the kit GDS, extracted with Magic (`views/extract.py`), "
