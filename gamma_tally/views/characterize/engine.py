@@ -592,7 +592,8 @@ def bisect_job(ref: CellRef, chk: Check, ri: int) -> list:
         insts, meas, expect, tstop = _check_instances(spec, g, c, chk, offs, sl, cslew)
         run_n[0] += 1
         vals = spice.run(spice.build_deck(Path(ref.netlist), ref.name, ports, spec.supplies, c, insts,
-                                          tstop + 0.05, meas, g.slew_lo, g.slew_hi), f"{tag}_{run_n[0]}")
+                                          tstop + 0.05, meas, g.slew_lo, g.slew_hi, spice.tmax_bisect_ns()),
+                         f"{tag}_{run_n[0]}")
         return [abs(vals[f"fv{k}"] - expect[k] * c.vdd) < c.vdd / 2 for k in range(len(offs))]
 
     # the pass region is where the offset is large; make sure the brackets hold

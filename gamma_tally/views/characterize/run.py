@@ -42,7 +42,7 @@ def n_jobs() -> int:
 
 
 # Change whenever a measurement changes: cached results of older versions are then ignored.
-CACHE_VERSION = "2"
+CACHE_VERSION = "3"
 
 
 def _key(job) -> str:
@@ -54,7 +54,7 @@ def _key(job) -> str:
     # Magic writes the same netlist with its capacitors in varying order: hash the sorted lines
     h.update("\n".join(sorted(Path(ref.netlist).read_text().splitlines())).encode())
     h.update(CACHE_VERSION.encode())
-    h.update(repr(sorted((k, v) for k, v in os.environ.items() if k in ("CHAR_TSTEP_PS", "CHAR_TMAX_PS", "CHAR_WAVE"))).encode())
+    h.update(repr(sorted((k, v) for k, v in os.environ.items() if k in ("CHAR_TSTEP_PS", "CHAR_TMAX_PS", "CHAR_BISECT_TMAX_PS", "CHAR_WAVE"))).encode())
     return h.hexdigest()
 
 

@@ -37,6 +37,12 @@ def tmax_ns() -> float:
     return float(os.environ.get("CHAR_TMAX_PS", "10")) / 1000
 
 
+# Constraint bisections only judge the stored value at the end: 40 ps gave the same
+# constraints to the last 0.1 ps as 10 ps on sg13g2_dfrbpq_1, 1.7x faster.
+def tmax_bisect_ns() -> float:
+    return float(os.environ.get("CHAR_BISECT_TMAX_PS", "40")) / 1000
+
+
 @dataclass
 class Instance:
     """One copy of the cell: input events, output loads, optional pull resistors."""
@@ -135,7 +141,8 @@ def canonical(netlist: Path) -> str:
 
 
 def build_deck(netlist: Path, cell: str, ports: list[str], supplies: dict[str, str], corner: Corner,
-               insts: list[Instance], tstop: float, meas: list[str], lo: float, hi: float) -> str:
+               insts: list[Instance], tstop: float, meas: list[str], lo: float, hi: float,
+               tmax: float | None = None) -> str:
     """supplies: port -> 'power' | 'ground'. Measurements are ngspice `meas tran` lines."""
     v = corner.vdd
     out = [f"* {cell} characterization deck, corner {corner.name}",
@@ -165,7 +172,7 @@ def build_deck(netlist: Path, cell: str, ports: list[str], supplies: dict[str, s
     if any(i.pulls for i in insts):
         out.append(f"Vpullhi npullhi 0 {v:.6g}")   # pulls draw from their own source, not the cell's
     out.append(".control")
-    out.append(f"tran {tstep_ns():.6g}n {tstop:.6f}n 0 {tmax_ns():.6g}n")
+    out.append(f"tran {tstep_ns():.6g}n {tstop:.6f}n 0 {(tmax or tmax_ns()):.6g}n")
     out += meas
     out += [".endc", ".end", ""]
     return "\n".join(out)
