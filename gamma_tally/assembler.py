@@ -678,9 +678,9 @@ class Router:
             return False
         if any(occ.get((s + ds, t), net) != net for ds in (-1, 1)):
             return False
+        other_vias = {v for n, vs in routing.vias.items() if n != net for v in vs}
         return not any(routing.occ[M1].get((s + ds, t + dt), net) != net
-                       for ds, dt in AROUND if (s + ds, t + dt) in
-                       {v for n, vs in routing.vias.items() if n != net for v in vs})
+                       for ds, dt in AROUND if (s + ds, t + dt) in other_vias)
 
     def occupy(self, routing: Routing, net: str, path: list) -> None:
         for s, t, layer in path:

@@ -199,9 +199,6 @@ def finger_stack(canvas: Canvas, *, mos: str, fingers: int, w_um: float, l_um: f
             gate_m1 = kdb.Box(left, cy, right, cy + height)
         else:
             gate_m1 = kdb.Box(left, cy + a - height, right, cy + a)
-        if not shared:
-            # Pads of separate islands must keep Gat.b between unrelated poly: they are one net here.
-            pass
 
     # Draw.
     for act in actives:
