@@ -287,6 +287,65 @@ def generate(names: list[str], gds_dir: Path, cells_dir: Path = CELLS_DIR) -> di
     return files
 
 
+def _dbu(text: str) -> int:
+    return int(round(float(text) * 1000))
+
+
+def parse_macros(text: str) -> dict[str, dict]:
+    """The geometry of every MACRO of a LEF text: {name: {"size": (w, h) dbu,
+    "pins": {pin: [Box]}, "obs": [Box]}} (Metal1 RECTs; the writer's subset of LEF)."""
+    out = {}
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\n", text, re.S | re.M):
+        name, body = m.group(1), m.group(2)
+        size = re.search(r"SIZE (\S+) BY (\S+) ;", body)
+        rect = lambda t: [kdb.Box(*map(_dbu, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", t)]
+        pins = {p.group(1): rect(p.group(2)) for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", body, re.S | re.M)}
+        obs = re.search(r"^  OBS\n(.*?)^  END\n", body, re.S | re.M)
+        out[name] = {"size": (_dbu(size.group(1)), _dbu(size.group(2))) if size else None,
+                     "pins": pins, "obs": rect(obs.group(1)) if obs else []}
+    return out
+
+
+def check_against_layout(lef_text: str, gds_dir: Path, cells_dir: Path = CELLS_DIR,
+                         names: list[str] | None = None) -> list[str]:
+    """LEF versus layout: every macro's SIZE, pin set, each pin's port RECTs and the OBS
+    must be the layout's (prBoundary, labelled Metal1 pin shapes, other Metal1). Returns
+    the differences, each naming the cell, the pin and the RECT (empty: they agree)."""
+    macros = parse_macros(lef_text)
+    problems = []
+    for name in names if names is not None else sorted(macros):
+        if name not in macros:
+            problems.append(f"{name}: no MACRO in the LEF")
+            continue
+        m = macros[name]
+        ab = abstract(Path(gds_dir) / f"{name}.gds", name, _definition(name, cells_dir)["pins"])
+        if m["size"] != (ab.width, ab.height):
+            got = "none" if m["size"] is None else " BY ".join(fmt_um(v) for v in m["size"])
+            problems.append(f"{name}: LEF SIZE {got} differs from the layout's prBoundary "
+                            f"{fmt_um(ab.width)} BY {fmt_um(ab.height)}")
+        ports = {p.name: p.ports for p in ab.pins}
+        for pin in sorted(set(ports) - set(m["pins"])):
+            problems.append(f"{name}: layout pin {pin} is missing from the LEF")
+        for pin in sorted(set(m["pins"]) - set(ports)):
+            problems.append(f"{name}: LEF pin {pin} is not a pin of the layout")
+        shapes = [(f"pin {p}", m["pins"][p], ports[p]) for p in sorted(set(ports) & set(m["pins"]))]
+        shapes.append(("OBS", m["obs"], ab.obs))
+        for what, rects, layout in shapes:
+            lef_reg = kdb.Region()
+            for b in rects:
+                lef_reg.insert(b)
+            for b in rects:
+                off = kdb.Region(b) - layout
+                if not off.is_empty():
+                    where = "off its Metal1 pin shape in the layout" if what != "OBS" else "off the layout's Metal1"
+                    rect = " ".join(fmt_um(v) for v in (b.left, b.bottom, b.right, b.top))
+                    problems.append(f"{name}: {what} RECT {rect} is {where}")
+            for b in _rects(layout - lef_reg):
+                problems.append(f"{name}: layout {what} shape {' '.join(fmt_um(v) for v in (b.left, b.bottom, b.right, b.top))} "
+                                "is not in the LEF")
+    return problems
+
+
 def write_files(files: dict[Path, str]) -> None:
     for path, text in files.items():
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -336,6 +395,9 @@ def main(argv=None) -> int:
         bad = [p for p, t in files.items() if not p.is_file() or p.read_text() != t]
         for p in bad:
             print(f"differs from generated: {p.relative_to(REPO)}", file=sys.stderr)
+            if p.is_file():  # say where the committed geometry left the layout
+                for problem in check_against_layout(p.read_text(), Path(a.gds_dir), names=None):
+                    print(f"    {problem}", file=sys.stderr)
         return 1 if bad else 0
     write_files(files)
     for p in files:
