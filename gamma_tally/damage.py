@@ -195,7 +195,8 @@ def contact_removed(gds: Path, cell: str, out: Path, rng: random.Random) -> Plan
         if hits:
             cands.append((kind, p, hits))
     if not cands:
-        raise NotApplicable("no device: no source/drain or gate contact (only rail ties)")
+        raise NotApplicable("no device, so no circuit node: its only contacts are the rail ties, "
+                            "which LVS does not compare (beside a device cell it still matches)")
     kind, p, hits = rng.choice(cands)
     for s in hits:
         c.shapes(cont_li).erase(s)

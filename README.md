@@ -74,6 +74,25 @@ mismatch messages and the log. The kit deck cannot compare a cell without device
 kit's own `sg13g2_fill_2` fails the same way), so a filler is compared abutted to
 `gt_ckbuf_4` against the buffer's netlist (`--beside`): it must add no device, net or short.
 
+## Damage suite (do the checks catch faults?)
+
+```sh
+make venv && .venv/bin/python -m pytest -q tests/damage     # part of `make test`; needs `make` artefacts
+GT_DAMAGE_SEED=20261216 .venv/bin/python -m pytest -q tests/damage   # repeat one run
+```
+
+`tests/damage/` copies each cell's built artefacts (`build/gds`, `build/netlist`,
+`build/pex`, `library/gamma_tally.lef`, the typ Liberty) into a temporary folder, damages
+the copies (`gamma_tally/damage.py`) and requires the project's own check to fail and name
+the fault: a Metal1/GatPoly gap below M1.b/Gat.b (kit DRC, marker at the gap), the only
+contacts of a node removed, two asymmetric inputs swapped, an inner node cut (kit LVS), a
+LEF pin moved off its shape (`views.lef.check_against_layout`, also run by `--check`), a
+delay of the re-simulated arc halved (`characterize.resim`), a kit cell renamed into the
+library (XOR). Every cell with a `definition.json` gets every class; where one cannot apply
+(a filler has no inputs) the table says n/a and why. Places are drawn from a seed (default:
+the UTC date, printed with the table). The table ends the pytest output and goes to
+`build/reports/damage.md`; any "no" fails. About 15 s wall on 8 cores (jobs in parallel).
+
 ## Cells
 
 | cell | sites | area um2 | kit nearest | kit area um2 | notes |
