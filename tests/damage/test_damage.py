@@ -1,8 +1,11 @@
 """Each damage class, on every cell with a definition.json, must be caught by its check
 (or be n/a with a reason); the table is printed at the end of the run (conftest.py)."""
+import re
+from pathlib import Path
+
 import pytest
 
-from conftest import CLASSES, cells  # tests/damage/conftest.py
+from damage_suite import CLASSES, cells  # tests/damage/damage_suite.py
 
 from gamma_tally import damage as D
 
@@ -56,3 +59,41 @@ def test_asymmetric_pairs():
                                "Q": {"direction": "output", "function": "IQ"}},
                       "ff": {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}}}
     assert D.asymmetric_pairs(ff) == [("CLK", "D")]
+
+
+@pytest.mark.slow
+def test_swap_damage_on_a_kit_mux_fails_lvs(tmp_path):
+    """The swap damage on a real layout (no library cell has two inputs yet): kit
+    sg13g2_mux2_1 with two of its input labels exchanged must fail the kit LVS, which the
+    undamaged copy passes."""
+    import random
+
+    import klayout.db as kdb
+
+    from gamma_tally.verify.context import kit_gds
+    from gamma_tally.verify.lvs import run_lvs
+
+    name = "sg13g2_mux2_1"
+    src = kdb.Layout()
+    src.read(kit_gds())
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell(name).copy_tree(src.cell(name))
+    gds = tmp_path / f"{name}.gds"
+    ly.write(str(gds))
+    cdl = (Path(kit_gds()).parents[1] / "cdl" / "sg13g2_stdcell.cdl").read_text()
+    m = re.search(rf"^\.SUBCKT {name} .*?^\.ENDS", cdl, re.S | re.M | re.I)
+    net = tmp_path / f"{name}.cdl"
+    net.write_text(m.group(0) + "\n")
+    definition = {"pins": {"A0": "input", "A1": "input", "S": "input"},
+                  "liberty": {"pins": {"A0": {"direction": "input"}, "A1": {"direction": "input"},
+                                       "S": {"direction": "input"},
+                                       "X": {"direction": "output", "function": "(A0&!S)|(A1&S)"}}}}
+    assert run_lvs(str(gds), name, str(net), str(tmp_path / "ok")).ok
+    bad = tmp_path / "bad" / f"{name}.gds"
+    bad.parent.mkdir()
+    planted = D.inputs_swapped(gds, name, bad, random.Random(D.seed()), definition)
+    a, b = planted.detail["pins"]
+    res = run_lvs(str(bad), name, str(net), str(tmp_path / "lvs"))
+    assert not res.ok, planted.what
+    assert any(a in p or b in p for p in res.problems), res.problems

@@ -1,0 +1,243 @@
+"""Damage suite (issue 7): copies of every cell's built artefacts are broken on purpose and
+the project's own checks must catch each fault and name it.
+
+Runs every damage of every cell (cells/*/definition.json) once per session, in parallel
+(kit DRC and LVS are subprocesses: one worker per core), prints the table
+damage | cell | check | caught in the terminal summary and writes it to
+build/reports/damage.md. The damage places come from GT_DAMAGE_SEED (default: today's
+UTC date as YYYYMMDD), printed with the table.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import time
+import traceback
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from gamma_tally import damage as D
+from gamma_tally.build import CELLS_DIR, REPO, definitions, write_cell
+
+CLASSES = [  # (key, damage, check)
+    ("spacing", "1 spacing below M1.b/Gat.b", "kit DRC"),
+    ("contact", "2 only contact of a node removed", "kit LVS"),
+    ("swap", "3 two inputs swapped", "kit LVS"),
+    ("cut", "3 inner node cut", "kit LVS"),
+    ("lef_pin", "4 LEF pin moved off its shape", "LEF vs layout"),
+    ("lib_delay", "5 Liberty delay halved", "re-simulation"),
+    ("kit_copy", "6 kit cell renamed into library", "XOR vs kit"),
+]
+LIB_TYP = REPO / "library" / "gamma_tally_typ_1p20V_25C.lib"
+LVS_PARTNER = "gt_ckbuf_4"   # as gamma_tally.check: a device-less cell is compared beside it
+
+
+@dataclass
+class Row:
+    key: str
+    damage: str
+    cell: str
+    check: str
+    caught: str = "no"       # yes / no / n/a
+    what: str = ""           # where the damage went, or why n/a
+    evidence: str = ""       # what the check said
+
+
+RESULTS: dict[tuple[str, str], Row] = {}
+STATE: dict = {}
+
+
+def cells() -> dict[str, dict]:
+    return definitions()
+
+
+# ---------------------------------------------------------------- artefact copies
+
+def _copy_or_build(cell: str, root: Path) -> dict:
+    """Copies of the cell's built artefacts in `root` (built there if build/ lacks them)."""
+    from gamma_tally.netlist import lvs_netlist
+    from gamma_tally.views.extract import extract
+    d = cells()[cell]
+    out = {}
+    (root / "gds").mkdir(parents=True, exist_ok=True)
+    built = REPO / "build" / "gds" / f"{cell}.gds"
+    out["gds"] = root / "gds" / f"{cell}.gds"
+    if built.is_file():
+        shutil.copyfile(built, out["gds"])
+    else:
+        write_cell(cell, root / "gds")
+    built = REPO / "build" / "netlist" / f"{cell}.spice"
+    out["netlist"] = root / "netlist" / f"{cell}.spice"
+    out["netlist"].parent.mkdir(exist_ok=True)
+    if built.is_file():
+        shutil.copyfile(built, out["netlist"])
+    else:
+        out["netlist"] = lvs_netlist(CELLS_DIR / cell / f"{cell}.sch", root / "netlist")
+    lib = d.get("liberty") or {}
+    if lib and not lib.get("filler"):
+        built = REPO / "build" / "pex" / f"{cell}_pex.spice"
+        out["pex"] = root / "pex" / f"{cell}_pex.spice"
+        out["pex"].parent.mkdir(exist_ok=True)
+        if built.is_file():
+            shutil.copyfile(built, out["pex"])
+        else:
+            out["pex"] = extract(out["gds"], cell, root / "pex")
+    return out
+
+
+# ---------------------------------------------------------------- one damage each
+
+def _lvs(gds, cell, art, run_dir):
+    from gamma_tally.verify import lvs
+    if lvs.has_devices(str(art[cell]["netlist"])):
+        return lvs.run_lvs(str(gds), cell, str(art[cell]["netlist"]), str(run_dir))
+    p = art[LVS_PARTNER]
+    return lvs.run_lvs_beside(str(gds), cell, str(p["gds"]), LVS_PARTNER, str(p["netlist"]), str(run_dir))
+
+
+def _run(key: str, cell: str, art: dict, work: Path, base: int) -> tuple[str, str, str]:
+    """(caught yes/no/n/a, what was damaged or why n/a, what the check said)."""
+    from gamma_tally.verify import drc, xor
+    from gamma_tally.verify.context import kit_gds
+    rng = D.rng_for(base, key, cell)
+    a = art[cell]
+    d = cells()[cell]
+    w = work / key / cell
+    w.mkdir(parents=True, exist_ok=True)
+    bad = w / f"{cell}.gds"
+    try:
+        if key == "spacing":
+            p = D.spacing_cut(a["gds"], cell, bad, rng)
+            res = drc.run_drc(str(bad), cell, str(w / "drc"))
+            rule = p.detail["rule"]
+            near = D.lyrdb_items_near(res.lyrdb, rule, p.marker)
+            said = ", ".join(f"{k}: {v}" for k, v in sorted(res.counts.items())) or "clean"
+            return ("yes" if near else "no"), p.what, f"{said}; {near} {rule} marker(s) at the gap"
+        if key in ("contact", "swap", "cut"):
+            fn = {"contact": lambda: D.contact_removed(a["gds"], cell, bad, rng),
+                  "swap": lambda: D.inputs_swapped(a["gds"], cell, bad, rng, d),
+                  "cut": lambda: D.inner_node_cut(a["gds"], cell, bad, rng)}[key]
+            p = fn()
+            base_ok = STATE["lvs_baseline"][cell]
+            res = _lvs(bad, cell, art, w / "lvs")
+            if base_ok is not True:
+                return "no", p.what, f"the undamaged copy fails LVS too, nothing is proven: {base_ok}"
+            said = "; ".join(res.problems[:3]) + (f" (+{len(res.problems) - 3})" if len(res.problems) > 3 else "")
+            if key == "swap" and not res.ok:
+                named = [x for x in res.problems if any(pin in x for pin in p.detail["pins"])]
+                said = "; ".join(named[:2] or res.problems[:3])
+            return ("no" if res.ok else "yes"), p.what, said or "match"
+        if key == "lef_pin":
+            from gamma_tally.views.lef import check_against_layout
+            lef = w / "gamma_tally.lef"
+            shutil.copyfile(REPO / "library" / "gamma_tally.lef", lef)
+            if f"MACRO {cell}\n" not in lef.read_text():
+                return "no", "", f"{cell} has no MACRO in library/gamma_tally.lef (run make lef)"
+            text, p = D.lef_pin_moved(lef.read_text(), cell, rng)
+            lef.write_text(text)
+            problems = check_against_layout(lef.read_text(), a["gds"].parent, names=[cell])
+            named = [x for x in problems if f"pin {p.detail['pin']} " in x and "off its Metal1 pin shape" in x]
+            return ("yes" if named else "no"), p.what, "; ".join(named or problems) or "agree"
+        if key == "lib_delay":
+            from gamma_tally.views.characterize import engine, resim
+            from gamma_tally.views.characterize.engine import CellRef
+            lib = d.get("liberty")
+            if not lib:
+                raise D.NotApplicable("no \"liberty\" section: not characterised")
+            if lib.get("filler"):
+                raise D.NotApplicable("filler: no timing arc in the Liberty")
+            ref = CellRef(cell, (CELLS_DIR / cell / "definition.json").read_text(), str(a["pex"].resolve()), "typ")
+            spec, *_ = engine.context(ref)
+            arc = engine.arcs(spec)[0]          # the arc resim checks (first arc, middle slew)
+            copy = w / LIB_TYP.name
+            shutil.copyfile(LIB_TYP, copy)
+            if f"cell ({cell})" not in copy.read_text():
+                return "no", "", f"{cell} is not in {LIB_TYP.name} (run make liberty)"
+            text, p = D.lib_delay_halved(copy.read_text(), cell, arc.rel, arc.out, arc.ttype,
+                                         list(arc.dirs), resim.SLEW_INDEX, rng)
+            copy.write_text(text)
+            problems = resim.check(copy.read_text(), {cell: ref})
+            named = [x for x in problems if x.startswith(cell) and p.detail["key"] in x]
+            return ("yes" if named else "no"), p.what, "; ".join(named or problems) or "within 10 %"
+        if key == "kit_copy":
+            p = D.kit_cell_renamed(kit_gds(), a["gds"], cell, bad, rng)
+            hits, _, compared = xor.compare(str(bad), cell)
+            named = [f"{n} ({v})" for n, v in hits if n == p.detail["kit"]]
+            return ("yes" if named else "no"), p.what, (f"equals kit cell {', '.join(named)}" if named
+                                                       else f"no kit cell equal ({compared} compared)")
+    except D.NotApplicable as e:
+        return "n/a", str(e), ""
+    raise KeyError(key)
+
+
+def _baseline(cell, art, work):
+    from gamma_tally.verify import lvs
+    """True when the undamaged copy passes LVS, else the first problem (a string)."""
+    if not lvs.has_devices(str(art[cell]["netlist"])) and LVS_PARTNER not in art:
+        return f"no devices and no {LVS_PARTNER} to compare beside"
+    res = _lvs(art[cell]["gds"], cell, art, work / "baseline" / cell)
+    return True if res.ok else "; ".join(res.problems[:2])
+
+
+def run_all(work: Path) -> dict:
+    base = D.seed()
+    names = sorted(cells())
+    t0 = time.monotonic()
+    art = {c: _copy_or_build(c, work / "artefacts" / c) for c in names}
+    if LVS_PARTNER not in art and LVS_PARTNER in cells():
+        art[LVS_PARTNER] = _copy_or_build(LVS_PARTNER, work / "artefacts" / LVS_PARTNER)
+    # kit DRC first (longest), then LVS, then the in-process checks
+    order = {"spacing": 0, "contact": 1, "swap": 1, "cut": 1, "lib_delay": 2, "lef_pin": 3, "kit_copy": 3}
+    jobs = sorted(((k, c) for c in names for k, _, _ in CLASSES), key=lambda j: order[j[0]])
+    with ThreadPoolExecutor(max_workers=max(2, os.cpu_count() or 2)) as ex:
+        base_f = {c: ex.submit(_baseline, c, art, work) for c in names}
+        STATE["lvs_baseline"] = _Lazy(base_f)
+        futs = {(k, c): ex.submit(_run, k, c, art, work, base) for k, c in jobs}
+        for (k, c), f in futs.items():
+            label, check = next((lab, chk) for kk, lab, chk in CLASSES if kk == k)
+            row = Row(k, label, c, check)
+            try:
+                row.caught, row.what, row.evidence = f.result()
+            except Exception as e:  # a crash is a "no" with the reason, never a silent pass
+                row.caught, row.evidence = "no", f"error: {e!r}"
+                traceback.print_exc()
+            RESULTS[(k, c)] = row
+    STATE.update(seed=base, seconds=time.monotonic() - t0, cells=names)
+    _write_report()
+    return RESULTS
+
+
+class _Lazy:
+    """cell -> baseline LVS result, waiting for its future on first use."""
+    def __init__(self, futures):
+        self.f = futures
+
+    def __getitem__(self, cell):
+        return self.f[cell].result()
+
+
+def table() -> list[str]:
+    fam = {c: cells()[c].get("family", "?") for c in STATE.get("cells", [])}
+    lines = [f"damage suite: seed {STATE.get('seed')} (set {D.SEED_ENV} to repeat), "
+             f"{len(RESULTS)} damages on {len(fam)} cells in {STATE.get('seconds', 0):.1f} s wall",
+             "| damage | cell | check | caught | where / why n/a | check said |",
+             "|---|---|---|---|---|---|"]
+    for k, _, _ in CLASSES:
+        for c in STATE.get("cells", []):
+            r = RESULTS.get((k, c))
+            if r:
+                ev = r.evidence if len(r.evidence) < 160 else r.evidence[:157] + "..."
+                lines.append(f"| {r.damage} | {c} ({fam[c]}) | {r.check} | {r.caught} | {r.what} | {ev} |")
+    return lines
+
+
+def _write_report():
+    out = REPO / "build" / "reports" / "damage.md"
+    try:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text("\n".join(table()) + "\n")
+    except OSError:
+        pass
+
+
