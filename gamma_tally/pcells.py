@@ -14,7 +14,7 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-from .cells import buffers, fillers
+from .cells import buffers, drivers, fillers
 from .primitives import (GATE_CONTACT_SIDES, MOS_TYPES, TAP_KINDS, Canvas, finger_stack, guard_ring,
                          pin, row_frame, tap_strip)
 from .tech import tech, um
@@ -137,6 +137,22 @@ class Ckbuf(_Base):
                       wp2=self.wp, l=self.l)
 
 
+class Tsbuf(_Base):
+    """gt_tsbuf_2: column tri-state driver, active-low enable TE_B."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("wn", self.TypeDouble, "NMOS width per finger", default=0.72, unit="um")
+        self.param("wp", self.TypeDouble, "PMOS width per finger", default=0.96, unit="um")
+        self.param("l", self.TypeDouble, "Gate length", default=0.13, unit="um")
+
+    def display_text_impl(self):
+        return "gt_tsbuf_2"
+
+    def produce_impl(self):
+        drivers.tsbuf(self.canvas(), wn=self.wn, wp=self.wp, l=self.l)
+
+
 PCELLS = {
     "gt_mos_stack": MosStack,
     "gt_tap_strip": TapStrip,
@@ -144,6 +160,7 @@ PCELLS = {
     "gt_pin_stub": PinStub,
     "gt_fill": Fill,
     "gt_ckbuf": Ckbuf,
+    "gt_tsbuf": Tsbuf,
 }
 
 

@@ -1,7 +1,8 @@
 """Cell families. Each cell's definition (family, parameters) is in cells/<name>/definition.json."""
-from . import buffers, fillers
+from . import buffers, drivers, fillers
 
 FAMILIES = {
     "fill": fillers.fill,
     "ckbuf": buffers.ckbuf,
+    "tsbuf": drivers.tsbuf,
 }

@@ -1,0 +1,72 @@
+"""Transistor-level definitions of the pixel and column cells (issue 5).
+
+The device lists here are the source from which ``cells/<cell>/<cell>.sch`` is drawn
+(``python3 -m gamma_tally.pixel [CELL ...]`` rewrites the schematics, with the same
+xschem writer as the counter family); the schematic is the reference view afterwards:
+the LVS netlist, the assembled layout and every bench are produced from the .sch.
+
+gt_tsbuf_2 -- column tri-state driver, active-low enable TE_B (kit convention):
+  ab = !A, te = !TE_B; Z pulled up by P(TE_B) in series with P(ab), pulled down by
+  N(ab) in series with N(te); both stacks off while TE_B = 1 (Z released).
+  Output stacks `drive` fingers each; all devices WNT/WPT wide per finger so both rows
+  are one Activ each.
+
+gt_cfglat_1 -- pixel trim latch, transparent while GATE = 1, Q = D:
+  gb = !GATE; clocked inverter D -> mb (on while GATE = 1); Q = !mb (the output inverter
+  is the storage's forward stage); clocked inverter Q -> mb (on while GATE = 0) closes
+  the loop. 12 transistors, fully static, no ratioed fight on a write.
+Device names: MN*/MP*; widths in um, all l=0.13 um.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from .counters import Cell
+
+WN, WP = 0.30, 0.42           # logic, clock inverter, keeper
+WNT, WPT = 0.72, 0.96         # tsbuf: every device (the widest that leave three Metal1
+                              # tracks between the rows, see cells/drivers.py)
+WNO, WPO = 0.42, 0.64         # latch output inverter
+
+
+def tsbuf(drive: int = 2) -> Cell:
+    """Z = A while TE_B = 0, high impedance while TE_B = 1."""
+    c = Cell(f"gt_tsbuf_{drive}", ["A", "TE_B"], ["Z"])
+    c.inv("A", "ab", WNT, WPT)
+    c.inv("TE_B", "te", WNT, WPT)
+    c.m("p", "xp", "TE_B", "VDD", WPT * drive, drive)
+    c.m("p", "Z", "ab", "xp", WPT * drive, drive)
+    c.m("n", "Z", "ab", "xn", WNT * drive, drive)
+    c.m("n", "xn", "te", "VSS", WNT * drive, drive)
+    return c
+
+
+def cfglat() -> Cell:
+    """Level-sensitive D latch: Q follows D while GATE = 1, holds while GATE = 0."""
+    c = Cell("gt_cfglat_1", ["D", "GATE"], ["Q"])
+    c.inv("GATE", "gb")
+    c.cinv("D", "mb", "GATE", "gb", "xip", "xin")       # input, on while GATE = 1
+    c.inv("mb", "Q", WNO, WPO)                           # forward stage and output
+    c.cinv("Q", "mb", "gb", "GATE", "xfp", "xfn")       # keeper, on while GATE = 0
+    return c
+
+
+CELLS = {
+    "gt_tsbuf_2": tsbuf,
+    "gt_cfglat_1": cfglat,
+}
+
+
+def write(name, root=Path(__file__).resolve().parents[1] / "cells"):
+    c = CELLS[name]()
+    d = root / name
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{name}.sch").write_text(c.sch())
+    return c
+
+
+if __name__ == "__main__":
+    for n in sys.argv[1:] or CELLS:
+        c = write(n)
+        print(n, len(c.devs))
