@@ -114,6 +114,7 @@ class Grid:
     pad_tracks: tuple[int, ...]  # tracks that may carry a poly pad
     cap: int  # poly end cap (Gat.c)
     pad_half: int  # a poly contact's reach that must stay off Activ (Cnt.a/2 + Cnt.e)
+    via_clear: bool = False  # tracks far enough apart that a via pad spares the tracks beside it
 
     def pads_between(self, wn: int, wp: int) -> tuple[int, ...]:
         """Pad tracks clear of NMOS up to wn and PMOS down to wp (local widths)."""
@@ -122,12 +123,14 @@ class Grid:
                      if y - self.pad_half >= n_top and y + self.pad_half <= p_bot)
 
 
-def make_grid(l: int, wn: int, wp: int) -> Grid:
+def make_grid(l: int, wn: int, wp: int, via_clear: bool = True) -> Grid:
     """The track plan for gate length l and widest fingers wn/wp (dbu).
 
-    Tracks run at the tightest pitch that keeps plain Metal1 apart (Cnt.a + M1.b) from
-    the lowest NMOS contact to the highest PMOS contact; a via pad is taller than a wire,
-    so the router keeps other nets off all eight neighbours of a via.
+    With via_clear (the default) tracks run at the pitch that keeps a Via1 pad (V1.a +
+    2*V1.c high) M1.b from a wire on the next track: one track fewer than the tightest
+    wire pitch (Cnt.a + M1.b), but a via then blocks only its own track's neighbours,
+    which is what lets a flip-flop's crossings go through Metal2. Without it the tracks
+    are at the wire pitch and the router keeps other nets off all eight neighbours of a via.
     """
     t = tech()
     tp = t.template
@@ -141,7 +144,9 @@ def make_grid(l: int, wn: int, wp: int) -> Grid:
                 tp.row_height - tp.tap_half_height - t.rule("Gat.d") - t.rule("Gat.c"))
     p_bot_min = max(tp.nwell_bottom + t.rule("NW.c"), tp.psd_pmos[1] + t.rule("pSD.i"))
     lo, hi = yn + diff_half, p_top - diff_half
-    n = (hi - lo) // (a + t.rule("M1.b")) + 1
+    wire_pitch = a + t.rule("M1.b")
+    via_pitch = (t.rule("V1.a") + 2 * t.rule("V1.c")) // 2 + t.rule("M1.a") // 2 + t.rule("M1.b")
+    n = (hi - lo) // (max(wire_pitch, via_pitch) if via_clear else wire_pitch) + 1
     pitch = ((hi - lo) // (n - 1) // t.grid) * t.grid
     tracks = tuple(lo + k * pitch for k in range(n))
     n_top, p_bot = yn + wn, p_top - wp
@@ -158,7 +163,8 @@ def make_grid(l: int, wn: int, wp: int) -> Grid:
         raise ParameterError(f"NMOS {wn / 1000} um and PMOS {wp / 1000} um leave too little room "
                              "for split-gate poly pads between the rows (Cnt.e, Gat.b)")
     return Grid(hp=hp, l=l, diff_half=diff_half, yn=yn, p_top=p_top, tracks=tracks, n_tracks=n_tr,
-                p_tracks=p_tr, pad_tracks=pads, cap=t.rule("Gat.c"), pad_half=pad_half)
+                p_tracks=p_tr, pad_tracks=pads, cap=t.rule("Gat.c"), pad_half=pad_half,
+                via_clear=via_clear and pitch >= via_pitch)
 
 
 # ---- placement --------------------------------------------------------------------------
@@ -188,23 +194,22 @@ def real(col) -> bool:
 
 
 def pair_columns(devices: list[Device]) -> list[Column]:
-    """CMOS pairs on a shared gate first, then split-gate pairs, then lone devices."""
+    """Pair every NMOS with a PMOS above it, best pairs first: a shared gate (one poly
+    line, no split pads) and shared source/drain nets (an inverter's output, a
+    transmission gate's two ends) both count; lone devices are left over."""
     ns = [d for d in devices if d.kind == "nmos"]
     ps = [d for d in devices if d.kind == "pmos"]
+
+    def score(n: Device, p: Device) -> tuple:
+        shared = len(({n.d, n.s} & {p.d, p.s}) - set(SUPPLIES))
+        return (3 * (n.g == p.g) + 2 * shared, -abs(n.w - p.w))
+
     cols = []
-    for n in list(ns):
-        match = next((p for p in ps if p.g == n.g), None)
-        if match:
-            cols.append(Column(n, match))
-            ns.remove(n)
-            ps.remove(match)
-    # split pairs: prefer pairs sharing a diffusion net (transmission gates, clocked inverters)
     while ns and ps:
-        best = max(((n, p) for n in ns for p in ps),
-                   key=lambda np_: len({np_[0].d, np_[0].s} & {np_[1].d, np_[1].s}))
-        cols.append(Column(*best))
-        ns.remove(best[0])
-        ps.remove(best[1])
+        n, p = max(((n, p) for n in ns for p in ps), key=lambda np_: score(*np_))
+        cols.append(Column(n, p))
+        ns.remove(n)
+        ps.remove(p)
     cols += [Column(n, None) for n in ns] + [Column(None, p) for p in ps]
     return cols
 
@@ -484,9 +489,14 @@ class Router:
     re-routed with rising prices until no node is shared.
     """
 
-    def __init__(self, n_slots: int, n_tracks: int, fixed: dict):
+    PRES_MAX = 4.0
+    HIST_STEP = 1.0
+
+    def __init__(self, n_slots: int, n_tracks: int, fixed: dict, via_clear: bool = False):
         self.S, self.T = n_slots, n_tracks
         self.fixed = fixed  # {(s, t, layer): net}, supply straps
+        # Metal1 around a via pad that other nets must leave (see make_grid)
+        self.via_m1 = BESIDE if via_clear else AROUND
 
     def _inside(self, s, t):
         return 0 <= s < self.S and 0 <= t < self.T
@@ -502,9 +512,9 @@ class Router:
     def _conflicts(self, node, net, via_step=False):
         s, t, layer = node
         if layer == M1:
-            c = self._others(self.use[M1], s, t, net, BESIDE) + self._others(self.use["via"], s, t, net, AROUND)
+            c = self._others(self.use[M1], s, t, net, BESIDE) + self._others(self.use["via"], s, t, net, self.via_m1)
             if via_step:
-                c += self._others(self.use[M1], s, t, net, AROUND) + self._others(self.use[M2], s, t, net, AROUND)
+                c += self._others(self.use[M1], s, t, net, self.via_m1) + self._others(self.use[M2], s, t, net, AROUND)
             return c
         return self._others(self.use[M2], s, t, net, AROUND)
 
@@ -513,7 +523,7 @@ class Router:
         s, t, layer = node
         if layer == M2:
             return False
-        around = AROUND if via_step else BESIDE
+        around = self.via_m1 if via_step else BESIDE
         return any(self.hard.get((s + ds, t + dt), net) != net for ds, dt in around)
 
     def _steps(self, node):
@@ -642,7 +652,7 @@ class Router:
                     c = self._conflicts(node, net, node[:2] in vias)
                     if c:
                         shared[net] = shared.get(net, 0) + c
-                        self.hist[node] = self.hist.get(node, 0.0) + 0.4
+                        self.hist[node] = self.hist.get(node, 0.0) + self.HIST_STEP
             if not shared:
                 routing = Routing()
                 for (s, t, layer), net in self.fixed.items():
@@ -656,7 +666,9 @@ class Router:
                 return routing, None
             worst = max(shared, key=shared.get)
             self.trace.append(sum(shared.values()))
-            self.pres *= 1.3
+            # capped: beyond this the present price swamps the history and the nets only
+            # trade places (PathFinder needs the history to settle)
+            self.pres = min(self.pres * 1.3, self.PRES_MAX)
         return None, worst
 
     def hot_slot(self) -> int:
@@ -680,7 +692,7 @@ class Router:
             return False
         other_vias = {v for n, vs in routing.vias.items() if n != net for v in vs}
         return not any(routing.occ[M1].get((s + ds, t + dt), net) != net
-                       for ds, dt in AROUND if (s + ds, t + dt) in other_vias)
+                       for ds, dt in self.via_m1 if (s + ds, t + dt) in other_vias)
 
     def occupy(self, routing: Routing, net: str, path: list) -> None:
         for s, t, layer in path:
@@ -728,44 +740,122 @@ def with_spacer(pl: Placement, slot: int) -> Placement:
     return Placement(pl.slots[:i] + [SPACER] + pl.slots[i:])
 
 
-def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 4,
-             max_spacers: int = 8, iterations: int = 30) -> Assembly:
-    """Place and route `cell` from its LVS netlist; raises AssemblyError if no placement routes."""
-    ports, devices = read_netlist(netlist, cell)
-    if not devices:
-        raise AssemblyError(f"{cell}: no devices to assemble")
+def placement_record(pl: Placement) -> list:
+    """A placement as JSON-able data for a cell definition: per gate slot
+    [NMOS finger, PMOS finger, NMOS flipped, PMOS flipped] ("-" where absent),
+    "break" for an empty slot between unshared diffusions, "spacer" for a routing slot."""
+    out = []
+    for c in pl.slots:
+        if c is None:
+            out.append("break")
+        elif c is SPACER:
+            out.append("spacer")
+        else:
+            out.append([c.n.name if c.n else "-", c.p.name if c.p else "-", c.n_flip, c.p_flip])
+    return out
+
+
+def placement_from_record(record: list, devices: list[Device]) -> Placement:
+    """The inverse of placement_record; every device of the netlist must be placed once."""
+    by_name = {d.name: d for d in devices}
+    slots, seen = [], set()
+    for item in record:
+        if item in ("break", "spacer"):
+            slots.append(None if item == "break" else SPACER)
+            continue
+        n_name, p_name, n_flip, p_flip = item
+        for nm in (n_name, p_name):
+            if nm != "-":
+                if nm not in by_name:
+                    raise AssemblyError(f"placement names device {nm!r}, which the netlist lacks")
+                if nm in seen:
+                    raise AssemblyError(f"placement places device {nm!r} twice")
+                seen.add(nm)
+        slots.append(Column(by_name.get(n_name), by_name.get(p_name), bool(n_flip), bool(p_flip)))
+    missing = sorted(set(by_name) - seen)
+    if missing:
+        raise AssemblyError(f"placement leaves devices {missing} unplaced (schematic changed? "
+                            "search a new placement with `python3 -m gamma_tally.assembler`)")
+    for a_, b_ in zip(slots, slots[1:]):
+        if real(a_) and real(b_) and not all(_joins(a_, b_)):
+            raise AssemblyError("placement puts two columns side by side whose diffusions differ")
+    return Placement(slots)
+
+
+def _grid_for(devices: list[Device], cell: str) -> Grid:
     lengths = {d.l for d in devices}
     if len(lengths) != 1:
         raise ParameterError(f"{cell}: devices of several gate lengths {sorted(lengths)}; one per cell")
     wn = max(d.w for d in devices if d.kind == "nmos")
     wp = max(d.w for d in devices if d.kind == "pmos")
-    grid = make_grid(lengths.pop(), wn, wp)
-    cols = pair_columns(devices)
+    l = lengths.pop()
+    try:
+        return make_grid(l, wn, wp)
+    except ParameterError:
+        # wide fingers leave no split pads at the via pitch: the tighter wire pitch may
+        return make_grid(l, wn, wp, via_clear=False)
+
+
+def _finish(pl: Placement, grid: Grid, terms, routing, router, fixed, taps, ports, cell):
+    """(the Assembly of a routed placement, whether its small Metal1 pieces grew to area)."""
+    missing = [p for p in ports if p not in SUPPLIES and p not in routing.edges]
+    if missing:
+        raise AssemblyError(f"{cell}: ports {missing} touch no device")
+    t = tech()
+    span = (pl.n_slots - 1) * grid.hp + 2 * grid.hp
+    width = -(-span // t.template.site_width) * t.template.site_width
+    x0 = ((width - (pl.n_slots - 1) * grid.hp) // 2 // t.grid) * t.grid
+    asm = Assembly(grid, pl, terms, routing, x0, width, fixed, taps)
+    return asm, grow_small_m1(asm, router)
+
+
+def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 4,
+             max_spacers: int = 8, iterations: int = 100, placement: list | None = None) -> Assembly:
+    """Place and route `cell` from its LVS netlist; raises AssemblyError if no placement
+    routes. With `placement` (a placement_record) only that placement is routed."""
+    ports, devices = read_netlist(netlist, cell)
+    if not devices:
+        raise AssemblyError(f"{cell}: no devices to assemble")
+    grid = _grid_for(devices, cell)
     errors = []
-    attempts = [(pl, 0) for pl in order_columns(cols, tries, seed)[:max_attempts]]
+    if placement is not None:
+        attempts = [(placement_from_record(placement, devices), max_spacers)]
+    else:
+        attempts = [(pl, 0) for pl in order_columns(pair_columns(devices), tries, seed)[:max_attempts]]
     while attempts:
         pl, spacers = attempts.pop(0)
         terms = terminals(pl, grid, devices, ports)
         fixed, taps = _supply_straps(pl, grid)
-        router = Router(pl.n_slots, len(grid.tracks), fixed)
+        router = Router(pl.n_slots, len(grid.tracks), fixed, grid.via_clear)
         routing, failed = router.route(terms, iterations=iterations)
         if failed is not None and spacers < max_spacers:
             # widen the placement where the router fought most, and try it first
             attempts.insert(0, (with_spacer(pl, router.hot_slot()), spacers + 1))
         if failed is None:
-            missing = [p for p in ports if p not in SUPPLIES and p not in routing.edges]
-            if missing:
-                raise AssemblyError(f"{cell}: ports {missing} touch no device")
-            t = tech()
-            span = (pl.n_slots - 1) * grid.hp + 2 * grid.hp
-            width = -(-span // t.template.site_width) * t.template.site_width
-            x0 = ((width - (pl.n_slots - 1) * grid.hp) // 2 // t.grid) * t.grid
-            asm = Assembly(grid, pl, terms, routing, x0, width, fixed, taps)
-            if grow_small_m1(asm, router):
+            asm, grown = _finish(pl, grid, terms, routing, router, fixed, taps, ports, cell)
+            if grown:
                 return asm
             failed = small_m1(asm)[0][0]
         errors.append(failed)
     raise AssemblyError(f"{cell}: no routable placement (last failing nets: {errors[-5:]})")
+
+
+def search(netlist: Path, cell: str, max_sites: int, seeds=range(1, 5), **kw) -> tuple[Assembly, int]:
+    """Try seeds until a placement routes within max_sites; (assembly, seed) of the narrowest."""
+    best = None
+    for seed in seeds:
+        try:
+            asm = assemble(netlist, cell, seed=seed, **kw)
+        except AssemblyError as exc:
+            print(f"seed {seed}: {exc}")
+            continue
+        sites = asm.width // tech().template.site_width
+        print(f"seed {seed}: {sites} sites")
+        if best is None or asm.width < best[0].width:
+            best = (asm, seed)
+    if best is None or best[0].width > max_sites * tech().template.site_width:
+        raise AssemblyError(f"{cell}: nothing routes within {max_sites} sites")
+    return best
 
 
 # ---- geometry -------------------------------------------------------------------------
@@ -980,3 +1070,28 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
             # label inside the metal: the centre of the net's longest wire or pad
             c = max(boxes, key=lambda b: (b.width() * b.height(), b.left, b.bottom)).center()
             canvas.text("Metal1.text", net, c.x, c.y)
+
+
+def main(argv=None) -> int:
+    """Search a placement for a cell from its schematic and print it as the definition's
+    "placement" parameter (the build replays it; searching takes minutes)."""
+    import argparse
+    import json
+    import tempfile
+
+    from .netlist import lvs_netlist
+    ap = argparse.ArgumentParser(description=main.__doc__)
+    ap.add_argument("cell")
+    ap.add_argument("--max-sites", type=int, required=True)
+    ap.add_argument("--seeds", type=int, default=4)
+    args = ap.parse_args(argv)
+    repo = Path(__file__).resolve().parent.parent
+    with tempfile.TemporaryDirectory() as tmp:
+        net = lvs_netlist(repo / "cells" / args.cell / f"{args.cell}.sch", tmp)
+        asm, seed = search(net, args.cell, args.max_sites, seeds=range(1, args.seeds + 1))
+    print(json.dumps({"placement": placement_record(asm.placement)}))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

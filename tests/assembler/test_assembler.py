@@ -40,13 +40,23 @@ def test_missing_subckt(tmp_path):
 
 
 def test_grid_from_rules():
-    g = A.make_grid(130, 500, 800)
+    g = A.make_grid(130, 420, 620)
     assert g.hp == 255  # (L + 2*Cnt.f + Cnt.a) / 2
     pitches = {b - a for a, b in zip(g.tracks, g.tracks[1:])}
-    assert min(pitches) >= 160 + 180  # Cnt.a + M1.b
+    assert g.via_clear and min(pitches) >= 210 // 2 + 160 // 2 + 180  # Via1 pad, wire, M1.b
     assert g.n_tracks == (0,) and g.p_tracks[-1] == len(g.tracks) - 1
     # split-gate pads need Gat.b between them: lowest and highest pad tracks far enough
     assert g.tracks[g.pad_tracks[-1]] - g.tracks[g.pad_tracks[0]] >= 300 + 180
+
+
+def test_grid_at_wire_pitch_has_more_tracks():
+    tight = A.make_grid(130, 500, 800, via_clear=False)
+    assert not tight.via_clear
+    assert min(b - a for a, b in zip(tight.tracks, tight.tracks[1:])) >= 160 + 180  # Cnt.a + M1.b
+    assert len(tight.tracks) > len(A.make_grid(130, 420, 620).tracks)
+    # at the via pitch the same fingers leave no room for split pads: refused, named
+    with pytest.raises(ParameterError, match="too little room"):
+        A.make_grid(130, 500, 800)
 
 
 def test_grid_refuses_wide_fingers():
