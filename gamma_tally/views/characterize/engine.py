@@ -199,6 +199,23 @@ def _edge(level_after) -> str:
     return "rise" if level_after else "fall"
 
 
+def run_each(ref: CellRef, parts, name: str, tmax=None) -> dict:
+    """Run every (instance, measurements, tstop) in a deck of its own (the instance is
+    number 0 there; measurement names must differ between parts); merged measurements.
+
+    One instance per deck, not many: the device models (OSDI PSP, no bypass) are
+    evaluated for every instance at every time point of the deck, and the time points
+    are the union of all instances' edges, so N instances in one deck cost more than N
+    decks (measured on sg13g2_dfrbpq_1: 4 instances 2.6 s, four single decks 2.1 s; a
+    7-load table 27 s against about 12 s) while an ngspice start costs 0.2 s."""
+    spec, ports, c, g = context(ref)
+    vals = {}
+    for k, (inst, meas, tstop) in enumerate(parts):
+        vals.update(spice.run(spice.build_deck(Path(ref.netlist), ref.name, ports, spec.supplies, c, [inst],
+                                               tstop, meas, g.slew_lo, g.slew_hi, tmax), f"{name}_{k}"))
+    return vals
+
+
 # ---------------------------------------------------------------- jobs
 
 def table_job(ref: CellRef, arc_key: tuple, si: int) -> dict:
@@ -212,10 +229,10 @@ def table_job(ref: CellRef, arc_key: tuple, si: int) -> dict:
         return res
     slew = g.slew[si]
     r = spice.ramp(slew, g.slew_lo, g.slew_hi)
-    insts, meas, windows = [], [], []
-    tstop = 0.0
+    parts, windows = [], []
     for j, load in enumerate(g.load):
         tl = Timeline(spec, g)
+        meas = []
         S = settle_ns(load, c) + r
         for d in ("rise", "fall"):
             if d not in arc.dirs:
@@ -232,21 +249,18 @@ def table_job(ref: CellRef, arc_key: tuple, si: int) -> dict:
             ws, we = t - r / 2 - 0.005, t + S
             windows.append((j, d, ws, we))
             nm = f"{d[0]}{j}"
-            n_rel, n_out = spice.node(j, arc.rel), spice.node(j, arc.out)
+            n_rel, n_out = spice.node(0, arc.rel), spice.node(0, arc.out)
             meas.append(f"meas tran dl{nm} trig v({n_rel}) val={_v(c, g.delay_th)} td={ws:.6f}n {_edge(lv)}=1 "
                         f"targ v({n_out}) val={_v(c, g.delay_th)} td={ws:.6f}n {d}=1")
             a, b = (g.slew_lo, g.slew_hi) if d == "rise" else (g.slew_hi, g.slew_lo)
             meas.append(f"meas tran tr{nm} trig v({n_out}) val={_v(c, a)} td={ws:.6f}n {d}=1 "
                         f"targ v({n_out}) val={_v(c, b)} td={ws:.6f}n {d}=1")
-            meas.append(f"meas tran en{nm} integ i(vdd{j}) from={ws:.6f}n to={we:.6f}n")
+            meas.append(f"meas tran en{nm} integ i(vdd0) from={ws:.6f}n to={we:.6f}n")
         tl.t += S
-        tstop = max(tstop, tl.t)
         for o in spec.outputs:
             tl.inst.loads[o] = load if o == arc.out else g.load[0]
-        insts.append(tl.inst)
-    vals = spice.run(spice.build_deck(Path(ref.netlist), ref.name, ports, spec.supplies, c, insts,
-                                      tstop + 0.1, meas, g.slew_lo, g.slew_hi),
-                     f"{ref.name}_{arc.out}_{arc.rel}_{arc.ttype}_{si}")
+        parts.append((tl.inst, meas, tl.t + 0.1))
+    vals = run_each(ref, parts, f"{ref.name}_{arc.out}_{arc.rel}_{arc.ttype}_{si}")
     return _collect(spec, c, g, arc, vals, windows)
 
 
@@ -310,10 +324,10 @@ def _table_single_dir(ref, arc, si, d):
     smp = arc.dirs[d]
     slew = g.slew[si]
     r = spice.ramp(slew, g.slew_lo, g.slew_hi)
-    insts, meas, windows = [], [], []
-    tstop = 0.0
+    parts, windows = [], []
     for j, load in enumerate(g.load):
         tl = Timeline(spec, g)
+        meas = []
         S = settle_ns(g.load[0], c) + r + 2.0
         tl.goto(smp.node)
         t = tl.toggle(arc.rel, slew, S)
@@ -321,24 +335,21 @@ def _table_single_dir(ref, arc, si, d):
         ws, we = t - r / 2 - 0.005, t + S
         windows.append((j, d, ws, we))
         nm = f"{d[0]}{j}"
-        n_rel, n_out = spice.node(j, arc.rel), spice.node(j, arc.out)
+        n_rel, n_out = spice.node(0, arc.rel), spice.node(0, arc.out)
         moved = DISABLE_MOVE if d == "rise" else 1 - DISABLE_MOVE
         meas.append(f"meas tran dl{nm} trig v({n_rel}) val={_v(c, g.delay_th)} td={ws:.6f}n {_edge(lv)}=1 "
                     f"targ v({n_out}) val={_v(c, moved)} td={ws:.6f}n {d}=1")
         a, b = (g.slew_lo, g.slew_hi) if d == "rise" else (g.slew_hi, g.slew_lo)
         meas.append(f"meas tran tr{nm} trig v({n_out}) val={_v(c, a)} td={ws:.6f}n {d}=1 "
                     f"targ v({n_out}) val={_v(c, b)} td={ws:.6f}n {d}=1")
-        meas.append(f"meas tran en{nm} integ i(vdd{j}) from={ws:.6f}n to={we:.6f}n")
-        tstop = max(tstop, t + S)
+        meas.append(f"meas tran en{nm} integ i(vdd0) from={ws:.6f}n to={we:.6f}n")
         inst = tl.inst
         for o in spec.outputs:
             inst.loads[o] = g.load[0]
         # disable: the output is pulled towards the level it goes to when released
         inst.pulls[arc.out] = (PULL_KOHM, 1 if d == "rise" else 0)
-        insts.append(inst)
-    vals = spice.run(spice.build_deck(Path(ref.netlist), ref.name, ports, spec.supplies, c, insts,
-                                      tstop + 0.1, meas, g.slew_lo, g.slew_hi),
-                     f"{ref.name}_{arc.out}_{arc.rel}_dis_{d}_{si}")
+        parts.append((inst, meas, t + S + 0.1))
+    vals = run_each(ref, parts, f"{ref.name}_{arc.out}_{arc.rel}_dis_{d}_{si}")
     return _collect(spec, c, g, arc, vals, windows, subtract_load=False)
 
 
@@ -529,23 +540,26 @@ def checks(spec: CellSpec) -> list[Check]:
 
 
 def _check_instances(spec, g, c, chk: Check, offsets, slews, cslew):
-    """Instances for a list of (offset, constrained slew) at related-pin slew cslew."""
+    """[(instance, measurements, tstop)] and the expected output levels for a list of
+    (offset, constrained slew) at related-pin slew cslew; one deck per instance."""
     m = spec.model
-    insts, meas, expect = [], [], []
-    tstop = 0.0
+    parts, expect = [], []
     for k, (off, slew) in enumerate(zip(offsets, slews)):
         tl = Timeline(spec, g)
         tl.goto(chk.node)
         rp = spice.ramp(slew, g.slew_lo, g.slew_hi)
         rc = spice.ramp(cslew, g.slew_lo, g.slew_hi)
+        # the tested edges' ramps start PREFIX_NS after the last edge that set the state:
+        # idle time before them costs time points (the maximum step) and tells nothing
         if chk.kind == "mpw":
-            t0 = tl.toggle(chk.pin, slew, PREFIX_NS + rp)
+            t0 = tl.toggle(chk.pin, slew, PREFIX_NS + rp / 2)
             tl.t = t0
             t1 = tl.toggle(chk.pin, slew, off)
             expect_node = tl.node
             t_end = t1 + rp / 2 + 1.5
         else:
-            t_edge = tl.t + PREFIX_NS + rp + rc + max(0.0, off if chk.kind in ("setup", "recovery") else -off) + 0.5
+            lead = off if chk.kind in ("setup", "recovery") else -off   # data edge this much before the clock's
+            t_edge = tl.t + PREFIX_NS + max(rc / 2, rp / 2 + lead) + 0.1
             before = tl.node
             if chk.kind in ("setup", "recovery"):
                 tl.set_pin_at(t_edge - off, chk.pin, slew)
@@ -558,15 +572,14 @@ def _check_instances(spec, g, c, chk: Check, offsets, slews, cslew):
                 if tl.node[1] != expect_node[1] and chk.kind != "removal":
                     pass
                 expect_node = (tl.node[0], expect_node[1])
-            t_end = t_edge + max(0.0, off) + (rp + rc) / 2 + 1.5
+            t_end = max(t_edge + rc / 2, t_edge - lead + rp / 2) + 1.5
         ov = m.out(chk.out, _vec(m, expect_node), expect_node[1])
         expect.append(ov)
-        meas.append(f"meas tran fv{k} find v({spice.node(k, chk.out)}) at={t_end:.6f}n")
-        tstop = max(tstop, t_end)
+        meas = [f"meas tran fv{k} find v({spice.node(0, chk.out)}) at={t_end:.6f}n"]
         for o in spec.outputs:
             tl.inst.loads[o] = g.load[0]
-        insts.append(tl.inst)
-    return insts, meas, expect, tstop
+        parts.append((tl.inst, meas, t_end + 0.05))
+    return parts, expect
 
 
 def bisect_job(ref: CellRef, chk: Check, ri: int) -> list:
@@ -587,14 +600,15 @@ def bisect_job(ref: CellRef, chk: Check, ri: int) -> list:
     tag = f"{ref.name}_{chk.kind}_{chk.pin}_{chk.level}_{ri}"
     run_n = [0]
 
-    def passes(offs):
+    def passes(offs, which=None):
+        """Pass/fail per offset; only the indices in `which` (default all) are simulated."""
+        which = range(len(offs)) if which is None else which
         sl = (slews * (len(offs) // n))
-        insts, meas, expect, tstop = _check_instances(spec, g, c, chk, offs, sl, cslew)
+        parts, expect = _check_instances(spec, g, c, chk, [offs[k] for k in which], [sl[k] for k in which], cslew)
         run_n[0] += 1
-        vals = spice.run(spice.build_deck(Path(ref.netlist), ref.name, ports, spec.supplies, c, insts,
-                                          tstop + 0.05, meas, g.slew_lo, g.slew_hi, spice.tmax_bisect_ns()),
-                         f"{tag}_{run_n[0]}")
-        return [abs(vals[f"fv{k}"] - expect[k] * c.vdd) < c.vdd / 2 for k in range(len(offs))]
+        vals = run_each(ref, parts, f"{tag}_{run_n[0]}", spice.tmax_bisect_ns())
+        got = {k: abs(vals[f"fv{i}"] - expect[i] * c.vdd) < c.vdd / 2 for i, k in enumerate(which)}
+        return [got.get(k) for k in range(len(offs))]
 
     # the pass region is where the offset is large; make sure the brackets hold
     both = passes(hi + lo)
@@ -604,7 +618,7 @@ def bisect_job(ref: CellRef, chk: Check, ri: int) -> list:
         if not bad_hi:
             break
         hi = [h * 2 + 0.5 if k in bad_hi else h for k, h in enumerate(hi)]
-        ph = passes(hi)
+        ph = [p if k not in bad_hi else q for k, (p, q) in enumerate(zip(ph, passes(hi, bad_hi)))]
     else:
         raise spice.SimError(f"{tag}: no passing offset found up to {max(hi):.2f} ns")
     if chk.kind != "mpw":
@@ -613,7 +627,7 @@ def bisect_job(ref: CellRef, chk: Check, ri: int) -> list:
             if not bad_lo:
                 break
             lo = [x * 2 - 0.5 if k in bad_lo else x for k, x in enumerate(lo)]
-            pl = passes(lo)
+            pl = [p if k not in bad_lo else q for k, (p, q) in enumerate(zip(pl, passes(lo, bad_lo)))]
         else:
             raise spice.SimError(f"{tag}: still passing at {min(lo):.2f} ns; no failing offset found")
     done = [pl[k] for k in range(n)]       # mpw passing at the shortest pulse: value = that pulse
@@ -623,7 +637,7 @@ def bisect_job(ref: CellRef, chk: Check, ri: int) -> list:
         if not open_k:
             break
         mids = [(lo[k] + hi[k]) / 2 for k in range(n)]
-        pm = passes(mids)
+        pm = passes(mids, open_k)       # brackets already closed are not simulated again
         for k in open_k:
             if pm[k]:
                 hi[k] = mids[k]
