@@ -414,11 +414,21 @@ def cap_job(ref: CellRef) -> dict:
 
 
 def leakage_job(ref: CellRef) -> list:
-    """[(when, pW)] for every reachable state, supply current averaged at rest."""
+    """[(when, pW)] for every reachable state: the DC operating point (.op) of the cell
+    with its inputs held, in the state the stimulus left it.
+
+    1. a transient walks each instance from power-up to its state (model path) and
+       reports every internal net's voltage at the end;
+    2. an operating point of the same instances, inputs as DC levels, with those voltages
+       (rounded to 10 mV) as .nodeset: the solver starts in the stored state's basin and
+       converges to the exact DC solution there. Leakage = the power all sources deliver
+       (supply, and inputs held high: their gate leakage), no transient noise.
+    """
     spec, ports, c, g = context(ref)
     m = spec.model
     reach = m.reachable()
     nodes = sorted(reach, key=lambda n: (n[0], -1 if n[1] is None else n[1]))
+    nets = spice.internal_nets(Path(ref.netlist), ref.name)
     insts, whens = [], []
     for nd in nodes:
         tl = Timeline(spec, g)
@@ -433,11 +443,47 @@ def leakage_job(ref: CellRef) -> list:
             if ov in (0, 1):
                 terms.append(("" if ov else "!") + o)
         whens.append("&".join(terms))
-    tstop = max(max((e[0] for e in i.events), default=0.0) for i in insts) + 4.0
-    meas = [f"meas tran lk{k} avg i(vdd{k}) from={tstop - 1.0:.6f}n to={tstop:.6f}n" for k in range(len(insts))]
+    tstop = max(max((e[0] for e in i.events), default=0.0) for i in insts) + 3.0
+    probes = [(k, f"x{k}.{n}") for k in range(len(insts)) for n in nets] + \
+             [(k, spice.node(k, o)) for k in range(len(insts)) for o in sorted(spec.outputs)]
+    meas = [f"meas tran nv{i} find v({nm}) at={tstop:.6f}n" for i, (k, nm) in enumerate(probes)]
     vals = spice.run(spice.build_deck(Path(ref.netlist), ref.name, ports, spec.supplies, c, insts,
-                                      tstop, meas, g.slew_lo, g.slew_hi), f"{ref.name}_leak")
-    return [(w, -vals[f"lk{k}"] * c.vdd * 1e12) for k, w in enumerate(whens)]
+                                      tstop, meas, g.slew_lo, g.slew_hi), f"{ref.name}_leak_state")
+    nodeset = []
+    for i, (k, nm) in enumerate(probes):
+        if f"nv{i}" not in vals:
+            raise spice.SimError(f"{ref.name}: no final voltage of {nm} in the leakage transient")
+        x = min(max(round(vals[f'nv{i}'], 2), 0.0), c.vdd)
+        nodeset.append(f".nodeset v({nm})={x:.2f}")
+    held = []
+    for k, nd in enumerate(nodes):
+        final = dict(zip(m.inputs, nd[0]))
+        held.append(spice.Instance(init=final, loads=dict(insts[k].loads)))
+    ctl = ["op"]
+    for k, nd in enumerate(nodes):
+        src = " + ".join([f"{c.vdd:.6g} * i(vdd{k})"] +
+                         [f"{c.vdd:.6g} * i(v{p.lower()}{k})" for p, lv in zip(m.inputs, nd[0]) if lv])
+        ctl.append(f"let lk{k} = -({src})")
+        ctl.append(f"print lk{k}")
+        for j, o in enumerate(sorted(spec.outputs)):
+            ctl.append(f"let ov{k}_{j} = v({spice.node(k, o)})")
+            ctl.append(f"print ov{k}_{j}")
+    vals = spice.run(spice.build_deck(Path(ref.netlist), ref.name, ports, spec.supplies, c, held,
+                                      0.0, [], g.slew_lo, g.slew_hi, analysis=ctl, extra=nodeset),
+                     f"{ref.name}_leak_op")
+    out = []
+    for k, w in enumerate(whens):
+        if f"lk{k}" not in vals:
+            raise spice.SimError(f"{ref.name}: operating point gave no leakage for state {w}")
+        v = _vec(m, nodes[k])
+        for j, o in enumerate(sorted(spec.outputs)):     # the operating point is the state asked for
+            want = m.out(o, v, nodes[k][1])
+            got = vals.get(f"ov{k}_{j}")
+            if want in (0, 1) and (got is None or abs(got - want * c.vdd) > 0.1 * c.vdd):
+                raise spice.SimError(f"{ref.name}: operating point for {w} has {o} at {got} V, "
+                                     f"expected {want * c.vdd:g} V")
+        out.append((w, vals[f"lk{k}"] * 1e12))
+    return out
 
 
 # ---------------------------------------------------------------- constraints

@@ -140,10 +140,39 @@ def canonical(netlist: Path) -> str:
     return "\n".join(out)
 
 
+def internal_nets(netlist: Path, cell: str) -> list[str]:
+    """The nets of subcircuit `cell` that are not its ports (sorted)."""
+    ports, nets, inside = [], set(), False
+    for ln in canonical(netlist).splitlines():
+        tok = ln.split()
+        if not tok:
+            continue
+        low = tok[0].lower()
+        if low == ".subckt":
+            inside = tok[1] == cell
+            ports = tok[2:]
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        if not inside:
+            continue
+        kind = tok[0][0].upper()
+        if kind == "X":
+            args = [t for t in tok[1:] if "=" not in t]
+            nets.update(args[:-1])           # the last is the model or subcircuit
+        elif kind == "M":
+            nets.update(tok[1:5])
+        elif kind in "CRLDV":
+            nets.update(tok[1:3])
+    return sorted(nets - set(ports) - {"0"})
+
+
 def build_deck(netlist: Path, cell: str, ports: list[str], supplies: dict[str, str], corner: Corner,
                insts: list[Instance], tstop: float, meas: list[str], lo: float, hi: float,
-               tmax: float | None = None) -> str:
-    """supplies: port -> 'power' | 'ground'. Measurements are ngspice `meas tran` lines."""
+               tmax: float | None = None, analysis: list[str] | None = None, extra: list[str] = ()) -> str:
+    """supplies: port -> 'power' | 'ground'. Measurements are ngspice `meas tran` lines.
+    `analysis` replaces the transient (e.g. ["op"]); `extra` lines go before .control."""
     v = corner.vdd
     out = [f"* {cell} characterization deck, corner {corner.name}",
            f".lib cornerMOSlv.lib {corner.models}",
@@ -171,8 +200,9 @@ def build_deck(netlist: Path, cell: str, ports: list[str], supplies: dict[str, s
             out.append(f"Rp{p.lower()}{k} {node(k, p)} {'npullhi' if lv else '0'} {r:.6g}k")
     if any(i.pulls for i in insts):
         out.append(f"Vpullhi npullhi 0 {v:.6g}")   # pulls draw from their own source, not the cell's
+    out += list(extra)
     out.append(".control")
-    out.append(f"tran {tstep_ns():.6g}n {tstop:.6f}n 0 {(tmax or tmax_ns()):.6g}n")
+    out += analysis if analysis is not None else [f"tran {tstep_ns():.6g}n {tstop:.6f}n 0 {(tmax or tmax_ns()):.6g}n"]
     out += meas
     out += [".endc", ".end", ""]
     return "\n".join(out)
