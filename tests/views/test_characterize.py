@@ -11,8 +11,8 @@ from pathlib import Path
 import pytest
 
 from gamma_tally.build import CELLS_DIR, REPO
-from gamma_tally.views.characterize import engine, resim
-from gamma_tally.views.characterize.__main__ import load_cells, write_libraries
+from gamma_tally.views.characterize import engine, manifest, resim, spice
+from gamma_tally.views.characterize.__main__ import gate, load_cells, write_libraries
 from gamma_tally.views.characterize.engine import CellRef
 from gamma_tally.views.characterize.kit import CORNERS, grids
 from gamma_tally.views.characterize.logic import Expr, SpecError
@@ -30,14 +30,17 @@ def liberty_cells():
 
 @pytest.fixture(scope="module")
 def fresh(lib_gds, tmp_path_factory):
-    """Every cell with a liberty section extracted afresh and characterized at typ and slow."""
+    """Every cell with a liberty section extracted afresh from fresh layouts, and the
+    Liberty files regenerated through the hash gate: cells whose inputs (definition,
+    extracted netlist, area, characterizer, kit, simulator) hash as recorded in the
+    committed manifests are copied, every other cell is characterized at typ and slow."""
     tmp = tmp_path_factory.mktemp("char")
     gds_dir = next(iter(lib_gds.values())).parent
     for n in liberty_cells():
         filler = json.loads((CELLS_DIR / n / "definition.json").read_text())["liberty"].get("filler", False)
         extract(lib_gds[n], n, tmp / "pex", expect_devices=not filler)
     cells = load_cells([], CELLS_DIR, tmp / "pex", gds_dir)
-    paths = write_libraries(cells, ["typ", "slow"], tmp / "lib")
+    paths = write_libraries(cells, ["typ", "slow"], tmp / "lib", reuse_from=REPO / "library")
     return cells, {p.name: p for p in paths}
 
 
@@ -48,6 +51,72 @@ def test_regenerated_equals_committed(fresh):
     for c, lib in LIBS.items():
         assert lib.is_file(), f"{lib} is not committed (run make liberty)"
         assert paths[lib.name].read_text() == lib.read_text(), f"{lib} differs from a fresh run (run make liberty)"
+        hashes = manifest.path_for(lib)
+        assert manifest.path_for(paths[lib.name]).read_text() == hashes.read_text(), \
+            f"{hashes}: the inputs of a cell changed since the Liberty was written (run make liberty)"
+
+
+# ---------------------------------------------------------------- hash gate
+
+def _stale(cells, lib_dir=REPO / "library"):
+    _, reused = gate(cells, ["typ", "slow"], lib_dir)
+    return sorted({n for n, *_ in cells for c in ("typ", "slow") if (n, c) not in reused})
+
+
+def test_hash_gate_reuses_unchanged_cells(fresh):
+    cells, _ = fresh
+    assert _stale(cells) == []
+
+
+def test_hash_gate_ignores_magic_element_order(fresh, tmp_path):
+    """Magic writes the same extraction in varying element order: not a change."""
+    cells, _ = fresh
+    n, text, net, area = next(c for c in cells if c[0] == "gt_ckbuf_4")
+    lines = net.read_text().splitlines()
+    body = [i for i, ln in enumerate(lines) if ln[:1] in "XC"]
+    shuffled = list(lines)
+    for i, j in zip(body, reversed(body)):
+        shuffled[i] = lines[j]
+    moved = tmp_path / net.name
+    moved.write_text("\n".join(shuffled) + "\n")
+    assert moved.read_text() != net.read_text()
+    assert _stale([(n, text, moved, area) if c[0] == n else c for c in cells]) == []
+
+
+def test_hash_gate_catches_a_planted_netlist_change(fresh, tmp_path):
+    cells, _ = fresh
+    n, text, net, area = next(c for c in cells if c[0] == "gt_ckbuf_4")
+    src = net.read_text()
+    m = re.search(r"^(C\S* \S+ \S+ )([0-9.]+)f", src, re.M)
+    assert m, "no capacitor in the extracted netlist"
+    bad = tmp_path / net.name
+    bad.write_text(src[:m.start(2)] + f"{float(m.group(2)) * 1.5:g}" + src[m.end(2):])
+    assert _stale([(n, text, bad, area) if c[0] == n else c for c in cells]) == [n]
+
+
+def test_hash_gate_catches_a_planted_spec_change(fresh):
+    cells, _ = fresh
+    d = json.loads(next(c for c in cells if c[0] == "gt_ckbuf_4")[1])
+    d["liberty"]["pins"]["A"]["clock"] = True
+    planted = [(n, json.dumps(d), net, area) if n == "gt_ckbuf_4" else (n, t, net, area)
+               for n, t, net, area in cells]
+    assert _stale(planted) == ["gt_ckbuf_4"]
+
+
+def test_hash_gate_catches_an_edited_liberty_group(fresh, tmp_path):
+    cells, _ = fresh
+    for lib in LIBS.values():
+        text = lib.read_text()
+        i = text.index("value :", text.index("cell (gt_ckbuf_4)"))
+        (tmp_path / lib.name).write_text(text[:i] + "value : 1" + text[i + len("value :"):])
+        shutil.copy(manifest.path_for(lib), manifest.path_for(tmp_path / lib.name))
+    assert _stale(cells, tmp_path) == ["gt_ckbuf_4"]
+
+
+def test_hash_gate_catches_a_changed_characterizer(fresh, monkeypatch):
+    cells, _ = fresh
+    monkeypatch.setenv("CHAR_TSTEP_PS", "5")
+    assert _stale(cells) == sorted(n for n, *_ in cells)
 
 
 def _sta(path):
@@ -185,3 +254,46 @@ def test_expression_evaluation():
     assert e({"A": 1, "B": 1, "C": 1, "D": 1}) == 1
     assert e({"A": 1, "B": 1, "C": 0, "D": 0}) == 1
     assert e({"A": 1, "B": 1, "C": 1, "D": 0}) == 0
+
+
+# ---------------------------------------------------------------- leakage (DC operating point)
+
+def _kit_leakage(name, corner):
+    from gamma_tally.views.characterize import libparse
+    lib = libparse.parse(CORNERS[corner].kit_liberty().read_text())
+    cell = lib.find("cell", name)[0]
+    return {lk.attrs["when"].replace(" ", ""): float(lk.attrs["value"]) for lk in cell.find("leakage_power")}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_leakage_per_state_matches_kit_inverter(kit_cell, corner):
+    """The kit's inverter through our .op leakage: every state within 15 % of the kit's
+    Liberty (measured: 2-7 %), and the same numbers on a second run."""
+    _, net = kit_cell("sg13g2_inv_1")
+    ref = CellRef("sg13g2_inv_1", (CASES / "sg13g2_inv_1.json").read_text(), str(net), corner)
+    ours = dict(engine.leakage_job(ref))
+    kit = _kit_leakage("sg13g2_inv_1", corner)
+    assert set(ours) == set(kit)
+    for when, v in ours.items():
+        assert abs(v - kit[when]) <= 0.15 * kit[when], f"{when}: ours {v:.3f} pW, kit {kit[when]:.3f} pW"
+    assert dict(engine.leakage_job(ref)) == ours
+
+
+def test_leakage_refuses_an_operating_point_in_the_wrong_state(kit_cell):
+    """Planted fault: the description says Y = A for the kit's inverter; the operating
+    point's output then disagrees with the state asked for and the job stops."""
+    _, net = kit_cell("sg13g2_inv_1")
+    d = json.loads((CASES / "sg13g2_inv_1.json").read_text())
+    d["liberty"]["pins"]["Y"]["function"] = "A"
+    with pytest.raises(spice.SimError, match="operating point for"):
+        engine.leakage_job(CellRef("sg13g2_inv_1", json.dumps(d), str(net), "typ"))
+
+
+def test_library_leakage_is_per_state_with_cell_average():
+    lib = LIBS["typ"].read_text()
+    group = manifest.cell_groups(lib)["gt_ckbuf_4"]
+    vals = [float(v) for v in re.findall(r"value : ([0-9.]+);", group)]
+    whens = re.findall(r'when : "([^"]+)";', group)
+    assert sorted(whens) == ["!A&!X", "A&X"] and all(v > 0 for v in vals)
+    avg = float(re.search(r"cell_leakage_power : ([0-9.]+);", group).group(1))
+    assert abs(avg - sum(vals) / len(vals)) < 0.002

@@ -170,5 +170,17 @@ class Writer:
             self.w(2, "}")
         self.w(1, "}")
 
+    def raw(self, group: str):
+        """A cell group as written before (reused by the hash gate, manifest.py)."""
+        self.lines += group.rstrip("\n").split("\n")
+
+    def cell_text(self, r, area: float) -> str:
+        """The cell's group alone (as cell() appends it)."""
+        n = len(self.lines)
+        self.cell(r, area)
+        out = "\n".join(self.lines[n:]) + "\n"
+        del self.lines[n:]
+        return out
+
     def text(self) -> str:
         return "\n".join(self.lines + ["}", ""])

@@ -42,7 +42,7 @@ def n_jobs() -> int:
 
 
 # Change whenever a measurement changes: cached results of older versions are then ignored.
-CACHE_VERSION = "3"
+CACHE_VERSION = "4"
 
 
 def _key(job) -> str:
