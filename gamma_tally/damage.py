@@ -149,25 +149,23 @@ def spacing_cut(gds: Path, cell: str, out: Path, rng: random.Random) -> Planted:
                    f"{_um(rule)} um (was {_um(gap)})", gapbox, {"rule": SPACING[key]})
 
 
-def lyrdb_items_near(lyrdb: str, rule: str, box: kdb.Box, dbu: float = 0.001) -> int:
-    """Number of `rule` markers of a DRC report that touch `box` (dbu)."""
+def lyrdb_counts(lyrdb: str, box: kdb.Box, dbu: float = 0.001) -> dict[str, int]:
+    """{rule: number of markers} of a DRC report, counting the markers that touch `box` (dbu)."""
     import klayout.rdb as rdb
     db = rdb.ReportDatabase("")
     db.load(lyrdb)
     target = box.to_dtype(dbu).enlarged(0.01, 0.01)
-    n = 0
+    out: dict[str, int] = {}
     for item in db.each_item():
-        if db.category_by_id(item.category_id()).name() != rule:
-            continue
+        rule = db.category_by_id(item.category_id()).name()
         for v in item.each_value():
             for getter in ("edge_pair", "polygon", "box", "edge"):
-                check = getattr(v, f"is_{getter}")
-                if check():
+                if getattr(v, f"is_{getter}")():
                     g = getattr(v, getter)()
                     if g is not None and (g.bbox().overlaps(target) or g.bbox().touches(target)):
-                        n += 1
+                        out[rule] = out.get(rule, 0) + 1
                     break
-    return n
+    return out
 
 
 # ------------------------------------------------------------------ 2. contact
@@ -394,3 +392,28 @@ def kit_cell_renamed(kit_gds: str, gds: Path, cell: str, out: Path, rng: random.
     ly.create_cell(cell).copy_tree(kit.cell(name))
     ly.write(str(out))
     return Planted(f"kit {name} renamed {cell}", detail={"kit": name})
+
+
+def side_by_side(parts: list[tuple[Path, str]], out: Path, top: str = "damage_all",
+                 gap: int = 40000) -> dict[str, kdb.Trans]:
+    """Write the cells `parts` [(gds, cell)] flat into one top cell, left to right with
+    `gap` dbu (40 um: beyond every interaction distance of the deck, latch-up included)
+    between them, so that one DRC run checks them all. Returns {cell: its placement}."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    t = ly.create_cell(top)
+    x, where = 0, {}
+    for gds, name in parts:
+        src = kdb.Layout()
+        src.read(str(gds))
+        sc = src.cell(name)
+        c = ly.create_cell(name)
+        c.copy_tree(sc)
+        box = c.bbox()
+        tr = kdb.Trans(x - box.left, 0)
+        t.insert(kdb.CellInstArray(c.cell_index(), tr))
+        where[name] = tr
+        x += box.width() + gap
+    t.flatten(True)
+    ly.write(str(out))
+    return where

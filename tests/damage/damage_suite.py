@@ -42,6 +42,7 @@ class Row:
     caught: str = "no"       # yes / no / n/a
     what: str = ""           # where the damage went, or why n/a
     evidence: str = ""       # what the check said
+    seconds: float = 0.0     # wall time of the damage and its check (shared jobs: the whole job)
 
 
 RESULTS: dict[tuple[str, str], Row] = {}
@@ -96,6 +97,12 @@ def _lvs(gds, cell, art, run_dir):
     return lvs.run_lvs_beside(str(gds), cell, str(p["gds"]), LVS_PARTNER, str(p["netlist"]), str(run_dir))
 
 
+def _timed(fn, *args):
+    t0 = time.monotonic()
+    res = fn(*args)
+    return (res, time.monotonic() - t0)
+
+
 def _run(key: str, cell: str, art: dict, work: Path, base: int) -> tuple[str, str, str]:
     """(caught yes/no/n/a, what was damaged or why n/a, what the check said)."""
     from gamma_tally.verify import drc, xor
@@ -107,13 +114,6 @@ def _run(key: str, cell: str, art: dict, work: Path, base: int) -> tuple[str, st
     w.mkdir(parents=True, exist_ok=True)
     bad = w / f"{cell}.gds"
     try:
-        if key == "spacing":
-            p = D.spacing_cut(a["gds"], cell, bad, rng)
-            res = drc.run_drc(str(bad), cell, str(w / "drc"))
-            rule = p.detail["rule"]
-            near = D.lyrdb_items_near(res.lyrdb, rule, p.marker)
-            said = ", ".join(f"{k}: {v}" for k, v in sorted(res.counts.items())) or "clean"
-            return ("yes" if near else "no"), p.what, f"{said}; {near} {rule} marker(s) at the gap"
         if key in ("contact", "swap", "cut"):
             fn = {"contact": lambda: D.contact_removed(a["gds"], cell, bad, rng),
                   "swap": lambda: D.inputs_swapped(a["gds"], cell, bad, rng, d),
@@ -171,6 +171,32 @@ def _run(key: str, cell: str, art: dict, work: Path, base: int) -> tuple[str, st
     raise KeyError(key)
 
 
+def _spacing_all(names, art, work, base) -> dict:
+    """Class 1 for every cell with one kit DRC run: the damaged copies side by side in one
+    layout (D.side_by_side), each judged by the markers of its rule at its own gap."""
+    from gamma_tally.verify import drc
+    w = work / "spacing"
+    w.mkdir(parents=True, exist_ok=True)
+    out, planted = {}, {}
+    for cell in names:
+        try:
+            bad = w / f"{cell}.gds"
+            planted[cell] = (bad, D.spacing_cut(art[cell]["gds"], cell, bad, D.rng_for(base, "spacing", cell)))
+        except D.NotApplicable as e:
+            out[cell] = ("n/a", str(e), "")
+    if planted:
+        where = D.side_by_side([(bad, cell) for cell, (bad, _) in planted.items()], w / "damage_all.gds")
+        res = drc.run_drc(str(w / "damage_all.gds"), "damage_all", str(w / "drc"))
+        for cell, (bad, p) in planted.items():
+            rule = p.detail["rule"]
+            near = D.lyrdb_counts(res.lyrdb, p.marker.transformed(where[cell])).get(rule, 0)
+            ly, c = D.load(bad, cell)
+            mine = D.lyrdb_counts(res.lyrdb, c.bbox().transformed(where[cell]))
+            said = ", ".join(f"{k}: {v}" for k, v in sorted(mine.items())) or "clean"
+            out[cell] = (("yes" if near else "no"), p.what, f"{said}; {near} {rule} marker(s) at the gap")
+    return out
+
+
 def _baseline(cell, art, work):
     from gamma_tally.verify import lvs
     """True when the undamaged copy passes LVS, else the first problem (a string)."""
@@ -193,12 +219,14 @@ def run_all(work: Path) -> dict:
     with ThreadPoolExecutor(max_workers=max(2, os.cpu_count() or 2)) as ex:
         base_f = {c: ex.submit(_baseline, c, art, work) for c in names}
         STATE["lvs_baseline"] = _Lazy(base_f)
-        futs = {(k, c): ex.submit(_run, k, c, art, work, base) for k, c in jobs}
+        spacing = ex.submit(_timed, _spacing_all, names, art, work, base)
+        futs = {(k, c): (ex.submit(_timed, _run, k, c, art, work, base) if k != "spacing"
+                         else _Item(spacing, c)) for k, c in jobs}
         for (k, c), f in futs.items():
             label, check = next((lab, chk) for kk, lab, chk in CLASSES if kk == k)
             row = Row(k, label, c, check)
             try:
-                row.caught, row.what, row.evidence = f.result()
+                (row.caught, row.what, row.evidence), row.seconds = f.result()
             except Exception as e:  # a crash is a "no" with the reason, never a silent pass
                 row.caught, row.evidence = "no", f"error: {e!r}"
                 traceback.print_exc()
@@ -206,6 +234,16 @@ def run_all(work: Path) -> dict:
     STATE.update(seed=base, seconds=time.monotonic() - t0, cells=names)
     _write_report()
     return RESULTS
+
+
+class _Item:
+    """One cell's result of a job that judges all cells at once."""
+    def __init__(self, future, cell):
+        self.f, self.cell = future, cell
+
+    def result(self):
+        res, seconds = self.f.result()
+        return res[self.cell], seconds
 
 
 class _Lazy:
@@ -221,14 +259,14 @@ def table() -> list[str]:
     fam = {c: cells()[c].get("family", "?") for c in STATE.get("cells", [])}
     lines = [f"damage suite: seed {STATE.get('seed')} (set {D.SEED_ENV} to repeat), "
              f"{len(RESULTS)} damages on {len(fam)} cells in {STATE.get('seconds', 0):.1f} s wall",
-             "| damage | cell | check | caught | where / why n/a | check said |",
-             "|---|---|---|---|---|---|"]
+             "| damage | cell | check | caught | where / why n/a | check said | s |",
+             "|---|---|---|---|---|---|---|"]
     for k, _, _ in CLASSES:
         for c in STATE.get("cells", []):
             r = RESULTS.get((k, c))
             if r:
                 ev = r.evidence if len(r.evidence) < 160 else r.evidence[:157] + "..."
-                lines.append(f"| {r.damage} | {c} ({fam[c]}) | {r.check} | {r.caught} | {r.what} | {ev} |")
+                lines.append(f"| {r.damage} | {c} ({fam[c]}) | {r.check} | {r.caught} | {r.what} | {ev} | {r.seconds:.1f} |")
     return lines
 
 

@@ -1,6 +1,7 @@
 """Each damage class, on every cell with a definition.json, must be caught by its check
 (or be n/a with a reason); the table is printed at the end of the run (conftest.py)."""
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -89,11 +90,13 @@ def test_swap_damage_on_a_kit_mux_fails_lvs(tmp_path):
                   "liberty": {"pins": {"A0": {"direction": "input"}, "A1": {"direction": "input"},
                                        "S": {"direction": "input"},
                                        "X": {"direction": "output", "function": "(A0&!S)|(A1&S)"}}}}
-    assert run_lvs(str(gds), name, str(net), str(tmp_path / "ok")).ok
     bad = tmp_path / "bad" / f"{name}.gds"
     bad.parent.mkdir()
     planted = D.inputs_swapped(gds, name, bad, random.Random(D.seed()), definition)
     a, b = planted.detail["pins"]
-    res = run_lvs(str(bad), name, str(net), str(tmp_path / "lvs"))
+    with ThreadPoolExecutor(2) as ex:   # the undamaged copy and the damaged one at once
+        ok = ex.submit(run_lvs, str(gds), name, str(net), str(tmp_path / "ok"))
+        res = ex.submit(run_lvs, str(bad), name, str(net), str(tmp_path / "lvs")).result()
+        assert ok.result().ok, ok.result().problems
     assert not res.ok, planted.what
     assert any(a in p or b in p for p in res.problems), res.problems

@@ -53,7 +53,7 @@ buf = ly.create_cell("gt_ckbuf", "gamma_tally", {"fingers": 4})
 
 The same script runs under `klayout -zz -r script.py` (set
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`). PCells: `gt_mos_stack`,
-`gt_tap_strip`, `gt_row_frame`, `gt_pin_stub`, `gt_fill`, `gt_ckbuf`, `gt_tsbuf`. A bad parameter
+`gt_tap_strip`, `gt_row_frame`, `gt_pin_stub`, `gt_fill`, `gt_ckbuf`, `gt_tsbuf`, `gt_cfglat`. A bad parameter
 raises `ParameterError` naming the parameter and the rule (drawing functions), or
 leaves an empty variant with KLayout's error marker (PCells).
 
@@ -91,7 +91,9 @@ delay of the re-simulated arc halved (`characterize.resim`), a kit cell renamed 
 library (XOR). Every cell with a `definition.json` gets every class; where one cannot apply
 (a filler has no inputs) the table says n/a and why. Places are drawn from a seed (default:
 the UTC date, printed with the table). The table ends the pytest output and goes to
-`build/reports/damage.md`; any "no" fails. About 15 s wall on 8 cores (jobs in parallel).
+`build/reports/damage.md`; any "no" fails. Jobs run in parallel and class 1 checks all cells in
+one kit DRC run (the damaged copies side by side), so the wall time is about one DRC plus
+one LVS (see the table's header and its per-row seconds).
 
 ## Cells
 
