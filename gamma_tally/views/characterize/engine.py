@@ -234,10 +234,16 @@ def table_job(ref: CellRef, arc_key: tuple, si: int) -> dict:
         tl = Timeline(spec, g)
         meas = []
         S = settle_ns(load, c) + r
+        prev_we = None
         for d in ("rise", "fall"):
             if d not in arc.dirs:
                 continue
             smp = arc.dirs[d]
+            if prev_we is not None and (arc.ttype == "three_state_enable" or tl.node != smp.node):
+                # the path to the next sample starts after the measured edge's window: its
+                # fast edges would otherwise cut a slow input ramp short (a 2.5 ns clock
+                # edge reversed 1 ns after its 50 % point) and add their energy to the arc's
+                tl.t = max(tl.t, prev_we)
             if arc.ttype == "three_state_enable":
                 n, pins = _precharge(spec, smp, tl.node)   # leave Z at the other level
                 tl.goto(n)
@@ -247,6 +253,7 @@ def table_job(ref: CellRef, arc_key: tuple, si: int) -> dict:
             t = tl.toggle(arc.rel, slew, S)
             lv = tl.node[0][spec.model.inputs.index(arc.rel)]
             ws, we = t - r / 2 - 0.005, t + S
+            prev_we = we
             windows.append((j, d, ws, we))
             nm = f"{d[0]}{j}"
             n_rel, n_out = spice.node(0, arc.rel), spice.node(0, arc.out)
