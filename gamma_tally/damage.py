@@ -249,24 +249,65 @@ def inputs_swapped(gds: Path, cell: str, out: Path, rng: random.Random, definiti
     return Planted(f"input labels {a} and {b} swapped", detail={"pins": (a, b)})
 
 
-def _conductors_of(piece: kdb.Region, cont: kdb.Region, nodes) -> set[int]:
-    cs = cont.interacting(piece)
-    return {i for i, (_, p) in enumerate(nodes) if not cs.interacting(kdb.Region(p)).is_empty()}
+class _Graph:
+    """Conductors of a flat cell and what joins them (Cont: Metal1 to Activ piece or
+    GatPoly; Via1: Metal1 to Metal2), with one Metal1 polygon left out: components of
+    everything else, so that the two halves of a cut through that polygon can be asked
+    whether anything else still joins them."""
+
+    def __init__(self, ly, cell, skip: kdb.Polygon):
+        poly = _region(ly, cell, "GatPoly").merged()
+        act = _region(ly, cell, "Activ").merged()
+        self.cont = _region(ly, cell, "Cont")
+        self.via = _region(ly, cell, "Via1")
+        m1 = [p for p in _region(ly, cell, "Metal1").merged().each() if p != skip]
+        self.lower = list((act - poly).merged().each()) + list(poly.each())   # under Cont
+        m2 = list(_region(ly, cell, "Metal2").merged().each())                # over Via1
+        n1, nl = len(m1), len(self.lower)
+        self.m2_base = n1 + nl
+        parent = list(range(n1 + nl + len(m2)))
+
+        def find(i):
+            while parent[i] != i:
+                parent[i] = parent[parent[i]]
+                i = parent[i]
+            return i
+        self.find = find
+        for i, m in enumerate(m1):
+            rm = kdb.Region(m)
+            for j in self._touch(self.cont, rm, self.lower):
+                parent[find(i)] = find(n1 + j)
+            for j in self._touch(self.via, rm, m2):
+                parent[find(i)] = find(self.m2_base + j)
+        self.n1, self.m2 = n1, m2
+
+    @staticmethod
+    def _touch(cuts: kdb.Region, metal: kdb.Region, others) -> list[int]:
+        cs = cuts.interacting(metal)
+        if cs.is_empty():
+            return []
+        return [j for j, o in enumerate(others) if not cs.interacting(kdb.Region(o)).is_empty()]
+
+    def components(self, half: kdb.Region) -> set[int]:
+        """Components reached by one half (Metal1) through its contacts and vias."""
+        out = {self.find(self.n1 + j) for j in self._touch(self.cont, half, self.lower)}
+        out |= {self.find(self.m2_base + j) for j in self._touch(self.via, half, self.m2)}
+        return out
 
 
 def inner_node_cut(gds: Path, cell: str, out: Path, rng: random.Random) -> Planted:
-    """Cut a Metal1 node that carries no pin across, so that the two halves reach
-    different devices: one slice of M1.b removed."""
+    """Cut a Metal1 node that carries no pin across, so that nothing else (diffusion,
+    poly, another Metal1 shape, Metal2) joins the two halves: one slice of M1.b removed."""
     ly, c = load(gds, cell)
     t = tech()
     metal = _region(ly, c, "Metal1").merged()
     pins = _region(ly, c, "Metal1.pin")
-    cont = _region(ly, c, "Cont")
-    nodes = _nodes(ly, c)
+    cont = _region(ly, c, "Cont") + _region(ly, c, "Via1")
     inner = metal.not_interacting(pins)
     slice_w = t.rule("M1.b")
     cands = []
     for poly in inner.each():
+        graph = _Graph(ly, c, poly)
         for part in poly.decompose_trapezoids(kdb.Polygon.TD_simple):
             b = part.bbox()
             horizontal = b.width() >= b.height()
@@ -278,8 +319,8 @@ def inner_node_cut(gds: Path, cell: str, out: Path, rng: random.Random) -> Plant
                 rest = (kdb.Region(poly) - kdb.Region(cut)).merged()
                 if rest.count() < 2 or not cont.interacting(kdb.Region(cut)).is_empty():
                     continue
-                sets = [_conductors_of(kdb.Region(p), cont, nodes) for p in rest.each()]
-                if all(sets) and not set.intersection(*sets):
+                sets = [graph.components(kdb.Region(p)) for p in rest.each()]
+                if all(sets) and all(not (x & y) for x, y in itertools.combinations(sets, 2)):
                     cands.append(cut)
     if not cands:
         raise NotApplicable("no inner Metal1 node (every Metal1 shape is a pin or a rail)")
