@@ -35,7 +35,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .primitives import Canvas, ParameterError, pin, row_frame
-from .tech import M2_C1_ENDCAP_UM, snap_up, tech, um
+from .tech import DBU_UM, M2_C1_ENDCAP_UM, snap_up, tech, um
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -806,7 +806,17 @@ def _finish(pl: Placement, grid: Grid, terms, routing, router, fixed, taps, port
     width = -(-span // t.template.site_width) * t.template.site_width
     x0 = ((width - (pl.n_slots - 1) * grid.hp) // 2 // t.grid) * t.grid
     asm = Assembly(grid, pl, terms, routing, x0, width, fixed, taps)
-    return asm, grow_small_m1(asm, router)
+    if grow_small_m1(asm, router):
+        return asm, True
+    # pieces the grid cannot lengthen may still widen off the grid (area_patches): a
+    # scratch drawing tells
+    ly = kdb.Layout()
+    ly.dbu = DBU_UM
+    try:
+        draw(Canvas(ly.create_cell(cell)), asm, ports)
+    except AssemblyError:
+        return asm, False
+    return asm, True
 
 
 def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 4,
@@ -1055,21 +1065,58 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
             canvas.box("Metal1", x - a // 2, y - a // 2, x + a // 2, tp.row_height)
     # routed metal
     v = t.rule("V1.a")
+    m1 = {net: close_notches(kdb.Region(m1_boxes(asm, net)), t.rule("M1.b")) for net in sorted(asm.routing.edges)}
+    m1 = area_patches(m1, kdb.Region(canvas.cell.shapes(canvas.layer("Metal1"))))
     for net in sorted(asm.routing.edges):
         boxes = m1_boxes(asm, net)
-        m1 = close_notches(kdb.Region(boxes), t.rule("M1.b"))
-        canvas.region("Metal1", m1)
+        canvas.region("Metal1", m1[net])
         canvas.region("Metal2", close_notches(m2_region(asm, net), t.rule("Mn.b")))
         for s, tr in sorted(asm.routing.vias.get(net, ())):
             x, y = asm.x(s), g.tracks[tr]
             canvas.box("Via1", x - v // 2, y - v // 2, x + v // 2, y + v // 2)
         if net in ports:
             # the whole Metal1 of a port net is its pin, labelled on its largest piece
-            for poly in m1.each():
+            for poly in m1[net].each():
                 canvas.cell.shapes(canvas.layer("Metal1.pin")).insert(poly)
             # label inside the metal: the centre of the net's longest wire or pad
             c = max(boxes, key=lambda b: (b.width() * b.height(), b.left, b.bottom)).center()
             canvas.text("Metal1.text", net, c.x, c.y)
+
+
+def area_patches(m1: dict[str, kdb.Region], fixed: kdb.Region) -> dict[str, kdb.Region]:
+    """Metal1 of each net with every piece below M1.d widened off the grid into the room
+    its neighbours leave (M1.b from all other metal, no part narrower than M1.a).
+
+    The grid keeps tracks and slots apart for wires; a lone contact or via pad is smaller
+    than M1.d but has room around it that the grid does not use. Raises AssemblyError
+    naming the net when a piece cannot reach the area.
+    """
+    t = tech()
+    limit = t.rule_um("M1.d") * 1e6
+    space, half_w = t.rule("M1.b"), t.rule("M1.a") // 2
+    out = {net: r.dup() for net, r in m1.items()}
+    everything = fixed.dup()
+    for r in out.values():
+        everything += r
+    everything.merge()
+    for net in sorted(out):
+        for poly in list(out[net].each()):
+            if poly.area() >= limit:
+                continue
+            piece = kdb.Region(poly)
+            keep = everything.not_interacting(piece).sized(space)
+            for grow in range(t.grid * 8, t.rule("M1.b") + 1, t.grid * 8):
+                cand = (piece.sized(grow) - keep).sized(-half_w).sized(half_w)
+                cand = (cand.interacting(piece) + piece).merged()
+                if cand.area() >= limit:
+                    break
+            else:
+                c = poly.bbox().center()
+                raise AssemblyError(f"Metal1 of net {net} at ({c.x / 1000:.3f}, {c.y / 1000:.3f}) um "
+                                    f"stays below M1.d ({cand.area() / 1e6:.4f} um2): no room to grow")
+            out[net] = (out[net] + cand).merged()
+            everything = (everything + cand).merged()
+    return out
 
 
 def main(argv=None) -> int:

@@ -75,7 +75,7 @@ class Cell:
         self.inv("CLK", pfx + "cn", WNC, WPC)
         self.inv(pfx + "cn", pfx + "cp", WNC, WPC)
 
-    def core(self, y, q, p="", c="", wno=WNO, wpo=WPO, ngo=1):
+    def core(self, y, q, p="", c="", wno=WNO, wpo=WPO, ngo=2):
         """Master-slave with async active-low reset; data node y, output q.
         p: prefix of the internal nodes, c: prefix of the clock nodes."""
         cn, cp = c + "cn", c + "cp"
@@ -137,7 +137,7 @@ def tffr(drive=1) -> Cell:
     c.m("n", "x", "T", "s1", WN)
     c.m("p", "x", "T", "s2", WP)
     c.tg("T", "x", "s1", "s2")
-    c.core("x", "Q", ngo=drive, wno=WNO * drive, wpo=WPO * drive)
+    c.core("x", "Q", ngo=2 * drive, wno=WNO * drive, wpo=WPO * drive)
     return c
 
 
@@ -151,7 +151,7 @@ def cntsh(drive=1) -> Cell:
     c.tg("s2", "x", "tb", "T")          # T=0:  Q
     c.tg("x", "y", "mb", "MODE")        # count
     c.tg("SI", "y", "MODE", "mb")       # shift
-    c.core("y", "Q", ngo=drive, wno=WNO * drive, wpo=WPO * drive)
+    c.core("y", "Q", ngo=2 * drive, wno=WNO * drive, wpo=WPO * drive)
     c.and_pass("Q", "T", "tb", "CO")
     return c
 

@@ -766,7 +766,7 @@ C {devices/lab_pin.sym} 1020 720 2 0 {name=p157 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 720 0 0 {name=MP19
 l=0.13u
 w=1.12u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -786,7 +786,7 @@ C {devices/lab_pin.sym} 1260 720 2 0 {name=p161 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MN19
 l=0.13u
 w=0.74u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

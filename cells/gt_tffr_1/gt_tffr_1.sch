@@ -597,7 +597,7 @@ C {devices/lab_pin.sym} 1020 540 2 0 {name=p122 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 540 0 0 {name=MP15
 l=0.13u
 w=1.12u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -617,7 +617,7 @@ C {devices/lab_pin.sym} 1260 540 2 0 {name=p126 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 540 0 0 {name=MN15
 l=0.13u
 w=0.74u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -18,9 +18,9 @@ pytestmark = pytest.mark.skipif(
 
 # cell: (ports in order, NMOS count, PMOS count, output-stage fingers)
 CELLS = {
-    "gt_tffr_1": ("CLK RESET_B T Q VDD VSS", 15, 15, 1),
-    "gt_cntsh_1": ("CLK RESET_B MODE T SI Q CO VDD VSS", 21, 20, 1),
-    "gt_lfsrb_1": ("CLK RESET_B MODE A B Q VDD VSS", 19, 19, 1),
+    "gt_tffr_1": ("CLK RESET_B T Q VDD VSS", 15, 15, 2),
+    "gt_cntsh_1": ("CLK RESET_B MODE T SI Q CO VDD VSS", 21, 20, 2),
+    "gt_lfsrb_1": ("CLK RESET_B MODE A B Q VDD VSS", 19, 19, 2),
 }
 
 
