@@ -396,7 +396,11 @@ def main(argv=None) -> int:
         for p in bad:
             print(f"differs from generated: {p.relative_to(REPO)}", file=sys.stderr)
             if p.is_file():  # say where the committed geometry left the layout
-                for problem in check_against_layout(p.read_text(), Path(a.gds_dir), names=None):
+                try:
+                    problems = check_against_layout(p.read_text(), Path(a.gds_dir), names=None)
+                except (LefError, ExtractionError, ValueError) as exc:
+                    problems = [f"cannot compare with the layout: {exc}"]
+                for problem in problems:
                     print(f"    {problem}", file=sys.stderr)
         return 1 if bad else 0
     write_files(files)
