@@ -130,7 +130,15 @@ characterize comes from the `"liberty"` section of each `definition.json`
 (schema: `cells/README.md`): arcs, constraints and leakage states are derived from the
 cell's function. `JOBS=N` sets the number of parallel ngspice processes (default: all
 cores). `make test` regenerates both Liberty files from fresh layouts and compares them
-with the committed ones byte for byte.
+with the committed ones byte for byte, through a hash gate: beside each Liberty file,
+`library/<lib>.hashes.json` records per cell the hash of everything its group is computed
+from (definition, canonical extracted netlist, area, corner, characterizer sources, kit
+models and Liberty, ngspice version, `CHAR_*` settings) and the hash of the group itself.
+A cell whose inputs and group still hash as recorded is copied; any other is characterized
+again and must then give the committed bytes (and the committed hashes), so a changed
+layout, netlist or description fails the check until `make liberty` is run and committed.
+`make liberty` uses the same gate (`--force` characterizes everything). Leakage is the DC
+operating point (`.op`) of each reachable state.
 
 ## Datasheet
 
