@@ -186,11 +186,20 @@ def contact_removed(gds: Path, cell: str, out: Path, rng: random.Random) -> Plan
     """Remove every contact of one node (its only connection to Metal1)."""
     ly, c = load(gds, cell)
     cont_li = _layer(ly, "Cont")
+    metal = _region(ly, c, "Metal1").merged()
+    cont = _region(ly, c, "Cont")
+    elsewhere = _region(ly, c, "Via1") + _region(ly, c, "Metal1.pin")
     cands = []
     for kind, p in _nodes(ly, c):
         hits = [s for s in c.shapes(cont_li).each() if s.polygon.bbox().inside(p.bbox())
                 and kdb.Region(p).covering(kdb.Region(s.polygon)).count()]
-        if hits:
+        if not hits:
+            continue
+        mine = kdb.Region([s.polygon for s in hits])
+        landing = metal.interacting(mine)
+        # the contacts must be the node's link to something: their Metal1 reaches another
+        # contact, a via or a pin (a dangling pad over a series node links nothing)
+        if not (cont.interacting(landing) - mine).is_empty() or not elsewhere.interacting(landing).is_empty():
             cands.append((kind, p, hits))
     if not cands:
         raise NotApplicable("no device, so no circuit node: its only contacts are the rail ties, "
