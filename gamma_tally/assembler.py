@@ -1075,11 +1075,14 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
             x, y = asm.x(s), g.tracks[tr]
             canvas.box("Via1", x - v // 2, y - v // 2, x + v // 2, y + v // 2)
         if net in ports:
-            # the whole Metal1 of a port net is its pin, labelled on its largest piece
-            for poly in m1[net].each():
-                canvas.cell.shapes(canvas.layer("Metal1.pin")).insert(poly)
-            # label inside the metal: the centre of the net's longest wire or pad
+            # the pin is the Metal1 piece under the label (the centre of the net's longest
+            # wire or pad); pieces joined to it only through Metal2 stay plain Metal1, as
+            # one label per pin shape is what the LEF and LVS read
             c = max(boxes, key=lambda b: (b.width() * b.height(), b.left, b.bottom)).center()
+            at = kdb.Region(kdb.Box(c.x - 1, c.y - 1, c.x + 1, c.y + 1))
+            # as rectangles: Magic makes a port only from a labelled rectangular pin shape
+            for box in m1[net].interacting(at).decompose_trapezoids_to_region().each():
+                canvas.cell.shapes(canvas.layer("Metal1.pin")).insert(box)
             canvas.text("Metal1.text", net, c.x, c.y)
 
 

@@ -1,8 +1,9 @@
 """Cell families. Each cell's definition (family, parameters) is in cells/<name>/definition.json."""
-from . import buffers, drivers, fillers
+from . import buffers, drivers, fillers, flops
 
 FAMILIES = {
     "fill": fillers.fill,
     "ckbuf": buffers.ckbuf,
     "tsbuf": drivers.tsbuf,
+    "flop": flops.flop,
 }

@@ -1,0 +1,44 @@
+"""Flip-flop family (counter, shift and LFSR bits): layouts assembled from the cell's own
+xschem schematic by the netlist-driven assembler (gamma_tally.assembler).
+
+The schematic is the source: it is netlisted (LVS form), and the devices are placed in
+the gate-column order stored in the cell's definition ("placement", found once by
+`python3 -m gamma_tally.assembler <cell> --max-sites N`), then routed on the rule grid.
+Replaying a stored placement keeps the build deterministic and takes seconds; a changed
+schematic no longer matches its placement and is refused with the devices named.
+"""
+from __future__ import annotations
+
+import tempfile
+from pathlib import Path
+
+from .. import assembler
+from ..netlist import lvs_netlist
+from ..primitives import Canvas, ParameterError
+
+CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
+
+
+def flop(canvas: Canvas, placement: list, max_sites: int) -> None:
+    """Assemble the cell named by the canvas from cells/<cell>/<cell>.sch.
+
+    placement: the stored gate-column order (assembler.placement_record form).
+    max_sites: the width the cell must fit (its area budget); wider is an error.
+    """
+    name = canvas.cell.name
+    if not isinstance(placement, list) or not placement:
+        raise ParameterError(f"{name}: placement must be a non-empty list of gate columns")
+    if not isinstance(max_sites, int) or max_sites < 1:
+        raise ParameterError(f"{name}: max_sites={max_sites!r} must be a positive integer")
+    sch = CELLS_DIR / name / f"{name}.sch"
+    with tempfile.TemporaryDirectory() as tmp:
+        net = lvs_netlist(sch, tmp)
+        ports, _ = assembler.read_netlist(net, name)
+        try:
+            asm = assembler.assemble(net, name, placement=placement, max_spacers=0)
+        except assembler.AssemblyError as exc:
+            raise ParameterError(str(exc)) from exc
+    sites = asm.width // canvas.t.template.site_width
+    if sites > max_sites:
+        raise ParameterError(f"{name}: assembled {sites} sites, over its budget of {max_sites}")
+    assembler.draw(canvas, asm, ports)
