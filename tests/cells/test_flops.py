@@ -1,0 +1,79 @@
+"""Flop family (gt_tffr_1, gt_lfsrb_1, ...): stored placements are validated before any
+drawing, the area budget is enforced, and LVS tells count from shift mode."""
+import json
+
+import pytest
+
+from gamma_tally.build import CELLS_DIR, definitions, make_layout
+from gamma_tally.netlist import lvs_netlist
+from gamma_tally.primitives import ParameterError
+from gamma_tally.verify import lvs
+
+FLOPS = sorted(n for n, d in definitions().items() if d["family"] == "flop")
+
+
+def test_counter_cells_are_flops():
+    assert {"gt_tffr_1", "gt_lfsrb_1"} <= set(FLOPS)
+
+
+@pytest.mark.parametrize("name", FLOPS)
+def test_within_area_budget(name):
+    """The issue's 'must reach' widths: tffr <= 30 sites, lfsrb/cntsh <= 36."""
+    must = {"gt_tffr_1": 30, "gt_cntsh_1": 36, "gt_lfsrb_1": 36}
+    d = definitions()[name]
+    ly = make_layout(name, "flop", d["parameters"])
+    sites = ly.top_cell().bbox().width() // 480
+    assert d["parameters"]["max_sites"] <= must.get(name, 10 ** 6)
+    assert sites <= d["parameters"]["max_sites"], (name, sites)
+
+
+def _params(name, **change):
+    p = json.loads(json.dumps(definitions()[name]["parameters"]))
+    p.update(change)
+    return p
+
+
+def test_placement_missing_device_is_refused():
+    p = _params("gt_tffr_1")
+    p["placement"] = [c for c in p["placement"] if not (isinstance(c, list) and "MMN1.0" in c)]
+    with pytest.raises(ParameterError, match="MMN1.0"):
+        make_layout("gt_tffr_1", "flop", p)
+
+
+def test_placement_unknown_device_is_refused():
+    p = _params("gt_tffr_1")
+    first = next(i for i, c in enumerate(p["placement"]) if isinstance(c, list))
+    p["placement"][first] = ["MMN99.0", p["placement"][first][1], False, False]
+    with pytest.raises(ParameterError, match="MMN99.0"):
+        make_layout("gt_tffr_1", "flop", p)
+
+
+def test_over_budget_is_refused():
+    with pytest.raises(ParameterError, match="budget"):
+        make_layout("gt_tffr_1", "flop", _params("gt_tffr_1", max_sites=20))
+
+
+def test_bad_placement_type_is_refused():
+    with pytest.raises(ParameterError, match="placement"):
+        make_layout("gt_tffr_1", "flop", _params("gt_tffr_1", placement="auto"))
+
+
+@pytest.mark.slow
+def test_swapped_mode_mux_fails_lvs(tmp_path):
+    """gt_lfsrb_1's mode mux with its selects swapped (shift where count should be, and
+    back) is a different circuit: the layout must not match it."""
+    gds = tmp_path / "gt_lfsrb_1.gds"
+    make_layout("gt_lfsrb_1", "flop", definitions()["gt_lfsrb_1"]["parameters"]).write(str(gds))
+    good = lvs_netlist(CELLS_DIR / "gt_lfsrb_1" / "gt_lfsrb_1.sch", tmp_path / "net")
+    assert lvs.run_lvs(str(gds), "gt_lfsrb_1", str(good), str(tmp_path / "lvs_good")).ok
+    text = good.read_text()
+    # the count TG (x -> y) takes the shift TG's selects and the other way round
+    swapped = (text.replace("y mb x VSS", "y @MODE@ x VSS").replace("y MODE x VDD", "y @mb@ x VDD")
+               .replace("y MODE A VSS", "y mb A VSS").replace("y mb A VDD", "y MODE A VDD")
+               .replace("@MODE@", "MODE").replace("@mb@", "mb"))
+    assert swapped != text
+    bad = tmp_path / "bad" / "gt_lfsrb_1.spice"
+    bad.parent.mkdir()
+    bad.write_text(swapped)
+    res = lvs.run_lvs(str(gds), "gt_lfsrb_1", str(bad), str(tmp_path / "lvs_bad"))
+    assert not res.ok and res.problems
