@@ -26,3 +26,16 @@ Kit equivalent: `sg13g2_sdfrbpq_1` + `sg13g2_xor2_1` = 52 transistors.
 Function verified at typ/slow/fast (`python3 cells/gt_lfsrb_1/bench/bench.py`): every
 (MODE, A, B) from both Q states over 20 cycles, reset asserted/released in both clock
 phases. Timing table: `--char` (not yet run to completion for this cell).
+
+## Layout
+
+32 sites, 15.36 x 3.78 um = 58.06 um2 (kit sg13g2_sdfrbpq_1 + sg13g2_xor2_1: 43 sites, ~78 um2).
+Assembled from the schematic by `gamma_tally.assembler` (family `flop`,
+`gamma_tally/cells/flops.py`): the gate-column order found once by
+`python3 -m gamma_tally.assembler <cell> --max-sites N` is stored in `definition.json`
+(`placement`) and replayed by every build, which then routes it on the rule grid (Metal1
+both ways, Metal2 for crossings, tracks at the Via1-clear pitch). The output stage is two
+fingers (0.37/0.56 um) so that every finger fits the grid's rows. Sign-off: kit DRC clean
+alone, between kit cells and in the abutment array, kit LVS match, XOR differs from
+every kit cell; the Verilog model agrees with the extracted netlist in ngspice at typ and
+slow (`make funcheck`).

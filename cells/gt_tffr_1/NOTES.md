@@ -74,3 +74,16 @@ the kit uses 0.74/1.0 um slave devices and a two-stage output). Upsizing the sla
 sizes are kept: a 40 MHz pixel counter has > 20 ns of slack. Setup is smaller than the
 kit's in every case (no separate XOR stage before the master), hold is negative in every
 case (no hold risk), energy per cycle is about half and leakage 40-50 % of the kit pair.
+
+## Layout
+
+29 sites, 13.92 x 3.78 um = 52.62 um2 (kit sg13g2_dfrbpq_1 + sg13g2_xor2_1: 35 sites, 63.50 um2).
+Assembled from the schematic by `gamma_tally.assembler` (family `flop`,
+`gamma_tally/cells/flops.py`): the gate-column order found once by
+`python3 -m gamma_tally.assembler <cell> --max-sites N` is stored in `definition.json`
+(`placement`) and replayed by every build, which then routes it on the rule grid (Metal1
+both ways, Metal2 for crossings, tracks at the Via1-clear pitch). The output stage is two
+fingers (0.37/0.56 um) so that every finger fits the grid's rows. Sign-off: kit DRC clean
+alone, between kit cells and in the abutment array, kit LVS match, XOR differs from
+every kit cell; the Verilog model agrees with the extracted netlist in ngspice at typ and
+slow (`make funcheck`).
