@@ -45,7 +45,7 @@ def test_ckbuf_numbers_are_the_tables_at_the_stated_point():
     assert _row(md, "gt_ckbuf_4")[1:3] == ["14.515", "8"]
     assert _row(md, "sg13g2_buf_4")[1:3] == ["14.515", "8"]
     leak = _row(md, "cell_leakage_power (pW)")
-    assert leak[1:] == ["276.7", "337.4", "1520.8", "1653.2"]
+    assert leak[1:] == ["286.4", "337.4", "1522.6", "1653.2"]
 
 
 def test_filler_says_no_logic_and_has_no_arcs():

@@ -46,8 +46,8 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| A→X | rise | 19.43 | 17.93 | 15.45 | 14.00 |
-| A→X | fall | 19.43 | 18.02 | 15.45 | 14.19 |
+| A→X | rise | 19.43 | 17.93 | 15.44 | 14.00 |
+| A→X | fall | 19.43 | 18.02 | 15.44 | 14.19 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 
@@ -55,6 +55,6 @@ internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean
 
 |  | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|
-| cell_leakage_power (pW) | 276.7 | 337.4 | 1520.8 | 1653.2 |
+| cell_leakage_power (pW) | 286.4 | 337.4 | 1522.6 | 1653.2 |
 
 Corners: typ = typ 1.20 V 25 C; slow = slow 1.08 V 125 C. Ours from library/*.lib (extracted layout, ngspice); kit from sg13g2_stdcell.

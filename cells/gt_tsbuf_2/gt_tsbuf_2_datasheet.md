@@ -59,8 +59,8 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 |---|---|---|---|---|---|
 | A→Z | rise | 11.46 | 9.60 | 9.12 | 3.92 |
 | A→Z | fall | 11.46 | 8.28 | 9.12 | 6.22 |
-| TE_B→Z | rise | 19.63 | 1.48 | 15.22 | 2.03 |
-| TE_B→Z | fall | 19.63 | 4.45 | 15.22 | 4.40 |
+| TE_B→Z | rise | 21.01 | 1.48 | 16.26 | 2.03 |
+| TE_B→Z | fall | 21.01 | 4.45 | 16.26 | 4.40 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 
@@ -68,6 +68,6 @@ internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean
 
 |  | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|
-| cell_leakage_power (pW) | 1206.6 | 236.4 | 1612.0 | 932.0 |
+| cell_leakage_power (pW) | 218.6 | 236.4 | 882.5 | 932.0 |
 
 Corners: typ = typ 1.20 V 25 C; slow = slow 1.08 V 125 C. Ours from library/*.lib (extracted layout, ngspice); kit from sg13g2_stdcell.
