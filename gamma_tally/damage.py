@@ -431,17 +431,19 @@ def kit_cell_renamed(kit_gds: str, gds: Path, cell: str, out: Path, rng: random.
     box = pr_box(ours, ours.cell(cell).cell_index())
     kit = read_layout(kit_gds)
     pr = kit.find_layer(*PR_BOUNDARY)
-    same = sorted(k.name for k in kit.each_cell()
-                  if not (kb := k.bbox_per_layer(pr)).empty()
-                  and (kb.width(), kb.height()) == (box.width(), box.height()))
-    if not same:
-        raise NotApplicable(f"no kit cell is {_um(box.width())} x {_um(box.height())} um")
+    framed = {k.name: k.bbox_per_layer(pr) for k in kit.each_cell()}
+    framed = {n: kb for n, kb in framed.items() if not kb.empty()}
+    same = sorted(n for n, kb in framed.items() if (kb.width(), kb.height()) == (box.width(), box.height()))
+    note = ""
+    if not same:      # the sneaky case is a copy of the same footprint; else any kit cell
+        same = sorted(framed)
+        note = f" (no kit cell is {_um(box.width())} um wide)"
     name = rng.choice(same)
     ly = kdb.Layout()
     ly.dbu = kit.dbu
     ly.create_cell(cell).copy_tree(kit.cell(name))
     ly.write(str(out))
-    return Planted(f"kit {name} renamed {cell}", detail={"kit": name})
+    return Planted(f"kit {name} renamed {cell}{note}", detail={"kit": name})
 
 
 def side_by_side(parts: list[tuple[Path, str]], out: Path, top: str = "damage_all",
