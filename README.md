@@ -92,8 +92,8 @@ library (XOR). Every cell with a `definition.json` gets every class; where one c
 (a filler has no inputs) the table says n/a and why. Places are drawn from a seed (default:
 the UTC date, printed with the table). The table ends the pytest output and goes to
 `build/reports/damage.md`; any "no" fails. Jobs run in parallel and class 1 checks all cells in
-one kit DRC run (the damaged copies side by side), so the wall time is about one DRC plus
-one LVS (see the table's header and its per-row seconds).
+one kit DRC run (the damaged copies side by side): with a core per job the wall time is
+about one DRC plus one LVS; the table's header gives the run's wall time, each row its seconds.
 
 ## Cells
 
@@ -101,6 +101,8 @@ one LVS (see the table's header and its per-row seconds).
 |---|---|---|---|---|---|
 | gt_fill_1 | 1 | 1.814 | sg13g2_fill_1 | 1.814 | rails, ties, wells only |
 | gt_ckbuf_4 | 8 | 14.515 | sg13g2_buf_4 | 14.515 | PMOS:NMOS 2:1 in both stages, tpLH/tpHL 151/157 ps at 65 fF (schematic, typ) |
+| gt_tsbuf_2 | 8 | 14.515 | sg13g2_ebufn_2 | 18.144 | tri-state column driver, active-low TE_B; stacked output, 2 fingers 0.72/0.96 um; hand-placed, Metal2 jumpers |
+| gt_cfglat_1 | 10 | 18.144 | sg13g2_dlhq_1 | 30.845 | trim latch, transparent while GATE = 1; 14T static, output inverter outside the loop; hand-placed, gb crosses in poly |
 
 ## Views: LEF, Verilog, function check
 
