@@ -14,7 +14,7 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-from .cells import buffers, drivers, fillers
+from .cells import buffers, drivers, fillers, latches
 from .primitives import (GATE_CONTACT_SIDES, MOS_TYPES, TAP_KINDS, Canvas, finger_stack, guard_ring,
                          pin, row_frame, tap_strip)
 from .tech import tech, um
@@ -153,6 +153,22 @@ class Tsbuf(_Base):
         drivers.tsbuf(self.canvas(), wn=self.wn, wp=self.wp, l=self.l)
 
 
+class Cfglat(_Base):
+    """gt_cfglat_1: pixel trim latch (D latch, transparent while GATE = 1)."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("wn", self.TypeDouble, "NMOS width", default=0.42, unit="um")
+        self.param("wp", self.TypeDouble, "PMOS width", default=0.64, unit="um")
+        self.param("l", self.TypeDouble, "Gate length", default=0.13, unit="um")
+
+    def display_text_impl(self):
+        return "gt_cfglat_1"
+
+    def produce_impl(self):
+        latches.cfglat(self.canvas(), wn=self.wn, wp=self.wp, l=self.l)
+
+
 PCELLS = {
     "gt_mos_stack": MosStack,
     "gt_tap_strip": TapStrip,
@@ -161,6 +177,7 @@ PCELLS = {
     "gt_fill": Fill,
     "gt_ckbuf": Ckbuf,
     "gt_tsbuf": Tsbuf,
+    "gt_cfglat": Cfglat,
 }
 
 

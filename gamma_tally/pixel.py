@@ -12,9 +12,10 @@ gt_tsbuf_2 -- column tri-state driver, active-low enable TE_B (kit convention):
   are one Activ each.
 
 gt_cfglat_1 -- pixel trim latch, transparent while GATE = 1, Q = D:
-  gb = !GATE; clocked inverter D -> mb (on while GATE = 1); Q = !mb (the output inverter
-  is the storage's forward stage); clocked inverter Q -> mb (on while GATE = 0) closes
-  the loop. 12 transistors, fully static, no ratioed fight on a write.
+  gb = !GATE; clocked inverter D -> mb (on while GATE = 1); s = !mb; clocked inverter
+  s -> mb (on while GATE = 0) closes the loop; Q = !mb from an inverter of its own, so
+  the load on Q never sits in the storage loop (a write does not have to charge it
+  before GATE falls). 14 transistors, fully static, no ratioed fight on a write.
 Device names: MN*/MP*; widths in um, all l=0.13 um.
 """
 from __future__ import annotations
@@ -27,7 +28,8 @@ from .counters import Cell
 WN, WP = 0.30, 0.42           # logic, clock inverter, keeper
 WNT, WPT = 0.72, 0.96         # tsbuf: every device (the widest that leave three Metal1
                               # tracks between the rows, see cells/drivers.py)
-WNO, WPO = 0.42, 0.64         # latch output inverter
+WNL, WPL = 0.42, 0.64         # cfglat: every device (one Activ per row; the narrowest
+                              # that keep the S/D strips M1.b from the rails)
 
 
 def tsbuf(drive: int = 2) -> Cell:
@@ -45,10 +47,11 @@ def tsbuf(drive: int = 2) -> Cell:
 def cfglat() -> Cell:
     """Level-sensitive D latch: Q follows D while GATE = 1, holds while GATE = 0."""
     c = Cell("gt_cfglat_1", ["D", "GATE"], ["Q"])
-    c.inv("GATE", "gb")
-    c.cinv("D", "mb", "GATE", "gb", "xip", "xin")       # input, on while GATE = 1
-    c.inv("mb", "Q", WNO, WPO)                           # forward stage and output
-    c.cinv("Q", "mb", "gb", "GATE", "xfp", "xfn")       # keeper, on while GATE = 0
+    c.inv("GATE", "gb", WNL, WPL)
+    c.cinv("D", "mb", "GATE", "gb", "xip", "xin", WNL, WPL)   # input, on while GATE = 1
+    c.inv("mb", "s", WNL, WPL)                                 # storage forward stage
+    c.cinv("s", "mb", "gb", "GATE", "xfp", "xfn", WNL, WPL)   # keeper, on while GATE = 0
+    c.inv("mb", "Q", WNL, WPL)                                 # output
     return c
 
 

@@ -1,9 +1,10 @@
 """Cell families. Each cell's definition (family, parameters) is in cells/<name>/definition.json."""
-from . import buffers, drivers, fillers, flops
+from . import buffers, drivers, fillers, flops, latches
 
 FAMILIES = {
     "fill": fillers.fill,
     "ckbuf": buffers.ckbuf,
     "tsbuf": drivers.tsbuf,
+    "cfglat": latches.cfglat,
     "flop": flops.flop,
 }
