@@ -28,12 +28,24 @@ all in `sg13g2_ebufn_2` and the latch. The aim (median within 5 %, every point w
   enable arcs (precharged output, real load) are within 5-24 % median. The kit's other
   load indices for ebufn are compared by interpolating the kit's table onto ours; points
   outside the kit's table are not compared.
-- **Internal power (58-68 % median).** Convention, not physics: inverter and NAND agree
+- **Internal power (47-55 % median).** Convention, not physics: inverter and NAND agree
   within 10-22 % once the cycle's energy is split evenly between rise and fall (as the
-  kit's tables are). For the flip-flop and the latch ours is 65-200 % higher because we
-  charge the arc with everything drawn from the supply during the clock edge (the clock
-  buffers included), while the kit books the clock's own energy in the CLK pin's
-  `when`-conditioned passive tables, which we do not generate yet.
+  kit's tables nearly are). The flip-flop is now within 13-14 % median: its tables were
+  65-160 % high while the stimulus's path to the second sample (clock down, data changed)
+  started 1 ns after the measured clock edge's 50 % point, inside that edge's energy
+  window, and cut slow clock ramps short; the path now starts after the window. The
+  latch (93-99 %) and the tri-state buffer (67-146 %) remain high: for the latch, data
+  arcs through the open latch are charged with the gate's and the enable's internal
+  nodes; the kit books clock energy in `when`-conditioned passive tables, which we do
+  not generate yet.
+- **Rise and fall power tables identical (e.g. gt_ckbuf_4).** Not a bug: `_collect`
+  splits each load's cycle energy evenly between `rise_power` and `fall_power`. The
+  edges measured apart differ (gt_ckbuf_4 typ, 0.0966 ns slew: rising edge 0.0175 /
+  0.0179 / 0.0193 pJ, falling edge 0.0205 / 0.0212 / 0.0231 pJ at 1 / 23.4 / 300 fF,
+  after the load's C V^2 is taken off the rising edge); their sum per cycle is the
+  physical quantity, and the kit's own buf_4 tables are equal to 0.1-3 % too, so the
+  even split is what matches the kit. A cell whose output only has one edge in an arc
+  keeps that edge's own energy.
 - **Constraints (18-21 % median).** Setup agrees in median (+2 to +24 %); hold and
   removal are 20-75 % lower (ours less pessimistic) and min_pulse_width 35-42 % lower.
   We bisect (4 ps) on "the stored value is right at the end"; the kit evidently adds a
@@ -43,11 +55,22 @@ all in `sg13g2_ebufn_2` and the latch. The aim (median within 5 %, every point w
   latch's pins 45-50 % high: we integrate the input's charge over its whole edge (fastest
   slew, largest load), which includes the internal nodes the pin switches (a clock pin
   toggles the whole master-slave); the kit's figure is closer to the gate capacitance.
-- **Leakage.** Reliable for the inverter and NAND at slow (2-4 %), not otherwise: we
-  average the supply current over 1 ns of a transient after 3 ns of rest, and the
-  transient's current noise (charge-conservation error of the device models at the
-  integrator's long steps) is of the order of nA, i.e. 1-20 nW, against kit values of
-  0.04-0.6 nW. A DC operating point per state (with the state set by nodesets from the
-  transient) is the fix; until then the leakage figures are placeholders.
+- **Leakage (1-7 % median, all states within 12 %).** Each reachable state is the DC
+  operating point (`.op`) of the cell with its inputs held: a transient walks the cell
+  into the state, its internal voltages (to 10 mV) become `.nodeset`s, and the operating
+  point converges to the exact DC solution in that state's basin; the output levels are
+  checked against the model. Leakage = power delivered by all sources (supply and inputs
+  held high). Ours is 4-7 % (per-cell median, at most 12 %) below the kit at typ and
+  within 3.5 % at slow, with the same sign across cells (a systematic difference, not
+  noise). Before, a transient
+  average gave nA of integrator noise against kit values of 0.04-0.6 nW (errors up to
+  21576 %). gt_ckbuf_4 against sg13g2_buf_4: typ 345.1 / 227.7 pW (!A / A) vs the
+  kit's 382.8 / 291.9, slow 2131.0 / 914.2 vs 2048.9 / 1257.5 pW.
+- **Characterization time.** The figures above are unchanged by the speed-ups of the
+  constraint bisections (one instance per ngspice deck, no idle lead time before the
+  tested edges, closed brackets not simulated again): delay, transition and constraint
+  medians and maxima are as before; the flip-flop's constraints move by at most 3.9 ps
+  (below the 4 ps bisection resolution). A 100 ps instead of 40 ps maximum step in the
+  bisections moved one setup value by 18.5 ps and was not taken.
 - **Tables we do not write:** input pins' passive `internal_power` (7x1) and
   `when`-conditioned power groups, `rise/fall_capacitance_range`, `sdf_edges`.
