@@ -11,7 +11,7 @@ Assembled from the schematic by `gamma_tally.assembler` (family `flop`,
 `gamma_tally/cells/flops.py`): the gate-column order found once by
 `python3 -m gamma_tally.assembler <cell> --max-sites N` is stored in `definition.json`
 (`placement`) and replayed by every build, which then routes it on the rule grid (Metal1
-both ways, Metal2 for crossings, tracks at the Via1-clear pitch). The output stage is two
+both ways, Metal2 for crossings, tracks at the Via1-clear pitch). The output stage is four
 fingers (0.37/0.56 um) so that every finger fits the grid's rows. Sign-off: kit DRC clean
 alone, between kit cells and in the abutment array, kit LVS match, XOR differs from
 every kit cell; the Verilog model agrees with the extracted netlist in ngspice at typ and
