@@ -102,6 +102,9 @@ about one DRC plus one LVS; the table's header gives the run's wall time, each r
 | gt_fill_1 | 1 | 1.814 | sg13g2_fill_1 | 1.814 | rails, ties, wells only |
 | gt_ckbuf_4 | 8 | 14.515 | sg13g2_buf_4 | 14.515 | PMOS:NMOS 2:1 in both stages, tpLH/tpHL 151/157 ps at 65 fF (schematic, typ) |
 | gt_tsbuf_2 | 8 | 14.515 | sg13g2_ebufn_2 | 18.144 | tri-state column driver, active-low TE_B; stacked output, 2 fingers 0.72/0.96 um; hand-placed, Metal2 jumpers |
+| gt_tffr_1 | 29 | 52.618 | sg13g2_dfrbpq_1 + xor2_1 | 63.504 | toggle flop, async reset; 30 T; assembled from the schematic |
+| gt_tffr_2 | 31 | 56.246 | sg13g2_dfrbpq_2 + xor2_1 | 65.318 | as gt_tffr_1, 2x output (four Q fingers) |
+| gt_lfsrb_1 | 32 | 58.061 | sg13g2_sdfrbpq_1 + xor2_1 | ~78 | LFSR bit with shift mode, async reset; 38 T; assembled |
 | gt_cfglat_1 | 10 | 18.144 | sg13g2_dlhq_1 | 30.845 | trim latch, transparent while GATE = 1; 14T static, output inverter outside the loop; hand-placed, gb crosses in poly |
 
 ## Views: LEF, Verilog, function check
@@ -159,14 +162,21 @@ strength, so both are read at the same point). A cell missing from `library/*.li
 `.venv` (`make venv`); `python3 -m gamma_tally.views.datasheet --md-only` needs neither.
 A new cell needs its `_datasheet.md` committed: `make test` compares it.
 
-## Assembler (netlist-driven layout, in progress)
+## Assembler (netlist-driven layout of the flip-flops)
 
 `gamma_tally/assembler.py` places a cell's transistors from its LVS netlist as gate columns
 on the row template (shared-gate CMOS pairs, split-gate transmission gates, diffusion
 sharing found by annealing, empty slots for Act.b) and routes it on a rule-derived grid
-(8 Metal1 tracks, Metal2 both ways, Via1) with a negotiated-congestion router. Every size
-comes from `tech.py`. A transmission-gate mux (`tests/cases/assembler/t_mux2.spice`) comes
-out clean in the kit's DRC and LVS (`tests/assembler/`). The counter flip-flops
-(`cells/gt_tffr_1` and family: schematics, benches and Verilog models are in) do not route
-yet: the router's conflicts fall to about 35 nodes and stall, also with extra spacer slots,
-so those cells have no `definition.json` and are not part of `make` yet.
+with a negotiated-congestion router (Metal1 both ways, Metal2 for crossings, Via1). The
+tracks run at the pitch where a Via1 pad keeps M1.b from a wire on the next track (7
+tracks in the row), so a via blocks only its own track; Metal1 pieces below M1.d widen
+off the grid into the room their neighbours leave. Every size comes from `tech.py`.
+
+The flop family (`gamma_tally/cells/flops.py`) builds gt_tffr_1, gt_tffr_2 and gt_lfsrb_1
+from their schematics. Finding a placement that routes takes minutes and is done once:
+
+    python3 -m gamma_tally.assembler gt_tffr_1 --max-sites 30
+
+prints the `placement` that `definition.json` stores; each build replays it (seconds) and
+refuses it, naming the devices, when the schematic no longer matches. gt_cntsh_1 (41 T)
+has not routed within its 36-site budget yet (best: conflicts down to about 30 nodes).
