@@ -19,11 +19,12 @@ from ..primitives import Canvas, ParameterError
 CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
 
 
-def flop(canvas: Canvas, placement: list, max_sites: int) -> None:
+def flop(canvas: Canvas, placement: list, max_sites: int, flex_pads: bool = False) -> None:
     """Assemble the cell named by the canvas from cells/<cell>/<cell>.sch.
 
     placement: the stored gate-column order (assembler.placement_record form).
     max_sites: the width the cell must fit (its area budget); wider is an error.
+    flex_pads: let split gates' poly pads move one track inwards (assembler.terminals).
     """
     name = canvas.cell.name
     if not isinstance(placement, list) or not placement:
@@ -35,7 +36,8 @@ def flop(canvas: Canvas, placement: list, max_sites: int) -> None:
         net = lvs_netlist(sch, tmp)
         ports, _ = assembler.read_netlist(net, name)
         try:
-            asm = assembler.assemble(net, name, placement=placement, max_spacers=0)
+            asm = assembler.assemble(net, name, placement=placement, max_spacers=0,
+                                         flex_pads=bool(flex_pads))
         except assembler.AssemblyError as exc:
             raise ParameterError(str(exc)) from exc
     sites = asm.width // canvas.t.template.site_width
