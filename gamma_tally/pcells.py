@@ -14,7 +14,8 @@ from __future__ import annotations
 
 import klayout.db as kdb
 
-from .cells import buffers, drivers, fillers, latches
+from .build import definitions
+from .cells import buffers, drivers, fillers, flops, latches
 from .primitives import (GATE_CONTACT_SIDES, MOS_TYPES, TAP_KINDS, Canvas, finger_stack, guard_ring,
                          pin, row_frame, tap_strip)
 from .tech import tech, um
@@ -169,6 +170,29 @@ class Cfglat(_Base):
         latches.cfglat(self.canvas(), wn=self.wn, wp=self.wp, l=self.l)
 
 
+class Flop(_Base):
+    """Counter, shift and LFSR bits assembled from their schematics (family ``flop``):
+    the cell is chosen by name and built from its definition's stored placement."""
+
+    def __init__(self):
+        super().__init__()
+        names = flop_cells()
+        # "flop", not "cell" or "name": those are the helper's own attributes
+        self.param("flop", self.TypeString, "Cell", default=names[0] if names else "",
+                   choices=_choices(names))
+
+    def display_text_impl(self):
+        return self.flop
+
+    def produce_impl(self):
+        d = definitions()[self.flop]
+        flops.flop(self.canvas(), cell=self.flop, **d["parameters"])
+
+
+def flop_cells() -> list[str]:
+    return sorted(n for n, d in definitions().items() if d["family"] == "flop")
+
+
 PCELLS = {
     "gt_mos_stack": MosStack,
     "gt_tap_strip": TapStrip,
@@ -178,6 +202,7 @@ PCELLS = {
     "gt_ckbuf": Ckbuf,
     "gt_tsbuf": Tsbuf,
     "gt_cfglat": Cfglat,
+    "gt_flop": Flop,
 }
 
 

@@ -19,14 +19,14 @@ from ..primitives import Canvas, ParameterError
 CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
 
 
-def flop(canvas: Canvas, placement: list, max_sites: int, flex_pads: bool = False) -> None:
-    """Assemble the cell named by the canvas from cells/<cell>/<cell>.sch.
+def flop(canvas: Canvas, placement: list, max_sites: int, flex_pads: bool = False, cell: str = "") -> None:
+    """Assemble `cell` (default: the canvas cell's name) from cells/<cell>/<cell>.sch.
 
     placement: the stored gate-column order (assembler.placement_record form).
     max_sites: the width the cell must fit (its area budget); wider is an error.
     flex_pads: let split gates' poly pads move one track inwards (assembler.terminals).
     """
-    name = canvas.cell.name
+    name = cell or canvas.cell.name
     if not isinstance(placement, list) or not placement:
         raise ParameterError(f"{name}: placement must be a non-empty list of gate columns")
     if not isinstance(max_sites, int) or max_sites < 1:

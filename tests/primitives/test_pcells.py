@@ -10,7 +10,7 @@ import pytest
 
 from conftest import REPO
 from gamma_tally import pcells
-from gamma_tally.build import make_layout
+from gamma_tally.build import definitions, make_layout
 
 # Parameters as a user types them (strings), per PCell.
 CASES = {
@@ -28,6 +28,7 @@ CASES = {
     "gt_fill": [{"sites": "1"}, {"sites": "8"}],
     "gt_ckbuf": [{"fingers": "4", "wn": "0.6", "wp": "1.2", "l": "0.13"},
                  {"fingers": "2", "wn": "0.5", "wp": "1.0", "l": "0.15"}],
+    "gt_flop": [{"flop": "gt_tffr_1"}],
 }
 
 
@@ -88,6 +89,18 @@ def test_cell_pcells_equal_generated_cells():
     ly.dbu = 0.001
     cell = ly.create_cell("gt_ckbuf", "gamma_tally", {"fingers": 4})
     built = make_layout("gt_ckbuf_4", "ckbuf", {"fingers": 4})
+    for layer in set(pcells.tech().layers.values()):
+        assert (flat_region(ly, cell, layer) ^ flat_region(built, built.top_cell(), layer)).is_empty()
+
+
+def test_flop_pcell_equals_built_cell():
+    """gt_flop with flop=gt_lfsrb_1 draws the shapes the build writes for gt_lfsrb_1."""
+    lib = pcells.register()
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell("gt_flop", "gamma_tally", {"flop": "gt_lfsrb_1"})
+    d = definitions()["gt_lfsrb_1"]
+    built = make_layout("gt_lfsrb_1", "flop", d["parameters"])
     for layer in set(pcells.tech().layers.values()):
         assert (flat_region(ly, cell, layer) ^ flat_region(built, built.top_cell(), layer)).is_empty()
 
