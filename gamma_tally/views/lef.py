@@ -20,7 +20,7 @@ What goes in, and where it comes from:
   whose gate is on the pin's net, ANTENNADIFFAREA the sum of ad/as of those whose
   drain/source is on it, both from the Magic-extracted netlist (extracted afresh
   into a temporary folder).
-* OBS: all Metal1 not covered by a pin port.
+* OBS: all Metal1 not covered by a pin port, and all Metal2 (jumpers inside the cell).
 
 Numbers are printed from integer database units (coordinates) or rounded to 1e-6 um2
 (areas), so the output is byte-for-byte reproducible.
@@ -106,6 +106,7 @@ class Abstract:
     spacer: bool
     pins: list[Pin] = field(default_factory=list)
     obs: kdb.Region = field(default_factory=kdb.Region)
+    obs2: kdb.Region = field(default_factory=kdb.Region)  # all Metal2 (jumpers inside the cell)
 
 
 def _definition(name: str, cells_dir: Path) -> dict:
@@ -203,6 +204,8 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
     for r in ports.values():
         all_ports += r
     ab.obs = (metal - all_ports).merged()
+    # Metal2 inside a cell is no pin: the router must keep its own Metal2 off it
+    ab.obs2 = region("Metal2").merged()
 
     with tempfile.TemporaryDirectory(prefix=f"lef_{name}_") as tmp:
         if netlist is None:
@@ -247,10 +250,14 @@ def macro_text(ab: Abstract) -> str:
         out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
                 for b in _rects(p.ports)]
         out += ["    END", f"  END {p.name}"]
-    obs = _rects(ab.obs)
-    if obs:
-        out += ["  OBS", "    LAYER Metal1 ;"]
-        out += [f"      RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;" for b in obs]
+    layers = [(lay, _rects(r)) for lay, r in (("Metal1", ab.obs), ("Metal2", ab.obs2))]
+    if any(rects for _, rects in layers):
+        out.append("  OBS")
+        for lay, rects in layers:
+            if rects:
+                out.append(f"    LAYER {lay} ;")
+                out += [f"      RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
+                        for b in rects]
         out.append("  END")
     out.append(f"END {ab.name}")
     return "\n".join(out) + "\n"
@@ -301,8 +308,12 @@ def parse_macros(text: str) -> dict[str, dict]:
         rect = lambda t: [kdb.Box(*map(_dbu, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", t)]
         pins = {p.group(1): rect(p.group(2)) for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", body, re.S | re.M)}
         obs = re.search(r"^  OBS\n(.*?)^  END\n", body, re.S | re.M)
+        by_layer = {}
+        if obs:
+            for lay in re.finditer(r"LAYER (\S+) ;\n(.*?)(?=^    LAYER |\Z)", obs.group(1), re.S | re.M):
+                by_layer[lay.group(1)] = rect(lay.group(2))
         out[name] = {"size": (_dbu(size.group(1)), _dbu(size.group(2))) if size else None,
-                     "pins": pins, "obs": rect(obs.group(1)) if obs else []}
+                     "pins": pins, "obs": by_layer.get("Metal1", []), "obs2": by_layer.get("Metal2", [])}
     return out
 
 
@@ -330,6 +341,7 @@ def check_against_layout(lef_text: str, gds_dir: Path, cells_dir: Path = CELLS_D
             problems.append(f"{name}: LEF pin {pin} is not a pin of the layout")
         shapes = [(f"pin {p}", m["pins"][p], ports[p]) for p in sorted(set(ports) & set(m["pins"]))]
         shapes.append(("OBS", m["obs"], ab.obs))
+        shapes.append(("OBS Metal2", m["obs2"], ab.obs2))
         for what, rects, layout in shapes:
             lef_reg = kdb.Region()
             for b in rects:
@@ -337,7 +349,8 @@ def check_against_layout(lef_text: str, gds_dir: Path, cells_dir: Path = CELLS_D
             for b in rects:
                 off = kdb.Region(b) - layout
                 if not off.is_empty():
-                    where = "off its Metal1 pin shape in the layout" if what != "OBS" else "off the layout's Metal1"
+                    where = {"OBS": "off the layout's Metal1", "OBS Metal2": "off the layout's Metal2"}.get(
+                        what, "off its Metal1 pin shape in the layout")
                     rect = " ".join(fmt_um(v) for v in (b.left, b.bottom, b.right, b.top))
                     problems.append(f"{name}: {what} RECT {rect} is {where}")
             for b in _rects(layout - lef_reg):
