@@ -416,13 +416,8 @@ def _adjacent_devices(pl: Placement, row: str, group: list[int]) -> int:
     return n
 
 
-def terminals(pl: Placement, grid: Grid, devices: list[Device], ports: list[str],
-              flex_pads: bool = False) -> list[Terminal]:
-    """What every signal net must connect: contacted diffusion slots and gate pads.
-
-    flex_pads: a split gate's N pad may also take the second lowest and its P pad the
-    second highest pad track where four are clear (the router keeps the two pads two
-    tracks apart, Gat.b); off by default so that stored placements route as they did."""
+def terminals(pl: Placement, grid: Grid, devices: list[Device], ports: list[str]) -> list[Terminal]:
+    """What every signal net must connect: contacted diffusion slots and gate pads."""
     diff = _diff_nets(pl)
     # how often each net touches a device terminal: a diffusion slot whose net touches
     # nothing but the two devices beside it needs no contact
@@ -459,11 +454,8 @@ def terminals(pl: Placement, grid: Grid, devices: list[Device], ports: list[str]
             terms.append(Terminal(col.n.g, every, "gate", (g, "np")))
         elif col.n and col.p:
             # split gate: N poly ends on the lowest pad track, P poly on the highest
-            low, high = [local[0]], [local[-1]]
-            if flex_pads and len(local) >= 4:
-                low, high = [local[0], local[1]], [local[-2], local[-1]]
-            terms.append(Terminal(col.n.g, [(g, k) for k in low], "gate", (g, "n")))
-            terms.append(Terminal(col.p.g, [(g, k) for k in high], "gate", (g, "p")))
+            terms.append(Terminal(col.n.g, [(g, local[0])], "gate", (g, "n")))
+            terms.append(Terminal(col.p.g, [(g, local[-1])], "gate", (g, "p")))
         elif col.n:
             terms.append(Terminal(col.n.g, every, "gate", (g, "n")))
         else:
@@ -639,9 +631,6 @@ class Router:
                 self.use[M1].setdefault(tm.options[0], {})[tm.net] = 1
                 self.hard[tm.options[0]] = tm.net
         result = {}
-        gates = {tm.info: tm for tm in terms if tm.kind == "gate"}
-        split_pairs = [(gates[(g, "n")], gates[(g, "p")]) for (g, side) in gates
-                       if side == "n" and (g, "p") in gates and len(gates[(g, "n")].options) > 1]
         order = sorted(by_net, key=lambda n: -len(by_net[n]))
         worst = order[0]
         rng = random.Random(7)
@@ -658,15 +647,6 @@ class Router:
                 result[net] = r
                 self._add(net, r[0], r[2], 1)
             shared = {}
-            chosen = {}
-            for net, (_, _, _, choice) in result.items():
-                chosen.update(choice)
-            for tn, tp in split_pairs:
-                (sn, kn), (sp, kp) = chosen.get(id(tn), (0, -9)), chosen.get(id(tp), (0, 9))
-                if kp - kn < 2:  # the two poly pads of one slot need a track between them
-                    for tm, node in ((tn, (sn, kn, M1)), (tp, (sp, kp, M1))):
-                        shared[tm.net] = shared.get(tm.net, 0) + 1
-                        self.hist[node] = self.hist.get(node, 0.0) + self.HIST_STEP
             for net, (nodes, _, vias, _) in result.items():
                 for node in nodes:
                     c = self._conflicts(node, net, node[:2] in vias)
@@ -840,8 +820,7 @@ def _finish(pl: Placement, grid: Grid, terms, routing, router, fixed, taps, port
 
 
 def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 4,
-             max_spacers: int = 8, iterations: int = 100, placement: list | None = None,
-             flex_pads: bool = False) -> Assembly:
+             max_spacers: int = 8, iterations: int = 100, placement: list | None = None) -> Assembly:
     """Place and route `cell` from its LVS netlist; raises AssemblyError if no placement
     routes. With `placement` (a placement_record) only that placement is routed."""
     ports, devices = read_netlist(netlist, cell)
@@ -855,7 +834,7 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
         attempts = [(pl, 0) for pl in order_columns(pair_columns(devices), tries, seed)[:max_attempts]]
     while attempts:
         pl, spacers = attempts.pop(0)
-        terms = terminals(pl, grid, devices, ports, flex_pads)
+        terms = terminals(pl, grid, devices, ports)
         fixed, taps = _supply_straps(pl, grid)
         router = Router(pl.n_slots, len(grid.tracks), fixed, grid.via_clear)
         routing, failed = router.route(terms, iterations=iterations)
@@ -1086,10 +1065,10 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
             canvas.box("Metal1", x - a // 2, y - a // 2, x + a // 2, tp.row_height)
     # routed metal
     v = t.rule("V1.a")
-    m1 = {net: close_notches(kdb.Region(m1_boxes(asm, net)), t.rule("M1.b")) for net in sorted(asm.routing.edges)}
+    boxes_of = {net: m1_boxes(asm, net) for net in sorted(asm.routing.edges)}
+    m1 = {net: close_notches(kdb.Region(boxes), t.rule("M1.b")) for net, boxes in boxes_of.items()}
     m1 = area_patches(m1, kdb.Region(canvas.cell.shapes(canvas.layer("Metal1"))))
-    for net in sorted(asm.routing.edges):
-        boxes = m1_boxes(asm, net)
+    for net, boxes in boxes_of.items():
         canvas.region("Metal1", m1[net])
         canvas.region("Metal2", close_notches(m2_region(asm, net), t.rule("Mn.b")))
         for s, tr in sorted(asm.routing.vias.get(net, ())):

@@ -19,12 +19,11 @@ from ..primitives import Canvas, ParameterError
 CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
 
 
-def flop(canvas: Canvas, placement: list, max_sites: int, flex_pads: bool = False, cell: str = "") -> None:
+def flop(canvas: Canvas, placement: list, max_sites: int, cell: str = "") -> None:
     """Assemble `cell` (default: the canvas cell's name) from cells/<cell>/<cell>.sch.
 
     placement: the stored gate-column order (assembler.placement_record form).
     max_sites: the width the cell must fit (its area budget); wider is an error.
-    flex_pads: let split gates' poly pads move one track inwards (assembler.terminals).
     """
     name = cell or canvas.cell.name
     if not isinstance(placement, list) or not placement:
@@ -36,8 +35,7 @@ def flop(canvas: Canvas, placement: list, max_sites: int, flex_pads: bool = Fals
         net = lvs_netlist(sch, tmp)
         ports, _ = assembler.read_netlist(net, name)
         try:
-            asm = assembler.assemble(net, name, placement=placement, max_spacers=0,
-                                         flex_pads=bool(flex_pads))
+            asm = assembler.assemble(net, name, placement=placement, max_spacers=0)
         except assembler.AssemblyError as exc:
             raise ParameterError(str(exc)) from exc
     sites = asm.width // canvas.t.template.site_width

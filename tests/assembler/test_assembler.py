@@ -90,20 +90,3 @@ def test_mux_assembles_drc_and_lvs_clean(tmp_path):
     bad.write_text(MUX.read_text().replace("MN3 yb m VSS", "MN3 yb S VSS"))
     assert not run_lvs(str(gds), "t_mux2", str(bad), str(tmp_path / "lvs_bad")).ok
 
-
-def test_flexible_pads_only_on_request(tmp_path):
-    """A transmission gate's split pads: fixed tracks by default, two choices each with
-    flex_pads where narrow fingers leave four pad tracks."""
-    net = tmp_path / "tg.spice"
-    net.write_text(".subckt tg A Y EN ENB VDD VSS\n"
-                   "MN0 A EN Y VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1\n"
-                   "MP0 A ENB Y VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1\n.ends\n")
-    ports, devices = A.read_netlist(net, "tg")
-    grid = A._grid_for(devices, "tg")
-    pl = A.order_columns(A.pair_columns(devices), 4, 1, anneal_steps=10)[0]
-    fixed = [tm for tm in A.terminals(pl, grid, devices, ports) if tm.kind == "gate"]
-    flex = [tm for tm in A.terminals(pl, grid, devices, ports, flex_pads=True) if tm.kind == "gate"]
-    assert len(fixed) == 2 and all(len(tm.options) == 1 for tm in fixed)
-    assert all(len(tm.options) == 2 for tm in flex)
-    n, p = (tm.options[0][1] for tm in fixed)  # N pad first, then P
-    assert p - n >= 2  # a track between the two pads by default
