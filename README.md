@@ -180,3 +180,24 @@ from their schematics. Finding a placement that routes takes minutes and is done
 prints the `placement` that `definition.json` stores; each build replays it (seconds) and
 refuses it, naming the devices, when the schematic no longer matches. gt_cntsh_1 (41 T)
 has not routed within its 36-site budget yet (best: conflicts down to about 30 nodes).
+
+## Synthesis of a block, kit-only or with gamma-tally (issue 6)
+
+```sh
+python3 -m gamma_tally.synth flow/pixel_column/pixel_column.v pixel_column kit   build/flow/kit
+python3 -m gamma_tally.synth flow/pixel_column/pixel_column.v pixel_column mixed build/flow/mixed
+```
+
+Any RTL file, its top module and `kit` or `mixed`; `-p NAME=VALUE` sets a parameter.
+Each writes `netlist.v`, `stat.json` (Yosys `stat -json` with Liberty areas), `stat.txt`
+and `mapping.txt` into the folder. `mixed` maps by function, not by RTL style: Yosys
+makes a generic netlist with plain flops (enables folded into D), then for every flop the
+exact truth table of its D cone is tested for `MODE ? SI : Q ^ T` (gt_cntsh_1) or
+`Q ^ T` (gt_tffr_1); where one bit's T equals T & Q of another gt_cntsh_1 it takes that
+bit's CO pin. The T cones (Q and MODE tied to 0) go back to Yosys, which maps them and
+every unmapped flop to sg13g2_stdcell. Only cells present in `library/*_typ_*.lib` are
+used. `flow/pixel_column/pixel_column.v` is the reference block (32 pixels x 12-bit
+count/shift counters); `tests/cases/flow/pixel_column_alt.v` is the same block in another
+style (generate loop, adder of the hit bit, concatenation shift) and maps the same way;
+`tests/cases/flow/pixel_column_tb.v` counts known hits into every pixel, shifts all bits
+out and checks them, on RTL, kit-only and mixed netlists (`tests/flow/`).
