@@ -16,6 +16,13 @@ gt_cfglat_1 -- pixel trim latch, transparent while GATE = 1, Q = D:
   s -> mb (on while GATE = 0) closes the loop; Q = !mb from an inverter of its own, so
   the load on Q never sits in the storage loop (a write does not have to charge it
   before GATE falls). 14 transistors, fully static, no ratioed fight on a write.
+
+gt_colmux4_1 -- 4:1 column readout mux, X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0):
+  s0b = !S0, s1b = !S1 (select inverters); first level TGs A0/A1 -> m0 and A2/A3 -> m1
+  (S0), second level TGs m0/m1 -> y (S1); output restore yb = !y, X = !yb. An input
+  drives only the source/drain of its own first-level TG (never a gate), the output
+  stage isolates the tree from the load, and every path from an input to X is the two
+  TGs and the two inverters. 20 transistors (kit sg13g2_mux4_1: 26).
 Device names: MN*/MP*; widths in um, all l=0.13 um.
 """
 from __future__ import annotations
@@ -55,9 +62,30 @@ def cfglat() -> Cell:
     return c
 
 
+WNX, WPX = 0.50, 0.76         # colmux4: X output inverter, the widest single finger the
+                              # assembler's track plan takes (a second finger costs a site)
+
+
+def colmux4() -> Cell:
+    """X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)."""
+    c = Cell("gt_colmux4_1", ["A0", "A1", "A2", "A3", "S0", "S1"], ["X"])
+    c.inv("S0", "s0b")
+    c.inv("S1", "s1b")
+    c.tg("A0", "m0", "s0b", "S0")        # S0 = 0
+    c.tg("A1", "m0", "S0", "s0b")        # S0 = 1
+    c.tg("A2", "m1", "s0b", "S0")
+    c.tg("A3", "m1", "S0", "s0b")
+    c.tg("m0", "y", "s1b", "S1")         # S1 = 0
+    c.tg("m1", "y", "S1", "s1b")         # S1 = 1
+    c.inv("y", "yb")
+    c.inv("yb", "X", WNX, WPX)
+    return c
+
+
 CELLS = {
     "gt_tsbuf_2": tsbuf,
     "gt_cfglat_1": cfglat,
+    "gt_colmux4_1": colmux4,
 }
 
 
