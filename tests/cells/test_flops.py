@@ -7,6 +7,7 @@ import pytest
 from gamma_tally.build import CELLS_DIR, definitions, make_layout
 from gamma_tally.netlist import lvs_netlist
 from gamma_tally.primitives import ParameterError
+from gamma_tally.tech import tech
 from gamma_tally.verify import lvs
 
 FLOPS = sorted(n for n, d in definitions().items() if d["family"] == "flop")
@@ -22,7 +23,9 @@ def test_within_area_budget(name):
     must = {"gt_tffr_1": 30, "gt_cntsh_1": 36, "gt_lfsrb_1": 36}
     d = definitions()[name]
     ly = make_layout(name, "flop", d["parameters"])
-    sites = ly.top_cell().bbox().width() // 480
+    # the cell's width is its prBoundary (wells and implants reach past it)
+    boundary = ly.layer(*tech().layers["prBoundary"])
+    sites = ly.top_cell().bbox_per_layer(boundary).width() // tech().template.site_width
     assert d["parameters"]["max_sites"] <= must.get(name, 10 ** 6)
     assert sites <= d["parameters"]["max_sites"], (name, sites)
 

@@ -45,3 +45,64 @@ def test_bad_widths_are_refused(fn, kw, message):
     cell = ly.create_cell("x")
     with pytest.raises(ParameterError, match=message):
         fn(Canvas(cell), **kw)
+
+
+# ---- assembled pixel/column cells (flop family: layout replayed from the schematic) --
+
+ASSEMBLED = {"gt_colmux4_1": 21}   # cell: width of its kit equivalent in sites
+
+
+@pytest.mark.parametrize("name", sorted(ASSEMBLED))
+def test_assembled_schematic_is_drawn_from_the_device_list(name):
+    assert (CELLS_DIR / name / f"{name}.sch").read_text() == pixel.CELLS[name]().sch()
+
+
+@pytest.mark.parametrize("name", sorted(ASSEMBLED))
+def test_assembled_within_area_budget(name):
+    """Built width within the definition's max_sites, and narrower than the kit equivalent."""
+    d = json.loads((CELLS_DIR / name / "definition.json").read_text())
+    ly = make_layout(name, d["family"], d["parameters"])
+    boundary = ly.layer(*pcells.tech().layers["prBoundary"])
+    sites = ly.top_cell().bbox_per_layer(boundary).width() // pcells.tech().template.site_width
+    assert sites <= d["parameters"]["max_sites"] < ASSEMBLED[name], (name, sites)
+
+
+def _swap(text, pairs):
+    """The netlist with each pair of net names exchanged on the device lines."""
+    out = []
+    for ln in text.splitlines():
+        if ln[:1].upper() == "M":
+            tok = ln.split()
+            for i in range(1, 5):
+                for a, b in pairs:
+                    if tok[i] == a:
+                        tok[i] = b
+                        break
+                    if tok[i] == b:
+                        tok[i] = a
+                        break
+            ln = " ".join(tok)
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.slow
+def test_colmux4_swapped_selects_fail_lvs(tmp_path):
+    """gt_colmux4_1 with S0 and S1 (and their inverted nets) exchanged in the schematic's
+    netlist selects A1 where A2 should be: the layout must not match it."""
+    from gamma_tally.netlist import lvs_netlist
+    from gamma_tally.verify import lvs
+    name = "gt_colmux4_1"
+    d = json.loads((CELLS_DIR / name / "definition.json").read_text())
+    gds = tmp_path / f"{name}.gds"
+    make_layout(name, d["family"], d["parameters"]).write(str(gds))
+    good = lvs_netlist(CELLS_DIR / name / f"{name}.sch", tmp_path / "net")
+    assert lvs.run_lvs(str(gds), name, str(good), str(tmp_path / "lvs_good")).ok
+    text = good.read_text()
+    swapped = _swap(text, [("S0", "S1"), ("s0b", "s1b")])
+    assert swapped != text
+    bad = tmp_path / "bad" / f"{name}.spice"
+    bad.parent.mkdir()
+    bad.write_text(swapped)
+    res = lvs.run_lvs(str(gds), name, str(bad), str(tmp_path / "lvs_bad"))
+    assert not res.ok and res.problems
