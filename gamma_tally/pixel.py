@@ -23,6 +23,15 @@ gt_colmux4_1 -- 4:1 column readout mux, X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)
   drives only the source/drain of its own first-level TG (never a gate), the output
   stage isolates the tree from the load, and every path from an input to X is the two
   TGs and the two inverters. 20 transistors (kit sg13g2_mux4_1: 26).
+
+gt_hitlat_1 -- hit latch with clear, clear dominant, active-low CLR_B (kit convention,
+  as RESET_B): Q+ = CLR_B & (HIT | Q).
+  qb = OAI21(HIT, qs; CLR_B) = !((HIT | qs) & CLR_B); qs = !qb closes the loop; Q = !qb from
+  an inverter of its own (the load on Q stays out of the loop). CLR_B = 0 holds qb high
+  whatever HIT does (the NMOS of CLR_B is in series with both pull-downs, its PMOS pulls
+  qb up alone), so while both are active Q = 0 and the loop holds a consistent state:
+  there is no forbidden SR state and a release of either input in any order resolves.
+  Every stage is static complementary CMOS (no ratioed fight). 10 transistors.
 Device names: MN*/MP*; widths in um, all l=0.13 um.
 """
 from __future__ import annotations
@@ -82,10 +91,27 @@ def colmux4() -> Cell:
     return c
 
 
+def hitlat() -> Cell:
+    """Q = 1 after a HIT pulse, 0 while CLR_B = 0 (clear wins), else held."""
+    c = Cell("gt_hitlat_1", ["HIT", "CLR_B"], ["Q"])
+    # OAI21: pull-down (HIT || qs) in series with CLR_B; pull-up HIT in series with qs,
+    # in parallel with CLR_B
+    c.m("n", "qb", "HIT", "xn", WN)
+    c.m("n", "qb", "qs", "xn", WN)
+    c.m("n", "xn", "CLR_B", "VSS", WN)
+    c.m("p", "xp", "HIT", "VDD", WP)
+    c.m("p", "qb", "qs", "xp", WP)
+    c.m("p", "qb", "CLR_B", "VDD", WP)
+    c.inv("qb", "qs")
+    c.inv("qb", "Q", WNX, WPX)
+    return c
+
+
 CELLS = {
     "gt_tsbuf_2": tsbuf,
     "gt_cfglat_1": cfglat,
     "gt_colmux4_1": colmux4,
+    "gt_hitlat_1": hitlat,
 }
 
 
