@@ -49,7 +49,7 @@ def test_bad_widths_are_refused(fn, kw, message):
 
 # ---- assembled pixel/column cells (flop family: layout replayed from the schematic) --
 
-ASSEMBLED = {"gt_colmux4_1": 21}   # cell: width of its kit equivalent in sites
+ASSEMBLED = {"gt_colmux4_1": 21, "gt_hitlat_1": 16}   # cell: width of its kit equivalent in sites
 
 
 @pytest.mark.parametrize("name", sorted(ASSEMBLED))
@@ -100,6 +100,28 @@ def test_colmux4_swapped_selects_fail_lvs(tmp_path):
     assert lvs.run_lvs(str(gds), name, str(good), str(tmp_path / "lvs_good")).ok
     text = good.read_text()
     swapped = _swap(text, [("S0", "S1"), ("s0b", "s1b")])
+    assert swapped != text
+    bad = tmp_path / "bad" / f"{name}.spice"
+    bad.parent.mkdir()
+    bad.write_text(swapped)
+    res = lvs.run_lvs(str(gds), name, str(bad), str(tmp_path / "lvs_bad"))
+    assert not res.ok and res.problems
+
+
+@pytest.mark.slow
+def test_hitlat_clear_on_the_wrong_stack_fails_lvs(tmp_path):
+    """gt_hitlat_1 with HIT and CLR_B exchanged in the OAI21 (clear in the parallel pair,
+    hit in series: set dominant) is a different circuit: the layout must not match it."""
+    from gamma_tally.netlist import lvs_netlist
+    from gamma_tally.verify import lvs
+    name = "gt_hitlat_1"
+    d = json.loads((CELLS_DIR / name / "definition.json").read_text())
+    gds = tmp_path / f"{name}.gds"
+    make_layout(name, d["family"], d["parameters"]).write(str(gds))
+    good = lvs_netlist(CELLS_DIR / name / f"{name}.sch", tmp_path / "net")
+    assert lvs.run_lvs(str(gds), name, str(good), str(tmp_path / "lvs_good")).ok
+    text = good.read_text()
+    swapped = _swap(text, [("HIT", "CLR_B")])
     assert swapped != text
     bad = tmp_path / "bad" / f"{name}.spice"
     bad.parent.mkdir()
