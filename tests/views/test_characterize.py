@@ -69,7 +69,7 @@ def test_hash_gate_reuses_unchanged_cells(fresh):
 
 
 def test_hash_gate_ignores_magic_element_order(fresh, tmp_path):
-    """Magic writes the same extraction in varying element order: not a change."""
+    """Magic writes the same extraction in varying element and node order: not a change."""
     cells, _ = fresh
     n, text, net, area = next(c for c in cells if c[0] == "gt_ckbuf_4")
     lines = net.read_text().splitlines()
@@ -77,6 +77,11 @@ def test_hash_gate_ignores_magic_element_order(fresh, tmp_path):
     shuffled = list(lines)
     for i, j in zip(body, reversed(body)):
         shuffled[i] = lines[j]
+    # and a parasitic's two nodes the other way round (Magic writes `C a b` or `C b a`)
+    caps = [i for i in body if shuffled[i][:1] == "C"]
+    assert caps, "no capacitor in the extracted netlist"
+    name, a, b, *rest = shuffled[caps[0]].split()
+    shuffled[caps[0]] = " ".join([name, b, a, *rest])
     moved = tmp_path / net.name
     moved.write_text("\n".join(shuffled) + "\n")
     assert moved.read_text() != net.read_text()

@@ -110,9 +110,21 @@ def node(k: int, pin: str) -> str:
     return f"n{k}_{pin.lower()}"
 
 
+def _two_terminal_sorted(line: str) -> str:
+    """A capacitor or resistor with its two nodes in sorted order: Magic writes the same
+    parasitic as `C a b` in one run and `C b a` in the next."""
+    if line[:1].upper() not in "CR":
+        return line
+    parts = line.split()
+    if len(parts) < 4:
+        return line
+    a, b = sorted(parts[1:3])
+    return " ".join([parts[0], a, b, *parts[3:]])
+
+
 def canonical(netlist: Path) -> str:
-    """The netlist with continuation lines joined and the elements of each subcircuit
-    sorted: Magic writes the same extraction with its elements in varying order, and the
+    """The netlist with continuation lines joined, two-terminal parasitics' nodes sorted and
+    the elements of each subcircuit sorted: Magic writes the same extraction with its elements in varying order, and the
     simulator's summation order must not depend on that (byte-identical Liberty)."""
     lines = []
     for raw in Path(netlist).read_text().splitlines():
@@ -134,7 +146,7 @@ def canonical(netlist: Path) -> str:
             body = None
         elif body is not None:
             if ln.strip() and not ln.startswith("*"):
-                body.append(ln)
+                body.append(_two_terminal_sorted(ln))
         elif ln.strip() and not ln.startswith("*"):
             out.append(ln)
     return "\n".join(out)
