@@ -20,7 +20,11 @@ What goes in, and where it comes from:
   whose gate is on the pin's net, ANTENNADIFFAREA the sum of ad/as of those whose
   drain/source is on it, both from the Magic-extracted netlist (extracted afresh
   into a temporary folder).
-* OBS: all Metal1 not covered by a pin port, and all Metal2 (jumpers inside the cell).
+* Metal2 on a pin's net (joined to the pin's Metal1 through Via1, followed to a fixed
+  point) is part of that pin's PORT (LAYER Metal2): a router reaches the pin there. Without
+  it an assembled flop's output column covers the small Metal1 pin shape with an
+  obstruction and OpenROAD finds no access point (DRT-0073, found by the flow of issue 6).
+* OBS: all Metal1 not covered by a pin port, and all other Metal2 (jumpers inside the cell).
 
 Numbers are printed from integer database units (coordinates) or rounded to 1e-6 um2
 (areas), so the output is byte-for-byte reproducible.
@@ -94,6 +98,7 @@ class Pin:
     name: str
     kind: str  # definition.json pin type
     ports: kdb.Region
+    ports2: kdb.Region = field(default_factory=kdb.Region)  # Metal2 on the pin's net
     gate_area: float = 0.0
     diff_area: float = 0.0
 
@@ -106,7 +111,7 @@ class Abstract:
     spacer: bool
     pins: list[Pin] = field(default_factory=list)
     obs: kdb.Region = field(default_factory=kdb.Region)
-    obs2: kdb.Region = field(default_factory=kdb.Region)  # all Metal2 (jumpers inside the cell)
+    obs2: kdb.Region = field(default_factory=kdb.Region)  # Metal2 on no pin's net (jumpers)
 
 
 def _definition(name: str, cells_dir: Path) -> dict:
@@ -204,8 +209,16 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
     for r in ports.values():
         all_ports += r
     ab.obs = (metal - all_ports).merged()
-    # Metal2 inside a cell is no pin: the router must keep its own Metal2 off it
-    ab.obs2 = region("Metal2").merged()
+    # Metal2 on a pin's net belongs to the pin; the rest is a jumper inside the cell, which
+    # the router must keep its own Metal2 off
+    metal2, via1 = region("Metal2").merged(), region("Via1")
+    ports2 = {pin: _net_metal2(ports[pin], metal, metal2, via1) for pin in pins}
+    used2 = kdb.Region()
+    for pin, r2 in ports2.items():
+        if not (used2 & r2).is_empty():
+            raise LefError(f"{name}: pin {pin}'s Metal2 touches another pin's net (short)")
+        used2 += r2
+    ab.obs2 = (metal2 - used2).merged()
 
     with tempfile.TemporaryDirectory(prefix=f"lef_{name}_") as tmp:
         if netlist is None:
@@ -216,7 +229,7 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
         sub_ports, _ = subckt_body(netlist, name)
         devs = mos_devices(netlist, name)
     for pin in pins:
-        p = Pin(pin, pins[pin], ports[pin])
+        p = Pin(pin, pins[pin], ports[pin], ports2[pin] if pins[pin] not in SUPPLY else kdb.Region())
         if pins[pin] not in SUPPLY:
             if pin not in sub_ports:
                 raise LefError(f"{name}: pin {pin} is not a port of the extracted netlist "
@@ -226,6 +239,17 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
                               for d in devs)
         ab.pins.append(p)
     return ab
+
+
+def _net_metal2(port: kdb.Region, metal: kdb.Region, metal2: kdb.Region, via1: kdb.Region) -> kdb.Region:
+    """The Metal2 connected to the Metal1 under `port` through Via1 (to a fixed point)."""
+    m1, m2 = metal.interacting(port), kdb.Region()
+    while True:
+        n2 = metal2.interacting(via1.interacting(m1))
+        n1 = (m1 + metal.interacting(via1.interacting(n2))).merged()
+        if n2.count() == m2.count() and n1.count() == m1.count():
+            return n2.merged()
+        m1, m2 = n1, n2
 
 
 def macro_text(ab: Abstract) -> str:
@@ -249,6 +273,10 @@ def macro_text(ab: Abstract) -> str:
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
                 for b in _rects(p.ports)]
+        if not p.ports2.is_empty():
+            out.append("      LAYER Metal2 ;")
+            out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
+                    for b in _rects(p.ports2)]
         out += ["    END", f"  END {p.name}"]
     layers = [(lay, _rects(r)) for lay, r in (("Metal1", ab.obs), ("Metal2", ab.obs2))]
     if any(rects for _, rects in layers):
@@ -300,20 +328,24 @@ def _dbu(text: str) -> int:
 
 def parse_macros(text: str) -> dict[str, dict]:
     """The geometry of every MACRO of a LEF text: {name: {"size": (w, h) dbu,
-    "pins": {pin: [Box]}, "obs": [Box]}} (Metal1 RECTs; the writer's subset of LEF)."""
+    "pins": {pin: [Box]} (Metal1), "pins2": {pin: [Box]} (Metal2), "obs": [Box], "obs2": [Box]}}."""
     out = {}
     for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\n", text, re.S | re.M):
         name, body = m.group(1), m.group(2)
         size = re.search(r"SIZE (\S+) BY (\S+) ;", body)
         rect = lambda t: [kdb.Box(*map(_dbu, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", t)]
-        pins = {p.group(1): rect(p.group(2)) for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", body, re.S | re.M)}
+        pins, pins2 = {}, {}
+        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", body, re.S | re.M):
+            parts = re.split(r"^      LAYER Metal2 ;\n", p.group(2), maxsplit=1, flags=re.M)
+            pins[p.group(1)] = rect(parts[0])
+            pins2[p.group(1)] = rect(parts[1]) if len(parts) > 1 else []
         obs = re.search(r"^  OBS\n(.*?)^  END\n", body, re.S | re.M)
         by_layer = {}
         if obs:
             for lay in re.finditer(r"LAYER (\S+) ;\n(.*?)(?=^    LAYER |\Z)", obs.group(1), re.S | re.M):
                 by_layer[lay.group(1)] = rect(lay.group(2))
         out[name] = {"size": (_dbu(size.group(1)), _dbu(size.group(2))) if size else None,
-                     "pins": pins, "obs": by_layer.get("Metal1", []), "obs2": by_layer.get("Metal2", [])}
+                     "pins": pins, "pins2": pins2, "obs": by_layer.get("Metal1", []), "obs2": by_layer.get("Metal2", [])}
     return out
 
 
@@ -335,11 +367,13 @@ def check_against_layout(lef_text: str, gds_dir: Path, cells_dir: Path = CELLS_D
             problems.append(f"{name}: LEF SIZE {got} differs from the layout's prBoundary "
                             f"{fmt_um(ab.width)} BY {fmt_um(ab.height)}")
         ports = {p.name: p.ports for p in ab.pins}
+        ports2 = {p.name: p.ports2 for p in ab.pins}
         for pin in sorted(set(ports) - set(m["pins"])):
             problems.append(f"{name}: layout pin {pin} is missing from the LEF")
         for pin in sorted(set(m["pins"]) - set(ports)):
             problems.append(f"{name}: LEF pin {pin} is not a pin of the layout")
         shapes = [(f"pin {p}", m["pins"][p], ports[p]) for p in sorted(set(ports) & set(m["pins"]))]
+        shapes += [(f"pin {p} Metal2", m["pins2"][p], ports2[p]) for p in sorted(set(ports) & set(m["pins"]))]
         shapes.append(("OBS", m["obs"], ab.obs))
         shapes.append(("OBS Metal2", m["obs2"], ab.obs2))
         for what, rects, layout in shapes:
@@ -350,7 +384,8 @@ def check_against_layout(lef_text: str, gds_dir: Path, cells_dir: Path = CELLS_D
                 off = kdb.Region(b) - layout
                 if not off.is_empty():
                     where = {"OBS": "off the layout's Metal1", "OBS Metal2": "off the layout's Metal2"}.get(
-                        what, "off its Metal1 pin shape in the layout")
+                        what, "off its Metal2 pin net in the layout" if what.endswith("Metal2")
+                        else "off its Metal1 pin shape in the layout")
                     rect = " ".join(fmt_um(v) for v in (b.left, b.bottom, b.right, b.top))
                     problems.append(f"{name}: {what} RECT {rect} is {where}")
             for b in _rects(layout - lef_reg):
