@@ -97,3 +97,29 @@ datasheet-check:
 # Every view of every cell from one command (after the sign-off checks in `make`).
 .PHONY: views
 views: lef verilog liberty datasheet
+
+# Flow (issue 6 items 4-6): place and route with OpenROAD-flow-scripts ($FLOW_HOME, platform
+# ihp-sg13g2), gamma-tally through ADDITIONAL_LEFS/LIBS/GDS (flow/common.mk). Everything goes to
+# build/flow/. NUM_CORES per ORFS run (the machine is shared). COLUMN_STOP=grt stops the
+# column at global route (what CI runs).
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+NUM_CORES ?= 2
+COLUMN_STOP ?= finish
+COLUMN_RTL := flow/pixel_column/pixel_column.v
+.PHONY: column column-kit column-mixed column-report every-cell ripple
+column: column-kit column-mixed
+	$(MAKE) column-report
+column-kit column-mixed: column-%: gds
+	rm -rf build/flow/pixel_column/$*
+	$(PY) -m gamma_tally.orfs pixel_column $* --rtl $(COLUMN_RTL) --top pixel_column --lib $* \
+	  --stop $(COLUMN_STOP) --cores $(NUM_CORES)
+column-report:
+	$(PY) -m gamma_tally.flowreport pixel_column kit mixed --out build/flow/pixel_column_report.md \
+	  --command "make column NUM_CORES=$(NUM_CORES) COLUMN_STOP=$(COLUMN_STOP)"
+every-cell: gds netlists
+	$(PY) -m gamma_tally.signoff every_cell --cores $(NUM_CORES)
+ripple: gds
+	rm -rf build/flow/ripple/mixed
+	$(PY) -m gamma_tally.orfs ripple mixed --rtl flow/ripple/ripple.v --top ripple --lib mixed \
+	  --cores $(NUM_CORES)

@@ -1,0 +1,179 @@
+"""Side-by-side report of ORFS runs of one design (e.g. the pixel column, kit and mixed).
+
+    python3 -m gamma_tally.flowreport DESIGN VARIANT [VARIANT ...] [--out FILE] [--command TEXT]
+
+Reads ORFS's per-stage metrics (logs/.../*.json) of build/flow/DESIGN/VARIANT/, the cell
+usage of the last database (OpenROAD on the .odb), the synthesis stat (synth/stat.json,
+when the driver put one there) and the stage wall times (times.json); writes Markdown.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .orfs import paths
+
+# stage metrics files, last first: the report reads the furthest stage reached
+STAGE_JSON = ["6_report", "5_3_fillcell", "5_2_route", "5_1_grt", "4_1_cts", "3_5_place_dp", "2_1_floorplan"]
+ODB = ["6_final", "5_route", "5_1_grt", "4_cts", "3_place", "2_floorplan"]
+FILLERS = ("fill", "decap", "tap")
+
+
+def metrics(variant_paths: dict) -> tuple[str, dict]:
+    """(stage, merged metrics): every stage's json merged, later stages win."""
+    logs = variant_paths["logs"]
+    merged, last = {}, None
+    for stage in reversed(STAGE_JSON):
+        f = logs / f"{stage}.json"
+        if f.is_file():
+            merged.update(json.loads(f.read_text()))
+            last = stage
+    if last is None:
+        raise FileNotFoundError(f"no ORFS metrics in {logs}")
+    return last, merged
+
+
+def pick(m: dict, *suffixes: str, stages=("finish", "detailedroute", "globalroute", "cts", "detailedplace", "floorplan")):
+    """The first metric `<stage>__<suffix>` found, stages in flow order from the end."""
+    for stage in stages:
+        for s in suffixes:
+            if f"{stage}__{s}" in m:
+                return m[f"{stage}__{s}"], stage
+    return None, None
+
+
+def cell_usage(odb: Path) -> dict[str, tuple[int, float]]:
+    """{master: (count, total area um2)} of the instances of `odb` (OpenROAD)."""
+    with tempfile.TemporaryDirectory() as tmp:
+        out = Path(tmp) / "usage.txt"
+        tcl = Path(tmp) / "usage.tcl"
+        tcl.write_text(
+            f"read_db {{{odb}}}\nset block [ord::get_db_block]\nset dbu [$block getDbUnitsPerMicron]\n"
+            f"set fh [open {{{out}}} w]\n"
+            "foreach inst [$block getInsts] {\n  set m [$inst getMaster]\n"
+            "  puts $fh \"[$m getName] [expr {double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]\"\n}\n"
+            "close $fh\n")
+        r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)],
+                           capture_output=True, text=True, timeout=300)
+        if r.returncode != 0 or not out.is_file():
+            raise RuntimeError(f"openroad could not read {odb}: {(r.stdout + r.stderr)[-800:]}")
+        usage: dict[str, list] = {}
+        for line in out.read_text().split("\n"):
+            if line.strip():
+                name, area = line.split()
+                u = usage.setdefault(name, [0, 0.0])
+                u[0] += 1
+                u[1] += float(area)
+    return {k: (v[0], v[1]) for k, v in usage.items()}
+
+
+def last_odb(variant_paths: dict) -> Path:
+    for name in ODB:
+        f = variant_paths["results"] / f"{name}.odb"
+        if f.is_file():
+            return f
+    raise FileNotFoundError(f"no ODB in {variant_paths['results']}")
+
+
+def gather(design: str, variant: str) -> dict:
+    p = paths(design, variant)
+    stage, m = metrics(p)
+    odb = last_odb(p)
+    usage = cell_usage(odb)
+    logic = {k: v for k, v in usage.items() if not any(f in k for f in FILLERS)}
+    times = json.loads((p["work"] / "times.json").read_text()) if (p["work"] / "times.json").is_file() else {}
+    synth = p["work"] / "synth" / "stat.json"
+    synth_area = synth_cells = None
+    if synth.is_file():
+        mods = json.loads(synth.read_text())["modules"]
+        top = mods.get(f"\\{design}") or next(iter(mods.values()))
+        synth_area, synth_cells = top.get("area"), top.get("num_cells")
+    ws, ws_stage = pick(m, "timing__setup__ws")
+    hws, _ = pick(m, "timing__hold__ws")
+    power, power_stage = pick(m, "power__total")
+    wl, wl_stage = pick(m, "route__wirelength", stages=("detailedroute", "globalroute"))
+    if wl is None:
+        wl, wl_stage = pick(m, "route__wirelength__estimated", stages=("detailedplace",))
+        wl_stage = f"{wl_stage} (estimate)" if wl_stage else None
+    core, _ = pick(m, "design__core__area")
+    return {
+        "variant": variant, "stage": stage, "odb": odb.name,
+        "synth_area": synth_area, "synth_cells": synth_cells,
+        "cell_area": sum(a for _, a in logic.values()),
+        "instances": sum(n for n, _ in logic.values()),
+        "fill_instances": sum(n for k, (n, _) in usage.items() if k not in logic),
+        "types": sorted(logic.items(), key=lambda kv: -kv[1][1]),
+        "core_area": core, "utilisation": (sum(a for _, a in logic.values()) / core) if core else None,
+        "wirelength": wl, "wirelength_stage": wl_stage,
+        "ws": ws, "ws_stage": ws_stage, "hold_ws": hws,
+        "power_w": power, "power_stage": power_stage,
+        "times": times,
+    }
+
+
+def _f(v, fmt="{:.1f}"):
+    return "n/a" if v is None else fmt.format(v)
+
+
+def markdown(design: str, runs: list[dict], command: str = "", top: int = 10) -> str:
+    out = [f"# {design}: place and route with OpenROAD-flow-scripts (ihp-sg13g2)", ""]
+    if command:
+        out += ["Reproduce:", "", "```sh", command, "```", ""]
+    hdr = "| | " + " | ".join(r["variant"] for r in runs) + " |"
+    out += [hdr, "|---|" + "---|" * len(runs)]
+    rows = [
+        ("furthest stage (metrics / database)", lambda r: f"{r['stage']} / {r['odb']}"),
+        ("synthesis cell area um2 (Yosys stat)", lambda r: _f(r["synth_area"])),
+        ("synthesis cells", lambda r: _f(r["synth_cells"], "{}")),
+        ("placed cell area um2 (no fill/decap)", lambda r: _f(r["cell_area"])),
+        ("instances (no fill/decap)", lambda r: str(r["instances"])),
+        ("fill/decap instances", lambda r: str(r["fill_instances"])),
+        ("core area um2", lambda r: _f(r["core_area"])),
+        ("utilisation", lambda r: _f(r["utilisation"] and 100 * r["utilisation"], "{:.1f} %")),
+        ("wire length um", lambda r: f"{_f(r['wirelength'], '{:.0f}')} ({r['wirelength_stage']})"),
+        ("worst setup slack ns", lambda r: f"{_f(r['ws'], '{:.3f}')} ({r['ws_stage']})"),
+        ("worst hold slack ns", lambda r: _f(r["hold_ws"], "{:.3f}")),
+        ("total power mW (typ)", lambda r: f"{_f(r['power_w'] and 1e3 * r['power_w'], '{:.3f}')} ({r['power_stage']})"),
+    ]
+    for label, fn in rows:
+        out.append(f"| {label} | " + " | ".join(fn(r) for r in runs) + " |")
+    stages = [s for r in runs for s in r["times"]]
+    stages = list(dict.fromkeys(stages))
+    out += ["", "Wall time per stage (s):", "", "| stage | " + " | ".join(r["variant"] for r in runs) + " |",
+            "|---|" + "---|" * len(runs)]
+    for s in stages:
+        out.append(f"| {s} | " + " | ".join(_f(r["times"].get(s), "{:.0f}") for r in runs) + " |")
+    out.append("| total | " + " | ".join(f"{sum(r['times'].values()):.0f}" for r in runs) + " |")
+    for r in runs:
+        out += ["", f"Cell types of {r['variant']} (top {top} by area, of {len(r['types'])}):", "",
+                "| cell | count | area um2 |", "|---|---|---|"]
+        out += [f"| {k} | {n} | {a:.1f} |" for k, (n, a) in r["types"][:top]]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("design")
+    ap.add_argument("variants", nargs="+")
+    ap.add_argument("--out", type=Path)
+    ap.add_argument("--command", default="")
+    a = ap.parse_args(argv)
+    try:
+        runs = [gather(a.design, v) for v in a.variants]
+    except (FileNotFoundError, RuntimeError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    text = markdown(a.design, runs, a.command)
+    if a.out:
+        a.out.parent.mkdir(parents=True, exist_ok=True)
+        a.out.write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

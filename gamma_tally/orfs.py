@@ -1,0 +1,150 @@
+"""Place and route a gate-level netlist with OpenROAD-flow-scripts, gamma-tally added.
+
+    python3 -m gamma_tally.orfs DESIGN VARIANT --netlist NETLIST [--stop grt] [--cores N]
+    python3 -m gamma_tally.orfs DESIGN VARIANT --rtl RTL.v --top TOP --lib {kit,mixed} [...]
+
+With --rtl the netlist is first made by `gamma_tally.synth` into build/flow/DESIGN/VARIANT/synth
+(timed as stage "yosys"). DESIGN names flow/DESIGN/config.mk (with its constraint.sdc); NETLIST is a Yosys
+netlist (kit cells and/or ours) that ORFS takes through SYNTH_NETLIST_FILES without
+re-synthesizing. gamma-tally enters through ADDITIONAL_LEFS / ADDITIONAL_LIBS /
+ADDITIONAL_GDS (flow/common.mk); the GDS of our cells come from build/gds/ (make gds).
+Everything goes to build/flow/DESIGN/VARIANT/ (ORFS's WORK_HOME); the wall time of each
+stage to build/flow/DESIGN/VARIANT/times.json.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+STAGES = ["synth", "floorplan", "place", "cts", "grt", "route", "finish"]
+
+
+class FlowError(RuntimeError):
+    """A missing input or a failed ORFS stage, with the log to read."""
+
+
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+def lef_macros(lef: Path) -> list[str]:
+    return re.findall(r"^MACRO\s+(\S+)", lef.read_text(), re.M)
+
+
+def check_inputs(netlist: Path, gds_dir: Path) -> None:
+    """Every gamma-tally cell the netlist uses has its LEF macro, Liberty cell and GDS."""
+    if not netlist.is_file():
+        raise FlowError(f"netlist not found: {netlist}")
+    lef = REPO / "library" / "gamma_tally.lef"
+    lib = REPO / "library" / "gamma_tally_typ_1p20V_25C.lib"
+    macros = set(lef_macros(lef))
+    libcells = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", lib.read_text(), re.M))
+    used = set(re.findall(r"^\s*(gt_\w+)\s+\S+\s*\(", netlist.read_text(), re.M))
+    for cell in sorted(used):
+        if cell not in macros:
+            raise FlowError(f"{cell} is used by {netlist} but has no MACRO in {lef}")
+        if cell not in libcells:
+            raise FlowError(f"{cell} is used by {netlist} but has no cell in {lib}")
+    for cell in sorted(macros):
+        if not (gds_dir / f"{cell}.gds").is_file():
+            raise FlowError(f"GDS of {cell} missing: {gds_dir / (cell + '.gds')} (run make gds)")
+
+
+def work_dir(design: str, variant: str) -> Path:
+    return REPO / "build" / "flow" / design / variant
+
+
+def synth_then_run(design: str, variant: str, rtl: Path, top: str, lib: str, params=None, **kw) -> dict:
+    """gamma_tally.synth into build/flow/DESIGN/VARIANT/synth, then run(); {stage: seconds}."""
+    from . import synth
+    out = work_dir(design, variant) / "synth"
+    t0 = time.monotonic()
+    try:
+        synth.synthesize(Path(rtl), top, lib, out, params or {})
+    except synth.SynthError as exc:
+        raise FlowError(f"synthesis of {rtl} ({lib}) failed: {exc}") from exc
+    times = {"yosys": round(time.monotonic() - t0, 1)}
+    return run(design, variant, out / "netlist.v", pre_times=times, **kw)
+
+
+def run(design: str, variant: str, netlist: Path, stop: str = "finish", cores: int = 2,
+        gds_dir: Path | None = None, extra: dict | None = None, pre_times: dict | None = None) -> dict:
+    """Run ORFS stage by stage up to `stop`; return {stage: seconds}."""
+    cfg = REPO / "flow" / design / "config.mk"
+    if not cfg.is_file():
+        raise FlowError(f"no ORFS config for {design}: {cfg}")
+    netlist = Path(netlist).resolve()
+    gds_dir = Path(gds_dir or REPO / "build" / "gds").resolve()
+    check_inputs(netlist, gds_dir)
+    work = work_dir(design, variant)
+    work.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp",
+               PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    args = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={cfg}",
+            f"WORK_HOME={work}", f"FLOW_VARIANT={variant}", f"NUM_CORES={cores}",
+            f"GT_REPO={REPO}", f"GT_NETLIST={netlist}", f"GT_GDS_DIR={gds_dir}"]
+    args += [f"{k}={v}" for k, v in (extra or {}).items()]
+    times = dict(pre_times or {})
+    tfile = work / "times.json"
+    for stage in STAGES[:STAGES.index(stop) + 1]:
+        log = work / f"make_{stage}.log"
+        t0 = time.monotonic()
+        with open(log, "w") as fh:
+            r = subprocess.run(args + [stage], cwd=flow_home(), stdout=fh,
+                               stderr=subprocess.STDOUT, env=env)
+        times[stage] = round(time.monotonic() - t0, 1)
+        tfile.write_text(json.dumps(times, indent=1))
+        if r.returncode != 0:
+            tail = "\n".join(log.read_text(errors="replace").splitlines()[-25:])
+            raise FlowError(f"ORFS stage {stage} failed for {design}/{variant} (see {log}):\n{tail}")
+    return times
+
+
+def paths(design: str, variant: str) -> dict:
+    w = work_dir(design, variant)
+    sub = Path("ihp-sg13g2") / design / variant
+    return {"work": w, "results": w / "results" / sub, "logs": w / "logs" / sub,
+            "reports": w / "reports" / sub}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("design")
+    ap.add_argument("variant")
+    src = ap.add_mutually_exclusive_group(required=True)
+    src.add_argument("--netlist", type=Path)
+    src.add_argument("--rtl", type=Path)
+    ap.add_argument("--top", help="top module (with --rtl)")
+    ap.add_argument("--lib", choices=("kit", "mixed"), help="library choice (with --rtl)")
+    ap.add_argument("-p", "--param", action="append", default=[], help="NAME=VALUE (with --rtl)")
+    ap.add_argument("--stop", choices=STAGES, default="finish")
+    ap.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", "2")))
+    ap.add_argument("--gds-dir", type=Path, default=None)
+    ap.add_argument("--set", action="append", default=[], help="NAME=VALUE passed to ORFS make")
+    a = ap.parse_args(argv)
+    extra = dict(s.split("=", 1) for s in a.set)
+    try:
+        kw = dict(stop=a.stop, cores=a.cores, gds_dir=a.gds_dir, extra=extra)
+        if a.rtl:
+            if not (a.top and a.lib):
+                ap.error("--rtl needs --top and --lib")
+            params = dict(x.split("=", 1) for x in a.param)
+            times = synth_then_run(a.design, a.variant, a.rtl, a.top, a.lib, params, **kw)
+        else:
+            times = run(a.design, a.variant, a.netlist, **kw)
+    except FlowError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    print(f"{a.design}/{a.variant}: " + ", ".join(f"{k} {v:.0f} s" for k, v in times.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+"""Every-cell block sign-off: ORFS place and route, then OpenSTA, kit DRC and kit LVS.
+
+    python3 -m gamma_tally.signoff every_cell [--cores N] [--skip-flow] [--gds-dir DIR]
+
+1. ORFS (gamma_tally.orfs) places and routes flow/every_cell/every_cell.v to the final GDS,
+   which ORFS merges from the kit's cell GDS and ours (built by `make gds`);
+2. OpenROAD extracts the routed parasitics (the platform's RCX rules) and writes the
+   routed netlist as CDL (`write_cdl`, masters: the kit's CDL and our xschem LVS netlists
+   from `make netlists`);
+3. OpenSTA reads the kit's Liberty and ours, the routed Verilog, the SDC and the SPEF:
+   worst setup/hold slack and the worst paths;
+4. the kit's KLayout DRC (`run_drc.py --no_density`, extra rules on) on the final GDS and
+   the kit's LVS (`run_lvs.py`) against the CDL, judged by gamma_tally.verify.
+
+Writes build/flow/every_cell/run/signoff.json and signoff.md; exit 0 only when DRC is
+clean, LVS matches and the setup and hold slacks are not negative.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import orfs
+from .verify import drc as vdrc
+from .verify import lvs as vlvs
+
+REPO = orfs.REPO
+VARIANT = "run"
+
+
+def kit_dir() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+
+
+def our_cells() -> list[str]:
+    return orfs.lef_macros(REPO / "library" / "gamma_tally.lef")
+
+
+def cdl_masters(netlist_dir: Path) -> list[Path]:
+    masters = [kit_dir() / "cdl" / "sg13g2_stdcell.cdl"]
+    for cell in our_cells():
+        f = netlist_dir / f"{cell}.spice"
+        if not f.is_file():
+            raise orfs.FlowError(f"LVS netlist of {cell} missing: {f} (run make netlists)")
+        masters.append(f)
+    return masters
+
+
+def openroad(script: str, work: Path, name: str) -> str:
+    tcl = work / f"{name}.tcl"
+    tcl.write_text(script)
+    r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True,
+                       text=True, timeout=900, cwd=work)
+    (work / f"{name}.log").write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise orfs.FlowError(f"openroad {tcl} failed:\n{(r.stdout + r.stderr)[-1500:]}")
+    return r.stdout
+
+
+def extract_and_cdl(p: dict, out: Path, masters: list[Path]) -> tuple[Path, Path]:
+    """SPEF of the routed block and its CDL (top circuit only), from 6_final.odb."""
+    odb = p["results"] / "6_final.odb"
+    rules = orfs.flow_home() / "platforms" / "ihp-sg13g2" / "IHP_rcx_patterns.rules"
+    spef, cdl = out / "final.spef", out / "final_top.cdl"
+    openroad(f"read_db {{{odb}}}\n"
+             "define_process_corner -ext_model_index 0 X\n"
+             f"extract_parasitics -ext_model_file {{{rules}}}\n"
+             f"write_spef {{{spef}}}\n"
+             f"write_cdl -masters {{{' '.join(str(m) for m in masters)}}} -include_fillers {{{cdl}}}\n",
+             out, "extract_cdl")
+    return spef, cdl
+
+
+def lvs_netlist(top_cdl: Path, masters: list[Path], out: Path) -> Path:
+    """One netlist for the kit deck: the masters' subcircuits, then the routed top."""
+    text = [f"* routed top {top_cdl.name} with its masters (kit CDL, gamma-tally LVS netlists)\n"]
+    for m in masters:
+        text.append(f"* ---- {m.name}\n" + m.read_text() + "\n")
+    text.append(top_cdl.read_text())
+    f = out / "every_cell_lvs.cdl"
+    f.write_text("".join(text))
+    return f
+
+
+def sta(p: dict, spef: Path, out: Path) -> dict:
+    """OpenSTA on the routed netlist with the kit's Liberty and ours; worst slacks."""
+    libs = [kit_dir() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib", REPO / "library" / "gamma_tally_typ_1p20V_25C.lib"]
+    rpt = out / "sta.rpt"
+    script = "".join(f"read_liberty {{{l}}}\n" for l in libs)
+    script += (f"read_verilog {{{p['results'] / '6_final.v'}}}\nlink_design every_cell\n"
+               f"read_sdc {{{p['results'] / '6_final.sdc'}}}\nset_propagated_clock [all_clocks]\n"
+               f"read_spef {{{spef}}}\n"
+               "report_checks -path_delay max -fields {slew cap input_pins} -digits 3\n"
+               "report_checks -path_delay min -digits 3\n"
+               "report_check_types -max_slew -max_capacitance -violators\n"
+               "puts \"WORST_SETUP [sta::format_time [sta::worst_slack_cmd max] 4]\"\n"
+               "puts \"WORST_HOLD [sta::format_time [sta::worst_slack_cmd min] 4]\"\n"
+               "puts \"CELLS [join [lsort -unique [get_property [get_cells *] ref_name]] { }]\"\n"
+               "exit\n")
+    (out / "sta.tcl").write_text(script)
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(out / "sta.tcl")],
+                       capture_output=True, text=True, timeout=600)
+    rpt.write_text(r.stdout + r.stderr)
+    setup = re.search(r"^WORST_SETUP\s+(\S+)", r.stdout, re.M)
+    hold = re.search(r"^WORST_HOLD\s+(\S+)", r.stdout, re.M)
+    if r.returncode != 0 or not setup or not hold:
+        raise orfs.FlowError(f"OpenSTA failed (see {rpt}):\n{(r.stdout + r.stderr)[-1500:]}")
+    warn = [l for l in (r.stdout + r.stderr).splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+    cells = re.search(r"^CELLS (.*)$", r.stdout, re.M).group(1).split()
+    return {"setup_ws_ns": float(setup.group(1)), "hold_ws_ns": float(hold.group(1)),
+            "warnings": warn[:20], "report": str(rpt.relative_to(REPO)), "cells": cells}
+
+
+def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
+        gds_dir: Path | None = None, netlist_dir: Path | None = None, netlist: Path | None = None) -> dict:
+    netlist_dir = Path(netlist_dir or REPO / "build" / "netlist")
+    masters = cdl_masters(netlist_dir)
+    p = orfs.paths(design, VARIANT)
+    res: dict = {"design": design}
+    if not skip_flow:
+        res["times"] = orfs.run(design, VARIANT, netlist or REPO / "flow" / design / f"{design}.v",
+                                cores=cores, gds_dir=gds_dir)
+    else:
+        res["times"] = json.loads((p["work"] / "times.json").read_text())
+    gds = p["results"] / "6_final.gds"
+    if not gds.is_file():
+        raise orfs.FlowError(f"no final GDS: {gds}")
+    out = p["work"] / "signoff"
+    out.mkdir(exist_ok=True)
+    t0 = time.monotonic()
+    spef, top_cdl = extract_and_cdl(p, out, masters)
+    res["times"]["rcx+cdl"] = round(time.monotonic() - t0, 1)
+    t0 = time.monotonic()
+    res["sta"] = sta(p, spef, out)
+    res["times"]["sta"] = round(time.monotonic() - t0, 1)
+    missing = sorted(set(c for c in our_cells() if c != "gt_fill_1") - set(res["sta"]["cells"]))
+    res["missing_cells"] = missing
+    d = vdrc.run_drc(gds, design, out / "drc")
+    res["times"]["drc"] = round(d.seconds, 1)
+    res["drc"] = {"total": d.total, "counts": d.counts, "lyrdb": str(Path(d.lyrdb).relative_to(REPO))}
+    l = vlvs.run_lvs(gds, design, lvs_netlist(top_cdl, masters, out), out / "lvs")
+    res["times"]["lvs"] = round(l.seconds, 1)
+    res["lvs"] = {"match": l.ok, "problems": l.problems[:30], "lvsdb": str(Path(l.lvsdb).relative_to(REPO))}
+    res["ok"] = (d.total == 0 and l.ok and res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0
+                 and not missing)
+    (p["work"] / "signoff.json").write_text(json.dumps(res, indent=1))
+    (p["work"] / "signoff.md").write_text(markdown(res))
+    return res
+
+
+def markdown(res: dict) -> str:
+    s = res["sta"]
+    out = [f"# {res['design']}: sign-off of the routed block", "",
+           f"- cells of gamma-tally in the routed netlist: {' '.join(c for c in s['cells'] if c.startswith('gt_'))}",
+           f"- missing row cells: {', '.join(res['missing_cells']) or 'none'}",
+           f"- OpenSTA (typ, kit + gamma-tally Liberty, routed SPEF, propagated clock): worst setup slack "
+           f"{s['setup_ws_ns']:.3f} ns, worst hold slack {s['hold_ws_ns']:.3f} ns",
+           f"- kit DRC (run_drc.py --no_density, extra rules on): {res['drc']['total']} violation(s)"
+           + ("".join(f"\n    - {k}: {v}" for k, v in sorted(res['drc']['counts'].items()))),
+           f"- kit LVS (run_lvs.py, judged by gamma_tally.verify.lvs): "
+           f"{'MATCH' if res['lvs']['match'] else 'MISMATCH'}"
+           + "".join(f"\n    - {x}" for x in res["lvs"]["problems"][:10]),
+           "", "| stage | wall s |", "|---|---|"]
+    out += [f"| {k} | {v:.0f} |" for k, v in res["times"].items()]
+    out.append(f"| total | {sum(res['times'].values()):.0f} |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("design", nargs="?", default="every_cell")
+    ap.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", "2")))
+    ap.add_argument("--skip-flow", action="store_true", help="reuse the ORFS results already in build/flow")
+    ap.add_argument("--gds-dir", type=Path)
+    a = ap.parse_args(argv)
+    try:
+        res = run(a.design, a.cores, a.skip_flow, a.gds_dir)
+    except (orfs.FlowError, vdrc.ToolError, FileNotFoundError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    print(markdown(res), end="")
+    return 0 if res["ok"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
