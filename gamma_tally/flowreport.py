@@ -85,7 +85,10 @@ def gather(design: str, variant: str) -> dict:
     odb = last_odb(p)
     usage = cell_usage(odb)
     logic = {k: v for k, v in usage.items() if not any(f in k for f in FILLERS)}
-    times = json.loads((p["work"] / "times.json").read_text()) if (p["work"] / "times.json").is_file() else {}
+    times = {}
+    for f in ("yosys_time.json", "times.json"):   # yosys_time.json: a synthesis timed apart
+        if (p["work"] / f).is_file():
+            times.update(json.loads((p["work"] / f).read_text()))
     synth = p["work"] / "synth" / "stat.json"
     synth_area = synth_cells = None
     if synth.is_file():
@@ -95,7 +98,9 @@ def gather(design: str, variant: str) -> dict:
     ws, ws_stage = pick(m, "timing__setup__ws")
     hws, _ = pick(m, "timing__hold__ws")
     power, power_stage = pick(m, "power__total")
-    wl, wl_stage = pick(m, "route__wirelength", stages=("detailedroute", "globalroute"))
+    wl, wl_stage = pick(m, "route__wirelength", stages=("detailedroute",))
+    if wl is None:
+        wl, wl_stage = pick(m, "global_route__wirelength", stages=("globalroute",))
     if wl is None:
         wl, wl_stage = pick(m, "route__wirelength__estimated", stages=("detailedplace",))
         wl_stage = f"{wl_stage} (estimate)" if wl_stage else None

@@ -20,10 +20,13 @@ What goes in, and where it comes from:
   whose gate is on the pin's net, ANTENNADIFFAREA the sum of ad/as of those whose
   drain/source is on it, both from the Magic-extracted netlist (extracted afresh
   into a temporary folder).
-* Metal2 on a pin's net (joined to the pin's Metal1 through Via1, followed to a fixed
-  point) is part of that pin's PORT (LAYER Metal2): a router reaches the pin there. Without
-  it an assembled flop's output column covers the small Metal1 pin shape with an
-  obstruction and OpenROAD finds no access point (DRT-0073, found by the flow of issue 6).
+* A signal pin's PORT is all the metal of its net, as the kit writes it: the Metal1
+  polygons that touch the labelled pin shape, and Metal2 / further Metal1 joined to them
+  through Via1 (followed to a fixed point; Metal2 as LAYER Metal2). With only the small
+  labelled pad as port and the rest of the net as OBS, OpenROAD found no access point on
+  several pins (DRT-0073: a 0.16 um pad takes no Via1 without touching the obstruction,
+  and an assembled flop's output column covered its pad on Metal2), found by the flow of
+  issue 6. Supply pins keep their rail.
 * OBS: all Metal1 not covered by a pin port, and all other Metal2 (jumpers inside the cell).
 
 Numbers are printed from integer database units (coordinates) or rounded to 1e-6 um2
@@ -205,19 +208,22 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
 
     signal = [p for p in pins if pins[p] not in SUPPLY]
     ab = Abstract(name, box.width(), box.height(), spacer=not signal)
+    # a signal pin's port is the metal of its whole net (Metal1 and Metal2 through Via1)
+    metal2, via1 = region("Metal2").merged(), region("Via1")
+    ports2 = {}
+    for pin in signal:
+        ports[pin], ports2[pin] = _net_metal(ports[pin], metal, metal2, via1)
+    used1, used2 = kdb.Region(), kdb.Region()
+    for pin in signal:
+        if not (used1 & ports[pin]).is_empty() or not (used2 & ports2[pin]).is_empty():
+            raise LefError(f"{name}: pin {pin}'s net touches another pin's net (short)")
+        used1 += ports[pin]
+        used2 += ports2[pin]
     all_ports = kdb.Region()
     for r in ports.values():
         all_ports += r
     ab.obs = (metal - all_ports).merged()
-    # Metal2 on a pin's net belongs to the pin; the rest is a jumper inside the cell, which
-    # the router must keep its own Metal2 off
-    metal2, via1 = region("Metal2").merged(), region("Via1")
-    ports2 = {pin: _net_metal2(ports[pin], metal, metal2, via1) for pin in pins}
-    used2 = kdb.Region()
-    for pin, r2 in ports2.items():
-        if not (used2 & r2).is_empty():
-            raise LefError(f"{name}: pin {pin}'s Metal2 touches another pin's net (short)")
-        used2 += r2
+    # Metal2 on no pin's net is a jumper inside the cell: the router keeps its own Metal2 off
     ab.obs2 = (metal2 - used2).merged()
 
     with tempfile.TemporaryDirectory(prefix=f"lef_{name}_") as tmp:
@@ -229,7 +235,7 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
         sub_ports, _ = subckt_body(netlist, name)
         devs = mos_devices(netlist, name)
     for pin in pins:
-        p = Pin(pin, pins[pin], ports[pin], ports2[pin] if pins[pin] not in SUPPLY else kdb.Region())
+        p = Pin(pin, pins[pin], ports[pin], ports2.get(pin, kdb.Region()))
         if pins[pin] not in SUPPLY:
             if pin not in sub_ports:
                 raise LefError(f"{name}: pin {pin} is not a port of the extracted netlist "
@@ -241,14 +247,16 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
     return ab
 
 
-def _net_metal2(port: kdb.Region, metal: kdb.Region, metal2: kdb.Region, via1: kdb.Region) -> kdb.Region:
-    """The Metal2 connected to the Metal1 under `port` through Via1 (to a fixed point)."""
-    m1, m2 = metal.interacting(port), kdb.Region()
+def _net_metal(port: kdb.Region, metal: kdb.Region, metal2: kdb.Region,
+               via1: kdb.Region) -> tuple[kdb.Region, kdb.Region]:
+    """(Metal1, Metal2) of the net of `port`: the Metal1 polygons touching it and what
+    Via1 joins to them, to a fixed point."""
+    m1, m2 = metal.interacting(port).merged(), kdb.Region()
     while True:
-        n2 = metal2.interacting(via1.interacting(m1))
+        n2 = metal2.interacting(via1.interacting(m1)).merged()
         n1 = (m1 + metal.interacting(via1.interacting(n2))).merged()
         if n2.count() == m2.count() and n1.count() == m1.count():
-            return n2.merged()
+            return n1, n2
         m1, m2 = n1, n2
 
 
