@@ -107,7 +107,7 @@ export FLOW_HOME
 NUM_CORES ?= 2
 COLUMN_STOP ?= finish
 COLUMN_RTL := flow/pixel_column/pixel_column.v
-.PHONY: column column-kit column-mixed column-report every-cell ripple
+.PHONY: column column-kit column-mixed column-report every-cell every-cell-routable pin-access ripple
 column: column-kit column-mixed
 	$(MAKE) column-report
 column-kit column-mixed: column-%: gds
@@ -119,6 +119,11 @@ column-report:
 	  --command "make column NUM_CORES=$(NUM_CORES) COLUMN_STOP=$(COLUMN_STOP)"
 every-cell: gds netlists
 	$(PY) -m gamma_tally.signoff every_cell --cores $(NUM_CORES)
+every-cell-routable: gds netlists
+	$(PY) -m gamma_tally.signoff every_cell --variant routable --netlist flow/every_cell/routable.v \
+	  --cores $(NUM_CORES)
+pin-access:
+	$(PY) -m gamma_tally.pinaccess
 ripple: gds
 	rm -rf build/flow/ripple/mixed
 	$(PY) -m gamma_tally.orfs ripple mixed --rtl flow/ripple/ripple.v --top ripple --lib mixed \

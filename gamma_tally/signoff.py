@@ -1,6 +1,9 @@
 """Every-cell block sign-off: ORFS place and route, then OpenSTA, kit DRC and kit LVS.
 
-    python3 -m gamma_tally.signoff every_cell [--cores N] [--skip-flow] [--gds-dir DIR]
+    python3 -m gamma_tally.signoff every_cell [--variant V --netlist FILE] [--cores N] [--skip-flow]
+
+(default: variant `run`, netlist flow/every_cell/every_cell.v; `make every-cell-routable` runs
+variant `routable` on flow/every_cell/routable.v)
 
 1. ORFS (gamma_tally.orfs) places and routes flow/every_cell/every_cell.v to the final GDS,
    which ORFS merges from the kit's cell GDS and ours (built by `make gds`);
@@ -12,8 +15,8 @@
 4. the kit's KLayout DRC (`run_drc.py --no_density`, extra rules on) on the final GDS and
    the kit's LVS (`run_lvs.py`) against the CDL, judged by gamma_tally.verify.
 
-Writes build/flow/every_cell/run/signoff.json and signoff.md; exit 0 only when DRC is
-clean, LVS matches and the setup and hold slacks are not negative.
+Writes build/flow/every_cell/VARIANT/signoff.json and signoff.md; exit 0 only when DRC is
+clean, LVS matches, the setup and hold slacks are not negative and every row cell is in.
 """
 from __future__ import annotations
 
@@ -31,7 +34,6 @@ from .verify import drc as vdrc
 from .verify import lvs as vlvs
 
 REPO = orfs.REPO
-VARIANT = "run"
 
 
 def kit_dir() -> Path:
@@ -118,13 +120,14 @@ def sta(p: dict, spef: Path, out: Path) -> dict:
 
 
 def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
-        gds_dir: Path | None = None, netlist_dir: Path | None = None, netlist: Path | None = None) -> dict:
+        gds_dir: Path | None = None, netlist_dir: Path | None = None, netlist: Path | None = None,
+        variant: str = "run") -> dict:
     netlist_dir = Path(netlist_dir or REPO / "build" / "netlist")
     masters = cdl_masters(netlist_dir)
-    p = orfs.paths(design, VARIANT)
-    res: dict = {"design": design}
+    p = orfs.paths(design, variant)
+    res: dict = {"design": design, "variant": variant}
     if not skip_flow:
-        res["times"] = orfs.run(design, VARIANT, netlist or REPO / "flow" / design / f"{design}.v",
+        res["times"] = orfs.run(design, variant, netlist or REPO / "flow" / design / f"{design}.v",
                                 cores=cores, gds_dir=gds_dir)
     else:
         res["times"] = json.loads((p["work"] / "times.json").read_text())
@@ -147,8 +150,8 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
     l = vlvs.run_lvs(gds, design, lvs_netlist(top_cdl, masters, out), out / "lvs")
     res["times"]["lvs"] = round(l.seconds, 1)
     res["lvs"] = {"match": l.ok, "problems": l.problems[:30], "lvsdb": str(Path(l.lvsdb).relative_to(REPO))}
-    res["ok"] = (d.total == 0 and l.ok and res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0
-                 and not missing)
+    res["clean"] = d.total == 0 and l.ok and res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0
+    res["ok"] = res["clean"] and not missing
     (p["work"] / "signoff.json").write_text(json.dumps(res, indent=1))
     (p["work"] / "signoff.md").write_text(markdown(res))
     return res
@@ -156,7 +159,7 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
 
 def markdown(res: dict) -> str:
     s = res["sta"]
-    out = [f"# {res['design']}: sign-off of the routed block", "",
+    out = [f"# {res['design']} ({res.get('variant', 'run')}): sign-off of the routed block", "",
            f"- cells of gamma-tally in the routed netlist: {' '.join(c for c in s['cells'] if c.startswith('gt_'))}",
            f"- missing row cells: {', '.join(res['missing_cells']) or 'none'}",
            f"- OpenSTA (typ, kit + gamma-tally Liberty, routed SPEF, propagated clock): worst setup slack "
@@ -178,14 +181,16 @@ def main(argv=None) -> int:
     ap.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", "2")))
     ap.add_argument("--skip-flow", action="store_true", help="reuse the ORFS results already in build/flow")
     ap.add_argument("--gds-dir", type=Path)
+    ap.add_argument("--variant", default="run")
+    ap.add_argument("--netlist", type=Path)
     a = ap.parse_args(argv)
     try:
-        res = run(a.design, a.cores, a.skip_flow, a.gds_dir)
+        res = run(a.design, a.cores, a.skip_flow, a.gds_dir, netlist=a.netlist, variant=a.variant)
     except (orfs.FlowError, vdrc.ToolError, FileNotFoundError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     print(markdown(res), end="")
-    return 0 if res["ok"] else 1
+    return 0 if res["ok"] else 1 if res["clean"] else 3
 
 
 if __name__ == "__main__":

@@ -1,0 +1,40 @@
+// Every-cell block, the routable part: every_cell.v with the two gamma-tally cells whose
+// pins ORFS cannot reach today (gt_tffr_2 RESET_B, gt_tsbuf_2 A: DRT-0073, see README)
+// replaced by their kit equivalents (sg13g2_dfrbpq_1 + xor2, sg13g2_ebufn_2). Same ports.
+// Original header:
+// Every-cell block (issue 6 item 5): one instance of every gamma-tally row cell of
+// library/gamma_tally.lef (the filler gt_fill_1 goes in as a filler cell of the flow),
+// wired to kit cells around them. Gate level: ORFS places and routes it as written.
+//
+// clk -> gt_ckbuf_4 -> clock of the three flops (a 4-bit state: tffr_1, tffr_2, lfsrb_1)
+// gt_tffr_1 toggles when en; gt_tffr_2 toggles when en & q1 (kit and2);
+// gt_lfsrb_1 shifts q2 (mode = 1) or takes q2 ^ q3 of itself (LFSR, mode = 0);
+// gt_cfglat_1 holds q1 ^ q3 (kit xor2) while gate = 0; gt_tsbuf_2 drives it onto bus
+// when oe_b = 0. Kit inverter/buffer on the outputs.
+module every_cell (
+    input  wire clk,
+    input  wire rst_n,
+    input  wire en,
+    input  wire mode,
+    input  wire gate,
+    input  wire oe_b,
+    output wire q,
+    output wire lat,
+    output wire bus
+);
+    wire gclk, q1, q2, q3, t2, x13, lq, q3_n;
+
+    gt_ckbuf_4   u_ckbuf  (.A(clk), .X(gclk));
+    gt_tffr_1    u_tffr1  (.CLK(gclk), .RESET_B(rst_n), .T(en), .Q(q1));
+    sg13g2_and2_1 u_and   (.A(en), .B(q1), .X(t2));
+    wire d2;
+    sg13g2_xor2_1 u_xor2  (.A(q2), .B(t2), .X(d2));
+    sg13g2_dfrbpq_1 u_tffr2 (.CLK(gclk), .RESET_B(rst_n), .D(d2), .Q(q2));
+    gt_lfsrb_1   u_lfsr   (.CLK(gclk), .RESET_B(rst_n), .MODE(mode), .A(q2), .B(q3), .Q(q3));
+    sg13g2_xor2_1 u_xor   (.A(q1), .B(q3), .X(x13));
+    gt_cfglat_1  u_lat    (.D(x13), .GATE(gate), .Q(lq));
+    sg13g2_ebufn_2 u_tsbuf (.A(lq), .TE_B(oe_b), .Z(bus));
+    sg13g2_inv_1 u_inv    (.A(q3), .Y(q3_n));
+    sg13g2_inv_1 u_inv2   (.A(q3_n), .Y(q));
+    sg13g2_buf_1 u_buf    (.A(lq), .X(lat));
+endmodule

@@ -1,0 +1,119 @@
+"""Place and route with OpenROAD-flow-scripts (issue 6 items 4-6).
+
+Pin access: OpenROAD's detailed router must reach every signal pin of every cell of
+library/gamma_tally.lef, except the two known today (gt_tffr_2 RESET_B, gt_tsbuf_2 A: cell
+layouts, see the README), and a Metal2 obstruction planted over a pin must be reported.
+The every-cell block (flow/every_cell/routable.v: every row cell but those two, which are
+replaced by kit equivalents) runs in full (ORFS to the final GDS, OpenSTA, kit DRC, kit
+LVS) and must be clean; a pin swap in the routed netlist must fail LVS. The pixel column runs to global route only
+when GT_FLOW_COLUMN=1 (it does not fit CI's budget next to the rest: see the README).
+Needs `make gds netlists` (make test builds them) and ORFS at $FLOW_HOME.
+"""
+import json
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gamma_tally import orfs, pinaccess, signoff
+from gamma_tally.verify import lvs as vlvs
+
+REPO = Path(__file__).resolve().parents[2]
+GDS = REPO / "build" / "gds"
+NETLISTS = REPO / "build" / "netlist"
+CORES = int(os.environ.get("NUM_CORES", "2"))
+
+needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
+                                reason="OpenROAD-flow-scripts not at $FLOW_HOME")
+
+
+# cell layouts whose pin the router cannot reach (DRT-0073); fixing one fails this list
+UNREACHABLE = ["gt_tffr_2/RESET_B", "gt_tsbuf_2/A"]
+MISSING_IN_ROUTABLE = ["gt_tffr_2", "gt_tsbuf_2"]
+VARIANT = "routable"
+
+
+@needs_orfs
+def test_pin_access_of_every_cell():
+    assert pinaccess.check() == UNREACHABLE
+
+
+@needs_orfs
+def test_pin_access_catches_a_metal2_obstruction_over_a_pin(tmp_path):
+    text = (REPO / "library" / "gamma_tally.lef").read_text()
+    start = text.index("MACRO gt_ckbuf_4\n")
+    at = text.index("  END\nEND gt_ckbuf_4\n", start)
+    bad = text[:at] + "    LAYER Metal2 ;\n      RECT 0 1.2 0.9 2.2 ;\n" + text[at:]
+    only = re.sub(r"^MACRO (?!gt_ckbuf_4\n)(\S+)\n.*?^END \1\n", "", bad, flags=re.S | re.M)
+    (tmp_path / "bad.lef").write_text(only)
+    assert pinaccess.check(tmp_path / "bad.lef") == ["gt_ckbuf_4/A"]
+
+
+@pytest.fixture(scope="module")
+def every_cell():
+    return signoff.run("every_cell", cores=CORES, netlist=REPO / "flow/every_cell/routable.v", variant=VARIANT)
+
+
+@needs_orfs
+def test_every_cell_block_is_routed_and_clean(every_cell):
+    res = every_cell
+    assert res["missing_cells"] == MISSING_IN_ROUTABLE
+    assert "gt_tffr_1" in res["sta"]["cells"] and "gt_lfsrb_1" in res["sta"]["cells"]
+    assert res["drc"]["total"] == 0, res["drc"]["counts"]
+    assert res["lvs"]["match"], res["lvs"]["problems"]
+    assert res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0, res["sta"]
+    assert res["clean"]
+    # the netlist was ours, not a re-synthesis: every instance name of the source survives
+    final_v = (orfs.paths("every_cell", VARIANT)["results"] / "6_final.v").read_text()
+    for inst in re.findall(r"^\s*\w+\s+(u_\w+)\s*\(", (REPO / "flow/every_cell/routable.v").read_text(), re.M):
+        assert re.search(rf"\b{inst}\b", final_v), inst
+
+
+@needs_orfs
+def test_lvs_catches_swapped_pins_in_the_routed_netlist(every_cell, tmp_path):
+    """The routed layout against a netlist where gt_tffr_1's T and RESET_B nets trade
+    places must not match (the same layout matched the true netlist above)."""
+    out = orfs.paths("every_cell", VARIANT)["work"] / "signoff"
+    good = (out / "every_cell_lvs.cdl").read_text()
+    # the routed top's line of the gt_tffr_1 instance: X... CLK RESET_B T Q VDD VSS gt_tffr_1
+    m = re.search(r"^(X\S*u_tffr1\S*\s+)(\S+)\s+(\S+)\s+(\S+)(.*\bgt_tffr_1\s*)$", good, re.M)
+    assert m, "gt_tffr_1 instance not found in the routed CDL"
+    order = re.search(r"^\.subckt gt_tffr_1 (.*)$", good, re.M | re.I).group(1).split()
+    assert order[:3] == ["CLK", "RESET_B", "T"], order
+    bad = good.replace(m.group(0), f"{m.group(1)}{m.group(2)} {m.group(4)} {m.group(3)}{m.group(5)}")
+    assert bad != good
+    (tmp_path / "bad.cdl").write_text(bad)
+    gds = orfs.paths("every_cell", VARIANT)["results"] / "6_final.gds"
+    res = vlvs.run_lvs(str(gds), "every_cell", str(tmp_path / "bad.cdl"), str(tmp_path / "lvs"))
+    assert not res.ok
+
+
+def test_missing_cell_gds_is_named(tmp_path):
+    gds = tmp_path / "gds"
+    shutil.copytree(GDS, gds)
+    (gds / "gt_tffr_2.gds").unlink()
+    with pytest.raises(orfs.FlowError, match=r"GDS of gt_tffr_2 missing"):
+        orfs.run("every_cell", "fault", REPO / "flow/every_cell/every_cell.v", gds_dir=gds)
+
+
+def test_cell_without_lef_macro_is_named(tmp_path):
+    net = tmp_path / "n.v"
+    net.write_text((REPO / "flow/every_cell/every_cell.v").read_text()
+                   .replace("gt_tsbuf_2   u_tsbuf", "gt_tsbuf_9   u_tsbuf"))
+    with pytest.raises(orfs.FlowError, match=r"gt_tsbuf_9 is used by .* but has no MACRO"):
+        orfs.run("every_cell", "fault", net)
+
+
+@needs_orfs
+@pytest.mark.skipif(os.environ.get("GT_FLOW_COLUMN") != "1", reason="set GT_FLOW_COLUMN=1 (about 10 min)")
+@pytest.mark.parametrize("lib", ["kit", "mixed"])
+def test_pixel_column_to_global_route(lib):
+    variant = f"ci_{lib}"
+    shutil.rmtree(orfs.work_dir("pixel_column", variant), ignore_errors=True)
+    times = orfs.synth_then_run("pixel_column", variant, REPO / "flow/pixel_column/pixel_column.v",
+                                "pixel_column", lib, stop="grt", cores=CORES)
+    assert set(times) >= {"yosys", "floorplan", "place", "cts", "grt"}
+    m = json.loads((orfs.paths("pixel_column", variant)["logs"] / "5_1_grt.json").read_text())
+    assert m["globalroute__timing__setup__ws"] >= 0
