@@ -10,8 +10,12 @@ export SYNTH_NETLIST_FILES = $(GT_NETLIST)
 export VERILOG_FILES = $(GT_NETLIST)
 
 # gamma-tally: LEF and Liberty from library/, GDS built from our sources (make gds).
-export ADDITIONAL_LEFS = $(GT_REPO)/library/gamma_tally.lef
-export ADDITIONAL_LIBS = $(GT_REPO)/library/gamma_tally_typ_1p20V_25C.lib
+# GT_LEF/GT_LIB: the driver's snapshot of library/ in the run folder, so that editing the
+# library during a run does not make ORFS start over (its stages depend on these files).
+GT_LEF ?= $(GT_REPO)/library/gamma_tally.lef
+GT_LIB ?= $(GT_REPO)/library/gamma_tally_typ_1p20V_25C.lib
+export ADDITIONAL_LEFS = $(GT_LEF)
+export ADDITIONAL_LIBS = $(GT_LIB)
 export ADDITIONAL_GDS = $(sort $(wildcard $(GT_GDS_DIR)/gt_*.gds))
 # The kit's Liberty (ORFS's platform copies are older), then ours.
 export LIB_FILES = $(GT_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_LIBS)

@@ -17,6 +17,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -85,11 +86,20 @@ def run(design: str, variant: str, netlist: Path, stop: str = "finish", cores: i
     check_inputs(netlist, gds_dir)
     work = work_dir(design, variant)
     work.mkdir(parents=True, exist_ok=True)
+    snap = work / "lib"
+    snap.mkdir(exist_ok=True)
+    lib_files = {}
+    for name in ("gamma_tally.lef", "gamma_tally_typ_1p20V_25C.lib"):
+        src, dst = REPO / "library" / name, snap / name
+        if not dst.is_file() or dst.read_bytes() != src.read_bytes():
+            shutil.copyfile(src, dst)        # a new copy only when the library changed
+        lib_files[name] = dst
     env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp",
                PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     args = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={cfg}",
             f"WORK_HOME={work}", f"FLOW_VARIANT={variant}", f"NUM_CORES={cores}",
-            f"GT_REPO={REPO}", f"GT_NETLIST={netlist}", f"GT_GDS_DIR={gds_dir}"]
+            f"GT_REPO={REPO}", f"GT_NETLIST={netlist}", f"GT_GDS_DIR={gds_dir}",
+            f"GT_LEF={lib_files['gamma_tally.lef']}", f"GT_LIB={lib_files['gamma_tally_typ_1p20V_25C.lib']}"]
     args += [f"{k}={v}" for k, v in (extra or {}).items()]
     times = dict(pre_times or {})
     tfile = work / "times.json"

@@ -79,23 +79,23 @@ def extract_and_cdl(p: dict, out: Path, masters: list[Path]) -> tuple[Path, Path
     return spef, cdl
 
 
-def lvs_netlist(top_cdl: Path, masters: list[Path], out: Path) -> Path:
+def lvs_netlist(top_cdl: Path, masters: list[Path], out: Path, design: str = "every_cell") -> Path:
     """One netlist for the kit deck: the masters' subcircuits, then the routed top."""
     text = [f"* routed top {top_cdl.name} with its masters (kit CDL, gamma-tally LVS netlists)\n"]
     for m in masters:
         text.append(f"* ---- {m.name}\n" + m.read_text() + "\n")
     text.append(top_cdl.read_text())
-    f = out / "every_cell_lvs.cdl"
+    f = out / f"{design}_lvs.cdl"
     f.write_text("".join(text))
     return f
 
 
-def sta(p: dict, spef: Path, out: Path) -> dict:
+def sta(p: dict, spef: Path, out: Path, design: str = "every_cell") -> dict:
     """OpenSTA on the routed netlist with the kit's Liberty and ours; worst slacks."""
     libs = [kit_dir() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib", REPO / "library" / "gamma_tally_typ_1p20V_25C.lib"]
     rpt = out / "sta.rpt"
     script = "".join(f"read_liberty {{{l}}}\n" for l in libs)
-    script += (f"read_verilog {{{p['results'] / '6_final.v'}}}\nlink_design every_cell\n"
+    script += (f"read_verilog {{{p['results'] / '6_final.v'}}}\nlink_design {design}\n"
                f"read_sdc {{{p['results'] / '6_final.sdc'}}}\nset_propagated_clock [all_clocks]\n"
                f"read_spef {{{spef}}}\n"
                "report_checks -path_delay max -fields {slew cap input_pins} -digits 3\n"
@@ -103,7 +103,8 @@ def sta(p: dict, spef: Path, out: Path) -> dict:
                "report_check_types -max_slew -max_capacitance -violators\n"
                "puts \"WORST_SETUP [sta::format_time [sta::worst_slack_cmd max] 4]\"\n"
                "puts \"WORST_HOLD [sta::format_time [sta::worst_slack_cmd min] 4]\"\n"
-               "puts \"CELLS [join [lsort -unique [get_property [get_cells *] ref_name]] { }]\"\n"
+               "set refs {}\nforeach c [get_cells *] { lappend refs [get_property $c ref_name] }\n"
+               "puts \"CELLS [join [lsort -unique $refs] { }]\"\n"
                "exit\n")
     (out / "sta.tcl").write_text(script)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(out / "sta.tcl")],
@@ -140,14 +141,14 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
     spef, top_cdl = extract_and_cdl(p, out, masters)
     res["times"]["rcx+cdl"] = round(time.monotonic() - t0, 1)
     t0 = time.monotonic()
-    res["sta"] = sta(p, spef, out)
+    res["sta"] = sta(p, spef, out, design)
     res["times"]["sta"] = round(time.monotonic() - t0, 1)
     missing = sorted(set(c for c in our_cells() if c != "gt_fill_1") - set(res["sta"]["cells"]))
     res["missing_cells"] = missing
     d = vdrc.run_drc(gds, design, out / "drc")
     res["times"]["drc"] = round(d.seconds, 1)
     res["drc"] = {"total": d.total, "counts": d.counts, "lyrdb": str(Path(d.lyrdb).relative_to(REPO))}
-    l = vlvs.run_lvs(gds, design, lvs_netlist(top_cdl, masters, out), out / "lvs")
+    l = vlvs.run_lvs(gds, design, lvs_netlist(top_cdl, masters, out, design), out / "lvs", run_mode="deep")
     res["times"]["lvs"] = round(l.seconds, 1)
     res["lvs"] = {"match": l.ok, "problems": l.problems[:30], "lvsdb": str(Path(l.lvsdb).relative_to(REPO))}
     res["clean"] = d.total == 0 and l.ok and res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0

@@ -101,8 +101,12 @@ def xref_messages(lvsdb_path):
     return out
 
 
-def run_lvs(gds, cell, netlist, run_dir):
-    """LVS `cell` of `gds` against `netlist` in `run_dir`; returns an LvsResult."""
+def run_lvs(gds, cell, netlist, run_dir, run_mode=None):
+    """LVS `cell` of `gds` against `netlist` in `run_dir`; returns an LvsResult.
+
+    run_mode: the kit runner's --run_mode (flat by default; `deep` keeps the hierarchy of
+    a placed block, so each cell compares as its own circuit and the cells' pin labels
+    stay inside them)."""
     for f in (gds, netlist):
         if not os.path.isfile(f):
             raise FileNotFoundError(f"input file not found: {f}")
@@ -118,6 +122,8 @@ def run_lvs(gds, cell, netlist, run_dir):
     cmd = [python_exe(), kit_tool("lvs", "run_lvs.py"), f"--layout={os.path.abspath(gds)}",
            f"--netlist={os.path.abspath(netlist)}", f"--topcell={cell}",
            f"--run_dir={os.path.abspath(run_dir)}"]
+    if run_mode:
+        cmd.append(f"--run_mode={run_mode}")
     log = os.path.join(run_dir, "lvs.log")
     t0 = time.monotonic()
     with open(log, "w") as fh:

@@ -26,7 +26,9 @@ What goes in, and where it comes from:
   labelled pad as port and the rest of the net as OBS, OpenROAD found no access point on
   several pins (DRT-0073: a 0.16 um pad takes no Via1 without touching the obstruction,
   and an assembled flop's output column covered its pad on Metal2), found by the flow of
-  issue 6. Supply pins keep their rail.
+  issue 6. Supply pins keep their rail. The Via1 cuts go in too (a pin's own cuts in its
+  PORT, the others in OBS): without them the router dropped its Via1 half onto a cell's
+  cut of the same net (merged cut, V1.a in the kit DRC of the routed block).
 * OBS: all Metal1 not covered by a pin port, and all other Metal2 (jumpers inside the cell).
 
 Numbers are printed from integer database units (coordinates) or rounded to 1e-6 um2
@@ -102,6 +104,7 @@ class Pin:
     kind: str  # definition.json pin type
     ports: kdb.Region
     ports2: kdb.Region = field(default_factory=kdb.Region)  # Metal2 on the pin's net
+    vias: kdb.Region = field(default_factory=kdb.Region)    # Via1 cuts on the pin's net
     gate_area: float = 0.0
     diff_area: float = 0.0
 
@@ -115,6 +118,7 @@ class Abstract:
     pins: list[Pin] = field(default_factory=list)
     obs: kdb.Region = field(default_factory=kdb.Region)
     obs2: kdb.Region = field(default_factory=kdb.Region)  # Metal2 on no pin's net (jumpers)
+    obsv: kdb.Region = field(default_factory=kdb.Region)  # Via1 cuts on no pin's net
 
 
 def _definition(name: str, cells_dir: Path) -> dict:
@@ -225,6 +229,11 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
     ab.obs = (metal - all_ports).merged()
     # Metal2 on no pin's net is a jumper inside the cell: the router keeps its own Metal2 off
     ab.obs2 = (metal2 - used2).merged()
+    pin_vias = {pin: via1.interacting(ports[pin]).interacting(ports2[pin]) for pin in signal}
+    usedv = kdb.Region()
+    for r in pin_vias.values():
+        usedv += r
+    ab.obsv = (via1 - usedv).merged()
 
     with tempfile.TemporaryDirectory(prefix=f"lef_{name}_") as tmp:
         if netlist is None:
@@ -235,7 +244,7 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
         sub_ports, _ = subckt_body(netlist, name)
         devs = mos_devices(netlist, name)
     for pin in pins:
-        p = Pin(pin, pins[pin], ports[pin], ports2.get(pin, kdb.Region()))
+        p = Pin(pin, pins[pin], ports[pin], ports2.get(pin, kdb.Region()), pin_vias.get(pin, kdb.Region()))
         if pins[pin] not in SUPPLY:
             if pin not in sub_ports:
                 raise LefError(f"{name}: pin {pin} is not a port of the extracted netlist "
@@ -281,12 +290,16 @@ def macro_text(ab: Abstract) -> str:
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
                 for b in _rects(p.ports)]
+        if not p.vias.is_empty():
+            out.append("      LAYER Via1 ;")
+            out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
+                    for b in _rects(p.vias)]
         if not p.ports2.is_empty():
             out.append("      LAYER Metal2 ;")
             out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
                     for b in _rects(p.ports2)]
         out += ["    END", f"  END {p.name}"]
-    layers = [(lay, _rects(r)) for lay, r in (("Metal1", ab.obs), ("Metal2", ab.obs2))]
+    layers = [(lay, _rects(r)) for lay, r in (("Metal1", ab.obs), ("Via1", ab.obsv), ("Metal2", ab.obs2))]
     if any(rects for _, rects in layers):
         out.append("  OBS")
         for lay, rects in layers:
@@ -342,18 +355,20 @@ def parse_macros(text: str) -> dict[str, dict]:
         name, body = m.group(1), m.group(2)
         size = re.search(r"SIZE (\S+) BY (\S+) ;", body)
         rect = lambda t: [kdb.Box(*map(_dbu, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", t)]
-        pins, pins2 = {}, {}
+        pins, pins2, pinsv = {}, {}, {}
         for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", body, re.S | re.M):
-            parts = re.split(r"^      LAYER Metal2 ;\n", p.group(2), maxsplit=1, flags=re.M)
-            pins[p.group(1)] = rect(parts[0])
-            pins2[p.group(1)] = rect(parts[1]) if len(parts) > 1 else []
+            lays = {l.group(1): rect(l.group(2)) for l in
+                    re.finditer(r"^      LAYER (\S+) ;\n(.*?)(?=^      LAYER |\Z)", p.group(2), re.S | re.M)}
+            pins[p.group(1)] = lays.get("Metal1", [])
+            pins2[p.group(1)] = lays.get("Metal2", [])
+            pinsv[p.group(1)] = lays.get("Via1", [])
         obs = re.search(r"^  OBS\n(.*?)^  END\n", body, re.S | re.M)
         by_layer = {}
         if obs:
             for lay in re.finditer(r"LAYER (\S+) ;\n(.*?)(?=^    LAYER |\Z)", obs.group(1), re.S | re.M):
                 by_layer[lay.group(1)] = rect(lay.group(2))
         out[name] = {"size": (_dbu(size.group(1)), _dbu(size.group(2))) if size else None,
-                     "pins": pins, "pins2": pins2, "obs": by_layer.get("Metal1", []), "obs2": by_layer.get("Metal2", [])}
+                     "pins": pins, "pins2": pins2, "pinsv": pinsv, "obsv": by_layer.get("Via1", []), "obs": by_layer.get("Metal1", []), "obs2": by_layer.get("Metal2", [])}
     return out
 
 
@@ -376,12 +391,15 @@ def check_against_layout(lef_text: str, gds_dir: Path, cells_dir: Path = CELLS_D
                             f"{fmt_um(ab.width)} BY {fmt_um(ab.height)}")
         ports = {p.name: p.ports for p in ab.pins}
         ports2 = {p.name: p.ports2 for p in ab.pins}
+        portsv = {p.name: p.vias for p in ab.pins}
         for pin in sorted(set(ports) - set(m["pins"])):
             problems.append(f"{name}: layout pin {pin} is missing from the LEF")
         for pin in sorted(set(m["pins"]) - set(ports)):
             problems.append(f"{name}: LEF pin {pin} is not a pin of the layout")
         shapes = [(f"pin {p}", m["pins"][p], ports[p]) for p in sorted(set(ports) & set(m["pins"]))]
         shapes += [(f"pin {p} Metal2", m["pins2"][p], ports2[p]) for p in sorted(set(ports) & set(m["pins"]))]
+        shapes += [(f"pin {p} Via1", m["pinsv"][p], portsv[p]) for p in sorted(set(ports) & set(m["pins"]))]
+        shapes.append(("OBS Via1", m["obsv"], ab.obsv))
         shapes.append(("OBS", m["obs"], ab.obs))
         shapes.append(("OBS Metal2", m["obs2"], ab.obs2))
         for what, rects, layout in shapes:
@@ -391,8 +409,9 @@ def check_against_layout(lef_text: str, gds_dir: Path, cells_dir: Path = CELLS_D
             for b in rects:
                 off = kdb.Region(b) - layout
                 if not off.is_empty():
-                    where = {"OBS": "off the layout's Metal1", "OBS Metal2": "off the layout's Metal2"}.get(
-                        what, "off its Metal2 pin net in the layout" if what.endswith("Metal2")
+                    where = {"OBS": "off the layout's Metal1", "OBS Metal2": "off the layout's Metal2",
+                             "OBS Via1": "off the layout's Via1"}.get(
+                        what, "off its Metal2 pin net in the layout" if what.endswith(("Metal2", "Via1"))
                         else "off its Metal1 pin shape in the layout")
                     rect = " ".join(fmt_um(v) for v in (b.left, b.bottom, b.right, b.top))
                     problems.append(f"{name}: {what} RECT {rect} is {where}")

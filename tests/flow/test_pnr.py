@@ -86,7 +86,7 @@ def test_lvs_catches_swapped_pins_in_the_routed_netlist(every_cell, tmp_path):
     assert bad != good
     (tmp_path / "bad.cdl").write_text(bad)
     gds = orfs.paths("every_cell", VARIANT)["results"] / "6_final.gds"
-    res = vlvs.run_lvs(str(gds), "every_cell", str(tmp_path / "bad.cdl"), str(tmp_path / "lvs"))
+    res = vlvs.run_lvs(str(gds), "every_cell", str(tmp_path / "bad.cdl"), str(tmp_path / "lvs"), run_mode="deep")
     assert not res.ok
 
 
