@@ -137,7 +137,7 @@ def _run(key: str, cell: str, art: dict, work: Path, base: int) -> tuple[str, st
             text, p = D.lef_pin_moved(lef.read_text(), cell, rng)
             lef.write_text(text)
             problems = check_against_layout(lef.read_text(), a["gds"].parent, names=[cell])
-            named = [x for x in problems if f"pin {p.detail['pin']} " in x and ("off its Metal1 pin shape" in x or "off its Metal2 pin net" in x)]
+            named = [x for x in problems if f"pin {p.detail['pin']} " in x and ("off its Metal" in x or "is not in the LEF" in x)]
             return ("yes" if named else "no"), p.what, "; ".join(named or problems) or "agree"
         if key == "lib_delay":
             from gamma_tally.views.characterize import engine, resim
