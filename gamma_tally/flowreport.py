@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import subprocess
 import sys
 import tempfile
@@ -44,6 +45,28 @@ def pick(m: dict, *suffixes: str, stages=("finish", "detailedroute", "globalrout
             if f"{stage}__{s}" in m:
                 return m[f"{stage}__{s}"], stage
     return None, None
+
+
+STEP_STAGE = [("1_", "synth"), ("2_", "floorplan"), ("3_", "place"), ("4_", "cts"), ("5_1", "grt"),
+              ("5_", "route"), ("6_", "finish")]
+
+
+def log_times(logs: Path) -> dict[str, float]:
+    """Seconds per stage from ORFS's own logs ("Elapsed time: [h:]m:s"): the time of the
+    steps that made the results, without any step make redid or the waiting in between."""
+    out: dict[str, float] = {}
+    for f in sorted(logs.glob("*.log")):
+        if ".tmp." in f.name:
+            continue
+        m = re.findall(r"Elapsed time: ([\d:.]+)\[h:\]min:sec", f.read_text(errors="replace"))
+        if not m:
+            continue
+        sec = 0.0
+        for part in m[-1].split(":"):
+            sec = sec * 60 + float(part)
+        stage = next(st for pre, st in STEP_STAGE if f.name.startswith(pre))
+        out[stage] = round(out.get(stage, 0.0) + sec, 1)
+    return out
 
 
 def cell_usage(odb: Path) -> dict[str, tuple[int, float]]:
@@ -116,7 +139,7 @@ def gather(design: str, variant: str) -> dict:
         "wirelength": wl, "wirelength_stage": wl_stage,
         "ws": ws, "ws_stage": ws_stage, "hold_ws": hws,
         "power_w": power, "power_stage": power_stage,
-        "times": times,
+        "times": times, "log_times": log_times(p["logs"]),
     }
 
 
@@ -148,11 +171,14 @@ def markdown(design: str, runs: list[dict], command: str = "", top: int = 10) ->
         out.append(f"| {label} | " + " | ".join(fn(r) for r in runs) + " |")
     stages = [s for r in runs for s in r["times"]]
     stages = list(dict.fromkeys(stages))
-    out += ["", "Wall time per stage (s):", "", "| stage | " + " | ".join(r["variant"] for r in runs) + " |",
-            "|---|" + "---|" * len(runs)]
+    out += ["", "Wall time per stage, s: driver (each `make` call, as waited for) / ORFS logs (the steps "
+            "that made these results):", "",
+            "| stage | " + " | ".join(r["variant"] for r in runs) + " |", "|---|" + "---|" * len(runs)]
     for s in stages:
-        out.append(f"| {s} | " + " | ".join(_f(r["times"].get(s), "{:.0f}") for r in runs) + " |")
-    out.append("| total | " + " | ".join(f"{sum(r['times'].values()):.0f}" for r in runs) + " |")
+        out.append(f"| {s} | " + " | ".join(f"{_f(r['times'].get(s), '{:.0f}')} / {_f(r['log_times'].get(s), '{:.0f}')}"
+                                             for r in runs) + " |")
+    out.append("| total | " + " | ".join(f"{sum(r['times'].values()):.0f} / {sum(r['log_times'].values()):.0f}"
+                                         for r in runs) + " |")
     for r in runs:
         out += ["", f"Cell types of {r['variant']} (top {top} by area, of {len(r['types'])}):", "",
                 "| cell | count | area um2 |", "|---|---|---|"]

@@ -180,3 +180,86 @@ from their schematics. Finding a placement that routes takes minutes and is done
 prints the `placement` that `definition.json` stores; each build replays it (seconds) and
 refuses it, naming the devices, when the schematic no longer matches. gt_cntsh_1 (41 T)
 has not routed within its 36-site budget yet (best: conflicts down to about 30 nodes).
+
+## Flow: place and route with OpenROAD-flow-scripts (issue 6)
+
+```sh
+make column          # pixel column: synthesis kit + mixed, then ORFS to the final GDS, each;
+                     #   report build/flow/pixel_column_report.md (copy: docs/pixel_column.md)
+make column COLUMN_STOP=grt   # the same, stopping at global route
+make every-cell-routable      # every-cell block: ORFS, OpenSTA, kit DRC, kit LVS (signoff.md/json)
+make every-cell               # the same on every row cell (stops today: see "Known" below)
+make pin-access               # can the router reach every pin of every cell? (about 30 s CPU)
+make ripple                   # 8-bit counter, mixed synthesis -> 8 x gt_tffr_1, to the final GDS
+```
+
+ORFS (`$FLOW_HOME`, default `/opt/orfs/flow`, platform ihp-sg13g2) runs on our own Yosys
+netlist: `python3 -m gamma_tally.orfs DESIGN VARIANT --netlist N` (or `--rtl R --top T --lib
+kit|mixed`, which runs `gamma_tally.synth` first) hands it over through
+`SYNTH_NETLIST_FILES`, so ORFS does not synthesize again. `flow/common.mk` adds gamma-tally:
+`ADDITIONAL_LEFS` / `ADDITIONAL_LIBS` (a snapshot of `library/gamma_tally.lef` and the typ
+Liberty, copied into the run folder so editing the library mid-run does not make ORFS start
+over), `ADDITIONAL_GDS` (our cells' GDS from `build/gds/`, built by `make gds`; ORFS merges
+them with the kit's into `6_final.gds`), and points `LIB_FILES` at the kit's Liberty (ORFS's
+copies are older). `flow/<design>/config.mk` and `constraint.sdc` hold the rest: the column
+at 40 % core utilisation, the small blocks on a fixed 140 x 140 um die (the power ring needs a
+core of 100 um, 20 um inside the die). Clock: 25 ns (40 MHz class) for every block, the same
+SDC for kit and mixed. `NUM_CORES` (default 2) per ORFS run. Everything goes to
+`build/flow/<design>/<variant>/` (ORFS's `WORK_HOME`), with `times.json` (wall time of each
+`make` stage as the driver waited for it).
+
+`python3 -m gamma_tally.flowreport DESIGN VARIANT...` gathers, side by side, ORFS's per-stage
+metrics (the furthest stage reached), the cell usage of the last database (OpenROAD; fill
+and decap cells counted apart), Yosys's stat and the stage times (the driver's and those in
+ORFS's own logs).
+
+`python3 -m gamma_tally.signoff every_cell [--variant V --netlist N]` is the block sign-off:
+ORFS to the final GDS; OpenROAD extracts the routed parasitics (the platform's RCX rules) and
+writes the routed netlist as CDL (`write_cdl`, masters: the kit's CDL and our xschem LVS
+netlists, `make netlists`); OpenSTA reads the kit's Liberty and ours, the routed Verilog, the
+SDC and the SPEF (propagated clock); the kit's DRC (`run_drc.py --no_density`, extra rules on,
+through `gamma_tally.verify.drc`) and the kit's LVS (`run_lvs.py --run_mode=deep`, judged by
+`gamma_tally.verify.lvs`: every pair, pin names, the lvsdb messages and the log) on the merged
+GDS. Deep mode keeps the block's hierarchy: in the default flat mode the cells' own pin labels
+become top-level nets and ports of the layout and the comparison fails on ports although the
+circuit matches.
+
+`gamma_tally.pinaccess` places one instance of every cell of a LEF on a few rows and runs
+OpenROAD's `pin_access` (the first step of detailed routing, where ORFS stops with DRT-0073)
+on Metal2-Metal5; it lists the pins the router cannot reach.
+
+### What the flow changed in the library
+
+Running our cells through ORFS found three faults of the abstracts, fixed in
+`gamma_tally/views/lef.py` (the committed LEF files are regenerated, `make lef-check` agrees):
+1. a signal pin's PORT was only its labelled 0.16 um Metal1 pad, the rest of its net OBS:
+   no Via1 fits on such a pad without touching the obstruction (DRT-0073 on gt_cfglat_1 D,
+   gt_tsbuf_2 A, gt_tffr_2 RESET_B). The port is now all the metal of the net, as the kit
+   writes it;
+2. Metal2 of a pin's net (the assembled flops' output and T columns) was OBS lying over
+   the pad (DRT-0073 on gt_tffr_1 T and Q): it is now part of the PORT (LAYER Metal2);
+3. Via1 cuts were not in the LEF: the router dropped its Via1 half onto a cell's cut of the
+   same net (V1.a, two markers in the kit DRC of the routed counter): the cuts are now in the
+   PORT (own net) or OBS.
+
+### Known: two pins the router cannot reach
+
+`make pin-access` still lists **gt_tffr_2 RESET_B** (its Metal1 runs under a Metal2 jumper
+for nearly all its length) and **gt_tsbuf_2 A** (a 0.30 x 0.32 um pad 0.005 um from a Metal2
+jumper: no Via1 with its Metal2 landing keeps M2 spacing). These are cell layouts, not
+abstracts; they are left to the cells' owners. Until then `flow/every_cell/every_cell.v` (all
+row cells) stops at global route's pin access, and the sign-off runs
+`flow/every_cell/routable.v`: the same block with those two instances replaced by the kit's
+sg13g2_dfrbpq_1 + xor2_1 and sg13g2_ebufn_2. The pin-access test pins the list of unreachable
+pins: fixing one of the cells fails it until the list is shortened.
+
+### Tests and CI
+
+`tests/flow/test_pnr.py` (in `make test`): the pin access of every cell (the known list above),
+a Metal2 obstruction planted over gt_ckbuf_4's A must be reported; the every-cell block
+(routable) in full: every instance of our netlist survives, kit DRC 0, kit LVS match, setup and
+hold slack not negative; the routed CDL with gt_tffr_1's T and RESET_B swapped must fail LVS
+against the same GDS; a missing cell GDS and a cell without a LEF macro are named before ORFS
+starts. The pixel column to global route runs only with `GT_FLOW_COLUMN=1`: on this shared
+8-core machine its global route alone took about 12 minutes (see docs/pixel_column.md), which
+does not fit CI's budget next to the rest; CI does not run the column's place and route.
