@@ -23,3 +23,5 @@ export LIB_FILES = $(GT_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_L
 # Not a single-corner issue here: one typ corner for all the reports.
 export TNS_END_PERCENT = 100
 export USE_FILL = 1
+# keep every gamma-tally instance as placed in our netlist (no removal, resizing or swap)
+export POST_SYNTH_TCL = $(GT_REPO)/flow/keep_gt.tcl
