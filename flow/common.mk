@@ -25,3 +25,5 @@ export TNS_END_PERCENT = 100
 export USE_FILL = 1
 # keep every gamma-tally instance as placed in our netlist (no removal, resizing or swap)
 export POST_SYNTH_TCL = $(GT_REPO)/flow/keep_gt.tcl
+export PRE_CTS_TCL = $(GT_REPO)/flow/release_gt.tcl
+export POST_CTS_TCL = $(GT_REPO)/flow/keep_gt.tcl

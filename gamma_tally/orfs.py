@@ -8,8 +8,9 @@ With --rtl the netlist is first made by `gamma_tally.synth` into build/flow/DESI
 netlist (kit cells and/or ours) that ORFS takes through SYNTH_NETLIST_FILES without
 re-synthesizing. gamma-tally enters through ADDITIONAL_LEFS / ADDITIONAL_LIBS /
 ADDITIONAL_GDS (flow/common.mk); the GDS of our cells come from build/gds/ (make gds).
-Everything goes to build/flow/DESIGN/VARIANT/ (ORFS's WORK_HOME); the wall time of each
-stage to build/flow/DESIGN/VARIANT/times.json.
+Everything goes to build/flow/DESIGN/VARIANT/ (ORFS's WORK_HOME); the wall time of the
+synthesis and of the whole ORFS run to build/flow/DESIGN/VARIANT/times.json (each stage's
+own time is in ORFS's logs: gamma_tally.flowreport).
 """
 from __future__ import annotations
 
@@ -101,19 +102,20 @@ def run(design: str, variant: str, netlist: Path, stop: str = "finish", cores: i
             f"GT_REPO={REPO}", f"GT_NETLIST={netlist}", f"GT_GDS_DIR={gds_dir}",
             f"GT_LEF={lib_files['gamma_tally.lef']}", f"GT_LIB={lib_files['gamma_tally_typ_1p20V_25C.lib']}"]
     args += [f"{k}={v}" for k, v in (extra or {}).items()]
+    # One make call to `stop`: ORFS's rule for SYNTH_NETLIST_FILES copies the netlist keeping its
+    # old time stamp, so every further make call would redo every stage from synthesis.
+    # The time of each stage comes from ORFS's own logs (flowreport.log_times).
     times = dict(pre_times or {})
     tfile = work / "times.json"
-    for stage in STAGES[:STAGES.index(stop) + 1]:
-        log = work / f"make_{stage}.log"
-        t0 = time.monotonic()
-        with open(log, "w") as fh:
-            r = subprocess.run(args + [stage], cwd=flow_home(), stdout=fh,
-                               stderr=subprocess.STDOUT, env=env)
-        times[stage] = round(time.monotonic() - t0, 1)
-        tfile.write_text(json.dumps(times, indent=1))
-        if r.returncode != 0:
-            tail = "\n".join(log.read_text(errors="replace").splitlines()[-25:])
-            raise FlowError(f"ORFS stage {stage} failed for {design}/{variant} (see {log}):\n{tail}")
+    log = work / f"make_{stop}.log"
+    t0 = time.monotonic()
+    with open(log, "w") as fh:
+        r = subprocess.run(args + [stop], cwd=flow_home(), stdout=fh, stderr=subprocess.STDOUT, env=env)
+    times[f"orfs to {stop}"] = round(time.monotonic() - t0, 1)
+    tfile.write_text(json.dumps(times, indent=1))
+    if r.returncode != 0:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-25:])
+        raise FlowError(f"ORFS ({stop}) failed for {design}/{variant} (see {log}):\n{tail}")
     return times
 
 

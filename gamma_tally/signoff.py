@@ -132,6 +132,8 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
                                 cores=cores, gds_dir=gds_dir)
     else:
         res["times"] = json.loads((p["work"] / "times.json").read_text())
+    from .flowreport import log_times
+    res["orfs_stage_times"] = log_times(p["logs"])
     gds = p["results"] / "6_final.gds"
     if not gds.is_file():
         raise orfs.FlowError(f"no final GDS: {gds}")
@@ -173,6 +175,9 @@ def markdown(res: dict) -> str:
            "", "| stage | wall s |", "|---|---|"]
     out += [f"| {k} | {v:.0f} |" for k, v in res["times"].items()]
     out.append(f"| total | {sum(res['times'].values()):.0f} |")
+    if res.get("orfs_stage_times"):
+        out += ["", "ORFS stages (from its logs), s: " + ", ".join(
+            f"{k} {v:.0f}" for k, v in res["orfs_stage_times"].items())]
     return "\n".join(out) + "\n"
 
 

@@ -114,6 +114,6 @@ def test_pixel_column_to_global_route(lib):
     shutil.rmtree(orfs.work_dir("pixel_column", variant), ignore_errors=True)
     times = orfs.synth_then_run("pixel_column", variant, REPO / "flow/pixel_column/pixel_column.v",
                                 "pixel_column", lib, stop="grt", cores=CORES)
-    assert set(times) >= {"yosys", "floorplan", "place", "cts", "grt"}
+    assert set(times) == {"yosys", "orfs to grt"}
     m = json.loads((orfs.paths("pixel_column", variant)["logs"] / "5_1_grt.json").read_text())
     assert m["globalroute__timing__setup__ws"] >= 0
