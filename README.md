@@ -205,8 +205,13 @@ copies are older). `flow/<design>/config.mk` and `constraint.sdc` hold the rest:
 at 40 % core utilisation, the small blocks on a fixed 140 x 140 um die (the power ring needs a
 core of 100 um, 20 um inside the die). Clock: 25 ns (40 MHz class) for every block, the same
 SDC for kit and mixed. `NUM_CORES` (default 2) per ORFS run. Everything goes to
-`build/flow/<design>/<variant>/` (ORFS's `WORK_HOME`), with `times.json` (wall time of each
-`make` stage as the driver waited for it).
+`build/flow/<design>/<variant>/` (ORFS's `WORK_HOME`), with `times.json` (wall time of the
+synthesis and of the ORFS run). The driver calls ORFS's make once, for the last stage wanted:
+with `SYNTH_NETLIST_FILES` ORFS copies the netlist keeping its old time stamp, so a second
+make call (say `make route` after `make grt`) redoes every stage from synthesis. Each stage's
+own time is read from ORFS's logs. Every gamma-tally instance is do-not-touch in ORFS
+(`flow/keep_gt.tcl`, released for CTS, which reconnects clock pins): otherwise
+`remove_buffers` takes gt_ckbuf_4 out and the resizer may swap our cells.
 
 `python3 -m gamma_tally.flowreport DESIGN VARIANT...` gathers, side by side, ORFS's per-stage
 metrics (the furthest stage reached), the cell usage of the last database (OpenROAD; fill
