@@ -258,6 +258,18 @@ row cells) stops at global route's pin access, and the sign-off runs
 sg13g2_dfrbpq_1 + xor2_1 and sg13g2_ebufn_2. The pin-access test pins the list of unreachable
 pins: fixing one of the cells fails it until the list is shortened.
 
+### Results (2026-12-16, this shared machine, NUM_CORES 2-3)
+
+| block | result |
+|---|---|
+| every-cell (routable.v: gt_ckbuf_4, gt_tffr_1, gt_lfsrb_1, gt_cfglat_1 + kit cells) | kit DRC 0, kit LVS match, setup slack +14.823 ns, hold +0.287 ns (typ, routed SPEF); ORFS to the final GDS 194 s, DRC 133 s, LVS 19 s (docs/every_cell.md) |
+| every-cell (every_cell.v: all row cells) | stops at pin access: gt_tffr_2 RESET_B, gt_tsbuf_2 A (above) |
+| ripple (8 x gt_tffr_1, mixed synthesis) | routed to the final GDS (LEF before the Via1 fix: kit DRC V1.a x2, since fixed; kit LVS deep match) |
+| pixel column, kit and mixed | detailed-routed, docs/pixel_column.md (mixed maps nothing until gt_cntsh_1 lands) |
+
+gt_fill_1 is listed in the every-cell block's FILL_CELLS but the filler step picked the kit's
+fill cells of the same size: it is not exercised in the routed block yet.
+
 ### Tests and CI
 
 `tests/flow/test_pnr.py` (in `make test`): the pin access of every cell (the known list above),
