@@ -8,7 +8,7 @@ make column NUM_CORES=2
 
 | | kit | mixed |
 |---|---|---|
-| furthest stage (metrics / database) | 5_3_fillcell / 5_route.odb | 5_3_fillcell / 5_route.odb |
+| furthest stage (metrics / database) | 6_report / 6_final.odb | 6_report / 6_final.odb |
 | synthesis cell area um2 (Yosys stat) | 35602.3 | 36164.9 |
 | synthesis cells | 2195 | 2228 |
 | placed cell area um2 (no fill/decap) | 38617.7 | 39314.4 |
@@ -17,9 +17,9 @@ make column NUM_CORES=2
 | core area um2 | 87885.9 | 89586.0 |
 | utilisation | 43.9 % | 43.9 % |
 | wire length um | 53177 (detailedroute) | 54907 (detailedroute) |
-| worst setup slack ns | 17.929 (cts) | 18.155 (cts) |
-| worst hold slack ns | 0.278 | 0.280 |
-| total power mW (typ) | 1.858 (cts) | 1.888 (cts) |
+| worst setup slack ns | 18.001 (finish) | 18.152 (finish) |
+| worst hold slack ns | 0.270 | 0.275 |
+| total power mW (typ) | 1.836 (finish) | 1.822 (finish) |
 
 Wall time per stage, s: driver (each `make` call, as waited for) / ORFS logs (the steps that made these results):
 
@@ -30,9 +30,10 @@ Wall time per stage, s: driver (each `make` call, as waited for) / ORFS logs (th
 | floorplan | 33 / 4 | 33 / 4 |
 | place | 127 / 17 | 134 / 20 |
 | cts | 152 / 6 | 169 / 4 |
-| grt | 1090 / 729 | 1130 / 788 |
-| route | 2008 / 1159 | 2023 / 1138 |
-| total | 3431 / 1916 | 3518 / 1955 |
+| grt | 1090 / 238 | 1130 / 233 |
+| route | 2008 / 957 | 2023 / 1014 |
+| finish | 1306 / 25 | 1355 / 22 |
+| total | 4737 / 1248 | 4873 / 1298 |
 
 Cell types of kit (top 10 by area, of 30):
 
@@ -66,21 +67,23 @@ Cell types of mixed (top 10 by area, of 30):
 
 ## Notes
 
-- State of this report: both columns detailed-routed (route and fill cells done); the slack
-  and power columns are the last stage whose metrics carry them (CTS) because the run was
-  read before ORFS's final report. `make column` regenerates it to the final stage.
+- Both columns placed, routed and written to the final GDS by ORFS (kit cells only in both,
+  so the merged GDS adds nothing of ours here; our LEF/Liberty/GDS through place, route and
+  the final merge are shown by the every-cell block and the gt_tffr_1 counter, README).
 - Mixed maps nothing yet: gt_cntsh_1 is not in library/ on this branch (its layout is being
   made elsewhere) and the counter bits have a mode mux, so they are no gt_tffr_1 either
   (mapping.txt: 384 flops, 0 mapped). The mixed netlist goes through the generic netlist and
   the mapping pass's rewrite before Yosys maps it to the kit again, which lands 33 cells /
-  1.6 % more area than the kit-only synthesis. The acceptance (mixed below kit-only, goal
-  60 %) can only be judged once gt_cntsh_1 is in library/.
-- Core area follows each netlist (CORE_UTILIZATION 40 %, PLACE_DENSITY 0.60, same SDC:
-  25 ns clock, IO at 20 %), so the two cores differ by the netlists' area.
-- "placed cell area" includes the buffers ORFS adds (clock tree, input/output buffers,
-  timing repair); fill and decap cells are counted apart.
-- Wall times: measured on an 8-core machine shared with three other workers (load average
-  25-30), NUM_CORES=2 per run, both variants at once. The driver column of this run is
-  inflated: the driver then called make once per stage, and each call redid every stage from
-  synthesis (ORFS's SYNTH_NETLIST_FILES copy keeps the netlist's old time stamp); the ORFS
-  log column is the time of the steps that made the results. The driver now calls make once.
+  1.6 % more synthesis area than the kit-only path. The acceptance (mixed below kit-only,
+  goal 60 %) can only be judged once gt_cntsh_1 is in library/.
+- Same constraints: one SDC (25 ns clock, IO delays 20 %, 10 fF output load), CORE_UTILIZATION
+  40 %, PLACE_DENSITY 0.60; the core area follows each netlist's area.
+- "placed cell area" includes the buffers ORFS adds (clock tree, IO buffers, repair); fill and
+  decap cells are counted apart. Slack and power: ORFS's final report (typ, global-route
+  parasitics estimate as ORFS does).
+- Wall times: an 8-core machine shared with three other workers (load average 25-30),
+  NUM_CORES=2 per run, kit and mixed at once; yosys timed separately with the same command.
+  The driver column is inflated: this run's driver called make once per stage and each call
+  redid every stage from synthesis (ORFS's SYNTH_NETLIST_FILES copy keeps the netlist's old
+  time stamp); the ORFS-log column is the time of the steps that made these results (about
+  21 minutes each, detailed route 16-17 of them). The driver now calls make once.
