@@ -65,10 +65,13 @@ def test_every_cell_block_is_routed_and_clean(every_cell):
     assert res["lvs"]["match"], res["lvs"]["problems"]
     assert res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0, res["sta"]
     assert res["clean"]
-    # the netlist was ours, not a re-synthesis: every instance name of the source survives
+    # the netlist was ours, not a re-synthesis: every gamma-tally instance of the source
+    # survives with its cell (ORFS may still remove or resize kit buffers, e.g. u_buf)
     final_v = (orfs.paths("every_cell", VARIANT)["results"] / "6_final.v").read_text()
-    for inst in re.findall(r"^\s*\w+\s+(u_\w+)\s*\(", (REPO / "flow/every_cell/routable.v").read_text(), re.M):
-        assert re.search(rf"\b{inst}\b", final_v), inst
+    ours = re.findall(r"^\s*(gt_\w+)\s+(u_\w+)\s*\(", (REPO / "flow/every_cell/routable.v").read_text(), re.M)
+    assert len(ours) == 4
+    for cell, inst in ours:
+        assert re.search(rf"^\s*{cell}\s+{inst}\b", final_v, re.M), (cell, inst)
 
 
 @needs_orfs

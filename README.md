@@ -277,6 +277,4 @@ a Metal2 obstruction planted over gt_ckbuf_4's A must be reported; the every-cel
 (routable) in full: every instance of our netlist survives, kit DRC 0, kit LVS match, setup and
 hold slack not negative; the routed CDL with gt_tffr_1's T and RESET_B swapped must fail LVS
 against the same GDS; a missing cell GDS and a cell without a LEF macro are named before ORFS
-starts. The pixel column to global route runs only with `GT_FLOW_COLUMN=1`: on this shared
-8-core machine its global route alone took about 12 minutes (see docs/pixel_column.md), which
-does not fit CI's budget next to the rest; CI does not run the column's place and route.
+starts. `tests/flow/test_pnr.py` took 5 min here (every-cell sign-off about 4 of them). The pixel column to global route runs only with `GT_FLOW_COLUMN=1`: about 4.5 min of ORFS steps per variant to global route (the global route alone 4 min) and 21 min to the final GDS (detailed route 16-17 min) on this shared machine with 2 cores each, so the full column place and route does not fit CI's budget next to the rest, and even kit + mixed to global route (about 10 min) would take our part past 15 min: CI stops the column before place and route (synthesis and readout are in tests/flow/test_synth.py); `make column` runs it in full.
