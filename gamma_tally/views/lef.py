@@ -20,7 +20,16 @@ What goes in, and where it comes from:
   whose gate is on the pin's net, ANTENNADIFFAREA the sum of ad/as of those whose
   drain/source is on it, both from the Magic-extracted netlist (extracted afresh
   into a temporary folder).
-* OBS: all Metal1 not covered by a pin port, and all Metal2 (jumpers inside the cell).
+* A signal pin's PORT is all the metal of its net, as the kit writes it: the Metal1
+  polygons that touch the labelled pin shape, and Metal2 / further Metal1 joined to them
+  through Via1 (followed to a fixed point; Metal2 as LAYER Metal2). With only the small
+  labelled pad as port and the rest of the net as OBS, OpenROAD found no access point on
+  several pins (DRT-0073: a 0.16 um pad takes no Via1 without touching the obstruction,
+  and an assembled flop's output column covered its pad on Metal2), found by the flow of
+  issue 6. Supply pins keep their rail. The Via1 cuts go in too (a pin's own cuts in its
+  PORT, the others in OBS): without them the router dropped its Via1 half onto a cell's
+  cut of the same net (merged cut, V1.a in the kit DRC of the routed block).
+* OBS: all Metal1 not covered by a pin port, and all other Metal2 (jumpers inside the cell).
 
 Numbers are printed from integer database units (coordinates) or rounded to 1e-6 um2
 (areas), so the output is byte-for-byte reproducible.
@@ -94,6 +103,8 @@ class Pin:
     name: str
     kind: str  # definition.json pin type
     ports: kdb.Region
+    ports2: kdb.Region = field(default_factory=kdb.Region)  # Metal2 on the pin's net
+    vias: kdb.Region = field(default_factory=kdb.Region)    # Via1 cuts on the pin's net
     gate_area: float = 0.0
     diff_area: float = 0.0
 
@@ -106,7 +117,8 @@ class Abstract:
     spacer: bool
     pins: list[Pin] = field(default_factory=list)
     obs: kdb.Region = field(default_factory=kdb.Region)
-    obs2: kdb.Region = field(default_factory=kdb.Region)  # all Metal2 (jumpers inside the cell)
+    obs2: kdb.Region = field(default_factory=kdb.Region)  # Metal2 on no pin's net (jumpers)
+    obsv: kdb.Region = field(default_factory=kdb.Region)  # Via1 cuts on no pin's net
 
 
 def _definition(name: str, cells_dir: Path) -> dict:
@@ -200,12 +212,28 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
 
     signal = [p for p in pins if pins[p] not in SUPPLY]
     ab = Abstract(name, box.width(), box.height(), spacer=not signal)
+    # a signal pin's port is the metal of its whole net (Metal1 and Metal2 through Via1)
+    metal2, via1 = region("Metal2").merged(), region("Via1")
+    ports2 = {}
+    for pin in signal:
+        ports[pin], ports2[pin] = _net_metal(ports[pin], metal, metal2, via1)
+    used1, used2 = kdb.Region(), kdb.Region()
+    for pin in signal:
+        if not (used1 & ports[pin]).is_empty() or not (used2 & ports2[pin]).is_empty():
+            raise LefError(f"{name}: pin {pin}'s net touches another pin's net (short)")
+        used1 += ports[pin]
+        used2 += ports2[pin]
     all_ports = kdb.Region()
     for r in ports.values():
         all_ports += r
     ab.obs = (metal - all_ports).merged()
-    # Metal2 inside a cell is no pin: the router must keep its own Metal2 off it
-    ab.obs2 = region("Metal2").merged()
+    # Metal2 on no pin's net is a jumper inside the cell: the router keeps its own Metal2 off
+    ab.obs2 = (metal2 - used2).merged()
+    pin_vias = {pin: via1.interacting(ports[pin]).interacting(ports2[pin]) for pin in signal}
+    usedv = kdb.Region()
+    for r in pin_vias.values():
+        usedv += r
+    ab.obsv = (via1 - usedv).merged()
 
     with tempfile.TemporaryDirectory(prefix=f"lef_{name}_") as tmp:
         if netlist is None:
@@ -216,7 +244,7 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
         sub_ports, _ = subckt_body(netlist, name)
         devs = mos_devices(netlist, name)
     for pin in pins:
-        p = Pin(pin, pins[pin], ports[pin])
+        p = Pin(pin, pins[pin], ports[pin], ports2.get(pin, kdb.Region()), pin_vias.get(pin, kdb.Region()))
         if pins[pin] not in SUPPLY:
             if pin not in sub_ports:
                 raise LefError(f"{name}: pin {pin} is not a port of the extracted netlist "
@@ -226,6 +254,19 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
                               for d in devs)
         ab.pins.append(p)
     return ab
+
+
+def _net_metal(port: kdb.Region, metal: kdb.Region, metal2: kdb.Region,
+               via1: kdb.Region) -> tuple[kdb.Region, kdb.Region]:
+    """(Metal1, Metal2) of the net of `port`: the Metal1 polygons touching it and what
+    Via1 joins to them, to a fixed point."""
+    m1, m2 = metal.interacting(port).merged(), kdb.Region()
+    while True:
+        n2 = metal2.interacting(via1.interacting(m1)).merged()
+        n1 = (m1 + metal.interacting(via1.interacting(n2))).merged()
+        if n2.count() == m2.count() and n1.count() == m1.count():
+            return n1, n2
+        m1, m2 = n1, n2
 
 
 def macro_text(ab: Abstract) -> str:
@@ -249,8 +290,16 @@ def macro_text(ab: Abstract) -> str:
         out += ["    PORT", "      LAYER Metal1 ;"]
         out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
                 for b in _rects(p.ports)]
+        if not p.vias.is_empty():
+            out.append("      LAYER Via1 ;")
+            out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
+                    for b in _rects(p.vias)]
+        if not p.ports2.is_empty():
+            out.append("      LAYER Metal2 ;")
+            out += [f"        RECT {fmt_um(b.left)} {fmt_um(b.bottom)} {fmt_um(b.right)} {fmt_um(b.top)} ;"
+                    for b in _rects(p.ports2)]
         out += ["    END", f"  END {p.name}"]
-    layers = [(lay, _rects(r)) for lay, r in (("Metal1", ab.obs), ("Metal2", ab.obs2))]
+    layers = [(lay, _rects(r)) for lay, r in (("Metal1", ab.obs), ("Via1", ab.obsv), ("Metal2", ab.obs2))]
     if any(rects for _, rects in layers):
         out.append("  OBS")
         for lay, rects in layers:
@@ -300,20 +349,26 @@ def _dbu(text: str) -> int:
 
 def parse_macros(text: str) -> dict[str, dict]:
     """The geometry of every MACRO of a LEF text: {name: {"size": (w, h) dbu,
-    "pins": {pin: [Box]}, "obs": [Box]}} (Metal1 RECTs; the writer's subset of LEF)."""
+    "pins": {pin: [Box]} (Metal1), "pins2": {pin: [Box]} (Metal2), "obs": [Box], "obs2": [Box]}}."""
     out = {}
     for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\n", text, re.S | re.M):
         name, body = m.group(1), m.group(2)
         size = re.search(r"SIZE (\S+) BY (\S+) ;", body)
         rect = lambda t: [kdb.Box(*map(_dbu, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", t)]
-        pins = {p.group(1): rect(p.group(2)) for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", body, re.S | re.M)}
+        pins, pins2, pinsv = {}, {}, {}
+        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", body, re.S | re.M):
+            lays = {l.group(1): rect(l.group(2)) for l in
+                    re.finditer(r"^      LAYER (\S+) ;\n(.*?)(?=^      LAYER |\Z)", p.group(2), re.S | re.M)}
+            pins[p.group(1)] = lays.get("Metal1", [])
+            pins2[p.group(1)] = lays.get("Metal2", [])
+            pinsv[p.group(1)] = lays.get("Via1", [])
         obs = re.search(r"^  OBS\n(.*?)^  END\n", body, re.S | re.M)
         by_layer = {}
         if obs:
             for lay in re.finditer(r"LAYER (\S+) ;\n(.*?)(?=^    LAYER |\Z)", obs.group(1), re.S | re.M):
                 by_layer[lay.group(1)] = rect(lay.group(2))
         out[name] = {"size": (_dbu(size.group(1)), _dbu(size.group(2))) if size else None,
-                     "pins": pins, "obs": by_layer.get("Metal1", []), "obs2": by_layer.get("Metal2", [])}
+                     "pins": pins, "pins2": pins2, "pinsv": pinsv, "obsv": by_layer.get("Via1", []), "obs": by_layer.get("Metal1", []), "obs2": by_layer.get("Metal2", [])}
     return out
 
 
@@ -335,11 +390,16 @@ def check_against_layout(lef_text: str, gds_dir: Path, cells_dir: Path = CELLS_D
             problems.append(f"{name}: LEF SIZE {got} differs from the layout's prBoundary "
                             f"{fmt_um(ab.width)} BY {fmt_um(ab.height)}")
         ports = {p.name: p.ports for p in ab.pins}
+        ports2 = {p.name: p.ports2 for p in ab.pins}
+        portsv = {p.name: p.vias for p in ab.pins}
         for pin in sorted(set(ports) - set(m["pins"])):
             problems.append(f"{name}: layout pin {pin} is missing from the LEF")
         for pin in sorted(set(m["pins"]) - set(ports)):
             problems.append(f"{name}: LEF pin {pin} is not a pin of the layout")
         shapes = [(f"pin {p}", m["pins"][p], ports[p]) for p in sorted(set(ports) & set(m["pins"]))]
+        shapes += [(f"pin {p} Metal2", m["pins2"][p], ports2[p]) for p in sorted(set(ports) & set(m["pins"]))]
+        shapes += [(f"pin {p} Via1", m["pinsv"][p], portsv[p]) for p in sorted(set(ports) & set(m["pins"]))]
+        shapes.append(("OBS Via1", m["obsv"], ab.obsv))
         shapes.append(("OBS", m["obs"], ab.obs))
         shapes.append(("OBS Metal2", m["obs2"], ab.obs2))
         for what, rects, layout in shapes:
@@ -349,8 +409,10 @@ def check_against_layout(lef_text: str, gds_dir: Path, cells_dir: Path = CELLS_D
             for b in rects:
                 off = kdb.Region(b) - layout
                 if not off.is_empty():
-                    where = {"OBS": "off the layout's Metal1", "OBS Metal2": "off the layout's Metal2"}.get(
-                        what, "off its Metal1 pin shape in the layout")
+                    where = {"OBS": "off the layout's Metal1", "OBS Metal2": "off the layout's Metal2",
+                             "OBS Via1": "off the layout's Via1"}.get(
+                        what, "off its Metal2 pin net in the layout" if what.endswith(("Metal2", "Via1"))
+                        else "off its Metal1 pin shape in the layout")
                     rect = " ".join(fmt_um(v) for v in (b.left, b.bottom, b.right, b.top))
                     problems.append(f"{name}: {what} RECT {rect} is {where}")
             for b in _rects(layout - lef_reg):
