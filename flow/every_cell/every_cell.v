@@ -16,7 +16,9 @@ module every_cell (
     input  wire oe_b,
     output wire q,
     output wire lat,
-    output wire bus
+    output wire bus,
+    output wire sel,
+    output wire hq
 );
     wire gclk, q1, q2, q3, t2, x13, lq, q3_n;
 
@@ -31,4 +33,10 @@ module every_cell (
     sg13g2_inv_1 u_inv    (.A(q3), .Y(q3_n));
     sg13g2_inv_1 u_inv2   (.A(q3_n), .Y(q));
     sg13g2_buf_1 u_buf    (.A(lq), .X(lat));
+    // hit latch set by q1, cleared by the reset; 4:1 mux over the state, selected by mode/gate
+    wire hl, mx;
+    gt_hitlat_1  u_hit    (.HIT(q1), .CLR_B(rst_n), .Q(hl));
+    sg13g2_buf_1 u_buf2   (.A(hl), .X(hq));
+    gt_colmux4_1 u_mux    (.A0(q1), .A1(q2), .A2(q3), .A3(lq), .S0(mode), .S1(gate), .X(mx));
+    sg13g2_buf_1 u_buf3   (.A(mx), .X(sel));
 endmodule

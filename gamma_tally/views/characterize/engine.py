@@ -453,7 +453,11 @@ def leakage_job(ref: CellRef) -> list:
     tstop = max(max((e[0] for e in i.events), default=0.0) for i in insts) + 3.0
     probes = [(k, f"x{k}.{n}") for k in range(len(insts)) for n in nets] + \
              [(k, spice.node(k, o)) for k in range(len(insts)) for o in sorted(spec.outputs)]
-    meas = [f"meas tran nv{i} find v({nm}) at={tstop:.6f}n" for i, (k, nm) in enumerate(probes)]
+    # read the levels a little before the end: `find ... at=tstop` fails ("out of interval")
+    # when the last time point lands a rounding error short of tstop; the inputs are still
+    # for the last 3 ns, so the state is settled either way
+    t_read = tstop - 0.1
+    meas = [f"meas tran nv{i} find v({nm}) at={t_read:.6f}n" for i, (k, nm) in enumerate(probes)]
     vals = spice.run(spice.build_deck(Path(ref.netlist), ref.name, ports, spec.supplies, c, insts,
                                       tstop, meas, g.slew_lo, g.slew_hi), f"{ref.name}_leak_state")
     nodeset = []
