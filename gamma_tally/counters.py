@@ -145,10 +145,12 @@ def cntsh(drive=1) -> Cell:
     """MODE=0: Q <= Q ^ T; MODE=1: Q <= SI; CO = T & Q; RESET_B async."""
     c = Cell(f"gt_cntsh_{drive}", ["CLK", "RESET_B", "MODE", "T", "SI"], ["Q", "CO"])
     c.clocks()
-    c.inv("T", "tb")
+    c.inv("T", "tb")                    # for the carry only
     c.inv("MODE", "mb")
-    c.tg("s1", "x", "T", "tb")          # T=1: !Q
-    c.tg("s2", "x", "tb", "T")          # T=0:  Q
+    # count XOR as in tffr: x = T ? s1 (=!Q) : s2 (=Q), no T inverter in the XOR
+    c.m("n", "x", "T", "s1", WN)
+    c.m("p", "x", "T", "s2", WP)
+    c.tg("T", "x", "s1", "s2")          # Q=0: x = T
     c.tg("x", "y", "mb", "MODE")        # count
     c.tg("SI", "y", "MODE", "mb")       # shift
     c.core("y", "Q", ngo=2 * drive, wno=WNO * drive, wpo=WPO * drive)

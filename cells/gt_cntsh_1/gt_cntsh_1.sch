@@ -212,11 +212,11 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 220 180 180 180 {
-lab=tb}
-C {devices/lab_pin.sym} 180 180 0 0 {name=p46 sig_type=std_logic lab=tb}
+lab=T}
+C {devices/lab_pin.sym} 180 180 0 0 {name=p46 sig_type=std_logic lab=T}
 N 260 150 260 120 {
-lab=s1}
-C {devices/lab_pin.sym} 260 120 2 0 {name=p47 sig_type=std_logic lab=s1}
+lab=s2}
+C {devices/lab_pin.sym} 260 120 2 0 {name=p47 sig_type=std_logic lab=s2}
 N 260 210 260 240 {
 lab=x}
 C {devices/lab_pin.sym} 260 240 2 0 {name=p48 sig_type=std_logic lab=x}
@@ -232,14 +232,14 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 460 180 420 180 {
-lab=tb}
-C {devices/lab_pin.sym} 420 180 0 0 {name=p50 sig_type=std_logic lab=tb}
+lab=s1}
+C {devices/lab_pin.sym} 420 180 0 0 {name=p50 sig_type=std_logic lab=s1}
 N 500 150 500 120 {
 lab=x}
 C {devices/lab_pin.sym} 500 120 2 0 {name=p51 sig_type=std_logic lab=x}
 N 500 210 500 240 {
-lab=s2}
-C {devices/lab_pin.sym} 500 240 2 0 {name=p52 sig_type=std_logic lab=s2}
+lab=T}
+C {devices/lab_pin.sym} 500 240 2 0 {name=p52 sig_type=std_logic lab=T}
 N 500 180 540 180 {
 lab=VSS}
 C {devices/lab_pin.sym} 540 180 2 0 {name=p53 sig_type=std_logic lab=VSS}
@@ -252,11 +252,11 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 700 180 660 180 {
-lab=T}
-C {devices/lab_pin.sym} 660 180 0 0 {name=p54 sig_type=std_logic lab=T}
-N 740 150 740 120 {
 lab=s2}
-C {devices/lab_pin.sym} 740 120 2 0 {name=p55 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 660 180 0 0 {name=p54 sig_type=std_logic lab=s2}
+N 740 150 740 120 {
+lab=T}
+C {devices/lab_pin.sym} 740 120 2 0 {name=p55 sig_type=std_logic lab=T}
 N 740 210 740 240 {
 lab=x}
 C {devices/lab_pin.sym} 740 240 2 0 {name=p56 sig_type=std_logic lab=x}
