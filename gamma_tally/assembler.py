@@ -820,25 +820,36 @@ def _finish(pl: Placement, grid: Grid, terms, routing, router, fixed, taps, port
 
 
 def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 4,
-             max_spacers: int = 8, iterations: int = 100, placement: list | None = None) -> Assembly:
+             max_spacers: int = 8, iterations: int = 100, placement: list | None = None,
+             max_sites: int | None = None) -> Assembly:
     """Place and route `cell` from its LVS netlist; raises AssemblyError if no placement
-    routes. With `placement` (a placement_record) only that placement is routed."""
+    routes. With `placement` (a placement_record) only that placement is routed.
+
+    With max_sites, placements (and spacer insertions) that would come out wider are not
+    routed at all: the search spends its time only on what can meet the budget, and the
+    `max_attempts` placements tried are the cheapest of those that fit."""
     ports, devices = read_netlist(netlist, cell)
     if not devices:
         raise AssemblyError(f"{cell}: no devices to assemble")
     grid = _grid_for(devices, cell)
     errors = []
+    limit = None if max_sites is None else max_gate_slots(grid, max_sites)
     if placement is not None:
         attempts = [(placement_from_record(placement, devices), max_spacers)]
     else:
-        attempts = [(pl, 0) for pl in order_columns(pair_columns(devices), tries, seed)[:max_attempts]]
+        found = order_columns(pair_columns(devices), tries, seed)
+        if limit is not None:
+            found = [pl for pl in found if len(pl.slots) <= limit]
+            if not found:
+                raise AssemblyError(f"{cell}: no placement of seed {seed} fits {max_sites} sites")
+        attempts = [(pl, 0) for pl in found[:max_attempts]]
     while attempts:
         pl, spacers = attempts.pop(0)
         terms = terminals(pl, grid, devices, ports)
         fixed, taps = _supply_straps(pl, grid)
         router = Router(pl.n_slots, len(grid.tracks), fixed, grid.via_clear)
         routing, failed = router.route(terms, iterations=iterations)
-        if failed is not None and spacers < max_spacers:
+        if failed is not None and spacers < max_spacers and (limit is None or len(pl.slots) < limit):
             # widen the placement where the router fought most, and try it first
             attempts.insert(0, (with_spacer(pl, router.hot_slot()), spacers + 1))
         if failed is None:
@@ -850,12 +861,20 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
     raise AssemblyError(f"{cell}: no routable placement (last failing nets: {errors[-5:]})")
 
 
+def max_gate_slots(grid: Grid, max_sites: int) -> int:
+    """Most gate slots (columns, breaks and spacers) whose cell fits max_sites (see _finish)."""
+    site = tech().template.site_width
+    # width = ceil((n_slots + 1) * hp / site) * site with n_slots = 2 * slots + 1
+    n_slots = (max_sites * site) // grid.hp - 1
+    return (n_slots - 1) // 2
+
+
 def search(netlist: Path, cell: str, max_sites: int, seeds=range(1, 5), **kw) -> tuple[Assembly, int]:
     """Try seeds until a placement routes within max_sites; (assembly, seed) of the narrowest."""
     best = None
     for seed in seeds:
         try:
-            asm = assemble(netlist, cell, seed=seed, **kw)
+            asm = assemble(netlist, cell, seed=seed, max_sites=max_sites, **kw)
         except AssemblyError as exc:
             print(f"seed {seed}: {exc}")
             continue
@@ -1134,11 +1153,15 @@ def main(argv=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--max-sites", type=int, required=True)
     ap.add_argument("--seeds", type=int, default=4)
+    ap.add_argument("--first-seed", type=int, default=1)
+    ap.add_argument("--attempts", type=int, default=4, help="placements routed per seed")
     args = ap.parse_args(argv)
     repo = Path(__file__).resolve().parent.parent
     with tempfile.TemporaryDirectory() as tmp:
         net = lvs_netlist(repo / "cells" / args.cell / f"{args.cell}.sch", tmp)
-        asm, seed = search(net, args.cell, args.max_sites, seeds=range(1, args.seeds + 1))
+        asm, seed = search(net, args.cell, args.max_sites,
+                           seeds=range(args.first_seed, args.first_seed + args.seeds),
+                           max_attempts=args.attempts)
     print(json.dumps({"placement": placement_record(asm.placement)}))
     return 0
 

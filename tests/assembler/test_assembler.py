@@ -90,3 +90,21 @@ def test_mux_assembles_drc_and_lvs_clean(tmp_path):
     bad.write_text(MUX.read_text().replace("MN3 yb m VSS", "MN3 yb S VSS"))
     assert not run_lvs(str(gds), "t_mux2", str(bad), str(tmp_path / "lvs_bad")).ok
 
+
+
+def test_max_gate_slots_matches_the_cell_width():
+    """The search's site budget: n gate slots fit max_sites exactly when the finished
+    cell ((2n + 2) half pitches, rounded up to sites) is no wider."""
+    g = A.make_grid(130, 370, 620)
+    site = 480
+    for max_sites in (8, 29, 32, 36):
+        limit = A.max_gate_slots(g, max_sites)
+        width = lambda n: -(-((2 * n + 2) * g.hp) // site)
+        assert width(limit) <= max_sites < width(limit + 1)
+
+
+def test_search_budget_refuses_what_cannot_fit():
+    """With max_sites below anything the placements reach, nothing is routed: the
+    refusal names the budget."""
+    with pytest.raises(A.AssemblyError, match="fits 2 sites"):
+        A.assemble(MUX, "t_mux2", tries=20, max_sites=2)
