@@ -823,7 +823,8 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
              max_spacers: int = 8, iterations: int = 100, placement: list | None = None,
              max_sites: int | None = None) -> Assembly:
     """Place and route `cell` from its LVS netlist; raises AssemblyError if no placement
-    routes. With `placement` (a placement_record) only that placement is routed.
+    routes. With `placement` (a placement_record) only that placement is routed (widened
+    by up to max_spacers routing slots where it fails; the build replays with none).
 
     With max_sites, placements (and spacer insertions) that would come out wider are not
     routed at all: the search spends its time only on what can meet the budget, and the
@@ -835,7 +836,7 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
     errors = []
     limit = None if max_sites is None else max_gate_slots(grid, max_sites)
     if placement is not None:
-        attempts = [(placement_from_record(placement, devices), max_spacers)]
+        attempts = [(placement_from_record(placement, devices), 0)]
     else:
         found = order_columns(pair_columns(devices), tries, seed)
         if limit is not None:

@@ -75,9 +75,13 @@ class Cell:
         self.inv("CLK", pfx + "cn", WNC, WPC)
         self.inv(pfx + "cn", pfx + "cp", WNC, WPC)
 
-    def core(self, y, q, p="", c="", wno=WNO, wpo=WPO, ngo=2):
+    def core(self, y, q, p="", c="", wno=WNO, wpo=WPO, ngo=2, keeper="rst_low"):
         """Master-slave with async active-low reset; data node y, output q.
-        p: prefix of the internal nodes, c: prefix of the clock nodes."""
+        p: prefix of the internal nodes, c: prefix of the clock nodes.
+        keeper: order of the slave keeper's series stacks (the same logic either way):
+        "rst_low" P VDD-s2-cp-s1, N s1-cn-s2-RESET_B-VSS; "aligned" P VDD-cp-s2-s1,
+        N s1-s2-cn-RESET_B-VSS, so that the keeper's three columns (gates s2, cp/cn,
+        RESET_B) share diffusion in a row without a break."""
         cn, cp = c + "cn", c + "cp"
         m1, m2, s1, s2 = p + "m1", p + "m2", p + "s1", p + "s2"
         self.tg(y, m1, cn, cp)                                   # master input
@@ -86,12 +90,20 @@ class Cell:
         self.tg(m2, s1, cp, cn)                                  # slave input
         self.inv(s1, s2)                                         # slave forward
         # slave keeper (CLK low) with reset: pull-up || , NMOS in series
-        self.m("p", p + "sfp", s2, "VDD", WP)
-        self.m("p", s1, cp, p + "sfp", WP)
-        self.m("p", s1, "RESET_B", "VDD", WP)
-        self.m("n", s1, cn, p + "sf1", WN)
-        self.m("n", p + "sf1", s2, p + "sf2", WN)
-        self.m("n", p + "sf2", "RESET_B", "VSS", WN)
+        if keeper == "aligned":
+            self.m("p", p + "sfp", cp, "VDD", WP)
+            self.m("p", s1, s2, p + "sfp", WP)
+            self.m("p", s1, "RESET_B", "VDD", WP)
+            self.m("n", s1, s2, p + "sf1", WN)
+            self.m("n", p + "sf1", cn, p + "sf2", WN)
+            self.m("n", p + "sf2", "RESET_B", "VSS", WN)
+        else:
+            self.m("p", p + "sfp", s2, "VDD", WP)
+            self.m("p", s1, cp, p + "sfp", WP)
+            self.m("p", s1, "RESET_B", "VDD", WP)
+            self.m("n", s1, cn, p + "sf1", WN)
+            self.m("n", p + "sf1", s2, p + "sf2", WN)
+            self.m("n", p + "sf2", "RESET_B", "VSS", WN)
         self.inv(s1, q, wno, wpo, ngo)                           # output buffer
 
     # ---- xschem ------------------------------------------------------------------
@@ -153,7 +165,7 @@ def cntsh(drive=1) -> Cell:
     c.tg("T", "x", "s1", "s2")          # Q=0: x = T
     c.tg("x", "y", "mb", "MODE")        # count
     c.tg("SI", "y", "MODE", "mb")       # shift
-    c.core("y", "Q", ngo=2 * drive, wno=WNO * drive, wpo=WPO * drive)
+    c.core("y", "Q", ngo=2 * drive, wno=WNO * drive, wpo=WPO * drive, keeper="aligned")
     c.and_pass("Q", "T", "tb", "CO")
     return c
 
