@@ -8,31 +8,43 @@ Function: `RESET_B=0` -> `Q=0` (asynchronous). On CLK rising: `MODE=0` count `Q 
 ## Circuit (41 transistors, 21 N + 20 P, all l = 0.13 um, single finger)
 
 Same flip-flop core as gt_tffr_1 (see its NOTES: 22T master/slave with reset + output
-buffer, 4T clock inverters); the master's data node is a two-level transmission-gate tree
-on the flop's own nodes (no separate XOR, mux or AND gate):
+buffer, 4T clock inverters). The count XOR is gt_tffr_1's (no T inverter in it); the
+mode level is a TG mux in front of the master:
 
 | block | devices | W (um) N/P |
 |---|---|---|
 | clock inverters `cn`, `cp` | 4T | 0.42 / 0.62 |
-| `tb = !T`, `mb = !MODE` | 4T | 0.30 / 0.42 |
-| count level: `x = T ? s1 (=!Q) : s2 (=Q)` | 2 TGs, 4T | 0.30 / 0.42 |
+| `tb = !T` (carry only), `mb = !MODE` | 4T | 0.30 / 0.42 |
+| count XOR `x = T ? s1 (=!Q) : s2 (=Q)`: NMOS gate T (x-s1), PMOS gate T (x-s2), TG gated s1/s2 passing T while Q=0 | 4T | 0.30 / 0.42 |
 | mode level: `y = MODE ? SI : x` | 2 TGs, 4T | 0.30 / 0.42 |
 | master TG, NAND(m1,RESET_B), clocked keeper; slave TG, inverter, keeper with reset | 20T | 0.30 / 0.42 |
-| output buffer `Q = !s1` | 2T | 0.74 / 1.12 |
+| output buffer `Q = !s1` | 2T (2 fingers each) | 0.74 / 1.12 |
 | carry `CO = T ? Q : 0`: TG (gates T/tb) passing the buffered Q, NMOS (gate tb) pulling CO low | 3T | 0.30 / 0.42 |
 
 The carry passes the strong buffered Q, never the incoming carry, so a chain of bits has
-no series pass-gate path: each CO only drives gates (tb inverter and TG gates) of the
-next bit. In the count level the data come from s1 and s2 (s2 is a static inverter output;
-s1 is the slave storage node, held by the slave keeper or the slave TG in both phases).
+no series pass-gate path: each CO drives the next bit's tb inverter, carry TG gates and
+XOR (two gates and, while that bit's Q=0, one TG as pass data into its x node; CO is a
+TG from the Q buffer or the pull-down NMOS, so it is a driven level). XOR levels: see
+gt_tffr_1's NOTES (every (T, Q) case full swing, no ratioed fight).
+
+Slave keeper stack order (`counters.core(..., keeper="aligned")`, cntsh only): P
+VDD-cp-sfp-s2-s1, N s1-s2-sf1-cn-sf2-RESET_B-VSS (the same series logic as gt_tffr_1's
+VDD-s2-cp-s1 / s1-cn-s2-RESET_B). With it the keeper's three columns (gates s2, cp/cn,
+RESET_B) share diffusion without a break: the annealer's best placements go from 30-31
+to 29 gate slots.
+
+History: the first netlist (count level as two TGs gated T/tb, tb also in the XOR) is in
+git history; it never routed within 36 sites (best 22-30 conflicting nodes, ~14 seeds).
+
 Kit equivalent: `sg13g2_sdfrbpq_1` + `sg13g2_xor2_1` + `sg13g2_and2_1` = 58 transistors.
 
-Checked in the bench at typ/slow/fast: one bit over 20 cycles (count runs, T=0 hold,
-shift 1/0, mode switches in both Q states, reset asserted in CLK high and released in
-CLK high, asserted and released in CLK low) and three bits chained (CO -> T, Q -> SI): 9
-counts wrapping past 7, hold, shifting a pattern in, counting on from it, a reset pulse.
+Checked in the bench at typ/slow/fast (`python3 cells/gt_cntsh_1/bench/bench.py`, PASS
+for the current netlist): one bit over 20 cycles (count runs, T=0 hold, shift 1/0, mode
+switches in both Q states, reset asserted in CLK high and released in CLK high, asserted
+and released in CLK low) and three bits chained (CO -> T, Q -> SI): 9 counts wrapping
+past 7, hold, shifting a pattern in, counting on from it, a reset pulse.
 
-## Measured (schematic, no parasitics; slew 0.0966 ns; 10 fF on Q and CO)
+## Measured (first netlist, before the XOR and keeper changes; schematic, no parasitics; slew 0.0966 ns; 10 fF on Q and CO)
 
 `python3 cells/gt_cntsh_1/bench/bench.py --char`; definitions as in gt_tffr_1's NOTES.
 Kit column: sdfrbpq_1 (SCE = MODE, SCD = SI, D = xor2(Q, T)) + and2 for CO.
@@ -55,3 +67,25 @@ Partial (typ, cell only; the full run was stopped at the time box):
 Open: the T-rising setup (295 ps) is large because the new T must flip tb and then the
 count TGs and the mode TG in series; the MODE-falling setup search failed (either a bench
 scenario issue or a real pushout > 10 %); both need a look before Liberty is made.
+
+## Layout status (not landed yet)
+
+Budget 36 sites = at most 32 gate slots (`assembler.max_gate_slots`); the 22 columns
+(21 N + 20 P single fingers, the carry NMOS alone in its column) leave 10 slots for
+breaks and routing spacers. Measured on this machine (load ~25 on 8 cores):
+
+| netlist | best gate slots (annealer, breaks only) | routing result |
+|---|---|---|
+| first (count TGs gated T/tb) | 31 | no route at 36 or 40 sites (previous session, ~14 seeds) |
+| XOR as gt_tffr_1 | 30-31 | routes at **38 sites** (seed 4: 31 slots + 3 spacers); at 36: seeds 1-69 tried in part, none; the 38-site placement with any two of its three spacers removed fails (300 router iterations); 30-slot placements with 2 spacers fail (20+ conflicting nodes left) |
+| + keeper stacks aligned (current) | 29 (consistently) | 29-slot placements with up to 3 spacers: 6 placements, none routes (router stuck on x, y, cp, cn, m1, m2); budget search seeds 100-129 in progress at the time box |
+
+Tried and dropped: CO as NAND(T, s2) + inverter or NOR(tb, s1) (44 T, 22 columns, also
+30-31 slots: no gain); a hand order by function (clock, XOR/mux, master, slave, output,
+carry) gives 32 slots with breaks alone and does not route.
+
+The router, not the slot count, is now the limit: the congested nets are the clock pair
+and the data path x -> y -> m1 -> m2, which span the cell in every placement the cost
+function prefers. Next: a placement cost that weighs the clock nets' span (cn/cp drive
+six columns) and keeps x/y/m1 columns adjacent; or one more routing track (the output
+buffer at three fingers frees the widest P contact rows).
