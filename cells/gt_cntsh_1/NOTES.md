@@ -87,5 +87,5 @@ carry) gives 32 slots with breaks alone and does not route.
 The router, not the slot count, is now the limit: the congested nets are the clock pair
 and the data path x -> y -> m1 -> m2, which span the cell in every placement the cost
 function prefers. Next: a placement cost that weighs the clock nets' span (cn/cp drive
-six columns) and keeps x/y/m1 columns adjacent; or one more routing track (the output
-buffer at three fingers frees the widest P contact rows).
+six columns) and keeps x/y/m1 columns adjacent, used in `order_columns`; then the
+search run longer than this session's time box allowed (about 10 min a seed here).
