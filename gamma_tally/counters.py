@@ -165,7 +165,7 @@ def cntsh(drive=1) -> Cell:
     c.tg("T", "x", "s1", "s2")          # Q=0: x = T
     c.tg("x", "y", "mb", "MODE")        # count
     c.tg("SI", "y", "MODE", "mb")       # shift
-    c.core("y", "Q", ngo=2 * drive, wno=WNO * drive, wpo=WPO * drive, keeper="aligned")
+    c.core("y", "Q", ngo=2 * drive, wno=WNO * drive, wpo=WPO * drive)  # keeper "aligned" did not route within 38 sites
     c.and_pass("Q", "T", "tb", "CO")
     return c
 

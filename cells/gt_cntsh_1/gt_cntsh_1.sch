@@ -632,8 +632,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 1420 540 1380 540 {
-lab=cp}
-C {devices/lab_pin.sym} 1380 540 0 0 {name=p130 sig_type=std_logic lab=cp}
+lab=s2}
+C {devices/lab_pin.sym} 1380 540 0 0 {name=p130 sig_type=std_logic lab=s2}
 N 1460 510 1460 480 {
 lab=VDD}
 C {devices/lab_pin.sym} 1460 480 2 0 {name=p131 sig_type=std_logic lab=VDD}
@@ -652,8 +652,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 1660 540 1620 540 {
-lab=s2}
-C {devices/lab_pin.sym} 1620 540 0 0 {name=p134 sig_type=std_logic lab=s2}
+lab=cp}
+C {devices/lab_pin.sym} 1620 540 0 0 {name=p134 sig_type=std_logic lab=cp}
 N 1700 510 1700 480 {
 lab=sfp}
 C {devices/lab_pin.sym} 1700 480 2 0 {name=p135 sig_type=std_logic lab=sfp}
@@ -692,8 +692,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 220 720 180 720 {
-lab=s2}
-C {devices/lab_pin.sym} 180 720 0 0 {name=p142 sig_type=std_logic lab=s2}
+lab=cn}
+C {devices/lab_pin.sym} 180 720 0 0 {name=p142 sig_type=std_logic lab=cn}
 N 260 690 260 660 {
 lab=s1}
 C {devices/lab_pin.sym} 260 660 2 0 {name=p143 sig_type=std_logic lab=s1}
@@ -712,8 +712,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 460 720 420 720 {
-lab=cn}
-C {devices/lab_pin.sym} 420 720 0 0 {name=p146 sig_type=std_logic lab=cn}
+lab=s2}
+C {devices/lab_pin.sym} 420 720 0 0 {name=p146 sig_type=std_logic lab=s2}
 N 500 690 500 660 {
 lab=sf1}
 C {devices/lab_pin.sym} 500 660 2 0 {name=p147 sig_type=std_logic lab=sf1}
