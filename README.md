@@ -105,6 +105,7 @@ about one DRC plus one LVS; the table's header gives the run's wall time, each r
 | gt_tffr_1 | 29 | 52.618 | sg13g2_dfrbpq_1 + xor2_1 | 63.504 | toggle flop, async reset; 30 T; assembled from the schematic |
 | gt_tffr_2 | 31 | 56.246 | sg13g2_dfrbpq_2 + xor2_1 | 65.318 | as gt_tffr_1, 2x output (four Q fingers) |
 | gt_lfsrb_1 | 32 | 58.061 | sg13g2_sdfrbpq_1 + xor2_1 | ~78 | LFSR bit with shift mode, async reset; 38 T; assembled |
+| gt_cntsh_1 | 38 | 68.947 | sg13g2_sdfrbpq_1 + xor2_1 + and2_1 | ~85 (47 sites) | counter/shift bit, async reset, carry out CO = T & Q; 41 T; assembled; 38 sites is a shortfall of the issue's 36 |
 | gt_cfglat_1 | 10 | 18.144 | sg13g2_dlhq_1 | 30.845 | trim latch, transparent while GATE = 1; 14T static, output inverter outside the loop; hand-placed, gb crosses in poly |
 
 ## Views: LEF, Verilog, function check
@@ -172,7 +173,7 @@ tracks run at the pitch where a Via1 pad keeps M1.b from a wire on the next trac
 tracks in the row), so a via blocks only its own track; Metal1 pieces below M1.d widen
 off the grid into the room their neighbours leave. Every size comes from `tech.py`.
 
-The flop family (`gamma_tally/cells/flops.py`) builds gt_tffr_1, gt_tffr_2 and gt_lfsrb_1
+The flop family (`gamma_tally/cells/flops.py`) builds gt_tffr_1, gt_tffr_2, gt_lfsrb_1 and gt_cntsh_1
 from their schematics. Finding a placement that routes takes minutes and is done once:
 
     python3 -m gamma_tally.assembler gt_tffr_1 --max-sites 30

@@ -27,11 +27,12 @@ XOR (two gates and, while that bit's Q=0, one TG as pass data into its x node; C
 TG from the Q buffer or the pull-down NMOS, so it is a driven level). XOR levels: see
 gt_tffr_1's NOTES (every (T, Q) case full swing, no ratioed fight).
 
-Slave keeper stack order (`counters.core(..., keeper="aligned")`, cntsh only): P
-VDD-cp-sfp-s2-s1, N s1-s2-sf1-cn-sf2-RESET_B-VSS (the same series logic as gt_tffr_1's
-VDD-s2-cp-s1 / s1-cn-s2-RESET_B). With it the keeper's three columns (gates s2, cp/cn,
-RESET_B) share diffusion without a break: the annealer's best placements go from 30-31
-to 29 gate slots.
+Slave keeper stack order: the landed cell uses gt_tffr_1's (`keeper="rst_low"`, P
+VDD-s2-cp-s1, N s1-cn-s2-RESET_B-VSS), i.e. the netlist of commit 5ab1978. The
+`keeper="aligned"` order (P VDD-cp-sfp-s2-s1, N s1-s2-sf1-cn-sf2-RESET_B-VSS, same logic)
+lets the keeper's three columns share diffusion (best placements 29 gate slots instead of
+30-31) but never routed: not within 36, and not within 38 either (seeds 1-2, 2026-12-16).
+It stays available in `counters.core` and is no longer used by cntsh.
 
 History: the first netlist (count level as two TGs gated T/tb, tb also in the XOR) is in
 git history; it never routed within 36 sites (best 22-30 conflicting nodes, ~14 seeds).
@@ -68,7 +69,18 @@ Open: the T-rising setup (295 ps) is large because the new T must flip tb and th
 count TGs and the mode TG in series; the MODE-falling setup search failed (either a bench
 scenario issue or a real pushout > 10 %); both need a look before Liberty is made.
 
-## Layout status (not landed yet)
+## Layout (landed at 38 sites)
+
+**38 sites, 18.24 x 3.78 um = 68.947 um2** (kit equivalent sdfrbpq_1 + xor2_1 + and2_1:
+47 sites, ~85 um2). The issue's must-reach is 36 sites: 38 is a documented shortfall.
+Placement: `python3 -m gamma_tally.assembler gt_cntsh_1 --max-sites 38 --first-seed 4
+--seeds 1` on the 5ab1978 netlist (31 gate slots + 3 spacers), stored in definition.json.
+Checked: kit DRC 0 alone / between / array, LVS match, XOR differs from all kit cells;
+funcheck PASS typ and slow (64/64 samples each); the swapped mode mux fails LVS
+(tests/cells/test_flops.py). The Liberty run was not made for it yet (the measured table
+above is of the first netlist).
+
+### Search history
 
 Budget 36 sites = at most 32 gate slots (`assembler.max_gate_slots`); the 22 columns
 (21 N + 20 P single fingers, the carry NMOS alone in its column) leave 10 slots for
@@ -78,7 +90,7 @@ breaks and routing spacers. Measured on this machine (load ~25 on 8 cores):
 |---|---|---|
 | first (count TGs gated T/tb) | 31 | no route at 36 or 40 sites (previous session, ~14 seeds) |
 | XOR as gt_tffr_1 | 30-31 | routes at **38 sites** (seed 4: 31 slots + 3 spacers); at 36: seeds 1-69 tried in part, none; the 38-site placement with any two of its three spacers removed fails (300 router iterations); 30-slot placements with 2 spacers fail (20+ conflicting nodes left) |
-| + keeper stacks aligned (current) | 29 (consistently) | 29-slot placements with up to 3 spacers: 6 placements, none routes (router stuck on x, y, cp, cn, m1, m2); budget search (`max_sites=36`, slot-weighted cost) seeds 100-101, 110-111, 120-121: none routes (10-13 min a seed) |
+| + keeper stacks aligned (dropped) | 29 (consistently) | 29-slot placements with up to 3 spacers: 6 placements, none routes (router stuck on x, y, cp, cn, m1, m2); budget search (`max_sites=36`, slot-weighted cost) seeds 100-101, 110-111, 120-121: none routes (10-13 min a seed); at `--max-sites 38` seeds 1-2: none routes (~10 min a seed) |
 
 Tried and dropped: CO as NAND(T, s2) + inverter or NOR(tb, s1) (44 T, 22 columns, also
 30-31 slots: no gain); a hand order by function (clock, XOR/mux, master, slave, output,
