@@ -89,7 +89,7 @@ breaks and routing spacers. Measured on this machine (load ~25 on 8 cores):
 | netlist | best gate slots (annealer, breaks only) | routing result |
 |---|---|---|
 | first (count TGs gated T/tb) | 31 | no route at 36 or 40 sites (previous session, ~14 seeds) |
-| XOR as gt_tffr_1 | 30-31 | routes at **38 sites** (seed 4: 31 slots + 3 spacers); at 36: seeds 1-69 tried in part, none; the 38-site placement with any two of its three spacers removed fails (300 router iterations); 30-slot placements with 2 spacers fail (20+ conflicting nodes left) |
+| XOR as gt_tffr_1 (landed) | 30-31 | routes at **38 sites** (seed 4: 31 slots + 3 spacers); at `--max-sites 37` seeds 4-6: none routes (2026-12-16, ~9 min a seed); at 36: seeds 1-69 tried in part, none; the 38-site placement with any two of its three spacers removed fails (300 router iterations); 30-slot placements with 2 spacers fail (20+ conflicting nodes left) |
 | + keeper stacks aligned (dropped) | 29 (consistently) | 29-slot placements with up to 3 spacers: 6 placements, none routes (router stuck on x, y, cp, cn, m1, m2); budget search (`max_sites=36`, slot-weighted cost) seeds 100-101, 110-111, 120-121: none routes (10-13 min a seed); at `--max-sites 38` seeds 1-2: none routes (~10 min a seed) |
 
 Tried and dropped: CO as NAND(T, s2) + inverter or NOR(tb, s1) (44 T, 22 columns, also
