@@ -18,7 +18,9 @@ module every_cell (
     output wire lat,
     output wire bus,
     output wire sel,
-    output wire hq
+    output wire hq,
+    output wire cq,
+    output wire co
 );
     wire gclk, q1, q2, q3, t2, x13, lq, q3_n;
 
@@ -39,4 +41,9 @@ module every_cell (
     sg13g2_buf_1 u_buf2   (.A(hl), .X(hq));
     gt_colmux4_1 u_mux    (.A0(q1), .A1(q2), .A2(q3), .A3(lq), .S0(mode), .S1(gate), .X(mx));
     sg13g2_buf_1 u_buf3   (.A(mx), .X(sel));
+    // counter/shift bit: counts en, shifts q1 in when mode = 1
+    wire cn_q, cn_co;
+    gt_cntsh_1   u_cnt    (.CLK(gclk), .RESET_B(rst_n), .MODE(mode), .T(en), .SI(q1), .Q(cn_q), .CO(cn_co));
+    sg13g2_buf_1 u_buf4   (.A(cn_q), .X(cq));
+    sg13g2_buf_1 u_buf5   (.A(cn_co), .X(co));
 endmodule

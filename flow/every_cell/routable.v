@@ -1,7 +1,6 @@
-// Every-cell block, the routable part: every_cell.v with the three gamma-tally cells whose
-// pins ORFS cannot reach today (gt_colmux4_1 S1, gt_tffr_2 RESET_B, gt_tsbuf_2 A: DRT-0073,
-// see README) replaced by their kit equivalents (sg13g2_mux4_1, sg13g2_dfrbpq_1 + xor2,
-// sg13g2_ebufn_2). Same ports.
+// Every-cell block, the routable part: every_cell.v with the four gamma-tally cells whose
+// pins ORFS cannot reach today (gt_cntsh_1 CLK, gt_colmux4_1 S1, gt_tffr_2 RESET_B,
+// gt_tsbuf_2 A: DRT-0073, see README) replaced by their kit equivalents. Same ports.
 // Original header:
 // Every-cell block (issue 6 item 5): one instance of every gamma-tally row cell of
 // library/gamma_tally.lef (the filler gt_fill_1 goes in as a filler cell of the flow),
@@ -23,7 +22,9 @@ module every_cell (
     output wire lat,
     output wire bus,
     output wire sel,
-    output wire hq
+    output wire hq,
+    output wire cq,
+    output wire co
 );
     wire gclk, q1, q2, q3, t2, x13, lq, q3_n;
 
@@ -46,4 +47,12 @@ module every_cell (
     sg13g2_buf_1 u_buf2   (.A(hl), .X(hq));
     sg13g2_mux4_1 u_mux   (.A0(q1), .A1(q2), .A2(q3), .A3(lq), .S0(mode), .S1(gate), .X(mx));
     sg13g2_buf_1 u_buf3   (.A(mx), .X(sel));
+    // gt_cntsh_1 (CLK unreachable today) as the kit builds it: xor2 + mux2 + dfrbpq_1 + and2
+    wire cn_q, cn_d, cn_m, cn_co;
+    sg13g2_xor2_1 u_cnx   (.A(cn_q), .B(en), .X(cn_d));
+    sg13g2_mux2_1 u_cnm   (.A0(cn_d), .A1(q1), .S(mode), .X(cn_m));
+    sg13g2_dfrbpq_1 u_cnt (.CLK(gclk), .RESET_B(rst_n), .D(cn_m), .Q(cn_q));
+    sg13g2_and2_1 u_cna   (.A(en), .B(cn_q), .X(cn_co));
+    sg13g2_buf_1 u_buf4   (.A(cn_q), .X(cq));
+    sg13g2_buf_1 u_buf5   (.A(cn_co), .X(co));
 endmodule

@@ -1,9 +1,9 @@
 """Place and route with OpenROAD-flow-scripts (issue 6 items 4-6).
 
 Pin access: OpenROAD's detailed router must reach every signal pin of every cell of
-library/gamma_tally.lef, except the three known today (gt_colmux4_1 S1, gt_tffr_2 RESET_B,
+library/gamma_tally.lef, except the four known today (gt_cntsh_1 CLK, gt_colmux4_1 S1, gt_tffr_2 RESET_B,
 gt_tsbuf_2 A: cell layouts, see the README), and a Metal2 obstruction planted over a pin must be reported.
-The every-cell block (flow/every_cell/routable.v: every row cell but those three, which are
+The every-cell block (flow/every_cell/routable.v: every row cell but those four, which are
 replaced by kit equivalents) runs in full (ORFS to the final GDS, OpenSTA, kit DRC, kit
 LVS) and must be clean; a pin swap in the routed netlist must fail LVS. The pixel column runs to global route only
 when GT_FLOW_COLUMN=1 (it does not fit CI's budget next to the rest: see the README).
@@ -30,8 +30,8 @@ needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
 
 
 # cell layouts whose pin the router cannot reach (DRT-0073); fixing one fails this list
-UNREACHABLE = ["gt_colmux4_1/S1", "gt_tffr_2/RESET_B", "gt_tsbuf_2/A"]
-MISSING_IN_ROUTABLE = ["gt_colmux4_1", "gt_tffr_2", "gt_tsbuf_2"]
+UNREACHABLE = ["gt_cntsh_1/CLK", "gt_colmux4_1/S1", "gt_tffr_2/RESET_B", "gt_tsbuf_2/A"]
+MISSING_IN_ROUTABLE = ["gt_cntsh_1", "gt_colmux4_1", "gt_tffr_2", "gt_tsbuf_2"]
 VARIANT = "routable"
 
 

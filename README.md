@@ -271,16 +271,16 @@ Running our cells through ORFS found three faults of the abstracts, fixed in
    same net (V1.a, two markers in the kit DRC of the routed counter): the cuts are now in the
    PORT (own net) or OBS.
 
-### Known: three pins the router cannot reach
+### Known: four pins the router cannot reach
 
-`make pin-access` still lists **gt_colmux4_1 S1** (assembled cell, found when it joined the
-library), **gt_tffr_2 RESET_B** (its Metal1 runs under a Metal2 jumper
+`make pin-access` still lists **gt_cntsh_1 CLK** and **gt_colmux4_1 S1** (assembled cells,
+found when they joined the library), **gt_tffr_2 RESET_B** (its Metal1 runs under a Metal2 jumper
 for nearly all its length) and **gt_tsbuf_2 A** (a 0.30 x 0.32 um pad 0.005 um from a Metal2
 jumper: no Via1 with its Metal2 landing keeps M2 spacing). These are cell layouts, not
 abstracts; they are left to the cells' owners. Until then `flow/every_cell/every_cell.v` (all
 row cells) stops at global route's pin access, and the sign-off runs
-`flow/every_cell/routable.v`: the same block with those three instances replaced by the kit's
-sg13g2_mux4_1, sg13g2_dfrbpq_1 + xor2_1 and sg13g2_ebufn_2. The pin-access test pins the list of unreachable
+`flow/every_cell/routable.v`: the same block with those four instances replaced by the kit's
+xor2_1 + mux2_1 + dfrbpq_1 + and2_1, sg13g2_mux4_1, sg13g2_dfrbpq_1 + xor2_1 and sg13g2_ebufn_2. The pin-access test pins the list of unreachable
 pins: fixing one of the cells fails it until the list is shortened.
 
 ### Results (2026-12-16, this shared machine, NUM_CORES 2-3)
@@ -288,7 +288,7 @@ pins: fixing one of the cells fails it until the list is shortened.
 | block | result |
 |---|---|
 | every-cell (routable.v: gt_ckbuf_4, gt_tffr_1, gt_lfsrb_1, gt_cfglat_1 + kit cells) | kit DRC 0, kit LVS match, setup slack +14.823 ns, hold +0.287 ns (typ, routed SPEF); ORFS to the final GDS 194 s, DRC 133 s, LVS 19 s (docs/every_cell.md) |
-| every-cell (every_cell.v: all row cells) | stops at pin access: gt_colmux4_1 S1, gt_tffr_2 RESET_B, gt_tsbuf_2 A (above) |
+| every-cell (every_cell.v: all row cells) | stops at pin access: gt_cntsh_1 CLK, gt_colmux4_1 S1, gt_tffr_2 RESET_B, gt_tsbuf_2 A (above) |
 | ripple (8 x gt_tffr_1, mixed synthesis) | routed to the final GDS (LEF before the Via1 fix: kit DRC V1.a x2, since fixed; kit LVS deep match) |
 | pixel column, kit and mixed | detailed-routed, docs/pixel_column.md (mixed maps nothing until gt_cntsh_1 lands) |
 
