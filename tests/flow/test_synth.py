@@ -141,3 +141,19 @@ def test_bad_input_is_named(tmp_path):
     with pytest.raises(synth.SynthError, match="yosys failed"):
         synth.synthesize(broken, "pixel_column", "kit", tmp_path / "o")
     assert not (tmp_path / "o" / "netlist.v").exists()
+
+
+def test_full_column_mixed_is_smaller_and_reads_out(tmp_path):
+    """The reference block at full size (32 x 12 bits): every flop a gt_cntsh_1, less cell
+    area than kit-only, and the readout still counts right."""
+    area = {}
+    for lib in ("kit", "mixed"):
+        stat = synth.synthesize(RTL, "pixel_column", lib, tmp_path / lib)
+        area[lib] = stat["modules"]["\\pixel_column"]["area"]
+    assert "gt_cntsh_1: 384" in (tmp_path / "mixed" / "mapping.txt").read_text()
+    assert area["mixed"] < area["kit"], area
+    kit_models = [KIT_V / "sg13g2_stdcell.v", KIT_V / "sg13g2_udp.v"]
+    full = {"NPIX": "32", "WIDTH": "12"}
+    verdict = readout(tmp_path, tmp_path / "mixed" / "netlist.v", *kit_models,
+                      REPO / "library" / "gamma_tally.v", params=full)
+    assert verdict.startswith("PASS"), verdict

@@ -21,6 +21,24 @@ make column NUM_CORES=2
 | worst hold slack ns | 0.270 | 0.275 |
 | total power mW (typ) | 1.836 (finish) | 1.822 (finish) |
 
+
+## Synthesis with gt_cntsh_1 in the library (2026-12-16, later)
+
+The table above was routed before gt_cntsh_1 joined the library (mixed mapped nothing).
+With gt_cntsh_1 (38 sites, 68.947 um2) in `library/`, `python3 -m gamma_tally.synth
+flow/pixel_column/pixel_column.v pixel_column {kit,mixed} OUT` gives:
+
+| | kit | mixed |
+|---|---|---|
+| synthesis cell area um2 (Yosys stat) | 35602.3 | 26475.7 (74.4 % of kit) |
+| cells | 2195 | 384 (all gt_cntsh_1; 352 take T from the neighbour's CO) |
+| area per counter bit um2 | 92.7 | 68.9 |
+| readout testbench (32 pixels, 384 bits) | PASS | PASS (same checksum) |
+
+The mixed column is not routed yet: `make pin-access` finds no access point on
+gt_cntsh_1 CLK, so ORFS would stop at detailed routing. The 60 % goal needs gt_cntsh_1
+at about 30 sites (or gt_cnt2sh_1).
+
 Wall time per stage, s: driver (each `make` call, as waited for) / ORFS logs (the steps that made these results):
 
 | stage | kit | mixed |
