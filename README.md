@@ -182,7 +182,7 @@ from their schematics. Finding a placement that routes takes minutes and is done
 
 prints the `placement` that `definition.json` stores; each build replays it (seconds) and
 refuses it, naming the devices, when the schematic no longer matches. gt_cntsh_1 (41 T)
-has not routed within its 36-site budget yet (best: conflicts down to about 30 nodes).
+routes at 38 sites, not yet at 36 or 37 (cells/gt_cntsh_1/NOTES.md).
 
 ## Synthesis of a block, kit-only or with gamma-tally (issue 6)
 
@@ -290,7 +290,7 @@ pins: fixing one of the cells fails it until the list is shortened.
 | every-cell (routable.v: gt_ckbuf_4, gt_tffr_1, gt_lfsrb_1, gt_cfglat_1 + kit cells) | kit DRC 0, kit LVS match, setup slack +14.823 ns, hold +0.287 ns (typ, routed SPEF); ORFS to the final GDS 194 s, DRC 133 s, LVS 19 s (docs/every_cell.md) |
 | every-cell (every_cell.v: all row cells) | stops at pin access: gt_cntsh_1 CLK, gt_colmux4_1 S1, gt_tffr_2 RESET_B, gt_tsbuf_2 A (above) |
 | ripple (8 x gt_tffr_1, mixed synthesis) | routed to the final GDS (LEF before the Via1 fix: kit DRC V1.a x2, since fixed; kit LVS deep match) |
-| pixel column, kit and mixed | detailed-routed, docs/pixel_column.md (mixed maps nothing until gt_cntsh_1 lands) |
+| pixel column, kit and mixed | detailed-routed before gt_cntsh_1 landed (mixed mapped nothing); now mixed synthesis is 26476 um2 vs kit 35602 (74.4 %), every flop a gt_cntsh_1, not routed: gt_cntsh_1 CLK has no access point (docs/pixel_column.md) |
 
 gt_fill_1 is listed in the every-cell block's FILL_CELLS but the filler step picked the kit's
 fill cells of the same size: it is not exercised in the routed block yet.
