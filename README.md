@@ -287,7 +287,7 @@ pins: fixing one of the cells fails it until the list is shortened.
 
 | block | result |
 |---|---|
-| every-cell (routable.v: gt_ckbuf_4, gt_tffr_1, gt_lfsrb_1, gt_cfglat_1 + kit cells) | kit DRC 0, kit LVS match, setup slack +14.823 ns, hold +0.287 ns (typ, routed SPEF); ORFS to the final GDS 194 s, DRC 133 s, LVS 19 s (docs/every_cell.md) |
+| every-cell (routable.v: gt_ckbuf_4, gt_tffr_1, gt_lfsrb_1, gt_cfglat_1, gt_hitlat_1 + kit cells) | kit DRC 0, kit LVS match, setup slack +14.713 ns, hold +0.304 ns (typ, routed SPEF); ORFS to the final GDS 130 s, DRC 101 s, LVS 16 s (docs/every_cell.md) |
 | every-cell (every_cell.v: all row cells) | stops at pin access: gt_cntsh_1 CLK, gt_colmux4_1 S1, gt_tffr_2 RESET_B, gt_tsbuf_2 A (above) |
 | ripple (8 x gt_tffr_1, mixed synthesis) | routed to the final GDS (LEF before the Via1 fix: kit DRC V1.a x2, since fixed; kit LVS deep match) |
 | pixel column, kit and mixed | detailed-routed before gt_cntsh_1 landed (mixed mapped nothing); now mixed synthesis is 26476 um2 vs kit 35602 (74.4 %), every flop a gt_cntsh_1, not routed: gt_cntsh_1 CLK has no access point (docs/pixel_column.md) |
