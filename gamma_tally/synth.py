@@ -363,6 +363,15 @@ def _cone(nl: Netlist, net, fixed: dict, out: str, pfx: str) -> list[str]:
 
 # ---- flows ---------------------------------------------------------------------------
 
+def generic_netlist(rtl: Path, top: str, params: dict[str, str], workdir: Path) -> Netlist:
+    """The flat generic netlist of `top`, every flop a plain $_DFF_* (enables in D)."""
+    yosys(_read(rtl, top, params) + f"synth -flatten -top {top}\nrename -top {top}\n"
+          "dfflegalize -cell $_DFF_P_ 01 -cell $_DFF_PN0_ 01 -cell $_DFF_PN1_ 01\n"
+          f"opt_clean\nwrite_json {workdir / 'generic.json'}\n", workdir)
+    mod = json.loads((workdir / "generic.json").read_text())["modules"][top]
+    return Netlist(mod["ports"], mod["cells"])
+
+
 def _finish(libs: list[Path], out: Path) -> str:
     kit = kit_liberty()
     stat_libs = " ".join(f"-liberty {p}" for p in libs)
@@ -396,11 +405,7 @@ def synthesize(rtl: Path, top: str, lib: str, out: Path, params: dict[str, str] 
             ours = our_liberty()
             if not ours.is_file():
                 raise SynthError(f"gamma-tally Liberty not found: {ours} (run make liberty)")
-            yosys(_read(rtl, top, params) + f"synth -flatten -top {top}\nrename -top {top}\n"
-                  "dfflegalize -cell $_DFF_P_ 01 -cell $_DFF_PN0_ 01 -cell $_DFF_PN1_ 01\n"
-                  "opt_clean\n" f"write_json {tmp / 'generic.json'}\n", tmp)
-            mod = json.loads((tmp / "generic.json").read_text())["modules"][top]
-            nl = Netlist(mod["ports"], mod["cells"])
+            nl = generic_netlist(rtl, top, params, tmp)
             mapped = find_compound(nl, library_cells(ours))
             (tmp / "mapped.v").write_text(write_mapped(nl, top, mapped))
             yosys(f"read_liberty -lib {ours}\nread_verilog {tmp / 'mapped.v'}\n"

@@ -33,12 +33,7 @@ def readout(tmp: Path, *sources, params=SMALL, defines=()) -> str:
 
 
 def generic(tmp: Path, rtl: Path, params=SMALL) -> synth.Netlist:
-    synth.yosys(synth._read(rtl, "pixel_column", params)
-                + "synth -flatten -top pixel_column\nrename -top pixel_column\n"
-                  "dfflegalize -cell $_DFF_P_ 01 -cell $_DFF_PN0_ 01 -cell $_DFF_PN1_ 01\n"
-                  f"opt_clean\nwrite_json {tmp / 'g.json'}\n", tmp)
-    mod = json.loads((tmp / "g.json").read_text())["modules"]["pixel_column"]
-    return synth.Netlist(mod["ports"], mod["cells"])
+    return synth.generic_netlist(rtl, "pixel_column", params, tmp)
 
 
 # ---- truth tables ----------------------------------------------------------------------
