@@ -1,5 +1,4 @@
 """The pixel column through Yosys, kit-only and mixed, and its readout testbench (issue 6)."""
-import json
 import os
 import subprocess
 from pathlib import Path
