@@ -1,0 +1,284 @@
+"""Critical charge of every node of a cell, by simulation of its extracted netlist.
+
+    python3 -m gamma_tally.views.qcrit CELL [--corner typ|slow ...] [--shape NAME ...]
+                                       [--jobs N] [--out FILE.json]
+
+For every state in the definition's "seu" section the cell is driven into that state
+(the state's stimulus, as funcheck vectors), and a single-event current pulse is
+injected into one net of the Magic-extracted netlist at a time, with the kit's models
+and parasitics. The pulse is the usual double exponential
+
+    I(t) = Q / (tau_f - tau_r) * (exp(-t/tau_f) - exp(-t/tau_r)),  t >= 0,
+
+whose integral is exactly Q. Its sign follows the struck node's level: a node at 1 is
+pulled down (charge collected by an NMOS drain: current from the node to VSS), a node
+at 0 pulled up (a PMOS drain: current from VDD into the node). The state is judged
+after the pulse has died out (SETTLE_NS later): the observed output at the opposite
+level is an upset. The smallest charge that upsets the cell is found by bisection
+between 0 and QMAX_FC to QTOL_FC; a node that does not upset at QMAX_FC in a state
+does not store it there (">QMAX").
+
+Nets are named after the schematic (gamma_tally.views.netmatch). Inputs are driven by
+ideal sources and are not struck; every other net (internal and outputs) is.
+
+"seu" section of definition.json:
+
+    "seu": {"observe": "Q",
+            "states": [{"name": "Q=1, CLK low (slave holds)",
+                        "stimulus": [{"CLK": 0, "RESET_B": 0, ...}, {"RESET_B": 1}, ...],
+                        "expect": 1}, ...]}
+
+Pulse shapes (SHAPES): "fast" tau_r 5 ps / tau_f 50 ps is the reference; "slow"
+10 ps / 200 ps. The collection time of a 130 nm bulk drain junction is tens to a few
+hundred ps; the storage loops here regenerate in ~50-100 ps, so the critical charge
+depends on the shape. Both are reported; neither is a claim about an ion's LET.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .extract import ExtractionError, extract
+from .funcheck import (CORNERS, FuncheckError, Corner, _deck_head, _run_ngspice, corner,
+                       full_vectors)
+from .netmatch import MatchError, internal_nets, match
+from .spice import subckt_body
+from .verilog import INPUTS
+
+REPO = Path(__file__).resolve().parents[2]
+CELLS_DIR = REPO / "cells"
+
+PERIOD_NS = 2.0       # each stimulus vector is held this long
+SLEW_NS = 0.05
+STRIKE_AFTER_NS = 1.0  # the pulse starts this long after the last vector
+SETTLE_NS = 3.0       # the state is judged this long after the pulse starts
+QMAX_FC = 100.0       # upper end of the bisection
+QTOL_FC = 0.1         # bisection resolution
+SHAPES = {"fast": (5e-12, 50e-12), "slow": (10e-12, 200e-12)}  # (tau_r, tau_f) s
+INJ = "seu_inj"       # extra subcircuit port carrying the struck net
+
+
+class QcritError(RuntimeError):
+    """The bench could not be set up or run; the message says why."""
+
+
+@dataclass(frozen=True)
+class State:
+    name: str
+    vectors: tuple   # full vectors
+    expect: int
+
+
+def _states(d: dict) -> tuple[str, list[State]]:
+    seu = d.get("seu")
+    if not seu or not seu.get("states"):
+        raise QcritError(f"{d['name']}: definition.json has no 'seu' section with states")
+    observe = seu.get("observe", "Q")
+    pins = d["pins"]
+    if pins.get(observe) != "output":
+        raise QcritError(f"{d['name']}: seu observe {observe!r} is not an output")
+    inputs = [p for p, k in pins.items() if k in INPUTS]
+    out = []
+    for s in seu["states"]:
+        if s.get("expect") not in (0, 1):
+            raise QcritError(f"{d['name']}: seu state {s.get('name')!r}: expect must be 0 or 1")
+        try:
+            vecs = full_vectors(s["stimulus"], inputs)
+        except FuncheckError as exc:
+            raise QcritError(f"{d['name']}: seu state {s.get('name')!r}: {exc}") from exc
+        out.append(State(s["name"], tuple(tuple(sorted(v.items())) for v in vecs), s["expect"]))
+    return observe, out
+
+
+def _deck(cell: str, netlist: Path, ports: list[str], pins: dict, st: State, cn: Corner,
+          struck: str | None, level: int, q_fc: float, shape: tuple[float, float],
+          observe: str, probe: list[str]) -> tuple[str, float]:
+    """ngspice deck of one run; returns (deck, time at which the state is judged in s)."""
+    vecs = [dict(v) for v in st.vectors]
+    lines = _deck_head(cell, netlist, cn)
+    node = {p: ("0" if pins.get(p) == "ground" else f"n_{p.lower()}") for p in ports}
+    for p, k in pins.items():
+        if k == "power":
+            lines.append(f"V_{p} {node[p]} 0 {cn.vdd:g}")
+    for p, k in pins.items():
+        if k not in INPUTS:
+            continue
+        pts = [(0.0, vecs[0][p])]
+        for i in range(1, len(vecs)):
+            if vecs[i][p] != vecs[i - 1][p]:
+                pts += [(i * PERIOD_NS, vecs[i - 1][p]), (i * PERIOD_NS + SLEW_NS, vecs[i][p])]
+        lines.append(f"V_{p} {node[p]} 0 PWL({' '.join(f'{t:.4f}n {v * cn.vdd:g}' for t, v in pts)})")
+    t0 = len(vecs) * PERIOD_NS + STRIKE_AFTER_NS
+    extra = [INJ] if struck else []
+    lines.append(f"Xdut {' '.join(node[p] for p in ports)} {' '.join('n_inj' for _ in extra)} {cell}_seu")
+    for p, k in pins.items():
+        if k == "output":
+            lines.append(f"C_{p} {node[p]} 0 2f")
+    if struck:
+        tr, tf = shape
+        amp = q_fc * 1e-15 / (tf - tr)
+        # node at 1: current out of the node to ground; at 0: from VDD into the node
+        a, b = ("n_inj", "0") if level else (node["VDD"], "n_inj")
+        lines.append(f"B_seu {a} {b} I = (time < {t0 * 1e-9:.6e}) ? 0 : "
+                     f"{amp:.6e} * (exp(-(time - {t0 * 1e-9:.6e}) / {tf:.3e}) - "
+                     f"exp(-(time - {t0 * 1e-9:.6e}) / {tr:.3e}))")
+    tjudge = (t0 + SETTLE_NS) * 1e-9
+    meas = [f"meas tran v_obs find v({node[observe]}) at={tjudge:.6e}"]
+    for i, x in enumerate(probe):
+        where = node[x] if x in node else f"xdut.{x}"   # a port is probed at the top node
+        meas.append(f"meas tran v_p{i} find v({where}) at={t0 * 1e-9:.6e}")
+    lines += [".control", "option numdgt=7",
+              f"tran 1p {tjudge * 1e9 + 0.05:.4f}n 0 5p", *meas,
+              "echo RESULT v_obs=$&v_obs " + " ".join(f"v_p{i}=$&v_p{i}" for i in range(len(probe))),
+              ".endc", ".end", ""]
+    return "\n".join(lines), tjudge
+
+
+def _seu_subckt(netlist: Path, cell: str, struck: str | None) -> str:
+    """The extracted subcircuit renamed CELL_seu, with the struck net as an extra port."""
+    ports, body = subckt_body(netlist, cell)
+    head = f".subckt {cell}_seu {' '.join(ports)}" + (f" {struck}" if struck else "")
+    return "\n".join([head, *body, ".ends", ""])
+
+
+def _run(cell, netlist, ports, pins, st, cn, struck, level, q_fc, shape, observe, probe=()):
+    with tempfile.TemporaryDirectory(prefix=f"qcrit_{cell}_") as tmp:
+        wd = Path(tmp)
+        sub = wd / "dut.spice"
+        sub.write_text(_seu_subckt(netlist, cell, struck))
+        deck, _ = _deck(cell, sub, ports, pins, st, cn, struck, level, q_fc, shape, observe, list(probe))
+        try:
+            out = _run_ngspice(deck, wd, timeout=600)
+        except FuncheckError as exc:
+            raise QcritError(f"{cell}: {exc}") from exc
+    for line in out.splitlines():
+        if line.startswith("RESULT"):
+            vals = dict(t.split("=", 1) for t in line.split()[1:])
+            return {k: float(v) for k, v in vals.items()}
+    raise QcritError(f"{cell}: ngspice printed no RESULT line:\n{out[-2000:]}")
+
+
+def _upset(v_obs: float, expect: int, vdd: float) -> bool:
+    return (v_obs < vdd / 2) if expect else (v_obs > vdd / 2)
+
+
+def node_qcrit(cell, netlist, ports, pins, st, cn, struck, level, shape, observe) -> float | None:
+    """Smallest upsetting charge (fC) of one net in one state, None if above QMAX_FC."""
+    run = lambda q: _upset(_run(cell, netlist, ports, pins, st, cn, struck, level, q, shape, observe)["v_obs"],
+                           st.expect, cn.vdd)
+    if not run(QMAX_FC):
+        return None
+    lo, hi = 0.0, QMAX_FC
+    while hi - lo > QTOL_FC:
+        mid = (lo + hi) / 2
+        if run(mid):
+            hi = mid
+        else:
+            lo = mid
+    return round(hi, 2)
+
+
+def cell_qcrit(name: str, corners=("typ",), shapes=("fast",), jobs: int = 4,
+               gds: Path | None = None, netlist: Path | None = None, schematic: Path | None = None) -> dict:
+    """{"cell", "states": [...], "nets": {net: {state: {corner/shape: fC|None}}}} of one cell."""
+    dpath = CELLS_DIR / name / "definition.json"
+    if not dpath.is_file():
+        raise QcritError(f"no cell {name}: {dpath} missing")
+    d = json.loads(dpath.read_text())
+    observe, states = _states(d)
+    pins = d["pins"]
+    schematic = Path(schematic) if schematic else REPO / "build" / "netlist" / f"{name}.spice"
+    if not schematic.is_file():
+        raise QcritError(f"{name}: schematic netlist {schematic} missing (run make netlists)")
+    with tempfile.TemporaryDirectory(prefix=f"qcrit_pex_{name}_") as tmp:
+        if netlist is None:
+            gds = Path(gds) if gds else REPO / "build" / "gds" / f"{name}.gds"
+            if not gds.is_file():
+                raise QcritError(f"{name}: layout {gds} missing (run make gds)")
+            try:
+                netlist = extract(gds, name, Path(tmp))
+            except ExtractionError as exc:
+                raise QcritError(f"{name}: extraction failed: {exc}") from exc
+        netlist = Path(netlist).resolve()
+        try:
+            names = internal_nets(match(netlist, name, schematic))
+        except MatchError as exc:
+            raise QcritError(str(exc)) from exc
+        ports, _ = subckt_body(netlist, name)
+        inputs = {p for p, k in pins.items() if k in INPUTS}
+        struck = [x for x, s in names.items() if s not in inputs]
+        result = {"cell": name, "observe": observe, "states": [s.name for s in states],
+                  "shapes": {k: SHAPES[k] for k in shapes}, "nets": {}}
+        jobs_list = []
+        for c in corners:
+            cn = corner(c)
+            for st in states:
+                # the unstruck run: the level of every net when the pulse would start
+                ref = _run(name, netlist, ports, pins, st, cn, None, 0, 0.0, shapes[0], observe, struck)
+                if _upset(ref["v_obs"], st.expect, cn.vdd):
+                    raise QcritError(f"{name} {c}: state {st.name!r} does not hold {observe}={st.expect} "
+                                     f"without a strike ({ref['v_obs']:.3f} V)")
+                for i, x in enumerate(struck):
+                    v = ref[f"v_p{i}"]
+                    if 0.2 * cn.vdd < v < 0.8 * cn.vdd:
+                        continue  # a net between levels (a floating stack node) stores nothing
+                    for sh in shapes:
+                        jobs_list.append((c, cn, st, x, int(v > cn.vdd / 2), sh))
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            futs = {pool.submit(node_qcrit, name, netlist, ports, pins, st, cn, x, lvl, SHAPES[sh], observe):
+                    (c, st, x, lvl, sh) for c, cn, st, x, lvl, sh in jobs_list}
+            for f, (c, st, x, lvl, sh) in futs.items():
+                q = f.result()
+                entry = result["nets"].setdefault(names[x], {}).setdefault(st.name, {"level": lvl})
+                entry[f"{c}/{sh}"] = q
+    return result
+
+
+def table(result: dict, key: str) -> str:
+    """Markdown table: storage nets (finite in some state) by state, fC at key corner/shape."""
+    states = result["states"]
+    rows = ["| net | " + " | ".join(states) + " |", "|---|" + "---|" * len(states)]
+    for net, per in sorted(result["nets"].items()):
+        vals = [per.get(s, {}).get(key) for s in states]
+        if all(v is None for v in vals):
+            continue
+        cells = []
+        for s, v in zip(states, vals):
+            lvl = per.get(s, {}).get("level")
+            cells.append("-" if lvl is None else (f">{QMAX_FC:g}" if v is None else f"{v:.1f}") + f" ({lvl})")
+        rows.append(f"| {net} | " + " | ".join(cells) + " |")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cell")
+    ap.add_argument("--corner", action="append", choices=list(CORNERS))
+    ap.add_argument("--shape", action="append", choices=list(SHAPES))
+    ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--netlist", help="extracted netlist (default: extract build/gds/CELL.gds)")
+    ap.add_argument("--out", help="write the result as JSON")
+    a = ap.parse_args(argv)
+    try:
+        r = cell_qcrit(a.cell, tuple(a.corner or ["typ"]), tuple(a.shape or ["fast"]), a.jobs,
+                       netlist=a.netlist)
+    except QcritError as exc:
+        print(f"{a.cell}: error: {exc}", file=sys.stderr)
+        return 2
+    for c in a.corner or ["typ"]:
+        for sh in a.shape or ["fast"]:
+            print(f"## {a.cell} {c} {sh} (tau_r, tau_f = {SHAPES[sh][0] * 1e12:g}, {SHAPES[sh][1] * 1e12:g} ps), "
+                  "critical charge fC (node level)\n")
+            print(table(r, f"{c}/{sh}"))
+    if a.out:
+        Path(a.out).write_text(json.dumps(r, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
