@@ -108,6 +108,20 @@ def test_hash_gate_catches_a_planted_spec_change(fresh):
     assert _stale(planted) == ["gt_ckbuf_4"]
 
 
+def test_hash_gate_ignores_sections_it_does_not_read(fresh):
+    """An "seu" bench section is not a characterizer input; a description is."""
+    cells, _ = fresh
+    d = json.loads(next(c for c in cells if c[0] == "gt_ckbuf_4")[1])
+    d["seu"] = {"observe": "Y", "states": []}
+    seu = [(n, json.dumps(d), net, area) if n == "gt_ckbuf_4" else (n, t, net, area)
+           for n, t, net, area in cells]
+    assert _stale(seu) == []
+    d["description"] += " (edited)"
+    desc = [(n, json.dumps(d), net, area) if n == "gt_ckbuf_4" else (n, t, net, area)
+            for n, t, net, area in cells]
+    assert _stale(desc) == ["gt_ckbuf_4"]
+
+
 def test_hash_gate_catches_an_edited_liberty_group(fresh, tmp_path):
     cells, _ = fresh
     for lib in LIBS.values():

@@ -35,6 +35,9 @@ PACKAGE = Path(__file__).resolve().parent
 # the modules that decide a Liberty group's content (run.py only schedules, anchor/bench/
 # resim/manifest do not write library groups)
 RESULT_MODULES = ("engine.py", "kit.py", "liberty.py", "logic.py", "spec.py", "spice.py")
+# definition.json sections the characterizer never reads (other benches' inputs): editing
+# them must not re-characterize the cell
+NOT_CHARACTERIZED = ("seu",)
 
 
 def _sha(*parts) -> str:
@@ -67,7 +70,8 @@ def _kit_hash(corner_name: str) -> str:
 
 
 def input_hash(name: str, definition: str, netlist: Path | None, area: float, corner_name: str) -> str:
-    d = json.dumps(json.loads(definition), sort_keys=True)
+    d = json.dumps({k: v for k, v in json.loads(definition).items() if k not in NOT_CHARACTERIZED},
+                   sort_keys=True)
     net = canonical(netlist) if netlist is not None and Path(netlist).is_file() else ""
     knobs = repr(sorted((k, os.environ[k]) for k in KNOBS if k in os.environ))
     return _sha(name, d, net, f"{area:.6f}", corner_name, knobs, _tool_hash(), _kit_hash(corner_name))
