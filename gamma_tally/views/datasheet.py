@@ -44,6 +44,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import tempfile
 from dataclasses import dataclass
 from functools import lru_cache
@@ -685,6 +686,12 @@ def schematic_png(sch: Path, out: Path, width: int = 1200) -> Path:
 
 # -------------------------------------------------------------------------------- page
 
+PAGE_BOTTOM = 0.04       # figure fraction kept free above the corner footnote
+PICTURE_HEIGHTS = (0.25, 0.21, 0.17, 0.13)  # tried in turn until the tables fit
+COMFORTABLE_ROW_HEIGHT = 0.0095
+MIN_ROW_HEIGHT = 0.006   # smaller rows are unreadable: refuse the page
+
+
 def render_page(s: Sheet, layout: Path, schematic: Path | None, pdf: Path, png: Path) -> None:
     try:
         import matplotlib
@@ -696,11 +703,13 @@ def render_page(s: Sheet, layout: Path, schematic: Path | None, pdf: Path, png: 
     plt.rcParams.update({"font.size": 6.5, "pdf.fonttype": 42, "svg.hashsalt": "gamma-tally"})
     fig = plt.figure(figsize=(8.27, 11.69))
     fig.text(0.05, 0.965, s.name, fontsize=18, weight="bold", va="top")
-    fig.text(0.05, 0.935, one_line(s.d), fontsize=9, va="top")
+    desc = textwrap.wrap(one_line(s.d), 140)
+    fig.text(0.05, 0.935, "\n".join(desc), fontsize=7.5, va="top", linespacing=1.2)
+    sub_y = 0.935 - 0.0135 * len(desc) - 0.004
     sub = f"Kit equivalent: {s.kit or NONE}.   gamma-tally, IHP SG13G2"
     if s.missing:
         sub += "   Liberty " + "; ".join(s.missing)
-    fig.text(0.05, 0.918, sub, fontsize=7, va="top", color="#444444")
+    fig.text(0.05, sub_y, sub, fontsize=7, va="top", color="#444444")
 
     def picture(rect, path, title):
         ax = fig.add_axes(rect)
@@ -711,8 +720,27 @@ def render_page(s: Sheet, layout: Path, schematic: Path | None, pdf: Path, png: 
         else:
             ax.imshow(mpimg.imread(str(path)))
 
-    picture([0.05, 0.64, 0.36, 0.25], layout, "Layout")
-    picture([0.44, 0.64, 0.53, 0.25], schematic, "Schematic")
+    def needed(t: Table, rh: float) -> float:
+        return (len(t.rows) + 1) * rh + 0.03 + (0.016 if t.note else 0.0)
+
+    func_rh = 0.0135 if s.func is None or len(s.func.rows) <= 12 else max(0.006, 0.17 / (len(s.func.rows) + 1))
+    upper = max(0.04 if s.func is None else needed(s.func, func_rh),
+                needed(s.pins, 0.0135) + needed(s.area, 0.0135))
+    lower = [t for t in (s.timing, s.energy, s.leakage) if t]
+    gaps = sum(needed(t, 0.0) for t in lower)
+    # long tables take room from the pictures first, then from their own row height
+    pictures_top = sub_y - 0.03
+    for pic_h in PICTURE_HEIGHTS:
+        tables_top = pictures_top - pic_h - 0.04
+        rh = min(0.0135, (tables_top - upper - PAGE_BOTTOM - gaps) / sum(len(t.rows) + 1 for t in lower))
+        if rh >= COMFORTABLE_ROW_HEIGHT:
+            break
+    if rh < MIN_ROW_HEIGHT:
+        plt.close(fig)
+        raise DatasheetError(f"{s.name}: the tables do not fit on one page "
+                             f"(row height {rh:.4f} < {MIN_ROW_HEIGHT} of the page)")
+    picture([0.05, pictures_top - pic_h, 0.36, pic_h], layout, "Layout")
+    picture([0.44, pictures_top - pic_h, 0.53, pic_h], schematic, "Schematic")
 
     def table(top, t: Table, title, height_per_row=0.0135, left=0.05, width=0.9, fs=6.5):
         n = len(t.rows) + 1
@@ -720,43 +748,41 @@ def render_page(s: Sheet, layout: Path, schematic: Path | None, pdf: Path, png: 
         ax = fig.add_axes([left, top - h, width, h])
         ax.set_axis_off()
         fig.text(left, top + 0.004, title, fontsize=8.5, weight="bold", va="bottom")
+        # columns as wide as their longest text (arc names are long, values short)
+        chars = [max(len(str(r[i])) for r in [t.columns, *t.rows]) + 2 for i in range(len(t.columns))]
         tab = ax.table(cellText=t.rows, colLabels=t.columns, loc="upper left", cellLoc="center",
-                       bbox=[0, 0, 1, 1])
+                       bbox=[0, 0, 1, 1], colWidths=[c / sum(chars) for c in chars])
         tab.auto_set_font_size(False)
-        tab.set_fontsize(fs)
+        tab.set_fontsize(fs if height_per_row >= COMFORTABLE_ROW_HEIGHT else fs - 1)
         for (r, _), cell in tab.get_celld().items():
             cell.set_linewidth(0.3)
             if r == 0:
                 cell.set_facecolor("#e6e6e6")
         bottom = top - h
         if t.note:
-            fig.text(left, bottom - 0.004, t.note, fontsize=5.5, va="top", color="#444444", wrap=True)
+            fig.text(left, bottom - 0.004, "\n".join(textwrap.wrap(t.note, int(width * 210))),
+                     fontsize=5.5, va="top", color="#444444")
             bottom -= 0.016
         return bottom - 0.03
 
-    y_left = y_right = 0.60
+    y_left = y_right = tables_top
     if s.func is None:
         fig.text(0.05, y_left + 0.004, "Function", fontsize=8.5, weight="bold", va="bottom")
         fig.text(0.05, y_left - 0.01, "No logic: rails, ties and wells only (filler).", va="top")
         y_left -= 0.04
     else:
-        rh = 0.0135 if len(s.func.rows) <= 12 else max(0.006, 0.17 / (len(s.func.rows) + 1))
-        y_left = table(y_left, s.func, "Function", height_per_row=rh, width=0.42)
+        y_left = table(y_left, s.func, "Function", height_per_row=func_rh, width=0.42)
     y_right = table(y_right, s.pins, "Pins", left=0.52, width=0.43)
     y_right = table(y_right, s.area, "Area", left=0.52, width=0.43)
     y = min(y_left, y_right)
     if s.timing:
-        rh = min(0.0135, 0.25 / (len(s.timing.rows) + 1))
         y = table(y, s.timing, "Timing (ps)", height_per_row=rh)
     if s.energy:
-        rh = min(0.0135, 0.15 / (len(s.energy.rows) + 1))
         y = table(y, s.energy, "Internal energy (fJ)", height_per_row=rh)
-    y = table(y, s.leakage, "Leakage")
+    y = table(y, s.leakage, "Leakage", height_per_row=rh)
     fig.text(0.05, 0.02, "Corners: " + "; ".join(f"{c} = {CORNERS[c][0]}" for c in CORNERS)
              + ". Ours: library/*.lib (extracted layout, ngspice). Kit: sg13g2_stdcell Liberty.",
              fontsize=5.5, color="#444444")
-    if y < 0.03:
-        print(f"warning: {s.name}: the tables run past the page bottom", file=sys.stderr)
     for path, kw in ((pdf, {"metadata": {"CreationDate": None, "Creator": "gamma_tally.views.datasheet"}}),
                      (png, {"dpi": 110})):
         tmp = path.with_name(f".{path.stem}.tmp{path.suffix}")

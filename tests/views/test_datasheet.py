@@ -193,3 +193,22 @@ def test_page_is_written(lib_gds, tmp_path):
         assert (tmp_path / "img" / pic).stat().st_size > 10000
     leftovers = [p.name for p in tmp_path.rglob(".*")]
     assert leftovers == []
+
+
+def test_every_cell_fits_one_page_and_an_overlong_table_is_refused(lib_gds, tmp_path, monkeypatch):
+    """The longest timing table (gt_cntsh_1) fits by shrinking the pictures; a table too long
+    for any layout is an error, and no page is left behind."""
+    gds_dir = lib_gds["gt_cntsh_1"].parent
+    ds.write_page("gt_cntsh_1", gds_dir, tmp_path)
+    real = ds.sheet
+
+    def padded(name, *a, **k):
+        s = real(name, *a, **k)
+        s.timing.rows.extend(s.timing.rows * 4)
+        return s
+    monkeypatch.setattr(ds, "sheet", padded)
+    out = tmp_path / "overlong"
+    out.mkdir()
+    with pytest.raises(ds.DatasheetError, match="do not fit on one page"):
+        ds.write_page("gt_cntsh_1", gds_dir, out)
+    assert not list(out.glob("*.pdf")) and not list(out.glob("*.png"))
