@@ -38,15 +38,29 @@ REPO = Path(__file__).resolve().parents[1]
 MAX_LEAVES = 18          # truth tables of 2**18 bits: a few ms per flop
 FLOPS = {"$_DFF_P_": None, "$_DFF_PN0_": "0", "$_DFF_PN1_": "1"}
 
-# generic gate -> Verilog expression over its pins
+# generic gate -> (Verilog expression over its pins, the same function on truth tables:
+# ints whose bits are the rows, so ~ sets bits above the table and the caller masks them)
+def _mux(a):
+    return (a["S"] & a["B"]) | (~a["S"] & a["A"])
+
+
 GATES = {
-    "$_BUF_": "{A}", "$_NOT_": "~{A}",
-    "$_AND_": "{A} & {B}", "$_NAND_": "~({A} & {B})", "$_OR_": "{A} | {B}",
-    "$_NOR_": "~({A} | {B})", "$_XOR_": "{A} ^ {B}", "$_XNOR_": "~({A} ^ {B})",
-    "$_ANDNOT_": "{A} & ~{B}", "$_ORNOT_": "{A} | ~{B}",
-    "$_MUX_": "{S} ? {B} : {A}", "$_NMUX_": "~({S} ? {B} : {A})",
-    "$_AOI3_": "~(({A} & {B}) | {C})", "$_OAI3_": "~(({A} | {B}) & {C})",
-    "$_AOI4_": "~(({A} & {B}) | ({C} & {D}))", "$_OAI4_": "~(({A} | {B}) & ({C} | {D}))",
+    "$_BUF_": ("{A}", lambda a: a["A"]),
+    "$_NOT_": ("~{A}", lambda a: ~a["A"]),
+    "$_AND_": ("{A} & {B}", lambda a: a["A"] & a["B"]),
+    "$_NAND_": ("~({A} & {B})", lambda a: ~(a["A"] & a["B"])),
+    "$_OR_": ("{A} | {B}", lambda a: a["A"] | a["B"]),
+    "$_NOR_": ("~({A} | {B})", lambda a: ~(a["A"] | a["B"])),
+    "$_XOR_": ("{A} ^ {B}", lambda a: a["A"] ^ a["B"]),
+    "$_XNOR_": ("~({A} ^ {B})", lambda a: ~(a["A"] ^ a["B"])),
+    "$_ANDNOT_": ("{A} & ~{B}", lambda a: a["A"] & ~a["B"]),
+    "$_ORNOT_": ("{A} | ~{B}", lambda a: a["A"] | ~a["B"]),
+    "$_MUX_": ("{S} ? {B} : {A}", _mux),
+    "$_NMUX_": ("~({S} ? {B} : {A})", lambda a: ~_mux(a)),
+    "$_AOI3_": ("~(({A} & {B}) | {C})", lambda a: ~((a["A"] & a["B"]) | a["C"])),
+    "$_OAI3_": ("~(({A} | {B}) & {C})", lambda a: ~((a["A"] | a["B"]) & a["C"])),
+    "$_AOI4_": ("~(({A} & {B}) | ({C} & {D}))", lambda a: ~((a["A"] & a["B"]) | (a["C"] & a["D"]))),
+    "$_OAI4_": ("~(({A} | {B}) & ({C} | {D}))", lambda a: ~((a["A"] | a["B"]) & (a["C"] | a["D"]))),
 }
 
 
@@ -167,27 +181,9 @@ class Netlist:
             c = self.cells[self.driver[b]]
             p = {k: v[0] for k, v in c["connections"].items()}
             a = {k: ev(v) for k, v in p.items() if c["port_directions"][k] == "input"}
-            t = c["type"]
-            A, B = a.get("A", 0), a.get("B", 0)
-            if t == "$_BUF_": r = A
-            elif t == "$_NOT_": r = ~A
-            elif t == "$_AND_": r = A & B
-            elif t == "$_NAND_": r = ~(A & B)
-            elif t == "$_OR_": r = A | B
-            elif t == "$_NOR_": r = ~(A | B)
-            elif t == "$_XOR_": r = A ^ B
-            elif t == "$_XNOR_": r = ~(A ^ B)
-            elif t == "$_ANDNOT_": r = A & ~B
-            elif t == "$_ORNOT_": r = A | ~B
-            elif t in ("$_MUX_", "$_NMUX_"):
-                r = (a["S"] & B) | (~a["S"] & A)
-                r = ~r if t == "$_NMUX_" else r
-            elif t == "$_AOI3_": r = ~((A & B) | a["C"])
-            elif t == "$_OAI3_": r = ~((A | B) & a["C"])
-            elif t == "$_AOI4_": r = ~((A & B) | (a["C"] & a["D"]))
-            elif t == "$_OAI4_": r = ~((A | B) & (a["C"] | a["D"]))
-            else:
-                raise SynthError(f"unknown generic cell {t} driving net {b}")
+            if c["type"] not in GATES:
+                raise SynthError(f"unknown generic cell {c['type']} driving net {b}")
+            r = GATES[c["type"]][1](a)
             memo[b] = r & full
             return memo[b]
 
@@ -279,7 +275,8 @@ def write_mapped(nl: Netlist, top: str, mapped: list[Mapped]) -> str:
     by_flop = {m.flop: m for m in mapped}
     lines = [f"module {top} ("]
     lines.append(",\n".join(f"  {'input' if p['direction'] == 'input' else 'output'} wire "
-                            f"[{len(p['bits']) - 1}:0] {n}" for n, p in nl.ports.items()))
+                            + (f"[{len(p['bits']) - 1}:0] " if len(p["bits"]) > 1 else "") + n
+                            for n, p in nl.ports.items()))
     lines.append(");")
     nets = set()
     for c in nl.cells.values():
@@ -290,14 +287,15 @@ def write_mapped(nl: Netlist, top: str, mapped: list[Mapped]) -> str:
     lines += [f"  wire n{b};" for b in sorted(nets)]
     for pn, p in nl.ports.items():
         for i, b in enumerate(p["bits"]):
+            ref = f"{pn}[{i}]" if len(p["bits"]) > 1 else pn   # a 1-bit port stays a scalar
             if p["direction"] == "input":
-                lines.append(f"  assign n{b} = {pn}[{i}];")
+                lines.append(f"  assign n{b} = {ref};")
             else:
-                lines.append(f"  assign {pn}[{i}] = {_w(b)};")
+                lines.append(f"  assign {ref} = {_w(b)};")
     for name, c in sorted(nl.cells.items()):
         conn = {k: _w(v[0]) for k, v in c["connections"].items()}
         if c["type"] in GATES:
-            lines.append(f"  assign {conn['Y']} = {GATES[c['type']].format(**conn)};")
+            lines.append(f"  assign {conn['Y']} = {GATES[c['type']][0].format(**conn)};")
     carry = {}
     for k, m in enumerate(sorted(mapped, key=lambda m: m.flop)):
         carry[m.flop] = f"co{k}"
@@ -354,7 +352,7 @@ def _cone(nl: Netlist, net, fixed: dict, out: str, pfx: str) -> list[str]:
                     if cell["port_directions"][p] == "input"}
             w = f"{pfx}{b}"
             done[b] = w
-            lines.append(f"  wire {w} = {GATES[cell['type']].format(**conn)};")
+            lines.append(f"  wire {w} = {GATES[cell['type']][0].format(**conn)};")
         return done[b]
 
     lines.append(f"  assign {out} = {name(net)};")

@@ -3,6 +3,8 @@ import os
 import subprocess
 from pathlib import Path
 
+import re
+
 import pytest
 
 from gamma_tally import synth
@@ -116,6 +118,15 @@ def test_readout_catches_swapped_mode_mux(tmp_path):
     assert bad != good, "the model's mode mux was not found to swap"
     (tmp_path / "swapped.v").write_text(bad)
     assert readout(tmp_path, tmp_path / "mapped.v", tmp_path / "swapped.v").startswith("FAIL")
+
+
+def test_ports_keep_their_widths(netlists):
+    """1-bit ports stay scalars in both netlists (the routed block names them clk, not clk[0])."""
+    for lib, (d, _) in netlists.items():
+        text = (d / "netlist.v").read_text()
+        for port in ("clk", "rst_n", "mode", "si", "so"):
+            assert re.search(rf"^\s*(input|output)\s+(wire\s+)?{port}\b", text, re.M), (lib, port)
+        assert re.search(r"^\s*input\s+(wire\s+)?\[\d+:0\]\s*hit\b", text, re.M), lib
 
 
 def test_stat_json_has_area(netlists):
