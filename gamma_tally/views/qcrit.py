@@ -60,6 +60,7 @@ SETTLE_NS = 3.0       # the state is judged this long after the pulse starts
 QMAX_FC = 100.0       # upper end of the bisection
 QTOL_FC = 0.1         # bisection resolution
 SHAPES = {"fast": (5e-12, 50e-12), "slow": (10e-12, 200e-12)}  # (tau_r, tau_f) s
+TMAX_PS = 20          # maximum time step (the strike is a breakpoint; LTE control does the rest)
 INJ = "seu_inj"       # extra subcircuit port carrying the struck net
 
 
@@ -127,13 +128,15 @@ def _deck(cell: str, netlist: Path, ports: list[str], pins: dict, st: State, cn:
         lines.append(f"B_seu {a} {b} I = (time < {t0 * 1e-9:.6e}) ? 0 : "
                      f"{amp:.6e} * (exp(-(time - {t0 * 1e-9:.6e}) / {tf:.3e}) - "
                      f"exp(-(time - {t0 * 1e-9:.6e}) / {tr:.3e}))")
+        # a breakpoint at the strike, so that a long maximum step cannot jump over its rise
+        lines.append(f"V_bp n_bp 0 PWL(0 0 {t0:.4f}n 0 {t0 + 0.001:.4f}n 1)")
     tjudge = (t0 + SETTLE_NS) * 1e-9
     meas = [f"meas tran v_obs find v({node[observe]}) at={tjudge:.6e}"]
     for i, x in enumerate(probe):
         where = node[x] if x in node else f"xdut.{x}"   # a port is probed at the top node
         meas.append(f"meas tran v_p{i} find v({where}) at={t0 * 1e-9:.6e}")
     lines += [".control", "option numdgt=7",
-              f"tran 1p {tjudge * 1e9 + 0.05:.4f}n 0 5p", *meas,
+              f"tran 1p {tjudge * 1e9 + 0.05:.4f}n 0 {TMAX_PS}p", *meas,
               "echo RESULT v_obs=$&v_obs " + " ".join(f"v_p{i}=$&v_p{i}" for i in range(len(probe))),
               ".endc", ".end", ""]
     return "\n".join(lines), tjudge
