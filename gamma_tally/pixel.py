@@ -32,6 +32,23 @@ gt_hitlat_1 -- hit latch with clear, clear dominant, active-low CLR_B (kit conve
   qb up alone), so while both are active Q = 0 and the loop holds a consistent state:
   there is no forbidden SR state and a release of either input in any order resolves.
   Every stage is static complementary CMOS (no ratioed fight). 10 transistors.
+
+gt_satb_1 -- overflow/saturate gate for a T -> CO counter chain (gt_cntsh_1): EN is the
+  count enable (the hit), ENO drives T of the chain's bit 0, TC takes the chain's top
+  carry CO (= ENO & Q0 & ... & Q11), CLK is the counter's clock, RESET_B (active low)
+  clears the flag with the counter.
+  OVF is a sticky flag stored at the FALLING clock edge: OVF+ = TC | OVF on CLK fall,
+  0 while RESET_B = 0; ENO = EN & !OVF.
+  Why the falling edge: the ripple carry glitches after every rising edge (e.g. at
+  2047 -> 2048 Q11 rises before the carry into bit 11 has fallen), so TC may only be
+  looked at once the chain has settled; at the falling edge TC = EN & full exactly.
+  The flag then blocks ENO half a period before the rising edge that would wrap: the
+  counter stops at full scale and OVF = 1 means a hit was refused.
+  Core: the counter family's master-slave flop with its clock inverters swapped
+  (cp = !CLK, cn = CLK: master transparent while CLK is high, stores on the fall).
+  Data y = s2 ? 1 : TC (the sticky OR from the slave's own nodes, 3T: a TG passes TC
+  while Q = 0, a PMOS pulls y high while Q = 1); ENO = !NAND(EN, s1), s1 = !Q.
+  35 transistors.
 Device names: MN*/MP*; widths in um, all l=0.13 um.
 """
 from __future__ import annotations
@@ -39,7 +56,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .counters import Cell
+from .counters import WNC, WPC, Cell
 
 WN, WP = 0.30, 0.42           # logic, clock inverter, keeper
 WNT, WPT = 0.72, 0.96         # tsbuf: every device (the widest that leave three Metal1
@@ -107,11 +124,26 @@ def hitlat() -> Cell:
     return c
 
 
+def satb() -> Cell:
+    """ENO = EN while the flag is clear; TC = 1 at a falling CLK edge sets the flag OVF
+    (sticky, cleared asynchronously by RESET_B = 0) and ENO = 0 from then on."""
+    c = Cell("gt_satb_1", ["EN", "TC", "CLK", "RESET_B"], ["ENO", "OVF"])
+    c.inv("CLK", "cp", WNC, WPC)          # swapped clock phases: falling-edge flop
+    c.inv("cp", "cn", WNC, WPC)
+    c.tg("TC", "y", "s1", "s2")            # y = TC while Q = 0 ...
+    c.m("p", "y", "s1", "VDD", WP)         # ... and 1 while Q = 1 (sticky)
+    c.core("y", "OVF", wno=WNX, wpo=WPX, ngo=1)
+    c.nand2("s1", "EN", "eb", "xe")        # ENO = EN & !Q
+    c.inv("eb", "ENO", WNX, WPX)
+    return c
+
+
 CELLS = {
     "gt_tsbuf_2": tsbuf,
     "gt_cfglat_1": cfglat,
     "gt_colmux4_1": colmux4,
     "gt_hitlat_1": hitlat,
+    "gt_satb_1": satb,
 }
 
 
