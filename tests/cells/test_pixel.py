@@ -49,7 +49,9 @@ def test_bad_widths_are_refused(fn, kw, message):
 
 # ---- assembled pixel/column cells (flop family: layout replayed from the schematic) --
 
-ASSEMBLED = {"gt_colmux4_1": 21, "gt_hitlat_1": 16}   # cell: width of its kit equivalent in sites
+# cell: width of its kit equivalent in sites (gt_satb_1: sg13g2_dfrbpq_1 27 + inv_1 3 +
+# or2_1 5 + nor2b_1 5, the kit cells it replaces)
+ASSEMBLED = {"gt_colmux4_1": 21, "gt_hitlat_1": 16, "gt_satb_1": 40}
 
 
 @pytest.mark.parametrize("name", sorted(ASSEMBLED))
@@ -122,6 +124,36 @@ def test_hitlat_clear_on_the_wrong_stack_fails_lvs(tmp_path):
     assert lvs.run_lvs(str(gds), name, str(good), str(tmp_path / "lvs_good")).ok
     text = good.read_text()
     swapped = _swap(text, [("HIT", "CLR_B")])
+    assert swapped != text
+    bad = tmp_path / "bad" / f"{name}.spice"
+    bad.parent.mkdir()
+    bad.write_text(swapped)
+    res = lvs.run_lvs(str(gds), name, str(bad), str(tmp_path / "lvs_bad"))
+    assert not res.ok and res.problems
+
+
+@pytest.mark.slow
+def test_satb_rising_edge_flag_fails_lvs(tmp_path):
+    """gt_satb_1 with the clock inverters' outputs exchanged (cp = CLK, cn = !CLK: the flag
+    flop stores on the rising edge, in the same edge that would wrap the counter) is a
+    different circuit: the layout must not match it."""
+    from gamma_tally.netlist import lvs_netlist
+    from gamma_tally.verify import lvs
+    name = "gt_satb_1"
+    d = json.loads((CELLS_DIR / name / "definition.json").read_text())
+    gds = tmp_path / f"{name}.gds"
+    make_layout(name, d["family"], d["parameters"]).write(str(gds))
+    good = lvs_netlist(CELLS_DIR / name / f"{name}.sch", tmp_path / "net")
+    assert lvs.run_lvs(str(gds), name, str(good), str(tmp_path / "lvs_good")).ok
+    text = good.read_text()
+    # only the two clock inverters (gates CLK and cp) change: renaming both nets
+    # everywhere would be the same circuit
+    out = []
+    for ln in text.splitlines():
+        if ln[:1].upper() == "M" and ln.split()[2] in ("CLK", "cp"):
+            ln = _swap(ln, [("cp", "cn")]).rstrip("\n")
+        out.append(ln)
+    swapped = "\n".join(out) + "\n"
     assert swapped != text
     bad = tmp_path / "bad" / f"{name}.spice"
     bad.parent.mkdir()

@@ -73,3 +73,40 @@ def test_chain_bench_catches_a_planted_fault(tmp_path, fault):
         text = text.replace(old, new)
     r = run_chain(tmp_path, 5000, text)
     assert verdict(r) != [], (fault, r)
+
+
+# ---- funcheck stimulus: every single-input change from every reachable (vector, OVF) ----
+
+def _load_stimulus_module():
+    import importlib.util
+    path = CELLS_DIR / "gt_satb_1" / "bench" / "stimulus.py"
+    spec = importlib.util.spec_from_file_location("satb_stimulus", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def _transitions_taken(mod, steps):
+    """{((vector, OVF), pin)} taken by a stimulus (first vector names every input)."""
+    vec = tuple(steps[0][p] for p in mod.INPUTS)
+    q, taken = 0, set()
+    assert not steps[0]["RESET_B"]           # starts under reset: OVF known
+    for s in steps[1:]:
+        (pin, val), = s.items()
+        assert vec[mod.INPUTS.index(pin)] != val
+        taken.add(((vec, q), pin))
+        vec, q = mod.step(vec, pin, q)
+    return taken
+
+
+def test_funcheck_stimulus_takes_every_transition():
+    import json
+    mod = _load_stimulus_module()
+    stored = json.loads((CELLS_DIR / "gt_satb_1" / "definition.json").read_text())["funcheck"]["stimulus"]
+    assert stored == mod.stimulus()
+    _, _, nodes = mod.walk()
+    assert nodes == 24                       # 8 vectors x OVF 0, 4 vectors (RESET_B = 1) x OVF 1
+    assert len(_transitions_taken(mod, stored)) == nodes * len(mod.INPUTS)
+    # a walk cut short misses transitions: the count must see it
+    assert len(_transitions_taken(mod, stored[:-10])) < nodes * len(mod.INPUTS)
+
