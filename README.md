@@ -109,6 +109,7 @@ about one DRC plus one LVS; the table's header gives the run's wall time, each r
 | gt_cfglat_1 | 10 | 18.144 | sg13g2_dlhq_1 | 30.845 | trim latch, transparent while GATE = 1; 14T static, output inverter outside the loop; hand-placed, gb crosses in poly |
 | gt_colmux4_1 | 20 | 36.288 | sg13g2_mux4_1 | 38.102 | 4:1 column mux, TG tree + select inverters + inverter-pair restore, 20 T (kit 26); inputs drive TG source/drain only; A0->X 190/185 ps vs kit 205/231 ps at 10 fF (schematic, typ); assembled. Over the 14-site aim: see cells/gt_colmux4_1/NOTES.md |
 | gt_hitlat_1 | 8 | 14.515 | sg13g2_dllrq_1 (NAND SR: 2 x sg13g2_nand2_1) | 29.030 (14.515) | hit latch, clear dominant: HIT (active high) sets Q, CLR_B (active low) clears and wins; OAI21 + inverter loop, own output inverter, 10 T static; HIT->Q 194 ps vs dllrq 261 ps at 10 fF (schematic, typ); assembled; see cells/gt_hitlat_1/NOTES.md |
+| gt_satb_1 | 31 | 56.246 | sg13g2_dfrbpq_1 + inv_1 + or2_1 + nor2b_1 | 72.576 (40 sites) | overflow/saturate gate for a T -> CO chain: ENO = EN & !OVF to T of bit 0, the chain's top carry TC sets the sticky OVF on the CLK falling edge (carry settled; a level latch would set on carry glitches), so a 12-bit gt_cntsh_1 chain stops at 4095 and OVF = 1 exactly when a hit was refused; 35 T; assembled; see cells/gt_satb_1/NOTES.md |
 
 ## Views: LEF, Verilog, function check
 
