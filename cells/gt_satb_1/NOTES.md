@@ -63,3 +63,23 @@ Kit cells replaced: `sg13g2_dfrbpq_1` (27 sites) + `sg13g2_inv_1` on its clock (
 `sg13g2_or2_1` for the sticky D (5) + `sg13g2_nor2b_1` for `ENO = EN & !Q` (5) = 40 sites,
 72.576 um2 (46 T). gt_satb_1: 31 sites, 56.246 um2 (77.5 %). The datasheet's
 `kit_equivalent` is the flop alone (dfrbpq_1, 48.989 um2): the datasheet takes one kit cell.
+
+## Characterization (extracted layout, `make liberty`, local run; Liberty not committed)
+
+At 0.0966 ns input slew and 20 fF (datasheet point), ps, typ / slow:
+
+| arc | typ | slow |
+|---|---|---|
+| EN -> ENO rise / fall | 225 / 197 | 347 / 295 |
+| CLK fall -> OVF rise | 467 | 745 |
+| CLK fall -> ENO fall | 519 | 837 |
+| RESET_B -> OVF fall / -> ENO rise | 256 / 347 | 384 / 529 |
+| TC setup to CLK fall (rise / fall) | 176 / 17 | 287 / 42 |
+| TC hold (rise / fall) | -172 / -13 | -286 / -39 |
+| RESET_B recovery / removal to CLK fall | -7 / 11 | -3 / 7 |
+
+Input capacitance typ (fF): EN 1.97, TC 6.54, CLK 2.41 (dfrbpq_1 2.77), RESET_B 3.22
+(dfrbpq_1 5.09). Leakage typ/slow 330 / 1672 pW (dfrbpq_1 alone: 511 / 2384 pW).
+Loop budget in the chain: CLK fall -> ENO fall 0.84 ns slow against a half period of
+12.5 ns at 25 ns; EN (from the rising edge) through 12 carry stages to TC within the
+high half. Characterization of the cell took 59 min wall at JOBS=3 on the shared machine.
