@@ -1,5 +1,5 @@
 """Cell families. Each cell's definition (family, parameters) is in cells/<name>/definition.json."""
-from . import buffers, drivers, fillers, flops, latches
+from . import buffers, drivers, fillers, flops, latches, ringed
 
 FAMILIES = {
     "fill": fillers.fill,
@@ -7,4 +7,5 @@ FAMILIES = {
     "tsbuf": drivers.tsbuf,
     "cfglat": latches.cfglat,
     "flop": flops.flop,
+    "ringed": ringed.ringed,
 }

@@ -10,6 +10,9 @@ functions here write a new GDS with one top cell:
 * ``abutment_array``   - rows x cols copies, odd rows mirrored in Y, odd columns
   mirrored about the cell's own vertical axis, all abutted on prBoundary.
 
+A cell several rows high (a double-height VSS-VDD-VSS cell) is placed on whole
+multiples of its own height, with kit neighbours in each row it spans.
+
 Kit cells are read from ``$PDK_ROOT`` at run time and only ever copied into the
 generated layout (which lives under build/ or a temp dir, never in the repo).
 """
@@ -99,22 +102,33 @@ def alone(gds, cell, out):
     return _write(ly, ly.cell(ci), out)
 
 
+def _rows_of(box, cell):
+    """How many rows a cell spans (1 for the kit's height, 2 for a double-height cell)."""
+    if box.height() % ROW_H or box.height() <= 0:
+        raise ValueError(f"{cell}: prBoundary height {box.height()} is not a multiple of {ROW_H}")
+    return box.height() // ROW_H
+
+
 def between_kit_cells(gds, cell, out, left="sg13g2_dfrbpq_1", right="sg13g2_nand2_1"):
     """Two rows: [left|cell|right] and, mirrored in Y above it, [right|cell|left].
 
     The mirrored row sits at y = 2*ROW_H with MX so both rows share the rail
-    at y = ROW_H, which puts the cell's other well next to the neighbours."""
+    at y = ROW_H, which puts the cell's other well next to the neighbours.
+    A cell n rows high gets kit neighbours in each of its rows (every odd row
+    mirrored, as a placer's rows are) and its mirrored copy n rows up."""
     ly = _new_layout()
     top = ly.create_cell(f"{cell}_between")
     ci, cbox = _import(ly, gds, cell)
     li, lbox = _import(ly, kit_gds(), left)
     ri, rbox = _import(ly, kit_gds(), right)
-    for row, order in enumerate([[(li, lbox), (ci, cbox), (ri, rbox)],
-                                 [(ri, rbox), (ci, cbox), (li, lbox)]]):
-        x = 0
-        for idx, box in order:
-            _place(top, idx, box, x, row * ROW_H, flip_y=bool(row))
-            x += box.width()
+    n = _rows_of(cbox, cell)
+    for block, (a, b) in enumerate([((li, lbox), (ri, rbox)), ((ri, rbox), (li, lbox))]):
+        y0 = block * n * ROW_H
+        _place(top, ci, cbox, a[1].width(), y0, flip_y=bool(block))
+        for k in range(n):
+            row = block * n + k
+            _place(top, a[0], a[1], 0, row * ROW_H, flip_y=bool(row % 2))
+            _place(top, b[0], b[1], a[1].width() + cbox.width(), row * ROW_H, flip_y=bool(row % 2))
     return _write(ly, top, out)
 
 
@@ -123,11 +137,10 @@ def abutment_array(gds, cell, out, rows=4, cols=4):
     ly = _new_layout()
     top = ly.create_cell(f"{cell}_array")
     ci, box = _import(ly, gds, cell)
-    if box.height() != ROW_H:
-        raise ValueError(f"{cell}: prBoundary height {box.height()} != {ROW_H}")
+    n = _rows_of(box, cell)
     for r in range(rows):
         for c in range(cols):
-            _place(top, ci, box, c * box.width(), r * ROW_H,
+            _place(top, ci, box, c * box.width(), r * n * ROW_H,
                    flip_x=bool(c % 2), flip_y=bool(r % 2))
     return _write(ly, top, out)
 
