@@ -16,7 +16,9 @@ Classes (issue 7):
 3. ``swap``/``cut``  two input labels swapped / an inner Metal1 node cut in two;
 4. ``lef_pin``     one LEF pin RECT moved off its Metal1 pin shape;
 5. ``lib_delay``   one Liberty delay of the re-simulated arc halved;
-6. ``kit_copy``    a kit cell of the same footprint renamed to the cell.
+6. ``kit_copy``    a kit cell of the same footprint renamed to the cell;
+7. ``guard``       a declared guard ring removed, opened, left uncontacted or cut from its
+                   rail (cells with "guard_rings" only).
 """
 from __future__ import annotations
 
@@ -469,3 +471,104 @@ def side_by_side(parts: list[tuple[Path, str]], out: Path, top: str = "damage_al
     t.flatten(True)
     ly.write(str(out))
     return where
+
+
+# ------------------------------------------------------------------ 7. guard rings
+
+GUARD_DAMAGES = ("removed", "opened", "uncontacted", "untied")
+
+
+def _rings_of(ly, cell, ring: dict) -> list[kdb.Region]:
+    """The Activ polygons of a declared ring kind (one per row in a double-height cell),
+    found as gamma_tally.verify.guard finds them."""
+    from .verify.guard import check_declaration
+    r = check_declaration([ring])[0]
+    act = _region(ly, cell, "Activ").merged()
+    psd, nwell, poly = (_region(ly, cell, k) for k in ("pSD", "NWell", "GatPoly"))
+    tie = ((act & psd) - nwell) if r["kind"] == "ptap" else ((act & nwell) - psd)
+    tie -= poly
+    gates = act & poly
+    inside = (gates - nwell) if r["encloses"] == "nmos" else (gates & nwell)
+    out = []
+    for p in tie.merged().each():
+        holes = kdb.Region()
+        for h in range(p.holes()):
+            holes.insert(kdb.Polygon(list(p.each_point_hole(h))))
+        if not holes.is_empty() and not (inside & holes).is_empty():
+            out.append(act.interacting(kdb.Region(p)))
+    if not out:
+        raise NotApplicable(f"no closed {r['kind']} ring around the {r['encloses']} to damage")
+    return out
+
+
+def _rails(ly, cell) -> kdb.Region:
+    """The tie strips under the rails: Activ crossing the cell's full width at its edges."""
+    bb = cell.bbox()
+    act = _region(ly, cell, "Activ").merged()
+    t = tech().template
+    out = kdb.Region()
+    for y in range(0, bb.top + 1, t.row_height):
+        out += act & kdb.Region(kdb.Box(bb.left, y - t.tap_half_height, bb.right, y + t.tap_half_height))
+    return out
+
+
+def guard_ring_damaged(gds: Path, cell: str, out: Path, rng: random.Random, ring: dict, how: str) -> Planted:
+    """A copy of `cell` with one declared guard ring damaged:
+
+    removed      the ring's Activ (sides and far side; the rails' own tie strips stay) and
+                 everything on it (contacts) taken out;
+    opened       a gap of 2 x Act.b cut through one side of the ring (Activ and contacts);
+    uncontacted  every contact on the ring away from the rails removed;
+    untied       the ring's Metal1 cut from the rail: Metal1 over the ring away from the rails
+                 removed, a bare pad left on each contact.
+    """
+    if how not in GUARD_DAMAGES:
+        raise ValueError(f"how={how!r} is not one of {GUARD_DAMAGES}")
+    ly, c = load(gds, cell)
+    t = tech()
+    decl = ring
+    ring = rng.choice(_rings_of(ly, c, decl))
+    rails = _rails(ly, c)
+    body = ring - rails.sized(t.rule("Act.b"))          # the ring away from the rail strips
+    li = {k: _layer(ly, k) for k in ("Activ", "Cont", "Metal1")}
+
+    def replace(key, region):
+        c.shapes(li[key]).clear()
+        c.shapes(li[key]).insert(region)
+
+    act, cont, m1 = (_region(ly, c, k) for k in ("Activ", "Cont", "Metal1"))
+    if how == "removed":
+        replace("Activ", act - body)
+        replace("Cont", cont - cont.interacting(body))
+        marker = body.bbox()
+        what = f"{ring_kind(decl)} ring removed at {_box_um(marker)}"
+    elif how == "opened":
+        pieces = [p.bbox() for p in body.merged().each()]
+        side = rng.choice(sorted(pieces, key=lambda b: (b.left, b.bottom)))
+        gap = 2 * t.rule("Act.b")
+        if side.width() >= side.height():
+            x = side.left + rng.randrange(side.width() // 4, 3 * side.width() // 4)
+            cut = kdb.Box(x - gap // 2, side.bottom - 10, x + gap // 2, side.top + 10)
+        else:
+            y = side.bottom + rng.randrange(side.height() // 4, 3 * side.height() // 4)
+            cut = kdb.Box(side.left - 10, y - gap // 2, side.right + 10, y + gap // 2)
+        replace("Activ", act - kdb.Region(cut))
+        replace("Cont", cont - cont.interacting(kdb.Region(cut)))
+        marker = cut
+        what = f"{ring_kind(decl)} ring opened at {_box_um(cut)}"
+    elif how == "uncontacted":
+        gone = cont.interacting(body)
+        replace("Cont", cont - gone)
+        marker = gone.bbox()
+        what = f"{ring_kind(decl)} ring: {gone.count()} contacts removed at {_box_um(marker)}"
+    else:
+        keep = cont.interacting(body).sized(t.rule("M1.c1"))
+        replace("Metal1", (m1 - body) + keep)
+        marker = body.bbox()
+        what = f"{ring_kind(decl)} ring Metal1 cut from its rail at {_box_um(marker)}"
+    ly.write(str(out))
+    return Planted(what, marker=marker, detail={"how": how})
+
+
+def ring_kind(ring: dict) -> str:
+    return f"{ring.get('kind')} ({ring.get('encloses', '')}, {ring.get('rail')})"

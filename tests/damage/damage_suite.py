@@ -28,6 +28,8 @@ CLASSES = [  # (key, damage, check)
     ("lef_pin", "4 LEF pin moved off its shape", "LEF vs layout"),
     ("lib_delay", "5 Liberty delay halved", "re-simulation"),
     ("kit_copy", "6 kit cell renamed into library", "XOR vs kit"),
+    ("guard", "7 guard ring removed / opened / uncontacted / cut from its rail; declared on the wrong rail",
+     "guard check"),
 ]
 LIB_TYP = REPO / "library" / "gamma_tally_typ_1p20V_25C.lib"
 LVS_PARTNER = "gt_ckbuf_4"   # as gamma_tally.check: a device-less cell is compared beside it
@@ -166,6 +168,29 @@ def _run(key: str, cell: str, art: dict, work: Path, base: int) -> tuple[str, st
             named = [f"{n} ({v})" for n, v in hits if n == p.detail["kit"]]
             return ("yes" if named else "no"), p.what, (f"equals kit cell {', '.join(named)}" if named
                                                        else f"no kit cell equal ({compared} compared)")
+        if key == "guard":
+            from gamma_tally.verify import guard
+            rings = d.get("guard_rings")
+            if not rings:
+                raise D.NotApplicable("no guard rings declared (\"guard_rings\" in definition.json)")
+            base_problems = guard.problems(str(a["gds"]), cell, rings)
+            if base_problems:
+                return "no", "", f"the undamaged copy fails the guard check, nothing is proven: {base_problems[0]}"
+            whats, said, missed = [], [], []
+            for k, ring in enumerate(rings):
+                for how in D.GUARD_DAMAGES:
+                    out = w / f"{cell}_{k}_{how}.gds"
+                    p = D.guard_ring_damaged(a["gds"], cell, out, rng, ring, how)
+                    found = [x for x in guard.problems(str(out), cell, rings) if x.startswith(ring["kind"])]
+                    whats.append(p.what)
+                    (said if found else missed).append(found[0] if found else f"{how}: not caught")
+                wrong = [dict(r) for r in rings]
+                wrong[k]["rail"] = next(r["rail"] for r in rings if r["rail"] != ring["rail"])
+                found = [x for x in guard.problems(str(a["gds"]), cell, wrong) if x.startswith(ring["kind"])]
+                whats.append(f"{ring['kind']} ring declared on {wrong[k]['rail']}")
+                (said if found else missed).append(found[0] if found else "wrong rail: not caught")
+            return ("no" if missed else "yes"), "; ".join(whats), "; ".join(missed or said[:2]) + \
+                (f" (+{len(said) - 2})" if not missed and len(said) > 2 else "")
     except D.NotApplicable as e:
         return "n/a", str(e), ""
     raise KeyError(key)
@@ -214,7 +239,7 @@ def run_all(work: Path) -> dict:
     if LVS_PARTNER not in art and LVS_PARTNER in cells():
         art[LVS_PARTNER] = _copy_or_build(LVS_PARTNER, work / "artefacts" / LVS_PARTNER)
     # kit DRC first (longest), then LVS, then the in-process checks
-    order = {"spacing": 0, "contact": 1, "swap": 1, "cut": 1, "lib_delay": 2, "lef_pin": 3, "kit_copy": 3}
+    order = {"spacing": 0, "contact": 1, "swap": 1, "cut": 1, "lib_delay": 2, "lef_pin": 3, "kit_copy": 3, "guard": 3}
     jobs = sorted(((k, c) for c in names for k, _, _ in CLASSES), key=lambda j: order[j[0]])
     with ThreadPoolExecutor(max_workers=max(2, os.cpu_count() or 2)) as ex:
         base_f = {c: ex.submit(_baseline, c, art, work) for c in names}
