@@ -114,17 +114,17 @@ def _deck(cell: str, netlist: Path, ports: list[str], pins: dict, st: State, cn:
                 pts += [(i * PERIOD_NS, vecs[i - 1][p]), (i * PERIOD_NS + SLEW_NS, vecs[i][p])]
         lines.append(f"V_{p} {node[p]} 0 PWL({' '.join(f'{t:.4f}n {v * cn.vdd:g}' for t, v in pts)})")
     t0 = len(vecs) * PERIOD_NS + STRIKE_AFTER_NS
-    extra = [INJ] if struck else []
-    lines.append(f"Xdut {' '.join(node[p] for p in ports)} {' '.join('n_inj' for _ in extra)} {cell}_seu")
+    nets, levels = _strikes(struck, level)
+    lines.append(f"Xdut {' '.join(node[p] for p in ports)} {' '.join(f'n_inj{k}' for k in range(len(nets)))} {cell}_seu")
     for p, k in pins.items():
         if k == "output":
             lines.append(f"C_{p} {node[p]} 0 2f")
-    if struck:
-        tr, tf = shape
-        amp = q_fc * 1e-15 / (tf - tr)
+    tr, tf = shape
+    amp = q_fc * 1e-15 / (tf - tr)
+    for k, lvl in enumerate(levels):
         # node at 1: current out of the node to ground; at 0: from VDD into the node
-        a, b = ("n_inj", "0") if level else (node["VDD"], "n_inj")
-        lines.append(f"B_seu {a} {b} I = (time < {t0 * 1e-9:.6e}) ? 0 : "
+        a, b = (f"n_inj{k}", "0") if lvl else (node["VDD"], f"n_inj{k}")
+        lines.append(f"B_seu{k} {a} {b} I = (time < {t0 * 1e-9:.6e}) ? 0 : "
                      f"{amp:.6e} * (exp(-(time - {t0 * 1e-9:.6e}) / {tf:.3e}) - "
                      f"exp(-(time - {t0 * 1e-9:.6e}) / {tr:.3e}))")
     tjudge = (t0 + SETTLE_NS) * 1e-9
@@ -139,10 +139,22 @@ def _deck(cell: str, netlist: Path, ports: list[str], pins: dict, st: State, cn:
     return "\n".join(lines), tjudge
 
 
-def _seu_subckt(netlist: Path, cell: str, struck: str | None) -> str:
-    """The extracted subcircuit renamed CELL_seu, with the struck net as an extra port."""
+def _strikes(struck, level) -> tuple[tuple, tuple]:
+    """(nets, levels) of a strike: one net (str) or several at once (tuple); None: none."""
+    if not struck:
+        return (), ()
+    if isinstance(struck, str):
+        return (struck,), (level,)
+    if len(struck) != len(level):
+        raise QcritError(f"{len(struck)} struck nets but {len(level)} levels")
+    return tuple(struck), tuple(level)
+
+
+def _seu_subckt(netlist: Path, cell: str, struck) -> str:
+    """The extracted subcircuit renamed CELL_seu, with each struck net as an extra port."""
     ports, body = subckt_body(netlist, cell)
-    head = f".subckt {cell}_seu {' '.join(ports)}" + (f" {struck}" if struck else "")
+    nets, _ = _strikes(struck, (0,) * (1 if isinstance(struck, str) else len(struck or ())))
+    head = f".subckt {cell}_seu {' '.join(ports)}" + "".join(f" {x}" for x in nets)
     return "\n".join([head, *body, ".ends", ""])
 
 
@@ -183,9 +195,39 @@ def node_qcrit(cell, netlist, ports, pins, st, cn, struck, level, shape, observe
     return round(hi, 2)
 
 
+def pair_qcrit(cell, netlist, ports, pins, st, cn, nets, levels, shape, observe) -> float | None:
+    """Smallest charge (fC) that upsets the cell when it is collected on each of `nets` at
+    once (the same pulse, each with its node's polarity); None if above QMAX_FC."""
+    return node_qcrit(cell, netlist, ports, pins, st, cn, tuple(nets), tuple(levels), shape, observe)
+
+
+def _pairs(d: dict, names: dict, pairs) -> list[tuple[str, str]]:
+    """Schematic-net pairs to strike together: `pairs` as given, or the seu section's
+    "pairs" when pairs is True."""
+    if pairs is True:
+        pairs = d.get("seu", {}).get("pairs")
+        if not pairs:
+            raise QcritError(f"{d['name']}: --pairs given but the seu section lists no \"pairs\"")
+    known = set(names.values())
+    out = []
+    for pr in pairs or ():
+        if len(pr) != 2 or pr[0] == pr[1]:
+            raise QcritError(f"{d['name']}: a pair is two different nets, not {pr!r}")
+        for x in pr:
+            if x not in known:
+                raise QcritError(f"{d['name']}: pair net {x!r} is not a net of the extracted cell")
+        out.append((pr[0], pr[1]))
+    return out
+
+
 def cell_qcrit(name: str, corners=("typ",), shapes=("fast",), jobs: int = 4,
-               gds: Path | None = None, netlist: Path | None = None, schematic: Path | None = None) -> dict:
-    """{"cell", "states": [...], "nets": {net: {state: {corner/shape: fC|None}}}} of one cell."""
+               gds: Path | None = None, netlist: Path | None = None, schematic: Path | None = None,
+               pairs=None) -> dict:
+    """{"cell", "states": [...], "nets": {net: {state: {corner/shape: fC|None}}}} of one cell.
+
+    pairs: None (single nets only, as before), True (the seu section's "pairs") or a list
+    of (net, net): each pair is also struck together with the same charge on both nets;
+    the result then has "pairs": {"A+B": {state: {"levels": [a, b], corner/shape: fC|None}}}."""
     dpath = CELLS_DIR / name / "definition.json"
     if not dpath.is_file():
         raise QcritError(f"no cell {name}: {dpath} missing")
@@ -212,9 +254,14 @@ def cell_qcrit(name: str, corners=("typ",), shapes=("fast",), jobs: int = 4,
         ports, _ = subckt_body(netlist, name)
         inputs = {p for p, k in pins.items() if k in INPUTS}
         struck = [x for x, s in names.items() if s not in inputs]
+        magic = {s: x for x, s in names.items()}
+        pair_list = _pairs(d, names, pairs)
         result = {"cell": name, "observe": observe, "states": [s.name for s in states],
                   "shapes": {k: SHAPES[k] for k in shapes}, "nets": {}}
+        if pair_list:
+            result["pairs"] = {}
         jobs_list = []
+        pair_jobs = []
         for c in corners:
             cn = corner(c)
             for st in states:
@@ -229,14 +276,44 @@ def cell_qcrit(name: str, corners=("typ",), shapes=("fast",), jobs: int = 4,
                         continue  # a net between levels (a floating stack node) stores nothing
                     for sh in shapes:
                         jobs_list.append((c, cn, st, x, int(v > cn.vdd / 2), sh))
+                for a_, b_ in pair_list:
+                    va, vb = (ref[f"v_p{struck.index(magic[n])}"] for n in (a_, b_))
+                    if any(0.2 * cn.vdd < v < 0.8 * cn.vdd for v in (va, vb)):
+                        continue
+                    for sh in shapes:
+                        pair_jobs.append((c, cn, st, (a_, b_), (int(va > cn.vdd / 2), int(vb > cn.vdd / 2)), sh))
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+            pfuts = {pool.submit(pair_qcrit, name, netlist, ports, pins, st, cn, tuple(magic[n] for n in pr),
+                                 lv, SHAPES[sh], observe): (c, st, pr, lv, sh)
+                     for c, cn, st, pr, lv, sh in pair_jobs}
             futs = {pool.submit(node_qcrit, name, netlist, ports, pins, st, cn, x, lvl, SHAPES[sh], observe):
                     (c, st, x, lvl, sh) for c, cn, st, x, lvl, sh in jobs_list}
             for f, (c, st, x, lvl, sh) in futs.items():
                 q = f.result()
                 entry = result["nets"].setdefault(names[x], {}).setdefault(st.name, {"level": lvl})
                 entry[f"{c}/{sh}"] = q
+            for f, (c, st, pr, lv, sh) in pfuts.items():
+                q = f.result()
+                entry = result["pairs"].setdefault("+".join(pr), {}).setdefault(st.name, {"levels": list(lv)})
+                entry[f"{c}/{sh}"] = q
     return result
+
+
+def pair_table(result: dict, key: str) -> str:
+    """Markdown table of the pairs struck together: fC on each net at key corner/shape."""
+    states = result["states"]
+    rows = ["| pair (same charge on both) | " + " | ".join(states) + " |", "|---|" + "---|" * len(states)]
+    for pr, per in sorted(result.get("pairs", {}).items()):
+        cells = []
+        for s in states:
+            e = per.get(s)
+            if e is None or key not in e:
+                cells.append("-")
+                continue
+            v = e[key]
+            cells.append((f">{QMAX_FC:g}" if v is None else f"{v:.1f}") + f" ({','.join(map(str, e['levels']))})")
+        rows.append(f"| {pr} | " + " | ".join(cells) + " |")
+    return "\n".join(rows) + "\n"
 
 
 def table(result: dict, key: str) -> str:
@@ -263,10 +340,15 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--netlist", help="extracted netlist (default: extract build/gds/CELL.gds)")
     ap.add_argument("--out", help="write the result as JSON")
+    ap.add_argument("--pairs", action="store_true",
+                    help="also strike the seu section's \"pairs\" of nets together (same charge on both)")
+    ap.add_argument("--pair", action="append", metavar="A,B",
+                    help="strike these two schematic nets together (repeatable; implies pair mode)")
     a = ap.parse_args(argv)
+    pairs = [tuple(p.split(",")) for p in a.pair] if a.pair else (True if a.pairs else None)
     try:
         r = cell_qcrit(a.cell, tuple(a.corner or ["typ"]), tuple(a.shape or ["fast"]), a.jobs,
-                       netlist=a.netlist)
+                       netlist=a.netlist, pairs=pairs)
     except QcritError as exc:
         print(f"{a.cell}: error: {exc}", file=sys.stderr)
         return 2
@@ -275,6 +357,8 @@ def main(argv=None) -> int:
             print(f"## {a.cell} {c} {sh} (tau_r, tau_f = {SHAPES[sh][0] * 1e12:g}, {SHAPES[sh][1] * 1e12:g} ps), "
                   "critical charge fC (node level)\n")
             print(table(r, f"{c}/{sh}"))
+            if r.get("pairs"):
+                print(pair_table(r, f"{c}/{sh}"))
     if a.out:
         Path(a.out).write_text(json.dumps(r, indent=1) + "\n")
     return 0
