@@ -9,7 +9,8 @@ files and any difference is reported (exit 1).
 What goes in, and where it comes from:
 
 * SIZE from the prBoundary (189/4), which must sit at (0, 0) and be a whole number of
-  the kit's CoreSite wide and one row high; SITE CoreSite, SYMMETRY X Y, ORIGIN 0 0.
+  the kit's CoreSite wide and one row high (or a whole number of rows: double-height
+  cells); SITE CoreSite, SYMMETRY X Y, ORIGIN 0 0.
 * CLASS CORE, or CORE SPACER for a cell without signal pins (fillers), as the kit does.
 * Pins: every Metal1 pin shape (8/2) must carry exactly one Metal1 text label (8/25)
   naming a pin of the cell's definition.json, and every pin there must have a shape.
@@ -161,7 +162,8 @@ def abstract(gds: Path, name: str, pins: dict[str, str], netlist: Path | None = 
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{name}: prBoundary lower-left is ({box.left}, {box.bottom}) nm, must be (0, 0)")
     tp = t.template
-    if box.width() % tp.site_width or box.height() != tp.row_height:
+    # one row high, or a whole number of rows (a double-height VSS-VDD-VSS cell)
+    if box.width() % tp.site_width or box.height() % tp.row_height or box.height() <= 0:
         raise LefError(f"{name}: prBoundary {fmt_um(box.width())} x {fmt_um(box.height())} um is not a whole "
                        f"number of {SITE} ({fmt_um(tp.site_width)} x {fmt_um(tp.row_height)} um)")
 

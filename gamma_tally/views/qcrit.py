@@ -119,9 +119,9 @@ def _deck(cell: str, netlist: Path, ports: list[str], pins: dict, st: State, cn:
     for p, k in pins.items():
         if k == "output":
             lines.append(f"C_{p} {node[p]} 0 2f")
-    tr, tf = shape
-    amp = q_fc * 1e-15 / (tf - tr)
     for k, lvl in enumerate(levels):
+        tr, tf = shape
+        amp = q_fc * 1e-15 / (tf - tr)
         # node at 1: current out of the node to ground; at 0: from VDD into the node
         a, b = (f"n_inj{k}", "0") if lvl else (node["VDD"], f"n_inj{k}")
         lines.append(f"B_seu{k} {a} {b} I = (time < {t0 * 1e-9:.6e}) ? 0 : "
