@@ -88,7 +88,8 @@ the fault: a Metal1/GatPoly gap below M1.b/Gat.b (kit DRC, marker at the gap), t
 contacts of a node removed, two asymmetric inputs swapped, an inner node cut (kit LVS), a
 LEF pin moved off its shape (`views.lef.check_against_layout`, also run by `--check`), a
 delay of the re-simulated arc halved (`characterize.resim`), a kit cell renamed into the
-library (XOR). Every cell with a `definition.json` gets every class; where one cannot apply
+library (XOR), a declared guard ring removed, opened, left uncontacted or cut from its rail,
+or declared on the wrong rail (`verify.guard`; n/a for cells without rings). Every cell with a `definition.json` gets every class; where one cannot apply
 (a filler has no inputs) the table says n/a and why. Places are drawn from a seed (default:
 the UTC date, printed with the table). The table ends the pytest output and goes to
 `build/reports/damage.md`; any "no" fails. Jobs run in parallel and class 1 checks all cells in
@@ -109,6 +110,25 @@ about one DRC plus one LVS; the table's header gives the run's wall time, each r
 | gt_cfglat_1 | 10 | 18.144 | sg13g2_dlhq_1 | 30.845 | trim latch, transparent while GATE = 1; 14T static, output inverter outside the loop; hand-placed, gb crosses in poly |
 | gt_colmux4_1 | 20 | 36.288 | sg13g2_mux4_1 | 38.102 | 4:1 column mux, TG tree + select inverters + inverter-pair restore, 20 T (kit 26); inputs drive TG source/drain only; A0->X 190/185 ps vs kit 205/231 ps at 10 fF (schematic, typ); assembled. Over the 14-site aim: see cells/gt_colmux4_1/NOTES.md |
 | gt_hitlat_1 | 8 | 14.515 | sg13g2_dllrq_1 (NAND SR: 2 x sg13g2_nand2_1) | 29.030 (14.515) | hit latch, clear dominant: HIT (active high) sets Q, CLR_B (active low) clears and wins; OAI21 + inverter loop, own output inverter, 10 T static; HIT->Q 194 ps vs dllrq 261 ps at 10 fF (schematic, typ); assembled; see cells/gt_hitlat_1/NOTES.md |
+| gt_cfglatd_1 | 24 x 2 rows | 87.091 | sg13g2_dlhq_1 | 30.845 | hardened trim latch: DICE storage (20 T, NMOS-access write), double height VSS-VDD-VSS, NMOS and PMOS inside closed contacted guard rings (ringed family); like DICE pairs 3.90 um apart; see cells/gt_cfglatd_1/NOTES.md, docs/hardening.md |
+
+## Hardened cells (issue 8)
+
+```sh
+python3 -m gamma_tally.verify.guard build/gds/gt_cfglatd_1.gds gt_cfglatd_1   # declared guard rings present?
+python3 -m gamma_tally.views.qcrit gt_cfglatd_1 --corner typ --corner slow --shape fast --shape slow --pairs --jobs 3
+python3 -m gamma_tally.views.spacing gt_cfglatd_1                              # node pairs' diffusion distance
+```
+
+`gamma_tally/hardened.py` holds the device lists (xschem writer as the counter family);
+`gamma_tally/cells/ringed.py` places and routes them in double-height rows whose NMOS and
+PMOS sit inside closed, contacted ptap/ntap rings (the assembler's router on the ringed
+track plan). A cell declares its rings in `definition.json` (`"guard_rings"`); the guard
+check reads the GDS and requires each ring closed around its devices, with its implant and
+well, contacted along it and tied to its rail through Metal1; damage class 7 removes, opens,
+leaves a ring uncontacted or cuts its Metal1 from the rail on a copy (and declares it on the wrong rail) and requires
+the check to fail. `qcrit --pairs` strikes the seu section's `"pairs"` together (the same
+charge on both nets). Results: `docs/hardening.md`.
 
 ## Views: LEF, Verilog, function check
 
