@@ -11,7 +11,10 @@ is the smallest Euclidean distance between any piece of one and any piece of the
 
     python3 -m gamma_tally.views.spacing CELL A,B [C,D ...] [--gds G --netlist N]
 
-The pairs default to the "pairs" of the cell's "seu" section.
+The pairs default to the "pairs" of the cell's "seu" section. With --qcrit QCRIT.json
+the distance of the junctions that collect in each struck state is added: a node at 1 is
+upset through its NMOS drains, a node at 0 through its PMOS drains ("X1+X2 (0,1)": X1's
+PMOS drains to X2's NMOS drains).
 """
 from __future__ import annotations
 
@@ -55,8 +58,10 @@ def region_distance(a: kdb.Region, b: kdb.Region) -> float:
     return min(box_distance(x, y) for x in ba for y in bb)
 
 
-def drain_regions(lvsdb: str, cell: str) -> dict[str, kdb.Region]:
-    """{schematic net: source/drain diffusion of the devices on it} from an lvsdb."""
+def drain_regions(lvsdb: str, cell: str, kind: str | None = None) -> dict[str, kdb.Region]:
+    """{schematic net: source/drain diffusion of the devices on it} from an lvsdb; kind
+    "nmos" or "pmos" keeps only that device type's diffusion (the junction that collects
+    when the node is at 1 resp. 0)."""
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     xref = lvs.xref()
@@ -80,10 +85,27 @@ def drain_regions(lvsdb: str, cell: str) -> dict[str, kdb.Region]:
         for tref in net.each_terminal():
             if tref.terminal_def().name not in SD_TERMINALS:
                 continue
+            if kind and not tref.device().device_class().name.lower().endswith(kind):
+                continue
             for _, r in lvs.shapes_of_terminal(tref).items():
                 reg += r
         if not reg.is_empty():
             out[sch] = reg.merged()
+    return out
+
+
+def collecting(lvsdb: str, cell: str, pairs_levels) -> dict[str, float]:
+    """{"A+B (la,lb)": um}: distance of the junctions that collect in a state where A is at
+    la and B at lb (a node at 1 is upset through its NMOS drains, at 0 through its PMOS
+    drains)."""
+    regs = {k: {n.upper(): r for n, r in drain_regions(lvsdb, cell, k).items()} for k in ("nmos", "pmos")}
+    out = {}
+    for (a, b), (la, lb) in pairs_levels:
+        ra = regs["nmos" if la else "pmos"].get(a.upper())
+        rb = regs["nmos" if lb else "pmos"].get(b.upper())
+        if ra is None or rb is None:
+            raise SpacingError(f"{cell}: {a} or {b} has no {'NMOS' if la else 'PMOS'}/{'NMOS' if lb else 'PMOS'} drain")
+        out[f"{a}+{b} ({la},{lb})"] = round(region_distance(ra, rb) / 1000.0, 3)
     return out
 
 
@@ -102,8 +124,9 @@ def measure(lvsdb: str, cell: str, pairs) -> dict[str, float]:
     return out
 
 
-def cell_spacing(cell: str, pairs=None, gds=None, netlist=None) -> dict[str, float]:
-    """Run the kit LVS of the cell (temporary folder) and measure its pairs."""
+def cell_spacing(cell: str, pairs=None, gds=None, netlist=None, levels=None) -> dict[str, float]:
+    """Run the kit LVS of the cell (temporary folder) and measure its pairs; with levels
+    ([(la, lb), ...], one per pair and state) the collecting junctions' distances too."""
     from ..verify import lvs
     d = json.loads((CELLS_DIR / cell / "definition.json").read_text())
     if pairs is None:
@@ -116,7 +139,10 @@ def cell_spacing(cell: str, pairs=None, gds=None, netlist=None) -> dict[str, flo
         res = lvs.run_lvs(str(gds), cell, str(netlist), tmp)
         if not res.ok:
             raise SpacingError(f"{cell}: LVS does not match, the nets cannot be named: {res.problems[:2]}")
-        return measure(res.lvsdb, cell, [tuple(p) for p in pairs])
+        out = measure(res.lvsdb, cell, [tuple(p) for p in pairs])
+        if levels:
+            out.update(collecting(res.lvsdb, cell, levels))
+        return out
 
 
 def main(argv=None) -> int:
@@ -125,10 +151,16 @@ def main(argv=None) -> int:
     ap.add_argument("pairs", nargs="*", metavar="A,B")
     ap.add_argument("--gds")
     ap.add_argument("--netlist")
+    ap.add_argument("--qcrit", help="a qcrit JSON: also the collecting junctions' distance of its pairs in each state")
     a = ap.parse_args(argv)
     pairs = [tuple(p.split(",")) for p in a.pairs] or None
+    levels = None
+    if a.qcrit:
+        q = json.loads(Path(a.qcrit).read_text())
+        levels = sorted({(tuple(k.split("+")), tuple(e["levels"])) for k, per in q.get("pairs", {}).items()
+                         for e in per.values()})
     try:
-        r = cell_spacing(a.cell, pairs, a.gds, a.netlist)
+        r = cell_spacing(a.cell, pairs, a.gds, a.netlist, levels)
     except SpacingError as exc:
         print(f"{a.cell}: error: {exc}", file=sys.stderr)
         return 2
