@@ -81,7 +81,11 @@ terminal shapes, named through the LVS cross-reference):
 | X1 + X2, X3 + X4 | 2.68 | neighbours in a row |
 | X2 + X3, X4 + X1 | 0.96 | PMOS drains across the shared VDD rail |
 
-Critical charge: `docs/hardening.md`.
+Critical charge (`docs/hardening.md`): no single net upsets the cell up to 100 fC; the like
+pairs need 11.6-22.9 fC on each node (fast pulse), and so do, at less (6.6-8.6 fC), the
+neighbouring pairs Xi, X(i+1) with Xi at 0 and X(i+1) at 1: their collecting junctions
+(PMOS drain of Xi, NMOS drain of X(i+1)) are 3.34-3.84 um apart with both rings between
+them. A layout that also separates those is the next step.
 
 ## Known limits
 
