@@ -40,7 +40,7 @@ $(VENV)/bin/pytest:
 	$(VENV)/bin/pip install --quiet pytest
 
 test: venv $(GDS) $(NETLISTS)
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q --durations=15 tests
 
 # The reference documents, copied unchanged with their index.
 refs:

@@ -1,5 +1,8 @@
 """Sign-off of every library cell (kit DRC in three contexts, kit LVS, XOR against the
 kit), and planted faults on copies of gt_ckbuf_4 / gt_fill_1 that the checks must catch."""
+import os
+from concurrent.futures import ThreadPoolExecutor
+
 import klayout.db as kdb
 import pytest
 
@@ -32,18 +35,35 @@ def lvs_of(built, name, gds, run_dir):
     return lvs.run_lvs_beside(str(gds), name, str(pg), LVS_PARTNER, str(pn), str(run_dir))
 
 
+def _drc_in_context(built, root, name, ctx):
+    out = root / f"{name}_{ctx}.gds"
+    top = context.CONTEXTS[ctx](str(built[name][0]), name, str(out))
+    return drc.run_drc(str(out), top, str(root / f"drc_{name}_{ctx}"))
+
+
+@pytest.fixture(scope="module")
+def signoff(built, tmp_path_factory):
+    """Kit DRC of every cell in every context and kit LVS of every cell, run side by side
+    (each run is one single-threaded kit runner); {("drc", name, ctx) | ("lvs", name): future}."""
+    root = tmp_path_factory.mktemp("signoff")
+    pool = ThreadPoolExecutor(max_workers=max(1, (os.cpu_count() or 2) // 2))
+    jobs = {("drc", n, c): pool.submit(_drc_in_context, built, root, n, c)
+            for n in CELLS for c in context.CONTEXTS}
+    jobs.update({("lvs", n): pool.submit(lvs_of, built, n, built[n][0], root / f"lvs_{n}") for n in CELLS})
+    yield jobs
+    pool.shutdown(wait=True)
+
+
 @pytest.mark.parametrize("name", CELLS)
 @pytest.mark.parametrize("ctx", list(context.CONTEXTS))
-def test_drc_clean(built, tmp_path, name, ctx):
-    out = tmp_path / f"{name}_{ctx}.gds"
-    top = context.CONTEXTS[ctx](str(built[name][0]), name, str(out))
-    res = drc.run_drc(str(out), top, str(tmp_path / "drc"))
+def test_drc_clean(signoff, name, ctx):
+    res = signoff[("drc", name, ctx)].result()
     assert res.total == 0, res.counts
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_lvs_match(built, tmp_path, name):
-    res = lvs_of(built, name, built[name][0], tmp_path)
+def test_lvs_match(signoff, name):
+    res = signoff[("lvs", name)].result()
     assert res.ok, res.problems
 
 
