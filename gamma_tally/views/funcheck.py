@@ -407,7 +407,9 @@ def cell_stimulus(d: dict) -> list[dict[str, int]] | None:
         return fc["stimulus"]
     pins = d["pins"]
     inputs = [p for p, k in pins.items() if k in INPUTS]
-    if isinstance(d.get("function"), str) and not d.get("sequential"):
+    lib = d.get("liberty") or {}
+    sequential = d.get("sequential") or "ff" in lib or "latch" in lib or "clock" in fc
+    if not sequential:
         return None
     if not any(k in OUTPUTS for k in pins.values()):
         return None

@@ -177,3 +177,17 @@ def test_sequential_cell_without_stimulus_raises():
 def test_every_library_cell_has_a_stimulus():
     for name, d in definitions().items():
         funcheck.cell_stimulus(d)  # raises for a sequential cell without one
+
+
+@pytest.mark.parametrize("cell", ["gt_tffr_1", "gt_tffr_2", "gt_lfsrb_1", "gt_cntsh_1"])
+def test_flops_with_a_function_text_get_the_clocked_stimulus(cell):
+    """A flop's definition has a "function" sentence and an ff group but no "sequential"
+    key: it still gets the clock/reset walk, not the combinational table (which never
+    clocks the flop: it checked nothing of the state)."""
+    import json
+    d = json.loads((CELLS_DIR / cell / "definition.json").read_text())
+    steps = funcheck.cell_stimulus(d)
+    assert steps is not None
+    clock = d["funcheck"]["clock"]
+    edges = sum(1 for a, b in zip(steps, steps[1:]) if b.get(clock) == 1 and set(b) == {clock})
+    assert edges >= 2 ** (len([p for p, k in d["pins"].items() if k == "input"]) - 2)
