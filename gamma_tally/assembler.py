@@ -352,8 +352,9 @@ def peak_density(pl: Placement) -> int:
 class Terminal:
     net: str
     options: list[tuple[int, int]]  # (slot, track) candidates on Metal1
-    kind: str  # "diff" | "gate"
+    kind: str  # "diff" | "gate" | "access"
     info: tuple = ()
+    layer: int = 0  # options on Metal1 (0) or, for an access terminal, on Metal2 (1)
 
 
 def _diff_nets(pl: Placement) -> dict[tuple[int, str], str]:
@@ -461,6 +462,19 @@ def terminals(pl: Placement, grid: Grid, devices: list[Device], ports: list[str]
         else:
             terms.append(Terminal(col.p.g, every, "gate", (g, "p")))
     return terms
+
+
+def access_terminals(grid: Grid, n_slots: int, ports: list[str], devices: list[Device]) -> list[Terminal]:
+    """One Metal2 terminal per signal port: the port net must take a Via1 with its Metal2
+    landing somewhere in the cell. The router keeps other nets' Metal2 off all eight
+    neighbours of that node and their Metal1 off its via pad (as for any via), so the pin
+    gets a Via1 whose Metal2 is clear of the cell's own Metal2 by Mn.b and its Metal1 by
+    M1.b: the block router reaches the pin on Metal2 (or stacks Via2 on it) wherever the
+    rest of the pin's Metal1 is boxed in by the cell's Metal2 jumpers. Slot 0 and the
+    last slot are left out (Metal2 there would sit at the cell edge, next to a neighbour's)."""
+    used = {n for d in devices for n in (d.d, d.g, d.s)}
+    options = [(s, k) for s in range(1, n_slots - 1) for k in range(len(grid.tracks))]
+    return [Terminal(p, options, "access", (), M2) for p in ports if p not in SUPPLIES and p in used]
 
 
 # ---- routing ----------------------------------------------------------------------------
@@ -582,16 +596,17 @@ class Router:
 
     def _route_net(self, net, group):
         """Connect a net's terminals: a tree grown by cheapest paths. Returns (nodes, edges, vias, choice)."""
-        group = sorted(group, key=lambda tm: len(tm.options))
+        # device terminals first (fewest options first); a Metal2 access terminal last
+        group = sorted(group, key=lambda tm: (tm.layer, len(tm.options)))
         first = group[0]
-        tree = {(s, t, M1) for s, t in first.options}
+        tree = {(s, t, first.layer) for s, t in first.options}
         nodes, edges, vias, choice = set(), set(), set(), {}
         if len(group) == 1:
             best = min(first.options, key=lambda o: self._conflicts((*o, M1), net))
             return {(*best, M1)}, edges, vias, {id(first): best}
         rooted = False
         for tm in group[1:]:
-            targets = {(s, t, M1) for s, t in tm.options}
+            targets = {(s, t, tm.layer) for s, t in tm.options}
             if targets & tree and rooted:
                 hit = next(iter(targets & tree))
                 choice[id(tm)] = hit[:2]
@@ -627,7 +642,7 @@ class Router:
             self.use[layer].setdefault((s, t), {})[net] = 1
             self.hard[(s, t)] = net
         for tm in terms:  # a terminal with one place to go holds it from the start
-            if len(tm.options) == 1:
+            if len(tm.options) == 1 and tm.layer == M1:
                 self.use[M1].setdefault(tm.options[0], {})[tm.net] = 1
                 self.hard[tm.options[0]] = tm.net
         result = {}
@@ -821,14 +836,19 @@ def _finish(pl: Placement, grid: Grid, terms, routing, router, fixed, taps, port
 
 def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 4,
              max_spacers: int = 8, iterations: int = 100, placement: list | None = None,
-             max_sites: int | None = None) -> Assembly:
+             max_sites: int | None = None, port_via: bool = False) -> Assembly:
     """Place and route `cell` from its LVS netlist; raises AssemblyError if no placement
     routes. With `placement` (a placement_record) only that placement is routed (widened
     by up to max_spacers routing slots where it fails; the build replays with none).
 
     With max_sites, placements (and spacer insertions) that would come out wider are not
     routed at all: the search spends its time only on what can meet the budget, and the
-    `max_attempts` placements tried are the cheapest of those that fit."""
+    `max_attempts` placements tried are the cheapest of those that fit.
+
+    With port_via every signal port net must have room for a Via1 (Router.via_spot): a port
+    whose Metal1 is boxed in by other nets' Metal2 is routed again with a drawn Via1 and
+    Metal2 landing (access_terminals), the block router's way in. Cells placed before this
+    option (stored placements without it) replay unchanged."""
     ports, devices = read_netlist(netlist, cell)
     if not devices:
         raise AssemblyError(f"{cell}: no devices to assemble")
@@ -846,10 +866,22 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
         attempts = [(pl, 0) for pl in found[:max_attempts]]
     while attempts:
         pl, spacers = attempts.pop(0)
-        terms = terminals(pl, grid, devices, ports)
         fixed, taps = _supply_straps(pl, grid)
-        router = Router(pl.n_slots, len(grid.tracks), fixed, grid.via_clear)
-        routing, failed = router.route(terms, iterations=iterations)
+        boxed: list[str] = []  # ports given a drawn Via1 and Metal2 landing (port_via)
+        while True:
+            terms = terminals(pl, grid, devices, ports)
+            terms += access_terminals(grid, pl.n_slots, boxed, devices)
+            router = Router(pl.n_slots, len(grid.tracks), fixed, grid.via_clear)
+            routing, failed = router.route(terms, iterations=iterations)
+            if failed is not None or not port_via:
+                break
+            asm, grown = _finish(pl, grid, terms, routing, router, fixed, taps, ports, cell)
+            if not grown:
+                break
+            new = [p for p in boxed_ports(asm, ports, cell) if p not in boxed]
+            if not new:
+                return asm
+            boxed += new
         if failed is not None and spacers < max_spacers and (limit is None or len(pl.slots) < limit):
             # widen the placement where the router fought most, and try it first
             attempts.insert(0, (with_spacer(pl, router.hot_slot()), spacers + 1))
@@ -860,6 +892,28 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
             failed = small_m1(asm)[0][0]
         errors.append(failed)
     raise AssemblyError(f"{cell}: no routable placement (last failing nets: {errors[-5:]})")
+
+
+def boxed_ports(asm: Assembly, ports: list[str], cell: str) -> list[str]:
+    """Signal ports of a drawn assembly whose Metal1 has no room for a Via1 (the other nets'
+    Metal1, Metal2 and cuts in the way: views.access.via_room) and that have no Metal2."""
+    from .views.access import via_room
+    ly = kdb.Layout()
+    ly.dbu = DBU_UM
+    canvas = Canvas(ly.create_cell(cell))
+    m1 = draw(canvas, asm, ports)
+    every = {lay: kdb.Region(canvas.cell.shapes(canvas.layer(lay))).merged()
+             for lay in ("Metal1", "Metal2", "Via1")}
+    out = []
+    for p in ports:
+        if p in SUPPLIES or p not in m1 or asm.routing.vias.get(p):
+            continue
+        own = m1[p]
+        # the port has no via: every cut and all Metal2 belong to other nets
+        m1_other = every["Metal1"] - every["Metal1"].interacting(own)
+        if via_room(own, m1_other, every["Metal2"], every["Via1"]).is_empty():
+            out.append(p)
+    return out
 
 
 def max_gate_slots(grid: Grid, max_sites: int) -> int:
@@ -891,7 +945,8 @@ def search(netlist: Path, cell: str, max_sites: int, seeds=range(1, 5), **kw) ->
 # ---- geometry -------------------------------------------------------------------------
 
 def _contact_nodes(asm: Assembly) -> set:
-    return {asm.routing.chosen[id(tm)] for tm in asm.terms if id(tm) in asm.routing.chosen}
+    return {asm.routing.chosen[id(tm)] for tm in asm.terms
+            if id(tm) in asm.routing.chosen and tm.kind != "access"}
 
 
 def m1_boxes(asm: Assembly, net: str) -> list[kdb.Box]:
@@ -1004,8 +1059,9 @@ def close_notches(region: kdb.Region, space: int) -> kdb.Region:
     return region.merged().sized(half).sized(-half)
 
 
-def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
-    """Draw an assembled cell: row frame, Activ, poly, contacts, Metal1/Via1/Metal2, pins."""
+def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> dict[str, kdb.Region]:
+    """Draw an assembled cell: row frame, Activ, poly, contacts, Metal1/Via1/Metal2, pins.
+    Returns the Metal1 drawn per routed net."""
     t = canvas.t
     g = asm.grid
     tp = t.template
@@ -1104,6 +1160,7 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> None:
             for box in m1[net].interacting(at).decompose_trapezoids_to_region().each():
                 canvas.cell.shapes(canvas.layer("Metal1.pin")).insert(box)
             canvas.text("Metal1.text", net, c.x, c.y)
+    return m1
 
 
 def area_patches(m1: dict[str, kdb.Region], fixed: kdb.Region) -> dict[str, kdb.Region]:
@@ -1156,14 +1213,20 @@ def main(argv=None) -> int:
     ap.add_argument("--seeds", type=int, default=4)
     ap.add_argument("--first-seed", type=int, default=1)
     ap.add_argument("--attempts", type=int, default=4, help="placements routed per seed")
+    ap.add_argument("--no-port-via", dest="port_via", action="store_false",
+                    help="do not give every signal port a Via1/Metal2 access (placements stored "
+                         "before the option)")
     args = ap.parse_args(argv)
     repo = Path(__file__).resolve().parent.parent
     with tempfile.TemporaryDirectory() as tmp:
         net = lvs_netlist(repo / "cells" / args.cell / f"{args.cell}.sch", tmp)
         asm, seed = search(net, args.cell, args.max_sites,
                            seeds=range(args.first_seed, args.first_seed + args.seeds),
-                           max_attempts=args.attempts)
-    print(json.dumps({"placement": placement_record(asm.placement)}))
+                           max_attempts=args.attempts, port_via=args.port_via)
+    record = {"placement": placement_record(asm.placement)}
+    if args.port_via:
+        record["port_via"] = True
+    print(json.dumps(record))
     return 0
 
 

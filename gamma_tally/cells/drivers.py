@@ -24,7 +24,7 @@ import klayout.db as kdb
 
 from ..primitives import Canvas, ParameterError, check_finger_stack, check_row_width, finger_stack, pin, row_frame, \
     stack_pitches
-from ..tech import M2_C1_ENDCAP_UM, tech, um
+from ..tech import M2_C1_ENDCAP_UM, snap_up, tech, um
 
 
 def _rows(wn: int, wp: int) -> tuple[int, int]:
@@ -165,8 +165,19 @@ def tsbuf(canvas: Canvas, *, wn: float = 0.72, wp: float = 0.96, l: float = 0.13
     # NMOS-to-PMOS joins in Metal2: ab (d0), Z (d3), te (d6).
     ey = t.rule("V1.a") // 2 + t.rule("V1.c1")          # a via's Metal1 reach along the column
     reach = t.rule("V1.a") // 2 + um(M2_C1_ENDCAP_UM)   # its Metal2 reach
-    for k in (0, 6):
-        dr.jumper(d[k], n.sd_m1[k].top - ey, p.sd_m1[k].bottom + ey)
+    # ab's jumper sits as far out as abutment allows (half M1.b / Mn.b / V1.b from the cell
+    # edge, so that a mirrored copy keeps the full spacing), not on d0: A's pad on g0 then
+    # has room for the block router's Via1, its Metal2 landing Mn.b from the jumper and its
+    # Metal1 M1.b from the TE_B track (checked below).
+    v1, w2 = t.rule("V1.a"), t.rule("Mn.a")
+    xj = snap_up(max(t.rule("M1.b") // 2 + v1 // 2 + t.rule("V1.c"), t.rule("Mn.b") // 2 + w2 // 2,
+                     -(-t.rule("V1.b") // 2) + v1 // 2), t.grid)
+    xj = min(xj, d[0])
+    for k, y in ((0, n.sd_m1[0].top - ey), (0, p.sd_m1[0].bottom + ey)):
+        # the strip reaches over to the via
+        canvas.box("Metal1", xj, y - ey, d[0] + a // 2, y + ey)
+    dr.jumper(xj, n.sd_m1[0].top - ey, p.sd_m1[0].bottom + ey)
+    dr.jumper(d[6], n.sd_m1[6].top - ey, p.sd_m1[6].bottom + ey)
     # Z's NMOS via as high as the te track allows (M1.b), so that the xn bar fits below it.
     zn = y_l - a // 2 - t.rule("M1.b") - ey
     zp = p.sd_m1[3].bottom + ey
@@ -200,6 +211,14 @@ def tsbuf(canvas: Canvas, *, wn: float = 0.72, wp: float = 0.96, l: float = 0.13
     if side * (top - (y_u - a // 2)) < t.rule_um("M1.d") * 1e6:
         raise ParameterError("the A pad cannot meet M1.d below the PMOS strips")
     canvas.box("Metal1", g[0] - side // 2, y_u - a // 2, g[0] + side // 2, top)
+    # room for a Via1 on the pad's centre (where the block router tries first): its Metal1
+    # M1.b from the TE_B track and the ab track below, its Metal2 landing Mn.b from ab's jumper
+    vx, vy = g[0], (y_u - a // 2 + top) // 2
+    c1, c = v1 // 2 + t.rule("V1.c1"), v1 // 2 + t.rule("V1.c")
+    if (g[1] - a // 2 - e) - (vx + c) < t.rule("M1.b") or vy - c1 - (y_m + a // 2) < t.rule("M1.b") \
+            or vy + c1 > top or vx - w2 // 2 - (xj + w2 // 2) < t.rule("Mn.b"):
+        raise ParameterError("no room for a Via1 on the A pad (M1.b to TE_B, ab or the PMOS strip, "
+                             "Mn.b to ab's jumper)")
     pin(canvas, "A", kdb.Box(g[0] - side // 2, y_u - a // 2, g[0] + side // 2, y_u + a // 2))
     # Z: pin on the PMOS strip at d3, on the Metal1 track nearest the band.
     m1p = tp.m1_pitch

@@ -19,15 +19,20 @@ from ..primitives import Canvas, ParameterError
 CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
 
 
-def flop(canvas: Canvas, placement: list, max_sites: int, cell: str = "") -> None:
+def flop(canvas: Canvas, placement: list, max_sites: int, cell: str = "", port_via: bool = False) -> None:
     """Assemble `cell` (default: the canvas cell's name) from cells/<cell>/<cell>.sch.
 
     placement: the stored gate-column order (assembler.placement_record form).
     max_sites: the width the cell must fit (its area budget); wider is an error.
+    port_via: every signal port net takes a Via1 with a clear Metal2 landing (the block
+    router's access; assembler.access_terminals). Stored with the placement it was found
+    with: the same placement routes differently with and without it.
     """
     name = cell or canvas.cell.name
     if not isinstance(placement, list) or not placement:
         raise ParameterError(f"{name}: placement must be a non-empty list of gate columns")
+    if not isinstance(port_via, bool):
+        raise ParameterError(f"{name}: port_via={port_via!r} must be true or false")
     if not isinstance(max_sites, int) or max_sites < 1:
         raise ParameterError(f"{name}: max_sites={max_sites!r} must be a positive integer")
     sch = CELLS_DIR / name / f"{name}.sch"
@@ -35,7 +40,8 @@ def flop(canvas: Canvas, placement: list, max_sites: int, cell: str = "") -> Non
         net = lvs_netlist(sch, tmp)
         ports, _ = assembler.read_netlist(net, name)
         try:
-            asm = assembler.assemble(net, name, placement=placement, max_spacers=0)
+            asm = assembler.assemble(net, name, placement=placement, max_spacers=0,
+                                       port_via=port_via)
         except assembler.AssemblyError as exc:
             raise ParameterError(str(exc)) from exc
     sites = asm.width // canvas.t.template.site_width

@@ -1,0 +1,101 @@
+"""Room for a Via1 on every signal pin of a LEF abstract (a fast, geometric pre-check of
+OpenROAD's pin access; `gamma_tally.pinaccess` runs the router itself).
+
+    python3 -m gamma_tally.views.access [--lef library/gamma_tally.lef]
+
+A pin is reachable here when its PORT has Metal2 (the block router lands on it or stacks a
+Via2, nothing of the cell lies above Metal2), or when some point of its Metal1 takes a
+Via1 of the tech LEF's sizes in one of its orientations with
+  * the Via1 cut from every other cut by the cut spacing (V1.b),
+  * the Metal1 enclosure M1.b from every other pin's Metal1 and the OBS,
+  * the Metal2 landing Mn.b from every other Metal2 (OBS, other pins).
+Every distance is read from the kit through gamma_tally.tech; the via sizes are the tech
+LEF's Via1 shapes (cut V1.a, Metal1 enclosure V1.c/V1.c1, Metal2 end cap M2_C1_ENDCAP_UM).
+Spacings are taken as boxes (corners count as edges): stricter than the kit's Euclidean
+rule, never looser. The room must be at least a grid step wide in both directions.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..tech import M2_C1_ENDCAP_UM, tech, um
+from .lef import LIBRARY_LEF, parse_macros
+
+
+def _region(boxes) -> kdb.Region:
+    r = kdb.Region()
+    for b in boxes:
+        r.insert(b)
+    return r.merged()
+
+
+def via_sizes() -> dict[str, tuple[int, int]]:
+    """Half sizes (dx, dy) of the Via1 cut, of its Metal1 pads and Metal2 landings."""
+    t = tech()
+    v = t.rule("V1.a")
+    c, c1 = t.rule("V1.c"), t.rule("V1.c1")
+    e2 = um(M2_C1_ENDCAP_UM)
+    return {"cut": (v // 2, v // 2),
+            "m1": [(v // 2 + c1, v // 2 + c), (v // 2 + c, v // 2 + c1)],
+            "m2": [(t.rule("Mn.a") // 2, v // 2 + e2), (v // 2 + e2, t.rule("Mn.a") // 2)]}
+
+
+def room(macro: dict, pin: str) -> kdb.Region:
+    """Points of `pin`'s Metal1 where a Via1 centre may go (empty: none)."""
+    m1_other = _region(macro["obs"] + [b for p, bs in macro["pins"].items() if p != pin for b in bs])
+    m2_other = _region(macro["obs2"] + [b for p, bs in macro["pins2"].items() if p != pin for b in bs])
+    cuts_other = _region(macro["obsv"] + [b for p, bs in macro["pinsv"].items() if p != pin for b in bs])
+    return via_room(_region(macro["pins"][pin]), m1_other, m2_other, cuts_other)
+
+
+def via_room(own: kdb.Region, m1_other: kdb.Region, m2_other: kdb.Region,
+             cuts_other: kdb.Region) -> kdb.Region:
+    """Points of the Metal1 `own` where a Via1 centre may go, given the other nets' Metal1,
+    Metal2 and Via1 cuts (dbu regions; empty: no room)."""
+    t = tech()
+    s = via_sizes()
+    cut = s["cut"][0]
+    sp1, sp2, spv = t.rule("M1.b"), t.rule("Mn.b"), t.rule("V1.b")
+    blocked_cut = cuts_other.sized(spv + cut - 1)
+    best = kdb.Region()
+    for dx1, dy1 in s["m1"]:
+        b1 = m1_other.sized(sp1 + dx1 - 1, sp1 + dy1 - 1)
+        for dx2, dy2 in s["m2"]:
+            b2 = m2_other.sized(sp2 + dx2 - 1, sp2 + dy2 - 1)
+            best += own - b1 - b2 - blocked_cut
+    half = t.grid // 2
+    # a sliver thinner than a grid step offers no point a router would pick
+    return best.merged().sized(-half).sized(half)
+
+
+def unreachable(lef_text: str) -> list[str]:
+    """'cell/pin' of every signal pin with neither Metal2 nor room for a Via1."""
+    from ..pinaccess import macros as signal_pins
+    signals = signal_pins(lef_text)
+    out = []
+    for name, m in sorted(parse_macros(lef_text).items()):
+        for pin in sorted(signals.get(name, ())):
+            if m["pins2"].get(pin):
+                continue
+            if room(m, pin).is_empty():
+                out.append(f"{name}/{pin}")
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--lef", type=Path, default=LIBRARY_LEF)
+    a = ap.parse_args(argv)
+    bad = unreachable(a.lef.read_text())
+    for b in bad:
+        print(f"no room for a Via1: {b}")
+    print(f"{len(bad)} pin(s) without room for a Via1 in {a.lef}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
