@@ -895,9 +895,9 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
 
 
 def boxed_ports(asm: Assembly, ports: list[str], cell: str) -> list[str]:
-    """Signal ports of a drawn assembly whose Metal1 has no room for a Via1 (the other nets'
-    Metal1, Metal2 and cuts in the way: views.access.via_room) and that have no Metal2."""
-    from .views.access import via_room
+    """Signal ports of a drawn assembly without Metal2 whose Metal1 has no room for a Via1
+    where the block router looks for one (views.access.via_room, reachable)."""
+    from .views.access import reachable, via_room
     ly = kdb.Layout()
     ly.dbu = DBU_UM
     canvas = Canvas(ly.create_cell(cell))
@@ -911,7 +911,7 @@ def boxed_ports(asm: Assembly, ports: list[str], cell: str) -> list[str]:
         own = m1[p]
         # the port has no via: every cut and all Metal2 belong to other nets
         m1_other = every["Metal1"] - every["Metal1"].interacting(own)
-        if via_room(own, m1_other, every["Metal2"], every["Via1"]).is_empty():
+        if not reachable(own, via_room(own, m1_other, every["Metal2"], every["Via1"])):
             out.append(p)
     return out
 

@@ -12,7 +12,14 @@ Via1 of the tech LEF's sizes in one of its orientations with
 Every distance is read from the kit through gamma_tally.tech; the via sizes are the tech
 LEF's Via1 shapes (cut V1.a, Metal1 enclosure V1.c/V1.c1, Metal2 end cap M2_C1_ENDCAP_UM).
 Spacings are taken as boxes (corners count as edges): stricter than the kit's Euclidean
-rule, never looser. The room must be at least a grid step wide in both directions.
+rule, never looser.
+
+Room somewhere is not enough: OpenROAD tries only some points (track crossings, the centres
+of the pin's rectangles, ...). A pin counts as reachable when, for one rectangle of its
+Metal1 as the LEF writes it, the room holds the rectangle's centre or a stretch of the
+rectangle's centre line (either way) at least one routing pitch long, so that a track of
+any offset crosses it. A 46 nm sliver along the top of a 0.16 um wire was found by this
+check and missed by the router (gt_colmux4_1 S0, 2026-12-16).
 """
 from __future__ import annotations
 
@@ -23,7 +30,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..tech import M2_C1_ENDCAP_UM, tech, um
-from .lef import LIBRARY_LEF, parse_macros
+from .lef import LIBRARY_LEF, _rects, parse_macros
 
 
 def _region(boxes) -> kdb.Region:
@@ -72,6 +79,25 @@ def via_room(own: kdb.Region, m1_other: kdb.Region, m2_other: kdb.Region,
     return best.merged().sized(-half).sized(half)
 
 
+def reachable(own: kdb.Region, room_: kdb.Region) -> bool:
+    """Whether the Via1 room on the Metal1 `own` holds a point the block router tries
+    (see the module docstring)."""
+    if room_.is_empty():
+        return False
+    tp = tech().template
+    pitch = max(tp.m1_pitch, tp.m2_pitch)
+    for r in _rects(own):
+        c = r.center()
+        if not room_.interacting(kdb.Region(kdb.Box(c.x - 1, c.y - 1, c.x + 1, c.y + 1))).is_empty():
+            return True
+        for line in (kdb.Box(r.left, c.y - 1, r.right, c.y + 1), kdb.Box(c.x - 1, r.bottom, c.x + 1, r.top)):
+            for piece in (room_ & kdb.Region(line)).merged().each():
+                b = piece.bbox()
+                if max(b.width(), b.height()) >= pitch:
+                    return True
+    return False
+
+
 def unreachable(lef_text: str) -> list[str]:
     """'cell/pin' of every signal pin with neither Metal2 nor room for a Via1."""
     from ..pinaccess import macros as signal_pins
@@ -81,7 +107,7 @@ def unreachable(lef_text: str) -> list[str]:
         for pin in sorted(signals.get(name, ())):
             if m["pins2"].get(pin):
                 continue
-            if room(m, pin).is_empty():
+            if not reachable(_region(m["pins"][pin]), room(m, pin)):
                 out.append(f"{name}/{pin}")
     return out
 

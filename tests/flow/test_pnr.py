@@ -1,11 +1,10 @@
 """Place and route with OpenROAD-flow-scripts (issue 6 items 4-6).
 
 Pin access: OpenROAD's detailed router must reach every signal pin of every cell of
-library/gamma_tally.lef, except the four known today (gt_cntsh_1 CLK, gt_colmux4_1 S1, gt_tffr_2 RESET_B,
-gt_tsbuf_2 A: cell layouts, see the README), and a Metal2 obstruction planted over a pin must be reported.
-The every-cell block (flow/every_cell/routable.v: every row cell but those four, which are
-replaced by kit equivalents) runs in full (ORFS to the final GDS, OpenSTA, kit DRC, kit
-LVS) and must be clean; a pin swap in the routed netlist must fail LVS. The pixel column runs to global route only
+library/gamma_tally.lef; a Metal2 obstruction planted over a pin and a pin cut down to a
+pad boxed in by Metal2 must be reported.
+The every-cell block (flow/every_cell/every_cell.v: every row cell) runs in full (ORFS to
+the final GDS, OpenSTA, kit DRC, kit LVS) and must be clean; a pin swap in the routed netlist must fail LVS. The pixel column runs to global route only
 when GT_FLOW_COLUMN=1 (it does not fit CI's budget next to the rest: see the README).
 Needs `make gds netlists` (make test builds them) and ORFS at $FLOW_HOME.
 """
@@ -29,15 +28,30 @@ needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
                                 reason="OpenROAD-flow-scripts not at $FLOW_HOME")
 
 
-# cell layouts whose pin the router cannot reach (DRT-0073); fixing one fails this list
-UNREACHABLE = ["gt_cntsh_1/CLK", "gt_colmux4_1/S1", "gt_tffr_2/RESET_B", "gt_tsbuf_2/A"]
-MISSING_IN_ROUTABLE = ["gt_cntsh_1", "gt_colmux4_1", "gt_tffr_2", "gt_tsbuf_2"]
-VARIANT = "routable"
+VARIANT = "run"
+NETLIST = REPO / "flow/every_cell/every_cell.v"
 
 
 @needs_orfs
 def test_pin_access_of_every_cell():
-    assert pinaccess.check() == UNREACHABLE
+    assert pinaccess.check() == []
+
+
+@needs_orfs
+def test_pin_access_catches_a_boxed_in_pad(tmp_path):
+    """gt_tsbuf_2's A as it was before the fix: its port cut down to the 0.30 x 0.32 um pad
+    and a Metal2 jumper 0.005 um beside it (the ab jumper on d0)."""
+    text = (REPO / "library" / "gamma_tally.lef").read_text()
+    only = re.search(r"^MACRO gt_tsbuf_2\n.*?^END gt_tsbuf_2\n", text, re.S | re.M).group(0)
+    pad = re.search(r"^  PIN A\n.*?RECT (\S+) (\S+) (\S+) (\S+) ;", only, re.S | re.M)
+    x0, y0, x1, y1 = map(float, pad.groups())
+    assert x1 - x0 >= 0.3, "A's first rectangle is not the pad any more: update the test"
+    jumper = f"    LAYER Metal2 ;\n      RECT {x0 - 0.205:.3f} 0.85 {x0 - 0.005:.3f} 2.81 ;\n"
+    at = only.index("  END\nEND gt_tsbuf_2\n")
+    bad = only[:at] + jumper + only[at:]
+    assert bad.count("LAYER Metal2") == only.count("LAYER Metal2") + 1
+    (tmp_path / "bad.lef").write_text(text[:text.index("MACRO ")] + bad + "\nEND LIBRARY\n")
+    assert pinaccess.check(tmp_path / "bad.lef") == ["gt_tsbuf_2/A"]
 
 
 @needs_orfs
@@ -53,13 +67,13 @@ def test_pin_access_catches_a_metal2_obstruction_over_a_pin(tmp_path):
 
 @pytest.fixture(scope="module")
 def every_cell():
-    return signoff.run("every_cell", cores=CORES, netlist=REPO / "flow/every_cell/routable.v", variant=VARIANT)
+    return signoff.run("every_cell", cores=CORES, netlist=NETLIST, variant=VARIANT)
 
 
 @needs_orfs
 def test_every_cell_block_is_routed_and_clean(every_cell):
     res = every_cell
-    assert res["missing_cells"] == MISSING_IN_ROUTABLE
+    assert res["missing_cells"] == []
     assert "gt_tffr_1" in res["sta"]["cells"] and "gt_lfsrb_1" in res["sta"]["cells"]
     assert res["drc"]["total"] == 0, res["drc"]["counts"]
     assert res["lvs"]["match"], res["lvs"]["problems"]
@@ -68,8 +82,8 @@ def test_every_cell_block_is_routed_and_clean(every_cell):
     # the netlist was ours, not a re-synthesis: every gamma-tally instance of the source
     # survives with its cell (ORFS may still remove or resize kit buffers, e.g. u_buf)
     final_v = (orfs.paths("every_cell", VARIANT)["results"] / "6_final.v").read_text()
-    ours = re.findall(r"^\s*(gt_\w+)\s+(u_\w+)\s*\(", (REPO / "flow/every_cell/routable.v").read_text(), re.M)
-    assert len(ours) == 5
+    ours = re.findall(r"^\s*(gt_\w+)\s+(u_\w+)\s*\(", NETLIST.read_text(), re.M)
+    assert len(ours) == 9
     for cell, inst in ours:
         assert re.search(rf"^\s*{cell}\s+{inst}\b", final_v, re.M), (cell, inst)
 

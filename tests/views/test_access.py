@@ -1,0 +1,54 @@
+"""views.access: the geometric Via1-room check the assembler uses to give a port a drawn
+Via1 (port_via). Synthetic pads in dbu; every distance from the kit's rules via tech."""
+import klayout.db as kdb
+
+from gamma_tally.tech import tech
+from gamma_tally.views.access import reachable, via_room
+
+NONE = kdb.Region()
+
+
+def _pad():
+    # gt_tsbuf_2's A pad (0.30 x 0.32 um) at the origin
+    return kdb.Region(kdb.Box(0, 0, 300, 320))
+
+
+def test_a_free_pad_takes_a_via():
+    pad = _pad()
+    assert reachable(pad, via_room(pad, NONE, NONE, NONE))
+
+
+def test_metal2_beside_the_pad_leaves_no_room():
+    pad = _pad()
+    jumper = kdb.Region(kdb.Box(-205, -1000, -5, 1500))
+    assert not reachable(pad, via_room(pad, NONE, jumper, NONE))
+    # the same jumper Mn.b + a landing's width further out leaves the pad's centre free
+    t = tech()
+    far = jumper.moved(-(t.rule("Mn.b") + t.rule("Mn.a")), 0)
+    assert reachable(pad, via_room(pad, NONE, far, NONE))
+
+
+def test_metal1_and_cuts_of_other_nets_count():
+    pad = _pad()
+    t = tech()
+    # another net's Metal1 ringing the pad closer than M1.b
+    gap = t.rule("M1.b") - 50
+    ring = pad.sized(gap + 160) - pad.sized(gap)
+    assert not reachable(pad, via_room(pad, ring, NONE, NONE))
+    # at M1.b (the via's Metal1 fits inside the pad) it may stay
+    ok = pad.sized(t.rule("M1.b") + 160) - pad.sized(t.rule("M1.b"))
+    assert reachable(pad, via_room(pad, ok, NONE, NONE))
+    cut = kdb.Region(kdb.Box(-250, 65, -60, 255))  # another net's cut left of the pad
+    assert not reachable(pad, via_room(pad, NONE, NONE, cut))
+
+
+def test_a_sliver_of_room_off_the_centre_line_does_not_count():
+    # a 0.16 um wire whose room is a thin strip along its top edge (gt_colmux4_1 S0 once)
+    t = tech()
+    w = kdb.Region(kdb.Box(0, 0, 3000, 160))
+    # Metal1 below leaves via centres only in the top 40 nm of the wire
+    top = 120 - t.rule("V1.a") // 2 - t.rule("V1.c") - t.rule("M1.b")
+    below = kdb.Region(kdb.Box(0, top - 300, 3000, top))
+    room = via_room(w, below, NONE, NONE)
+    assert not room.is_empty()
+    assert not reachable(w, room)
