@@ -628,7 +628,7 @@ class Router:
         nodes = set(tree)
         return nodes, edges, vias, choice
 
-    def route(self, terms: list[Terminal], iterations: int = 40):
+    def route(self, terms: list[Terminal], iterations: int = 40, seed: int = 7):
         """Route every net; returns (Routing, None) or (None, the most congested net)."""
         by_net = {}
         for tm in terms:
@@ -648,7 +648,7 @@ class Router:
         result = {}
         order = sorted(by_net, key=lambda n: -len(by_net[n]))
         worst = order[0]
-        rng = random.Random(7)
+        rng = random.Random(seed)  # the net order after the first pass
         for it in range(iterations):
             if it:
                 rng.shuffle(order)
@@ -836,7 +836,7 @@ def _finish(pl: Placement, grid: Grid, terms, routing, router, fixed, taps, port
 
 def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 4,
              max_spacers: int = 8, iterations: int = 100, placement: list | None = None,
-             max_sites: int | None = None, port_via: bool = False) -> Assembly:
+             max_sites: int | None = None, port_via: bool = False, router_seed: int = 7) -> Assembly:
     """Place and route `cell` from its LVS netlist; raises AssemblyError if no placement
     routes. With `placement` (a placement_record) only that placement is routed (widened
     by up to max_spacers routing slots where it fails; the build replays with none).
@@ -872,7 +872,7 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
             terms = terminals(pl, grid, devices, ports)
             terms += access_terminals(grid, pl.n_slots, boxed, devices)
             router = Router(pl.n_slots, len(grid.tracks), fixed, grid.via_clear)
-            routing, failed = router.route(terms, iterations=iterations)
+            routing, failed = router.route(terms, iterations=iterations, seed=router_seed)
             if failed is not None or not port_via:
                 break
             asm, grown = _finish(pl, grid, terms, routing, router, fixed, taps, ports, cell)

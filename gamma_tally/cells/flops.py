@@ -19,18 +19,24 @@ from ..primitives import Canvas, ParameterError
 CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
 
 
-def flop(canvas: Canvas, placement: list, max_sites: int, cell: str = "", port_via: bool = False) -> None:
+def flop(canvas: Canvas, placement: list, max_sites: int, cell: str = "", port_via: bool = False,
+         router_seed: int = 7) -> None:
     """Assemble `cell` (default: the canvas cell's name) from cells/<cell>/<cell>.sch.
 
     placement: the stored gate-column order (assembler.placement_record form).
     max_sites: the width the cell must fit (its area budget); wider is an error.
-    port_via: every signal port net takes a Via1 with a clear Metal2 landing (the block
-    router's access; assembler.access_terminals). Stored with the placement it was found
-    with: the same placement routes differently with and without it.
+    router_seed: the seed of the router's net order (stored with a placement that routes
+    only with it).
+    port_via: a signal port whose Metal1 has no room for the block router's Via1 gets a
+    drawn Via1 with a clear Metal2 landing (assembler.boxed_ports, access_terminals).
+    Stored with the placement it was found with: the same placement may route differently
+    with and without it (False, the default, replays the placements stored before it).
     """
     name = cell or canvas.cell.name
     if not isinstance(placement, list) or not placement:
         raise ParameterError(f"{name}: placement must be a non-empty list of gate columns")
+    if not isinstance(router_seed, int) or isinstance(router_seed, bool):
+        raise ParameterError(f"{name}: router_seed={router_seed!r} must be an integer")
     if not isinstance(port_via, bool):
         raise ParameterError(f"{name}: port_via={port_via!r} must be true or false")
     if not isinstance(max_sites, int) or max_sites < 1:
@@ -41,7 +47,7 @@ def flop(canvas: Canvas, placement: list, max_sites: int, cell: str = "", port_v
         ports, _ = assembler.read_netlist(net, name)
         try:
             asm = assembler.assemble(net, name, placement=placement, max_spacers=0,
-                                       port_via=port_via)
+                                       port_via=port_via, router_seed=router_seed)
         except assembler.AssemblyError as exc:
             raise ParameterError(str(exc)) from exc
     sites = asm.width // canvas.t.template.site_width
