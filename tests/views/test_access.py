@@ -52,3 +52,15 @@ def test_a_sliver_of_room_off_the_centre_line_does_not_count():
     room = via_room(w, below, NONE, NONE)
     assert not room.is_empty()
     assert not reachable(w, room)
+
+
+def test_tsbuf_a_pad_has_room_and_the_old_jumper_takes_it():
+    """gt_tsbuf_2's committed abstract: A takes a Via1; with ab's Metal2 jumper back on d0
+    (0.005 um beside the pad, as before the fix) it does not."""
+    from pathlib import Path
+    from gamma_tally.views.access import unreachable
+    text = (Path(__file__).resolve().parents[2] / "cells/gt_tsbuf_2/gt_tsbuf_2.lef").read_text()
+    assert "gt_tsbuf_2/A" not in unreachable(text)
+    at = text.index("  END\nEND gt_tsbuf_2\n")
+    bad = text[:at] + "    LAYER Metal2 ;\n      RECT 0.29 0.85 0.49 2.81 ;\n" + text[at:]
+    assert "gt_tsbuf_2/A" in unreachable(bad)
