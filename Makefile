@@ -119,8 +119,9 @@ column-report:
 	  --command "make column NUM_CORES=$(NUM_CORES) COLUMN_STOP=$(COLUMN_STOP)"
 every-cell: gds netlists
 	$(PY) -m gamma_tally.signoff every_cell --cores $(NUM_CORES)
-# every row cell's pins are reachable now: routable.v (kit stand-ins for four cells) is retired
-every-cell-routable: every-cell
+every-cell-routable: gds netlists
+	$(PY) -m gamma_tally.signoff every_cell --variant routable --netlist flow/every_cell/routable.v \
+	  --cores $(NUM_CORES)
 pin-access:
 	$(PY) -m gamma_tally.pinaccess
 ripple: gds

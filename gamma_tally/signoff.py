@@ -2,8 +2,8 @@
 
     python3 -m gamma_tally.signoff every_cell [--variant V --netlist FILE] [--cores N] [--skip-flow]
 
-(default: variant `run`, netlist flow/every_cell/every_cell.v, every row cell; the former
-`routable.v` with kit stand-ins for four cells is retired)
+(default: variant `run`, netlist flow/every_cell/every_cell.v; `make every-cell-routable` runs
+variant `routable` on flow/every_cell/routable.v: every row cell but gt_cntsh_1)
 
 1. ORFS (gamma_tally.orfs) places and routes flow/every_cell/every_cell.v to the final GDS,
    which ORFS merges from the kit's cell GDS and ours (built by `make gds`);

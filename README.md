@@ -271,17 +271,39 @@ Running our cells through ORFS found three faults of the abstracts, fixed in
    same net (V1.a, two markers in the kit DRC of the routed counter): the cuts are now in the
    PORT (own net) or OBS.
 
-### Known: four pins the router cannot reach
+### Pin access: three of four fixed, gt_cntsh_1 CLK left
 
-`make pin-access` still lists **gt_cntsh_1 CLK** and **gt_colmux4_1 S1** (assembled cells,
-found when they joined the library), **gt_tffr_2 RESET_B** (its Metal1 runs under a Metal2 jumper
-for nearly all its length) and **gt_tsbuf_2 A** (a 0.30 x 0.32 um pad 0.005 um from a Metal2
-jumper: no Via1 with its Metal2 landing keeps M2 spacing). These are cell layouts, not
-abstracts; they are left to the cells' owners. Until then `flow/every_cell/every_cell.v` (all
-row cells) stops at global route's pin access, and the sign-off runs
-`flow/every_cell/routable.v`: the same block with those four instances replaced by the kit's
-xor2_1 + mux2_1 + dfrbpq_1 + and2_1, sg13g2_mux4_1, sg13g2_dfrbpq_1 + xor2_1 and sg13g2_ebufn_2. The pin-access test pins the list of unreachable
-pins: fixing one of the cells fails it until the list is shortened.
+`make pin-access` listed four pins the router could not reach. Found with OpenROAD's
+`pin_access` on the LEF and `python3 -m gamma_tally.views.access` (a geometric check: is there
+a point of the pin's Metal1 where a tech-LEF Via1 fits, its Metal1 M1.b from other nets, its
+Metal2 landing Mn.b from the cell's other Metal2, its cut V1.b from other cuts, on the centre
+of one of the pin's rectangles or on a pitch-long stretch of its centre line?):
+
+| pin | cause | fix |
+|---|---|---|
+| gt_tsbuf_2 A | 0.30 x 0.32 um pad 0.005 um from ab's Metal2 jumper on d0: a landing beside it breaks Mn.b, one further right brings the via's Metal1 within M1.b of TE_B | ab's jumper moved out to the cell edge (half M1.b / Mn.b / V1.b from it, so mirrored neighbours keep the spacing), its Metal1 bridged to d0; `drivers.tsbuf` checks that the pad's centre takes a Via1 |
+| gt_tffr_2 RESET_B | a 0.16 um wire under Metal2 jumpers for nearly all its length | new placement (`port_via`, below), same 31 sites |
+| gt_colmux4_1 S1 | a 0.16 um wire between Metal2 verticals 0.2 um apart | new placement (`port_via`), 20 sites; its S0 gets a drawn Via1 + Metal2 |
+| gt_cntsh_1 CLK | the gate pad of the first column, between two full-height Metal2 columns one slot (0.255 um) away on each side | **not fixed**: see below |
+
+`assembler.assemble(..., port_via=True)` (definition parameter `"port_via": true`, printed by
+`python3 -m gamma_tally.assembler`, which now searches with it): after a placement routes,
+each signal port without Metal2 whose Metal1 has no such Via1 point (`assembler.boxed_ports`,
+on a scratch drawing) gets an access terminal on Metal2 and the placement is routed again: the
+port takes a Via1 with a Metal2 landing that the router keeps clear of other nets as for any
+via, and the block router lands on that Metal2 or stacks a Via2. Definitions without the
+parameter replay as before (gt_tffr_1, gt_lfsrb_1, gt_hitlat_1, gt_cntsh_1 unchanged, checked
+with KLayout's LayoutDiff). The geometric check is stricter than OpenROAD: it flags gt_cntsh_1
+MODE, gt_lfsrb_1 CLK/RESET_B and gt_tffr_1 CLK, which the router does reach; `make
+pin-access` is the judge.
+
+gt_cntsh_1 CLK: with port_via its stored 38-site placement no longer routes (CLK and MODE
+need a Via1; the router ends with 30-90 shared nodes; router net-order seeds 1-7, the mirrored
+placement, a warm start from the legal routing and the first column flipped all fail), and the
+placement search at `--max-sites 38` with port_via found nothing in seeds 1-3, 21, 41, 100,
+200, 300 (7-12 min a seed on this loaded machine). Until it is placed again
+`flow/every_cell/routable.v` replaces only gt_cntsh_1 by the kit's xor2_1 + mux2_1 + dfrbpq_1
++ and2_1, and the mixed pixel column (every flop a gt_cntsh_1) is still not routed.
 
 ### Results (2026-12-16, this shared machine, NUM_CORES 2-3)
 

@@ -52,3 +52,12 @@ Two limits, one of the netlist and one of the assembler:
    five breaks and 0-6 spacers routed; its own search found 20 sites at best
    (5 breaks, 2 spacers; seeds 1-10, 21-22 sites on most). A hand-placed layout with
    horizontal Metal2 could approach the 16-site floor.
+
+## Pin access (2026-12-16)
+
+The first placement left S1 a 0.16 um Metal1 wire between Metal2 verticals: OpenROAD found
+no access point (DRT-0073). Placed again by the assembler search with `port_via` (seed 102, `--max-sites 20`; found
+with the first, looser version of the Via1-room check, so a search today may return another
+placement), still 20 sites; S0, boxed in on that placement, gets a drawn Via1 and Metal2 landing. Kit DRC 0
+alone / between / array, LVS match, XOR differs from all kit cells, funcheck PASS typ and
+slow (64/64), `make pin-access` reaches every pin.

@@ -16,3 +16,11 @@ fingers (0.37/0.56 um) so that every finger fits the grid's rows. Sign-off: kit 
 alone, between kit cells and in the abutment array, kit LVS match, XOR differs from
 every kit cell; the Verilog model agrees with the extracted netlist in ngspice at typ and
 slow (`make funcheck`).
+
+## Pin access (2026-12-16)
+
+The first placement ran RESET_B's Metal1 under Metal2 jumpers for nearly all its length:
+OpenROAD found no access point (DRT-0073). Placed again with `port_via`
+(seed 1, `--max-sites 34`; found with the first, looser version of the Via1-room check), still
+31 sites; no port needed a drawn via on it. Kit DRC 0 alone / between / array, LVS match, XOR
+differs from all kit cells, funcheck PASS typ and slow, `make pin-access` reaches every pin.
