@@ -309,8 +309,8 @@ placement search at `--max-sites 38` with port_via found nothing in seeds 1-3, 2
 
 | block | result |
 |---|---|
-| every-cell (routable.v: gt_ckbuf_4, gt_tffr_1, gt_lfsrb_1, gt_cfglat_1, gt_hitlat_1 + kit cells) | kit DRC 0, kit LVS match, setup slack +14.713 ns, hold +0.304 ns (typ, routed SPEF); ORFS to the final GDS 130 s, DRC 101 s, LVS 16 s (docs/every_cell.md) |
-| every-cell (every_cell.v: all row cells) | stops at pin access: gt_cntsh_1 CLK, gt_colmux4_1 S1, gt_tffr_2 RESET_B, gt_tsbuf_2 A (above) |
+| every-cell (routable.v: every row cell but gt_cntsh_1, which is the kit's xor2 + mux2 + dfrbpq_1 + and2) | kit DRC 0, kit LVS match, setup slack +14.669 ns, hold +0.405 ns (typ, routed SPEF; the Liberty of gt_tsbuf_2, gt_tffr_2, gt_colmux4_1 was still that of their former layouts); ORFS to the final GDS 526 s (route 311 s), DRC 180 s, LVS 26 s on the loaded machine (docs/every_cell.md) |
+| every-cell (every_cell.v: all row cells) | stops at pin access: gt_cntsh_1 CLK (above) |
 | ripple (8 x gt_tffr_1, mixed synthesis) | routed to the final GDS (LEF before the Via1 fix: kit DRC V1.a x2, since fixed; kit LVS deep match) |
 | pixel column, kit and mixed | detailed-routed before gt_cntsh_1 landed (mixed mapped nothing); now mixed synthesis is 26476 um2 vs kit 35602 (74.4 %), every flop a gt_cntsh_1, not routed: gt_cntsh_1 CLK has no access point (docs/pixel_column.md) |
 
@@ -319,8 +319,10 @@ fill cells of the same size: it is not exercised in the routed block yet.
 
 ### Tests and CI
 
-`tests/flow/test_pnr.py` (in `make test`): the pin access of every cell (the known list above),
-a Metal2 obstruction planted over gt_ckbuf_4's A must be reported; the every-cell block
+`tests/flow/test_pnr.py` (in `make test`): the pin access of every cell (only gt_cntsh_1 CLK
+unreachable), a Metal2 obstruction planted over gt_ckbuf_4's A and gt_tsbuf_2's A with the
+old jumper beside its pad must be reported (`tests/views/test_access.py`: the geometric
+check on synthetic pads and on gt_tsbuf_2's abstract); the every-cell block
 (routable) in full: every instance of our netlist survives, kit DRC 0, kit LVS match, setup and
 hold slack not negative; the routed CDL with gt_tffr_1's T and RESET_B swapped must fail LVS
 against the same GDS; a missing cell GDS and a cell without a LEF macro are named before ORFS

@@ -36,7 +36,15 @@ flow/pixel_column/pixel_column.v pixel_column {kit,mixed} OUT` gives:
 | readout testbench (32 pixels, 384 bits) | PASS | PASS (same checksum) |
 
 The mixed column is not routed yet: `make pin-access` finds no access point on
-gt_cntsh_1 CLK, so ORFS would stop at detailed routing. The 60 % goal needs gt_cntsh_1
+gt_cntsh_1 CLK, so ORFS would stop at detailed routing. The three other unreachable pins
+(gt_tsbuf_2 A, gt_tffr_2 RESET_B, gt_colmux4_1 S1) are fixed; gt_cntsh_1 needs a new
+placement found with `port_via` within its 38 sites, which the searches of 2026-12-16 did not
+find (README, "Pin access").
+
+Kit column re-run on 2026-12-16 (`make column-kit NUM_CORES=3`, machine load about 20 on 8
+cores): the same figures as the table above (placed area 38617.7 um2, 2449 instances, wire
+length 53177 um, setup +18.001 ns, power 1.836 mW); 2047 s to the final GDS, of which ORFS's
+logs: global route 157 s, detailed route 1744 s, report 33 s, the rest under 10 s a step. The 60 % goal needs gt_cntsh_1
 at about 30 sites (or gt_cnt2sh_1).
 
 Wall time per stage, s: driver (each `make` call, as waited for) / ORFS logs (the steps that made these results):
