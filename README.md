@@ -300,8 +300,8 @@ pin-access` is the judge.
 gt_cntsh_1 CLK: with port_via its stored 38-site placement no longer routes (CLK and MODE
 need a Via1; the router ends with 30-90 shared nodes; router net-order seeds 1-7, the mirrored
 placement, a warm start from the legal routing and the first column flipped all fail), and the
-placement search at `--max-sites 38` with port_via found nothing in seeds 1-3, 21, 41, 100,
-200, 300 (7-12 min a seed on this loaded machine). Until it is placed again
+placement search at `--max-sites 38` with port_via found nothing in seeds 1-6, 21, 41,
+100, 200, 300 (5-12 min a seed on this loaded machine). Until it is placed again
 `flow/every_cell/routable.v` replaces only gt_cntsh_1 by the kit's xor2_1 + mux2_1 + dfrbpq_1
 + and2_1, and the mixed pixel column (every flop a gt_cntsh_1) is still not routed.
 
