@@ -1,6 +1,6 @@
-// Every-cell block, the routable part: every_cell.v with the four gamma-tally cells whose
-// pins ORFS cannot reach today (gt_cntsh_1 CLK, gt_colmux4_1 S1, gt_tffr_2 RESET_B,
-// gt_tsbuf_2 A: DRT-0073, see README) replaced by their kit equivalents. Same ports.
+// Every-cell block, the routable part: every_cell.v with gt_cntsh_1, whose CLK pin ORFS
+// cannot reach today (DRT-0073, see README), replaced by its kit equivalent
+// (xor2 + mux2 + dfrbpq_1 + and2). Same ports.
 // Original header:
 // Every-cell block (issue 6 item 5): one instance of every gamma-tally row cell of
 // library/gamma_tally.lef (the filler gt_fill_1 goes in as a filler cell of the flow),
@@ -31,13 +31,11 @@ module every_cell (
     gt_ckbuf_4   u_ckbuf  (.A(clk), .X(gclk));
     gt_tffr_1    u_tffr1  (.CLK(gclk), .RESET_B(rst_n), .T(en), .Q(q1));
     sg13g2_and2_1 u_and   (.A(en), .B(q1), .X(t2));
-    wire d2;
-    sg13g2_xor2_1 u_xor2  (.A(q2), .B(t2), .X(d2));
-    sg13g2_dfrbpq_1 u_tffr2 (.CLK(gclk), .RESET_B(rst_n), .D(d2), .Q(q2));
+    gt_tffr_2    u_tffr2  (.CLK(gclk), .RESET_B(rst_n), .T(t2), .Q(q2));
     gt_lfsrb_1   u_lfsr   (.CLK(gclk), .RESET_B(rst_n), .MODE(mode), .A(q2), .B(q3), .Q(q3));
     sg13g2_xor2_1 u_xor   (.A(q1), .B(q3), .X(x13));
     gt_cfglat_1  u_lat    (.D(x13), .GATE(gate), .Q(lq));
-    sg13g2_ebufn_2 u_tsbuf (.A(lq), .TE_B(oe_b), .Z(bus));
+    gt_tsbuf_2   u_tsbuf  (.A(lq), .TE_B(oe_b), .Z(bus));
     sg13g2_inv_1 u_inv    (.A(q3), .Y(q3_n));
     sg13g2_inv_1 u_inv2   (.A(q3_n), .Y(q));
     sg13g2_buf_1 u_buf    (.A(lq), .X(lat));
@@ -45,7 +43,7 @@ module every_cell (
     wire hl, mx;
     gt_hitlat_1  u_hit    (.HIT(q1), .CLR_B(rst_n), .Q(hl));
     sg13g2_buf_1 u_buf2   (.A(hl), .X(hq));
-    sg13g2_mux4_1 u_mux   (.A0(q1), .A1(q2), .A2(q3), .A3(lq), .S0(mode), .S1(gate), .X(mx));
+    gt_colmux4_1 u_mux    (.A0(q1), .A1(q2), .A2(q3), .A3(lq), .S0(mode), .S1(gate), .X(mx));
     sg13g2_buf_1 u_buf3   (.A(mx), .X(sel));
     // gt_cntsh_1 (CLK unreachable today) as the kit builds it: xor2 + mux2 + dfrbpq_1 + and2
     wire cn_q, cn_d, cn_m, cn_co;
