@@ -58,6 +58,13 @@ class Cell:
         self.m("n", y, a, x, wn)
         self.m("n", x, b, "VSS", wn)
 
+    def nor2(self, a, b, y, x, wn=WN, wp=WPC):
+        """y = !(a | b); a is the input next to the output (PMOS stack VDD-b-x-a-y)."""
+        self.m("p", y, a, x, wp)
+        self.m("p", x, b, "VDD", wp)
+        self.m("n", y, a, "VSS", wn)
+        self.m("n", y, b, "VSS", wn)
+
     def cinv(self, a, y, en, enb, xp, xn, wn=WN, wp=WP):
         """Clocked inverter y = !a while en=1 (enb=0); clock devices next to y."""
         self.m("p", xp, a, "VDD", wp)
@@ -189,21 +196,23 @@ def lfsrb() -> Cell:
 
 def grayb() -> Cell:
     """Gray-code counter bit: MODE=0: Q <= Q ^ T; MODE=1: Q <= SI; RESET_B async;
-    chain outputs TO = AI & Q, AO = AI & !Q (see NOTES.md for the chain)."""
+    chain outputs TO = AI & Q, AO = AI & !Q (see cells/gt_grayb_1/NOTES.md for the chain:
+    a parity bit first, then T(k+1) = TO(k), AI(k+1) = AO(k)).
+    Count XOR as gt_tffr_1 / gt_cntsh_1 (no T inverter). The chain outputs are static
+    gates with AI on gates only (no pass-gate path from AI to AO along a chain):
+    aib = !AI, TO = NOR(aib, s1), AO = NOR(aib, s2) (s1 = !Q, s2 = Q)."""
     c = Cell("gt_grayb_1", ["CLK", "RESET_B", "MODE", "T", "SI", "AI"], ["Q", "TO", "AO"])
     c.clocks()
-    c.inv("T", "tb")
     c.inv("MODE", "mb")
-    c.tg("s1", "x", "T", "tb")
-    c.tg("s2", "x", "tb", "T")
-    c.tg("x", "y", "mb", "MODE")
-    c.tg("SI", "y", "MODE", "mb")
+    c.m("n", "x", "T", "s1", WN)
+    c.m("p", "x", "T", "s2", WP)
+    c.tg("T", "x", "s1", "s2")          # Q=0: x = T
+    c.tg("x", "y", "mb", "MODE")        # count
+    c.tg("SI", "y", "MODE", "mb")       # shift
     c.core("y", "Q")
-    # chain demux of AI by the slave's nodes (gates only on s1/s2)
-    c.tg("AI", "TO", "s2", "s1")        # Q=1: TO = AI
-    c.m("n", "TO", "s1", "VSS", WN)     # Q=0: TO = 0
-    c.tg("AI", "AO", "s1", "s2")        # Q=0: AO = AI
-    c.m("n", "AO", "s2", "VSS", WN)     # Q=1: AO = 0
+    c.inv("AI", "aib")
+    c.nor2("s1", "aib", "TO", "tox")    # TO = AI & Q
+    c.nor2("s2", "aib", "AO", "aox")    # AO = AI & !Q
     return c
 
 

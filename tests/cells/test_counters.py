@@ -20,6 +20,8 @@ pytestmark = pytest.mark.skipif(
 CELLS = {
     "gt_tffr_1": ("CLK RESET_B T Q VDD VSS", 15, 15, 2),
     "gt_cntsh_1": ("CLK RESET_B MODE T SI Q CO VDD VSS", 21, 20, 2),
+    "gt_cntsh_2": ("CLK RESET_B MODE T SI Q CO VDD VSS", 21, 20, 4),
+    "gt_grayb_1": ("CLK RESET_B MODE T SI AI Q TO AO VDD VSS", 23, 23, 2),
     "gt_lfsrb_1": ("CLK RESET_B MODE A B Q VDD VSS", 19, 19, 2),
 }
 
@@ -119,3 +121,36 @@ def test_verilog_model(cell, tmp_path):
     out = subprocess.run(["vvp", str(tmp_path / "tb")], capture_output=True, text=True, check=True).stdout
     got = [ln for ln in out.splitlines() if "=" in ln and not ln.startswith("VCD")]
     assert got == expect
+
+
+GRAY_TB = REPO / "tests" / "cases" / "gray" / "gray_chain_tb.v"
+GRAY_MODEL = REPO / "cells" / "gt_grayb_1" / "gt_grayb_1.v"
+
+
+def run_gray_chain(model, n, tmp_path):
+    exe = tmp_path / f"gray{n}"
+    subprocess.run(["iverilog", "-g2012", f"-Pgray_chain_tb.N={n}", "-o", str(exe), str(model),
+                    str(GRAY_TB)], check=True)
+    return subprocess.run(["vvp", str(exe)], capture_output=True, text=True, check=True).stdout
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+@pytest.mark.parametrize("n", [4, 8])
+def test_gray_chain_counts_in_gray_code(n, tmp_path):
+    """A parity bit and n gt_grayb_1 models chained as NOTES.md says step through the Gray
+    sequence (one bit per step, wrap, hold, shift a state in and count on from it)."""
+    out = run_gray_chain(GRAY_MODEL, n, tmp_path)
+    assert "PASS" in out and "FAIL" not in out, out
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+@pytest.mark.parametrize("fault", [("and (AO, AI, !IQ);", "and (AO, AI, IQ);"),      # AO polarity
+                                   ("and (TO, AI, IQ);", "buf (TO, IQ);"),          # TO ignores AI
+                                   ("IQ <= MODE ? SI : (IQ ^ T);", "IQ <= MODE ? SI : T;")])
+def test_gray_chain_catches_a_wrong_model(fault, tmp_path):
+    text = GRAY_MODEL.read_text()
+    assert fault[0] in text
+    bad = tmp_path / "gt_grayb_1.v"
+    bad.write_text(text.replace(fault[0], fault[1]))
+    out = run_gray_chain(bad, 4, tmp_path)
+    assert "FAIL" in out and "PASS" not in out
