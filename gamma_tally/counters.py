@@ -200,7 +200,7 @@ def grayb() -> Cell:
     a parity bit first, then T(k+1) = TO(k), AI(k+1) = AO(k)).
     Count XOR as gt_tffr_1 / gt_cntsh_1 (no T inverter). The chain outputs are static
     gates with AI on gates only (no pass-gate path from AI to AO along a chain):
-    aib = !AI, TO = NOR(aib, s1), AO = NOR(aib, s2) (s1 = !Q, s2 = Q)."""
+    aib = !AI, TO = NOR(aib, s1), AO = NOR(aib, Q) (s1 = !Q)."""
     c = Cell("gt_grayb_1", ["CLK", "RESET_B", "MODE", "T", "SI", "AI"], ["Q", "TO", "AO"])
     c.clocks()
     c.inv("MODE", "mb")
@@ -212,7 +212,7 @@ def grayb() -> Cell:
     c.core("y", "Q")
     c.inv("AI", "aib")
     c.nor2("s1", "aib", "TO", "tox")    # TO = AI & Q
-    c.nor2("s2", "aib", "AO", "aox")    # AO = AI & !Q
+    c.nor2("Q", "aib", "AO", "aox")     # AO = AI & !Q (Q, not s2: the block sits by the Q buffer)
     return c
 
 

@@ -878,8 +878,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 460 900 420 900 {
-lab=s2}
-C {devices/lab_pin.sym} 420 900 0 0 {name=p180 sig_type=std_logic lab=s2}
+lab=Q}
+C {devices/lab_pin.sym} 420 900 0 0 {name=p180 sig_type=std_logic lab=Q}
 N 500 870 500 840 {
 lab=aox}
 C {devices/lab_pin.sym} 500 840 2 0 {name=p181 sig_type=std_logic lab=aox}
@@ -918,8 +918,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 940 900 900 900 {
-lab=s2}
-C {devices/lab_pin.sym} 900 900 0 0 {name=p188 sig_type=std_logic lab=s2}
+lab=Q}
+C {devices/lab_pin.sym} 900 900 0 0 {name=p188 sig_type=std_logic lab=Q}
 N 980 870 980 840 {
 lab=AO}
 C {devices/lab_pin.sym} 980 840 2 0 {name=p189 sig_type=std_logic lab=AO}
