@@ -14,15 +14,16 @@ FLOPS = sorted(n for n, d in definitions().items() if d["family"] == "flop")
 
 
 def test_counter_cells_are_flops():
-    assert {"gt_tffr_1", "gt_lfsrb_1", "gt_cntsh_1"} <= set(FLOPS)
+    assert {"gt_tffr_1", "gt_lfsrb_1", "gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"} <= set(FLOPS)
 
 
 @pytest.mark.parametrize("name", FLOPS)
 def test_within_area_budget(name):
     """The issue's 'must reach' widths: tffr <= 30 sites, lfsrb/cntsh <= 36. gt_cntsh_1 is
     a documented shortfall at 38 sites (its NOTES: nothing routed within 36); the kit's
-    equivalent is 47 sites."""
-    must = {"gt_tffr_1": 30, "gt_cntsh_1": 38, "gt_lfsrb_1": 36}
+    equivalent is 47 sites. gt_grayb_1 (46 T) at 39 is a shortfall too (its NOTES: no
+    placement of it fits 36); gt_cntsh_2 is gt_cntsh_1 with four Q fingers (kit 49 sites)."""
+    must = {"gt_tffr_1": 30, "gt_cntsh_1": 38, "gt_lfsrb_1": 36, "gt_cntsh_2": 43, "gt_grayb_1": 39}
     d = definitions()[name]
     ly = make_layout(name, "flop", d["parameters"])
     # the cell's width is its prBoundary (wells and implants reach past it)
@@ -64,7 +65,8 @@ def test_bad_placement_type_is_refused():
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("name,shift_in", [("gt_lfsrb_1", "A"), ("gt_cntsh_1", "SI")])
+@pytest.mark.parametrize("name,shift_in", [("gt_lfsrb_1", "A"), ("gt_cntsh_1", "SI"),
+                                           ("gt_grayb_1", "SI")])
 def test_swapped_mode_mux_fails_lvs(tmp_path, name, shift_in):
     """The mode mux with its selects swapped (shift where count should be, and back) is a
     different circuit: the layout must not match it."""
