@@ -64,3 +64,25 @@ AI drives gates only (the aib inverter); TO and AO are static NOR outputs, so T 
 the next bit are driven levels (T is pass data into the XOR while that bit's Q = 0, as in
 gt_cntsh_1). Kit equivalent: `sg13g2_sdfrbpq_1` + `sg13g2_xor2_1` + `sg13g2_and2_1` +
 `sg13g2_nor2b_1` = 35 + 8 + 5 + 5 = 53 sites, 25.44 x 3.78 um = 96.17 um2.
+
+## Layout (39 sites)
+
+**39 sites, 18.72 x 3.78 um = 70.762 um2** (kit equivalent above: 53 sites, 96.17 um2).
+The aim was 36 sites (the lfsr/cntsh must-reach): not reached. Placement:
+`python3 -m gamma_tally.assembler gt_grayb_1 --max-sites 44 --first-seed 61 --seeds 3`
+(seed 61: 39 sites; seed 62: 42; seed 63: none), stored in definition.json.
+Checked: kit DRC 0 alone / between kit cells / abutment array, LVS match, XOR differs from
+every kit cell; funcheck PASS typ and slow (192/192 samples each); the swapped mode mux
+fails LVS (tests/cells/test_flops.py). Pin access (`gamma_tally.pinaccess` on the cell
+LEF): **MODE has no access point** (the other eight signal pins are reachable); this is
+the assembler's pin-access question, as gt_cntsh_1 CLK.
+
+### Search history (2026-12-16, shared machine, ~5-10 min a seed)
+
+| netlist | result |
+|---|---|
+| AO = NOR(aib, s2) | no route: `--max-sites 38` seeds 11-12, 40 seeds 1-4, 42 seed 41 (part), 44 seed 21; gt_cntsh_1's placement with the NOR block in place of the carry (4 flag sets, up to 5 spacers): none |
+| AO = NOR(aib, Q) (landed) | 44: seeds 61 (39 sites), 62 (42), 63 none; 38: seeds 91-93, 101-102 none; 36: no placement of seeds 81-84 even fits (46 T in 24 gate columns plus breaks exceed the 32 gate slots of 36 sites); removing the placement's only spacer does not route |
+
+To reach 36 the netlist must shrink (e.g. drop the aib inverter by taking AI active low,
+or share the NOR series PMOS), not only the search.
