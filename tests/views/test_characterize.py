@@ -108,6 +108,16 @@ def test_hash_gate_catches_a_planted_spec_change(fresh):
     assert _stale(planted) == ["gt_ckbuf_4"]
 
 
+def test_hash_gate_searches_several_library_folders(fresh, tmp_path):
+    """A group is reused from the first folder that holds it intact with matching inputs
+    (another checkout's library); a folder without files adds nothing."""
+    cells, _ = fresh
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert _stale(cells, [empty]) == sorted(n for n, *_ in cells)
+    assert _stale(cells, [empty, REPO / "library"]) == []
+
+
 def test_hash_gate_ignores_sections_it_does_not_read(fresh):
     """An "seu" bench section is not a characterizer input; a description is."""
     cells, _ = fresh

@@ -70,16 +70,20 @@ def load_cells(names, cells_dir: Path, pex_dir: Path, gds_dir: Path):
     return out
 
 
-def gate(cells, corners, lib_dir: Path | None, lib: str = "gamma_tally"):
+def gate(cells, corners, lib_dir: Path | list[Path] | None, lib: str = "gamma_tally"):
     """({(cell, corner): inputs hash}, {(cell, corner): reusable group text}) against the
-    Liberty files and manifests in lib_dir (None: nothing reusable)."""
+    Liberty files and manifests in lib_dir (a folder, or several searched in order: e.g. the
+    library of another checkout whose cells were characterized there; None: nothing reusable)."""
+    dirs = [] if lib_dir is None else [lib_dir] if isinstance(lib_dir, Path) else list(lib_dir)
     hashes, reused = {}, {}
     for c in corners:
-        old = manifest.load(lib_dir / f"{get_corner(c).library_name(lib)}.lib") if lib_dir else {}
+        olds = [manifest.load(d / f"{get_corner(c).library_name(lib)}.lib") for d in dirs]
         for n, text, net, area in cells:
             h = hashes[(n, c)] = manifest.input_hash(n, text, net, area, c)
-            if n in old and old[n][0] == h:
-                reused[(n, c)] = old[n][1]
+            for old in olds:
+                if n in old and old[n][0] == h:
+                    reused[(n, c)] = old[n][1]
+                    break
     return hashes, reused
 
 
@@ -87,7 +91,7 @@ def write_libraries(cells, corners, out_dir: Path, lib: str = "gamma_tally", com
                     reuse_from: Path | None = None, hashes_out: bool = False, log=sys.stderr) -> list[Path]:
     """Write <lib>_<corner>.lib for each corner (and, with reuse_from, its hash manifest).
 
-    reuse_from: folder of earlier Liberty files with their manifests (manifest.py): a cell
+    reuse_from: folder (or folders, searched in order) of earlier Liberty files with their manifests (manifest.py): a cell
     whose inputs hash as recorded there, and whose recorded group is intact, is copied
     instead of characterized. None: characterize every cell (benchmark, anchor).
     hashes_out (implied by reuse_from): write the manifest beside each Liberty file."""
@@ -131,6 +135,9 @@ def main(argv=None) -> int:
     ap.add_argument("--pex", default=str(REPO / "build" / "pex"))
     ap.add_argument("--gds", default=str(REPO / "build" / "gds"))
     ap.add_argument("--out", default=str(REPO / "library"))
+    ap.add_argument("--reuse", action="append", default=[],
+                    help="another library folder whose intact groups with matching input hashes are "
+                         "copied too (after --out's)")
     ap.add_argument("--force", action="store_true",
                     help="characterize every cell (default: reuse cells whose inputs hash as in the --out manifests)")
     a = ap.parse_args(argv)
@@ -140,7 +147,7 @@ def main(argv=None) -> int:
         for c in corners:
             get_corner(c)
         cells = load_cells(a.cells, CELLS_DIR, Path(a.pex), Path(a.gds))
-        for p in write_libraries(cells, corners, Path(a.out), reuse_from=None if a.force else Path(a.out),
+        for p in write_libraries(cells, corners, Path(a.out), reuse_from=None if a.force else [Path(a.out), *map(Path, a.reuse)],
                                  hashes_out=True):
             print(p)
     except (SpecError, KitError, SimError, ValueError) as exc:
