@@ -24,7 +24,9 @@ module every_cell (
     output wire sel,
     output wire hq,
     output wire cq,
-    output wire co
+    output wire co,
+    output wire eno,
+    output wire ovf
 );
     wire gclk, q1, q2, q3, t2, x13, lq, q3_n;
 
@@ -53,4 +55,9 @@ module every_cell (
     sg13g2_and2_1 u_cna   (.A(en), .B(cn_q), .X(cn_co));
     sg13g2_buf_1 u_buf4   (.A(cn_q), .X(cq));
     sg13g2_buf_1 u_buf5   (.A(cn_co), .X(co));
+    // saturate gate on the counter bit's carry: passes en until the carry is seen
+    wire s_eno, s_ovf;
+    gt_satb_1    u_sat    (.CLK(gclk), .RESET_B(rst_n), .EN(en), .TC(cn_co), .ENO(s_eno), .OVF(s_ovf));
+    sg13g2_buf_1 u_buf6   (.A(s_eno), .X(eno));
+    sg13g2_buf_1 u_buf7   (.A(s_ovf), .X(ovf));
 endmodule

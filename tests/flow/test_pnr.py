@@ -31,8 +31,10 @@ needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
 
 
 # cell layouts whose pin the router cannot reach (DRT-0073); fixing one fails this list
-UNREACHABLE = ["gt_cntsh_1/CLK"]
-MISSING_IN_ROUTABLE = ["gt_cntsh_1"]
+UNREACHABLE = ["gt_cntsh_1/CLK", "gt_cntsh_2/CLK", "gt_grayb_1/MODE"]
+# the three cells with an unreachable pin, and the double-height hardened latch (not yet
+# placed by the flow)
+MISSING_IN_ROUTABLE = ["gt_cfglatd_1", "gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"]
 VARIANT = "routable"
 NETLIST = REPO / "flow/every_cell/routable.v"
 
@@ -88,7 +90,7 @@ def test_every_cell_block_is_routed_and_clean(every_cell):
     # survives with its cell (ORFS may still remove or resize kit buffers, e.g. u_buf)
     final_v = (orfs.paths("every_cell", VARIANT)["results"] / "6_final.v").read_text()
     ours = re.findall(r"^\s*(gt_\w+)\s+(u_\w+)\s*\(", NETLIST.read_text(), re.M)
-    assert len(ours) == 8
+    assert len(ours) == 9
     for cell, inst in ours:
         assert re.search(rf"^\s*{cell}\s+{inst}\b", final_v, re.M), (cell, inst)
 
