@@ -689,6 +689,7 @@ def schematic_png(sch: Path, out: Path, width: int = 1200) -> Path:
 PAGE_BOTTOM = 0.04       # figure fraction kept free above the corner footnote
 PICTURE_HEIGHTS = (0.25, 0.21, 0.17, 0.13)  # tried in turn until the tables fit
 COMFORTABLE_ROW_HEIGHT = 0.0095
+FUNC_PART_ROWS = 24      # a longer function table is drawn as side-by-side parts
 MIN_ROW_HEIGHT = 0.006   # smaller rows are unreadable: refuse the page
 
 
@@ -703,7 +704,7 @@ def render_page(s: Sheet, layout: Path, schematic: Path | None, pdf: Path, png: 
     plt.rcParams.update({"font.size": 6.5, "pdf.fonttype": 42, "svg.hashsalt": "gamma-tally"})
     fig = plt.figure(figsize=(8.27, 11.69))
     fig.text(0.05, 0.965, s.name, fontsize=18, weight="bold", va="top")
-    desc = textwrap.wrap(one_line(s.d), 140)
+    desc = textwrap.wrap(one_line(s.d), 125)
     fig.text(0.05, 0.935, "\n".join(desc), fontsize=7.5, va="top", linespacing=1.2)
     sub_y = 0.935 - 0.0135 * len(desc) - 0.004
     sub = f"Kit equivalent: {s.kit or NONE}.   gamma-tally, IHP SG13G2"
@@ -723,16 +724,24 @@ def render_page(s: Sheet, layout: Path, schematic: Path | None, pdf: Path, png: 
     def needed(t: Table, rh: float) -> float:
         return (len(t.rows) + 1) * rh + 0.03 + (0.016 if t.note else 0.0)
 
-    func_rh = 0.0135 if s.func is None or len(s.func.rows) <= 12 else max(0.006, 0.17 / (len(s.func.rows) + 1))
-    upper = max(0.04 if s.func is None else needed(s.func, func_rh),
+    # a long truth table (a 4:1 mux has 64 rows) goes into side-by-side parts of FUNC_PART_ROWS
+    parts = 1 if s.func is None else -(-len(s.func.rows) // FUNC_PART_ROWS)
+    func_rows = 0 if s.func is None else -(-len(s.func.rows) // parts)
+    func_rh = 0.0135 if func_rows <= 12 else max(COMFORTABLE_ROW_HEIGHT, 0.17 / (func_rows + 1))
+    func_part = None if s.func is None else Table(s.func.columns, s.func.rows[:func_rows], s.func.note)
+    upper = max(0.04 if s.func is None else needed(func_part, func_rh),
                 needed(s.pins, 0.0135) + needed(s.area, 0.0135))
     lower = [t for t in (s.timing, s.energy, s.leakage) if t]
     gaps = sum(needed(t, 0.0) for t in lower)
     # long tables take room from the pictures first, then from their own row height
     pictures_top = sub_y - 0.03
-    for pic_h in PICTURE_HEIGHTS:
+    # then the timing table goes into two side-by-side halves
+    for timing_parts, pic_h in [(1, h) for h in PICTURE_HEIGHTS] + [(2, PICTURE_HEIGHTS[-1])]:
         tables_top = pictures_top - pic_h - 0.04
-        rh = min(0.0135, (tables_top - upper - PAGE_BOTTOM - gaps) / sum(len(t.rows) + 1 for t in lower))
+        rows = sum(len(t.rows) + 1 for t in lower)
+        if s.timing and timing_parts == 2:
+            rows -= len(s.timing.rows) // 2
+        rh = min(0.0135, (tables_top - upper - PAGE_BOTTOM - gaps) / rows)
         if rh >= COMFORTABLE_ROW_HEIGHT:
             break
     if rh < MIN_ROW_HEIGHT:
@@ -771,11 +780,30 @@ def render_page(s: Sheet, layout: Path, schematic: Path | None, pdf: Path, png: 
         fig.text(0.05, y_left - 0.01, "No logic: rails, ties and wells only (filler).", va="top")
         y_left -= 0.04
     else:
-        y_left = table(y_left, s.func, "Function", height_per_row=func_rh, width=0.42)
+        w = (0.42 - 0.01 * (parts - 1)) / parts
+        bottoms = []
+        for k in range(parts):
+            rows = s.func.rows[k * func_rows:(k + 1) * func_rows]
+            rows += [[""] * len(s.func.columns)] * (func_rows - len(rows))   # equal heights
+            part = Table(s.func.columns, rows, s.func.note if parts == 1 else "")
+            bottoms.append(table(y_left, part, "Function" if k == 0 else "", height_per_row=func_rh,
+                                 left=0.05 + k * (w + 0.01), width=w, fs=6.5 if parts == 1 else 5.5))
+        y_left = min(bottoms)
+        if parts > 1 and s.func.note:     # one note under all the parts
+            lines = textwrap.wrap(s.func.note, 90)
+            fig.text(0.05, y_left + 0.026, "\n".join(lines), fontsize=5.5, va="top", color="#444444")
+            y_left -= 0.009 * len(lines)
     y_right = table(y_right, s.pins, "Pins", left=0.52, width=0.43)
     y_right = table(y_right, s.area, "Area", left=0.52, width=0.43)
     y = min(y_left, y_right)
-    if s.timing:
+    if s.timing and timing_parts == 2:
+        half = -(-len(s.timing.rows) // 2)
+        first = Table(s.timing.columns, s.timing.rows[:half])
+        second = Table(s.timing.columns, s.timing.rows[half:] + [[""] * len(s.timing.columns)] * (2 * half - len(s.timing.rows)),
+                       s.timing.note)
+        table(y, first, "Timing (ps)", height_per_row=rh, width=0.445, fs=5.5)
+        y = table(y, second, "", height_per_row=rh, left=0.505, width=0.445, fs=5.5)
+    elif s.timing:
         y = table(y, s.timing, "Timing (ps)", height_per_row=rh)
     if s.energy:
         y = table(y, s.energy, "Internal energy (fJ)", height_per_row=rh)

@@ -81,12 +81,12 @@ X = (!S1&!S0&A0)\|(!S1&S0&A1)\|(S1&!S0&A2)\|(S1&S0&A3)
 
 | pin | direction | C typ (fF) | kit C typ (fF) |
 |---|---|---|---|
-| A0 | input | 7.08 | 2.78 |
-| A1 | input | 6.58 | 2.76 |
-| A2 | input | 6.99 | 2.78 |
-| A3 | input | 7.55 | 2.84 |
-| S0 | input | 5.81 | 8.25 |
-| S1 | input | 3.10 | 5.02 |
+| A0 | input | 7.10 | 2.78 |
+| A1 | input | 7.82 | 2.76 |
+| A2 | input | 7.12 | 2.78 |
+| A3 | input | 6.54 | 2.84 |
+| S0 | input | 5.59 | 8.25 |
+| S1 | input | 3.94 | 5.02 |
 | X | output | – | – |
 | VDD | power | – | – |
 | VSS | ground | – | – |
@@ -102,30 +102,30 @@ X = (!S1&!S0&A0)\|(!S1&S0&A1)\|(S1&!S0&A2)\|(S1&S0&A3)
 
 | arc | quantity (ps) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| A0→X | delay rise | 288.5 | 238.1 | 442.5 | 362.6 |
-| A0→X | delay fall | 274.8 | 259.4 | 428.0 | 392.1 |
-| A0→X | transition rise | 130.5 | 99.4 | 202.2 | 153.9 |
-| A0→X | transition fall | 105.4 | 88.9 | 174.9 | 142.8 |
-| A1→X | delay rise | 289.1 | 236.1 | 444.3 | 357.5 |
-| A1→X | delay fall | 270.5 | 259.9 | 420.0 | 393.6 |
-| A1→X | transition rise | 130.6 | 99.2 | 202.1 | 153.5 |
-| A1→X | transition fall | 105.3 | 89.2 | 174.9 | 143.0 |
-| A2→X | delay rise | 300.4 | 244.8 | 463.5 | 374.8 |
-| A2→X | delay fall | 282.1 | 270.6 | 440.9 | 412.1 |
-| A2→X | transition rise | 130.6 | 100.0 | 202.2 | 155.0 |
-| A2→X | transition fall | 105.4 | 90.4 | 175.0 | 145.2 |
-| A3→X | delay rise | 305.7 | 242.4 | 473.4 | 369.5 |
-| A3→X | delay fall | 277.7 | 270.8 | 432.0 | 412.8 |
-| A3→X | transition rise | 130.6 | 99.8 | 202.3 | 154.7 |
-| A3→X | transition fall | 105.4 | 90.5 | 175.0 | 145.3 |
-| S0→X | delay rise | 358.0 | 275.1 | 558.5 | 417.7 |
-| S0→X | delay fall | 285.4 | 290.9 | 449.6 | 440.7 |
-| S0→X | transition rise | 130.5 | 99.4 | 202.2 | 154.3 |
-| S0→X | transition fall | 105.3 | 89.1 | 174.9 | 143.1 |
-| S1→X | delay rise | 310.0 | 195.0 | 482.3 | 291.5 |
-| S1→X | delay fall | 244.9 | 208.7 | 384.0 | 314.2 |
-| S1→X | transition rise | 130.5 | 98.4 | 202.3 | 152.7 |
-| S1→X | transition fall | 105.3 | 89.3 | 174.9 | 143.6 |
+| A0→X | delay rise | 317.1 | 238.1 | 491.6 | 362.6 |
+| A0→X | delay fall | 303.1 | 259.4 | 476.8 | 392.1 |
+| A0→X | transition rise | 131.8 | 99.4 | 204.4 | 153.9 |
+| A0→X | transition fall | 106.9 | 88.9 | 177.2 | 142.8 |
+| A1→X | delay rise | 323.3 | 236.1 | 502.9 | 357.5 |
+| A1→X | delay fall | 299.7 | 259.9 | 469.5 | 393.6 |
+| A1→X | transition rise | 131.9 | 99.2 | 204.3 | 153.5 |
+| A1→X | transition fall | 106.8 | 89.2 | 177.2 | 143.0 |
+| A2→X | delay rise | 311.4 | 244.8 | 482.0 | 374.8 |
+| A2→X | delay fall | 291.1 | 270.6 | 454.7 | 412.1 |
+| A2→X | transition rise | 131.9 | 100.0 | 204.2 | 155.0 |
+| A2→X | transition fall | 106.8 | 90.4 | 177.2 | 145.2 |
+| A3→X | delay rise | 312.2 | 242.4 | 484.1 | 369.5 |
+| A3→X | delay fall | 286.9 | 270.8 | 446.7 | 412.8 |
+| A3→X | transition rise | 131.9 | 99.8 | 204.2 | 154.7 |
+| A3→X | transition fall | 106.8 | 90.5 | 177.1 | 145.3 |
+| S0→X | delay rise | 388.9 | 275.1 | 610.7 | 417.7 |
+| S0→X | delay fall | 322.1 | 290.9 | 509.9 | 440.7 |
+| S0→X | transition rise | 131.9 | 99.4 | 204.4 | 154.3 |
+| S0→X | transition fall | 106.9 | 89.1 | 177.2 | 143.1 |
+| S1→X | delay rise | 331.2 | 195.0 | 517.6 | 291.5 |
+| S1→X | delay fall | 265.6 | 208.7 | 417.9 | 314.2 |
+| S1→X | transition rise | 131.8 | 98.4 | 204.2 | 152.7 |
+| S1→X | transition fall | 106.7 | 89.3 | 177.0 | 143.6 |
 
 at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins); interpolated in each table
 
@@ -133,18 +133,18 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| A0→X | rise | 5.39 | 17.80 | 4.23 | 14.83 |
-| A0→X | fall | 5.39 | 13.07 | 4.23 | 9.57 |
-| A1→X | rise | 5.23 | 18.52 | 4.13 | 9.61 |
-| A1→X | fall | 5.23 | 13.33 | 4.13 | 9.92 |
-| A2→X | rise | 5.28 | 19.08 | 4.17 | 14.78 |
-| A2→X | fall | 5.28 | 18.32 | 4.17 | 10.22 |
-| A3→X | rise | 5.07 | 17.94 | 4.03 | 9.78 |
-| A3→X | fall | 5.07 | 14.00 | 4.03 | 10.18 |
-| S0→X | rise | 3.97 | 4.23 | 3.28 | 5.49 |
-| S0→X | fall | 3.97 | 9.51 | 3.28 | 7.92 |
-| S1→X | rise | 4.27 | 6.91 | 3.49 | 5.40 |
-| S1→X | fall | 4.27 | 5.81 | 3.49 | 5.12 |
+| A0→X | rise | 5.99 | 17.80 | 4.72 | 14.83 |
+| A0→X | fall | 5.99 | 13.07 | 4.72 | 9.57 |
+| A1→X | rise | 5.76 | 18.52 | 4.57 | 9.61 |
+| A1→X | fall | 5.76 | 13.33 | 4.57 | 9.92 |
+| A2→X | rise | 5.75 | 19.08 | 4.58 | 14.78 |
+| A2→X | fall | 5.75 | 18.32 | 4.58 | 10.22 |
+| A3→X | rise | 5.59 | 17.94 | 4.48 | 9.78 |
+| A3→X | fall | 5.59 | 14.00 | 4.48 | 10.18 |
+| S0→X | rise | 4.51 | 4.23 | 3.72 | 5.49 |
+| S0→X | fall | 4.51 | 9.51 | 3.72 | 7.92 |
+| S1→X | rise | 4.45 | 6.91 | 3.65 | 5.40 |
+| S1→X | fall | 4.45 | 5.81 | 3.65 | 5.12 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 

@@ -21,9 +21,9 @@ ff: clocked_on = CLK, next_state = T^IQ, clear = !RESET_B; IQ = stored bit, IQ+ 
 
 | pin | direction | C typ (fF) | kit C typ (fF) |
 |---|---|---|---|
-| CLK | input | 2.53 | 2.78 |
-| RESET_B | input | 4.19 | 5.13 |
-| T | input | 8.16 | – |
+| CLK | input | 2.83 | 2.78 |
+| RESET_B | input | 4.76 | 5.13 |
+| T | input | 8.00 | – |
 | Q | output | – | – |
 | VDD | power | – | – |
 | VSS | ground | – | – |
@@ -39,18 +39,18 @@ ff: clocked_on = CLK, next_state = T^IQ, clear = !RESET_B; IQ = stored bit, IQ+ 
 
 | arc | quantity (ps) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→Q (rising_edge) | delay rise | 497.0 | 234.8 | 804.7 | 349.3 |
-| CLK→Q (rising_edge) | delay fall | 485.7 | 230.2 | 761.1 | 344.9 |
-| CLK→Q (rising_edge) | transition rise | 173.2 | 54.5 | 283.7 | 84.2 |
-| CLK→Q (rising_edge) | transition fall | 132.8 | 44.3 | 212.1 | 71.6 |
-| RESET_B→Q (clear) | delay fall | 250.3 | 301.6 | 362.3 | 448.9 |
-| RESET_B→Q (clear) | transition fall | 74.2 | 44.1 | 118.7 | 71.3 |
-| T to CLK | setup_rising rise | 159.7 | 125.8 (CLK→D) | 256.7 | 207.0 (CLK→D) |
-| T to CLK | setup_rising fall | 76.9 | 120.7 (CLK→D) | 133.3 | 186.8 (CLK→D) |
-| T to CLK | hold_rising rise | -158.4 | -74.0 (CLK→D) | -252.9 | -116.4 (CLK→D) |
-| T to CLK | hold_rising fall | -72.8 | -43.1 (CLK→D) | -129.4 | -57.9 (CLK→D) |
-| RESET_B to CLK | recovery_rising rise | -6.7 | 132.1 | -10.8 | 218.1 |
-| RESET_B to CLK | removal_rising rise | 10.5 | -113.3 | 14.6 | -182.8 |
+| CLK→Q (rising_edge) | delay rise | 487.9 | 234.8 | 788.7 | 349.3 |
+| CLK→Q (rising_edge) | delay fall | 490.0 | 230.2 | 769.4 | 344.9 |
+| CLK→Q (rising_edge) | transition rise | 172.2 | 54.5 | 282.0 | 84.2 |
+| CLK→Q (rising_edge) | transition fall | 129.5 | 44.3 | 207.4 | 71.6 |
+| RESET_B→Q (clear) | delay fall | 246.8 | 301.6 | 359.2 | 448.9 |
+| RESET_B→Q (clear) | transition fall | 71.1 | 44.1 | 113.9 | 71.3 |
+| T to CLK | setup_rising rise | 125.9 | 125.8 (CLK→D) | 202.7 | 207.0 (CLK→D) |
+| T to CLK | setup_rising fall | 57.8 | 120.7 (CLK→D) | 104.9 | 186.8 (CLK→D) |
+| T to CLK | hold_rising rise | -122.1 | -74.0 (CLK→D) | -198.8 | -116.4 (CLK→D) |
+| T to CLK | hold_rising fall | -53.7 | -43.1 (CLK→D) | -101.0 | -57.9 (CLK→D) |
+| RESET_B to CLK | recovery_rising rise | -26.1 | 132.1 | -38.5 | 218.1 |
+| RESET_B to CLK | removal_rising rise | 29.9 | -113.3 | 42.3 | -182.8 |
 
 at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins); interpolated in each table
 
@@ -58,10 +58,10 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→Q | rise | 33.53 | 28.31 | 26.07 | 22.38 |
-| CLK→Q | fall | 33.53 | 29.18 | 26.07 | 23.11 |
+| CLK→Q | rise | 32.26 | 28.31 | 25.15 | 22.38 |
+| CLK→Q | fall | 32.26 | 29.18 | 25.15 | 23.11 |
 | RESET_B→Q | rise | – | 0.00 | – | 0.00 |
-| RESET_B→Q | fall | 33.69 | 19.63 | 26.58 | 15.42 |
+| RESET_B→Q | fall | 33.00 | 19.63 | 26.04 | 15.42 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 
@@ -69,6 +69,6 @@ internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean
 
 |  | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|
-| cell_leakage_power (pW) | 354.5 | 573.1 | 1873.1 | 2715.2 |
+| cell_leakage_power (pW) | 354.5 | 573.1 | 1873.2 | 2715.2 |
 
 Corners: typ = typ 1.20 V 25 C; slow = slow 1.08 V 125 C. Ours from library/*.lib (extracted layout, ngspice); kit from sg13g2_stdcell.

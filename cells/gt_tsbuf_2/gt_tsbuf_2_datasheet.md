@@ -38,18 +38,18 @@ Z = A
 
 | arc | quantity (ps) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| A→Z | delay rise | 168.2 | 144.3 | 248.1 | 210.6 |
-| A→Z | delay fall | 155.0 | 128.7 | 226.5 | 182.2 |
+| A→Z | delay rise | 168.3 | 144.3 | 248.2 | 210.6 |
+| A→Z | delay fall | 155.1 | 128.7 | 226.7 | 182.2 |
 | A→Z | transition rise | 112.9 | 81.2 | 174.2 | 128.3 |
 | A→Z | transition fall | 72.7 | 52.0 | 117.2 | 82.0 |
-| TE_B→Z (three_state_enable) | delay rise | 140.6 | 103.1 | 203.1 | 152.4 |
-| TE_B→Z (three_state_enable) | delay fall | 147.0 | 135.9 | 218.8 | 208.4 |
-| TE_B→Z (three_state_enable) | transition rise | 115.0 | 84.0 | 175.0 | 129.0 |
+| TE_B→Z (three_state_enable) | delay rise | 140.6 | 103.1 | 203.0 | 152.4 |
+| TE_B→Z (three_state_enable) | delay fall | 146.9 | 135.9 | 218.7 | 208.4 |
+| TE_B→Z (three_state_enable) | transition rise | 115.0 | 84.0 | 174.9 | 129.0 |
 | TE_B→Z (three_state_enable) | transition fall | 71.3 | 48.7 | 115.9 | 78.7 |
 | TE_B→Z (three_state_disable) | delay rise | 119.2 | 74.3 | 132.0 | 103.4 |
 | TE_B→Z (three_state_disable) | delay fall | 44.6 | 27.6 | 31.7 | 40.1 |
-| TE_B→Z (three_state_disable) | transition rise | 412.0 | 74.3 | 405.1 | 103.4 |
-| TE_B→Z (three_state_disable) | transition fall | 430.2 | 27.6 | 426.8 | 40.1 |
+| TE_B→Z (three_state_disable) | transition rise | 411.7 | 74.3 | 404.8 | 103.4 |
+| TE_B→Z (three_state_disable) | transition fall | 429.9 | 27.6 | 426.5 | 40.1 |
 
 at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins); interpolated in each table
 
@@ -57,10 +57,10 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| A→Z | rise | 11.46 | 9.60 | 9.12 | 3.92 |
-| A→Z | fall | 11.46 | 8.28 | 9.12 | 6.22 |
-| TE_B→Z | rise | 21.01 | 1.48 | 16.26 | 2.03 |
-| TE_B→Z | fall | 21.01 | 4.45 | 16.26 | 4.40 |
+| A→Z | rise | 11.46 | 9.60 | 9.13 | 3.92 |
+| A→Z | fall | 11.46 | 8.28 | 9.13 | 6.22 |
+| TE_B→Z | rise | 21.00 | 1.48 | 16.25 | 2.03 |
+| TE_B→Z | fall | 21.00 | 4.45 | 16.25 | 4.40 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 
