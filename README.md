@@ -168,8 +168,13 @@ models and Liberty, ngspice version, `CHAR_*` settings) and the hash of the grou
 A cell whose inputs and group still hash as recorded is copied; any other is characterized
 again and must then give the committed bytes (and the committed hashes), so a changed
 layout, netlist or description fails the check until `make liberty` is run and committed.
-`make liberty` uses the same gate (`--force` characterizes everything). Leakage is the DC
-operating point (`.op`) of each reachable state.
+`make liberty` uses the same gate (`--force` characterizes everything;
+`python3 -m gamma_tally.views.characterize --reuse DIR` also takes intact groups whose
+inputs hash the same from another library folder, e.g. a worktree where a cell was
+characterized). The `"seu"` bench section of a definition is not a characterizer input.
+Leakage is the DC operating point (`.op`) of each reachable state. Whole library
+(14 cells, typ + slow) from scratch on this shared 8-core machine: about 52 min wall for
+the four newest cells alone (17700 s CPU, JOBS=7).
 
 ## Datasheet
 
