@@ -172,9 +172,9 @@ layout, netlist or description fails the check until `make liberty` is run and c
 `python3 -m gamma_tally.views.characterize --reuse DIR` also takes intact groups whose
 inputs hash the same from another library folder, e.g. a worktree where a cell was
 characterized). The `"seu"` bench section of a definition is not a characterizer input.
-Leakage is the DC operating point (`.op`) of each reachable state. Whole library
-(14 cells, typ + slow) from scratch on this shared 8-core machine: about 52 min wall for
-the four newest cells alone (17700 s CPU, JOBS=7).
+Leakage is the DC operating point (`.op`) of each reachable state. The four newest cells
+(gt_satb_1, gt_grayb_1, gt_cntsh_2, gt_cfglatd_1) at typ + slow took 52 min wall,
+17700 s CPU (JOBS=7, shared 8-core machine).
 
 ## Datasheet
 
