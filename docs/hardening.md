@@ -175,3 +175,73 @@ and the routing room of a 2 x 2 DICE placement.
   pairs' collecting junctions apart (they are 3.34-3.84 um now, below the like pairs'
   3.90 / 6.32 um).
 - The double-height cell has not been placed by ORFS (LEF `SIZE 11.52 BY 7.56`).
+
+## Plain counter bit gt_cntsh_1 (reference for the hardened counter, not built yet)
+
+`python3 -m gamma_tally.views.qcrit gt_cntsh_1 --corner typ --corner slow --shape fast --shape slow --jobs 4`
+(3 min 51 s wall on an idle 8-core machine). States: Q = 0 / 1 held by the slave (CLK low,
+master transparent) and by the master (CLK high, slave transparent); a row is left out when
+the net never upsets the bit up to 100 fC; "-" where the net floats between the rails.
+The storage nodes are m1/m2 (master, CLK high) and s1/s2 and the keeper stack node sf1
+(slave, CLK low); the clock nets cn/cp upset the bit at 23-60 fC by opening a latch.
+Smallest: m1 8.6 fC (slow corner, fast pulse), s1 12.0 fC. A gt_cntshrh_1 would need
+both latches in DICE or duplicated form to move these.
+
+#### typ fast (tau_r, tau_f = 5, 50 ps)
+
+| net | Q=0, CLK low (slave holds) | Q=1, CLK low (slave holds) | Q=0, CLK high (master holds) | Q=1, CLK high (master holds) |
+|---|---|---|---|---|
+| cn | 34.2 (1) | 35.5 (1) | 34.2 (0) | 30.0 (0) |
+| cp | 58.3 (0) | >100 (0) | 35.6 (1) | >100 (1) |
+| m1 | >100 (1) | >100 (0) | 13.3 (0) | 10.6 (1) |
+| m2 | >100 (0) | >100 (1) | 22.4 (1) | 18.2 (0) |
+| mfp | >100 (1) | >100 (1) | - | 43.9 (1) |
+| s1 | 15.2 (1) | 14.8 (0) | 30.0 (1) | 27.7 (0) |
+| s2 | 38.6 (0) | 19.7 (1) | >100 (0) | >100 (1) |
+| sf1 | 15.0 (1) | >100 (0) | - | >100 (0) |
+| sfp | 49.7 (1) | - | >100 (1) | >100 (1) |
+| x | 64.1 (0) | >100 (1) | >100 (0) | >100 (1) |
+
+#### typ slow (tau_r, tau_f = 10, 200 ps)
+
+| net | Q=0, CLK low (slave holds) | Q=1, CLK low (slave holds) | Q=0, CLK high (master holds) | Q=1, CLK high (master holds) |
+|---|---|---|---|---|
+| cn | 52.7 (1) | 58.2 (1) | 59.2 (0) | 59.2 (0) |
+| cp | 63.3 (0) | >100 (0) | 50.1 (1) | 85.9 (1) |
+| m1 | >100 (1) | >100 (0) | 23.8 (0) | 18.3 (1) |
+| m2 | >100 (0) | >100 (1) | 37.8 (1) | 31.2 (0) |
+| mfp | >100 (1) | >100 (1) | - | 55.9 (1) |
+| s1 | 23.1 (1) | 22.8 (0) | 45.8 (1) | 41.4 (0) |
+| s2 | 44.5 (0) | 36.1 (1) | >100 (0) | >100 (1) |
+| sf1 | 22.9 (1) | 59.3 (0) | - | >100 (0) |
+| sfp | 60.6 (1) | - | >100 (1) | >100 (1) |
+
+#### slow fast (tau_r, tau_f = 5, 50 ps)
+
+| net | Q=0, CLK low (slave holds) | Q=1, CLK low (slave holds) | Q=0, CLK high (master holds) | Q=1, CLK high (master holds) |
+|---|---|---|---|---|
+| cn | 44.4 (1) | 36.0 (1) | 27.1 (0) | 23.1 (0) |
+| cp | >100 (0) | >100 (0) | 54.7 (1) | >100 (1) |
+| m1 | >100 (1) | >100 (0) | 10.4 (0) | 8.6 (1) |
+| m2 | >100 (0) | >100 (1) | 18.6 (1) | 14.6 (0) |
+| mfp | >100 (1) | >100 (1) | - | 45.1 (1) |
+| s1 | 12.7 (1) | 12.0 (0) | 25.5 (1) | 22.7 (0) |
+| s2 | 43.0 (0) | 15.6 (1) | >100 (0) | >100 (1) |
+| sf1 | 12.7 (1) | >100 (0) | - | >100 (0) |
+| sfp | 53.5 (1) | - | >100 (1) | >100 (1) |
+| x | 72.5 (0) | >100 (1) | >100 (0) | >100 (1) |
+
+#### slow slow (tau_r, tau_f = 10, 200 ps)
+
+| net | Q=0, CLK low (slave holds) | Q=1, CLK low (slave holds) | Q=0, CLK high (master holds) | Q=1, CLK high (master holds) |
+|---|---|---|---|---|
+| cn | 39.8 (1) | 42.4 (1) | 40.3 (0) | 39.5 (0) |
+| cp | 43.5 (0) | >100 (0) | 36.1 (1) | 96.5 (1) |
+| m1 | >100 (1) | >100 (0) | 16.2 (0) | 13.2 (1) |
+| m2 | >100 (0) | >100 (1) | 27.8 (1) | 22.1 (0) |
+| mfp | >100 (1) | >100 (1) | - | 50.0 (1) |
+| s1 | 17.3 (1) | 16.6 (0) | 35.2 (1) | 30.6 (0) |
+| s2 | 32.9 (0) | 25.7 (1) | >100 (0) | >100 (1) |
+| sf1 | 17.3 (1) | >100 (0) | - | >100 (0) |
+| sfp | 53.1 (1) | - | >100 (1) | >100 (1) |
+| x | 69.6 (0) | >100 (1) | >100 (0) | >100 (1) |
