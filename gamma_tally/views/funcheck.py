@@ -408,7 +408,9 @@ def cell_stimulus(d: dict) -> list[dict[str, int]] | None:
     pins = d["pins"]
     inputs = [p for p, k in pins.items() if k in INPUTS]
     lib = d.get("liberty") or {}
-    sequential = d.get("sequential") or "ff" in lib or "latch" in lib or "clock" in fc
+    # a flop may carry a "function" sentence too: its ff/latch group or clock decides
+    sequential = (d.get("sequential") or "ff" in lib or "latch" in lib or "clock" in fc
+                  or not isinstance(d.get("function"), str))
     if not sequential:
         return None
     if not any(k in OUTPUTS for k in pins.values()):

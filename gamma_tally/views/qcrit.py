@@ -128,6 +128,7 @@ def _deck(cell: str, netlist: Path, ports: list[str], pins: dict, st: State, cn:
         lines.append(f"B_seu{k} {a} {b} I = (time < {t0 * 1e-9:.6e}) ? 0 : "
                      f"{amp:.6e} * (exp(-(time - {t0 * 1e-9:.6e}) / {tf:.3e}) - "
                      f"exp(-(time - {t0 * 1e-9:.6e}) / {tr:.3e}))")
+    if levels:
         # a breakpoint at the strike, so that a long maximum step cannot jump over its rise
         lines.append(f"V_bp n_bp 0 PWL(0 0 {t0:.4f}n 0 {t0 + 0.001:.4f}n 1)")
     tjudge = (t0 + SETTLE_NS) * 1e-9
