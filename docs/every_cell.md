@@ -17,4 +17,4 @@
 
 ORFS stages (from its logs), s: synth 1, floorplan 3, place 3, cts 7, grt 29, route 40, finish 11
 
-Run inside the clean-clone CI of 2026-12-16 (machine load ~2). The half-cycle path from gt_satb_1 (flag stored on the falling clock edge) sets the worst setup slack (6.763 ns at the 20 ns clock) where it was 14.7 ns without it.
+Run inside the clean-clone CI of 2026-12-16 (machine load ~2). The half-cycle path from gt_satb_1 (flag stored on the falling clock edge) sets the worst setup slack (6.763 ns at the 25 ns clock, 5 ns input and output delays) where it was 14.7 ns without it.
