@@ -1,6 +1,7 @@
-"""gt_cntsh_1 bench: function at typ/slow/fast (one bit, and three bits chained CO -> T,
-SI <- Q of the bit below), timing and energy against the kit's sg13g2_sdfrbpq_1 +
+"""gt_cntsh_<drive> bench: function at typ/slow/fast (one bit, and three bits chained CO -> T,
+SI <- Q of the bit below), timing and energy against the kit's sg13g2_sdfrbpq_<drive> +
 sg13g2_xor2_1 + sg13g2_and2_1 (D = Q ^ T, SCE = MODE, SCD = SI, CO = T & Q).
+gt_cntsh_2's bench runs this file with CELL set to its own name.
 
     python3 cells/gt_cntsh_1/bench/bench.py            # function, all corners
     python3 cells/gt_cntsh_1/bench/bench.py --char     # + timing / energy table
@@ -11,9 +12,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 from gamma_tally import bench as B  # noqa: E402
 
-CELL = Path(__file__).resolve().parents[1].name
-KIT = ["sg13g2_sdfrbpq_1", "sg13g2_xor2_1", "sg13g2_and2_1"]
-KIT_BIT = ("Xff{i} {q} CLK d{i} RESET_B {si} MODE VDD VSS sg13g2_sdfrbpq_1\n"
+CELL = globals().get("CELL") or Path(__file__).resolve().parents[1].name
+KIT_FLOP = f"sg13g2_sdfrbpq_{CELL.rsplit('_', 1)[1]}"   # same drive as the cell
+KIT = [KIT_FLOP, "sg13g2_xor2_1", "sg13g2_and2_1"]
+KIT_BIT = ("Xff{i} {q} CLK d{i} RESET_B {si} MODE VDD VSS " + KIT_FLOP + "\n"
            "Xx{i} d{i} {q} {t} VDD VSS sg13g2_xor2_1\n"
            "Xa{i} {co} {t} {q} VDD VSS sg13g2_and2_1\n")
 
