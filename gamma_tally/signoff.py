@@ -120,6 +120,69 @@ def sta(p: dict, spef: Path, out: Path, design: str = "every_cell") -> dict:
             "warnings": warn[:20], "report": str(rpt.relative_to(REPO)), "cells": cells}
 
 
+def def_placement(def_text: str) -> tuple[dict[int, str], dict[str, tuple[str, int, int, str]]]:
+    """Rows {y: orientation} and components {instance: (master, x, y, orientation)} of a DEF."""
+    rows = {int(y): o for y, o in re.findall(r"^ROW \S+ \S+ -?\d+ (-?\d+) (\S+)", def_text, re.M)}
+    comps = {n: (m, int(x), int(y), o) for n, m, x, y, o in re.findall(
+        r"^\s*- (\S+) (\S+)[^;]*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)", def_text, re.M)}
+    return rows, comps
+
+
+def lef_rails(lef_text: str) -> dict[str, tuple[str, str]]:
+    """{macro: (supply pin at its bottom edge, supply pin at its top edge)} from a LEF."""
+    out = {}
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1\b", lef_text, re.M | re.S):
+        h = float(re.search(r"SIZE \S+ BY (\S+) ;", body).group(1))
+        edge = {}
+        for pin, pbody in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1\b", body, re.M | re.S):
+            if not re.search(r"USE (POWER|GROUND) ;", pbody):
+                continue
+            for y0, y1 in re.findall(r"RECT \S+ (\S+) \S+ (\S+) ;", pbody):
+                for at, y in (("bottom", 0.0), ("top", h)):
+                    if float(y0) <= y <= float(y1):
+                        edge[at] = pin
+        if "bottom" in edge and "top" in edge:
+            out[name] = (edge["bottom"], edge["top"])
+    return out
+
+
+def rail_misplaced(def_text: str, rails: dict[str, tuple[str, str]], row_rails: tuple[str, str]) -> list[str]:
+    """Instances whose bottom supply rail is not the rail at the bottom of their row.
+
+    row_rails: (bottom, top) rail of a row in orientation N (the kit's cells: VSS, VDD);
+    an FS row has them swapped. A cell placed N/FN keeps its bottom rail at the bottom,
+    FS/S brings its top rail there. A double-height VSS-VDD-VSS cell must start on an N
+    row: on an FS row its VSS rails would lie on VDD."""
+    rows, comps = def_placement(def_text)
+    bad = []
+    for inst, (master, _x, y, orient) in sorted(comps.items()):
+        if master not in rails:
+            continue
+        cell_bottom = rails[master][0 if orient in ("N", "FN") else 1]
+        if y not in rows:
+            bad.append(f"{inst} ({master}) at y={y} is on no row")
+            continue
+        row_bottom = row_rails[0 if rows[y] in ("N", "FN") else 1]
+        if cell_bottom != row_bottom:
+            bad.append(f"{inst} ({master}, {orient}) on a {rows[y]} row at y={y}: its {cell_bottom} "
+                       f"on the row's {row_bottom} rail")
+    return bad
+
+
+def gds_instance_counts(gds: Path, prefix: str = "gt_") -> dict[str, int]:
+    """{cell: instances in the top cell} for cells named prefix* in a GDS."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    counts: dict[str, int] = {}
+    for top in ly.top_cells():
+        for inst in top.each_inst():
+            name = inst.cell.name
+            if name.startswith(prefix):
+                counts[name] = counts.get(name, 0) + inst.size()
+    return dict(sorted(counts.items()))
+
+
 def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
         gds_dir: Path | None = None, netlist_dir: Path | None = None, netlist: Path | None = None,
         variant: str = "run") -> dict:
@@ -147,13 +210,26 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
     res["times"]["sta"] = round(time.monotonic() - t0, 1)
     missing = sorted(set(c for c in our_cells() if c != "gt_fill_1") - set(res["sta"]["cells"]))
     res["missing_cells"] = missing
+    def_text = (p["results"] / "6_final.def").read_text()
+    _rows, comps = def_placement(def_text)
+    counts: dict[str, int] = {}
+    for master, *_ in comps.values():
+        if master.startswith("gt_"):
+            counts[master] = counts.get(master, 0) + 1
+    res["gt_instances"] = dict(sorted(counts.items()))          # fillers included
+    res["gds_gt_instances"] = gds_instance_counts(gds)
+    kit_lef = kit_dir() / "lef" / "sg13g2_stdcell.lef"
+    row_rails = lef_rails(kit_lef.read_text())["sg13g2_fill_1"]
+    res["rail_misplaced"] = rail_misplaced(def_text, lef_rails((REPO / "library" / "gamma_tally.lef").read_text()),
+                                           row_rails)
     d = vdrc.run_drc(gds, design, out / "drc")
     res["times"]["drc"] = round(d.seconds, 1)
     res["drc"] = {"total": d.total, "counts": d.counts, "lyrdb": str(Path(d.lyrdb).relative_to(REPO))}
     l = vlvs.run_lvs(gds, design, lvs_netlist(top_cdl, masters, out, design), out / "lvs", run_mode="deep")
     res["times"]["lvs"] = round(l.seconds, 1)
     res["lvs"] = {"match": l.ok, "problems": l.problems[:30], "lvsdb": str(Path(l.lvsdb).relative_to(REPO))}
-    res["clean"] = d.total == 0 and l.ok and res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0
+    res["clean"] = (d.total == 0 and l.ok and res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0
+                    and not res["rail_misplaced"])
     res["ok"] = res["clean"] and not missing
     (p["work"] / "signoff.json").write_text(json.dumps(res, indent=1))
     (p["work"] / "signoff.md").write_text(markdown(res))
@@ -165,6 +241,12 @@ def markdown(res: dict) -> str:
     out = [f"# {res['design']} ({res.get('variant', 'run')}): sign-off of the routed block", "",
            f"- cells of gamma-tally in the routed netlist: {' '.join(c for c in s['cells'] if c.startswith('gt_'))}",
            f"- missing row cells: {', '.join(res['missing_cells']) or 'none'}",
+           "- gamma-tally instances placed (final DEF, fillers included): "
+           + ", ".join(f"{k} {v}" for k, v in res.get("gt_instances", {}).items()),
+           "- gamma-tally instances in the final GDS: "
+           + ", ".join(f"{k} {v}" for k, v in res.get("gds_gt_instances", {}).items()),
+           f"- supply rails of every gamma-tally instance on its row's rails: "
+           + ("yes" if not res.get("rail_misplaced") else "NO: " + "; ".join(res["rail_misplaced"])),
            f"- OpenSTA (typ, kit + gamma-tally Liberty, routed SPEF, propagated clock): worst setup slack "
            f"{s['setup_ws_ns']:.3f} ns, worst hold slack {s['hold_ws_ns']:.3f} ns",
            f"- kit DRC (run_drc.py --no_density, extra rules on): {res['drc']['total']} violation(s)"

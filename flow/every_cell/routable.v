@@ -26,7 +26,8 @@ module every_cell (
     output wire cq,
     output wire co,
     output wire eno,
-    output wire ovf
+    output wire ovf,
+    output wire hdq
 );
     wire gclk, q1, q2, q3, t2, x13, lq, q3_n;
 
@@ -60,4 +61,9 @@ module every_cell (
     gt_satb_1    u_sat    (.CLK(gclk), .RESET_B(rst_n), .EN(en), .TC(cn_co), .ENO(s_eno), .OVF(s_ovf));
     sg13g2_buf_1 u_buf6   (.A(s_eno), .X(eno));
     sg13g2_buf_1 u_buf7   (.A(s_ovf), .X(ovf));
+    // hardened trim latch (double height, VSS-VDD-VSS: placed on an N row, the FS row above)
+    // holds q2 while gate = 0
+    wire dq;
+    gt_cfglatd_1 u_latd   (.D(q2), .GATE(gate), .Q(dq));
+    sg13g2_buf_1 u_buf8   (.A(dq), .X(hdq));
 endmodule

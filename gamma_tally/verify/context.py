@@ -6,7 +6,8 @@ functions here write a new GDS with one top cell:
 
 * ``alone``            - the cell itself as top.
 * ``between_kit_cells`` - the cell abutted between two kit cells, plus a second
-  row mirrored in Y (sharing the rail, as rows do) with the neighbours swapped.
+  row mirrored in Y (sharing the rail, as rows do) with the neighbours swapped; once
+  with a flop and a NAND, once with the kit's fillers (``NEIGHBOURS``).
 * ``abutment_array``   - rows x cols copies, odd rows mirrored in Y, odd columns
   mirrored about the cell's own vertical axis, all abutted on prBoundary.
 
@@ -109,8 +110,15 @@ def _rows_of(box, cell):
     return box.height() // ROW_H
 
 
-def between_kit_cells(gds, cell, out, left="sg13g2_dfrbpq_1", right="sg13g2_nand2_1"):
-    """Two rows: [left|cell|right] and, mirrored in Y above it, [right|cell|left].
+# Neighbour pairs (left, right) of the between-kit context: a flop and a NAND, and the
+# kit's fillers, which the flow's filler step puts beside any cell (their n+ Activ sits
+# 0.16-0.20 um from their edge, closer to the bottom rail than any logic cell's).
+NEIGHBOURS = (("sg13g2_dfrbpq_1", "sg13g2_nand2_1"), ("sg13g2_fill_2", "sg13g2_fill_1"))
+
+
+def between_kit_cells(gds, cell, out, pairs=NEIGHBOURS):
+    """For each (left, right) pair, two rows: [left|cell|right] and, mirrored in Y above
+    it, [right|cell|left]; the pairs' blocks stacked, rail on rail.
 
     The mirrored row sits at y = 2*ROW_H with MX so both rows share the rail
     at y = ROW_H, which puts the cell's other well next to the neighbours.
@@ -119,16 +127,19 @@ def between_kit_cells(gds, cell, out, left="sg13g2_dfrbpq_1", right="sg13g2_nand
     ly = _new_layout()
     top = ly.create_cell(f"{cell}_between")
     ci, cbox = _import(ly, gds, cell)
-    li, lbox = _import(ly, kit_gds(), left)
-    ri, rbox = _import(ly, kit_gds(), right)
     n = _rows_of(cbox, cell)
-    for block, (a, b) in enumerate([((li, lbox), (ri, rbox)), ((ri, rbox), (li, lbox))]):
-        y0 = block * n * ROW_H
-        _place(top, ci, cbox, a[1].width(), y0, flip_y=bool(block))
-        for k in range(n):
-            row = block * n + k
-            _place(top, a[0], a[1], 0, row * ROW_H, flip_y=bool(row % 2))
-            _place(top, b[0], b[1], a[1].width() + cbox.width(), row * ROW_H, flip_y=bool(row % 2))
+    kit = {}
+    for name in {c for pair in pairs for c in pair}:
+        kit[name] = _import(ly, kit_gds(), name)
+    for p, (left, right) in enumerate(pairs):
+        for half, (a, b) in enumerate([(kit[left], kit[right]), (kit[right], kit[left])]):
+            block = 2 * p + half
+            y0 = block * n * ROW_H
+            _place(top, ci, cbox, a[1].width(), y0, flip_y=bool(half))
+            for k in range(n):
+                row = block * n + k
+                _place(top, a[0], a[1], 0, row * ROW_H, flip_y=bool(row % 2))
+                _place(top, b[0], b[1], a[1].width() + cbox.width(), row * ROW_H, flip_y=bool(row % 2))
     return _write(ly, top, out)
 
 

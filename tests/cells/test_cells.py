@@ -127,6 +127,19 @@ def test_swapped_pins_fail_lvs(built, tmp_path):
     assert any("A" in p and "X" in p for p in res.problems), res.problems
 
 
+def test_filler_implant_near_kit_filler_fails_drc(built, tmp_path):
+    """gt_fill_1's first substrate-tie implant, grown upwards over the full width and
+    overhang to y = 0.225 um: beside the kit's fillers (the between-kit context) it comes
+    0.13 um from their n+ Activ, pSD.d must fire (it did in the routed every-cell block)."""
+    def taller(ly, top):
+        top.shapes(ly.find_layer(14, 0)).insert(kdb.Box(-70, -180, 550, 225))
+    gds = edited_copy(built["gt_fill_1"][0], tmp_path / "gt_fill_1.gds", taller)
+    out = tmp_path / "between.gds"
+    top = context.between_kit_cells(str(gds), "gt_fill_1", str(out))
+    res = drc.run_drc(str(out), top, str(tmp_path / "drc"))
+    assert res.counts.get("pSD.d", 0) >= 1, res.counts
+
+
 def test_filler_short_fails_lvs(built, tmp_path):
     """A Metal1 bar from rail to rail in the filler shorts VDD to VSS: LVS beside must fail."""
     def short(ly, top):

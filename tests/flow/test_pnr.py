@@ -4,9 +4,11 @@ Pin access: OpenROAD's detailed router must reach every signal pin of every cell
 library/gamma_tally.lef but gt_cntsh_1's CLK (the one left: see the README); a Metal2
 obstruction planted over a pin and a pad boxed in by Metal2 (gt_tsbuf_2's A as it was)
 must be reported.
-The every-cell block (flow/every_cell/routable.v: every row cell, gt_cntsh_1 replaced by
-its kit equivalent) runs in full (ORFS to the final GDS, OpenSTA, kit DRC, kit LVS) and
-must be clean; a pin swap in the routed netlist must fail LVS. The pixel column runs to global route only
+The every-cell block (flow/every_cell/routable.v: every row cell whose pins the router
+reaches, gt_cntsh_1 replaced by its kit equivalent, the double-height gt_cfglatd_1 included;
+gt_fill_1 fills the one-site gaps) runs in full (ORFS to the final GDS, OpenSTA, kit DRC,
+kit LVS) and must be clean; a pin swap in the routed netlist must fail LVS, a cell whose
+rails miss its row's rails must be named. The pixel column runs to global route only
 when GT_FLOW_COLUMN=1 (it does not fit CI's budget next to the rest: see the README).
 Needs `make gds netlists` (make test builds them) and ORFS at $FLOW_HOME.
 """
@@ -32,9 +34,8 @@ needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
 
 # cell layouts whose pin the router cannot reach (DRT-0073); fixing one fails this list
 UNREACHABLE = ["gt_cntsh_1/CLK", "gt_cntsh_2/CLK", "gt_grayb_1/MODE"]
-# the three cells with an unreachable pin, and the double-height hardened latch (not yet
-# placed by the flow)
-MISSING_IN_ROUTABLE = ["gt_cfglatd_1", "gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"]
+# the three cells with an unreachable pin
+MISSING_IN_ROUTABLE = ["gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"]
 VARIANT = "routable"
 NETLIST = REPO / "flow/every_cell/routable.v"
 
@@ -90,9 +91,41 @@ def test_every_cell_block_is_routed_and_clean(every_cell):
     # survives with its cell (ORFS may still remove or resize kit buffers, e.g. u_buf)
     final_v = (orfs.paths("every_cell", VARIANT)["results"] / "6_final.v").read_text()
     ours = re.findall(r"^\s*(gt_\w+)\s+(u_\w+)\s*\(", NETLIST.read_text(), re.M)
-    assert len(ours) == 9
+    assert len(ours) == 10
     for cell, inst in ours:
         assert re.search(rf"^\s*{cell}\s+{inst}\b", final_v, re.M), (cell, inst)
+    # the double-height latch is in the routed netlist, placed on an N row (VSS at its
+    # bottom), and its supply rails, like every other cell's, sit on the row's rails
+    assert len(re.findall(r"^\s*gt_cfglatd_1\s+\w+", final_v, re.M)) == 1
+    assert res["gt_instances"]["gt_cfglatd_1"] == res["gds_gt_instances"]["gt_cfglatd_1"] == 1
+    rows, comps = signoff.def_placement(
+        (orfs.paths("every_cell", VARIANT)["results"] / "6_final.def").read_text())
+    assert comps["u_latd"][0] == "gt_cfglatd_1" and rows[comps["u_latd"][2]] == "N"
+    assert res["rail_misplaced"] == []
+    # our one-site filler fills the one-site gaps (the kit's sg13g2_fill_1 is not offered):
+    # in the final DEF, in the final GDS and in the netlist LVS compared (fillers included)
+    fill_def, fill_gds = res["gt_instances"].get("gt_fill_1", 0), res["gds_gt_instances"].get("gt_fill_1", 0)
+    assert fill_def >= 1 and fill_gds == fill_def, (fill_def, fill_gds)
+    assert not any(m == "sg13g2_fill_1" for m, *_ in comps.values())
+    cdl = (orfs.paths("every_cell", VARIANT)["work"] / "signoff" / "final_top.cdl").read_text()
+    assert len(re.findall(r"^X\S*.*\bgt_fill_1\s*$", cdl, re.M)) == fill_def
+
+
+def test_rail_check_catches_a_double_height_cell_on_an_fs_row():
+    """gt_cfglatd_1 (VSS-VDD-VSS) on an FS row puts its VSS rails on VDD: named; on an N
+    row (either orientation) it is fine, and a single-height cell must follow its row."""
+    lef = (REPO / "library" / "gamma_tally.lef").read_text()
+    rails = signoff.lef_rails(lef)
+    assert rails["gt_cfglatd_1"] == ("VSS", "VSS") and rails["gt_tffr_1"] == ("VSS", "VDD")
+    rows = "ROW ROW_0 CoreSite 0 0 N DO 9 BY 1 STEP 480 0 ;\nROW ROW_1 CoreSite 0 3780 FS DO 9 BY 1 STEP 480 0 ;\n"
+    good = rows + ("COMPONENTS 3 ;\n    - u_latd gt_cfglatd_1 + PLACED ( 0 0 ) FS ;\n"
+                   "    - u_t gt_tffr_1 + PLACED ( 960 3780 ) FS ;\n"
+                   "    - FILLER_0_1 gt_fill_1 + SOURCE DIST + PLACED ( 480 0 ) N ;\nEND COMPONENTS\n")
+    row_rails = ("VSS", "VDD")
+    assert signoff.rail_misplaced(good, rails, row_rails) == []
+    bad = good.replace("PLACED ( 0 0 ) FS", "PLACED ( 0 3780 ) N").replace("( 960 3780 ) FS", "( 960 3780 ) N")
+    found = signoff.rail_misplaced(bad, rails, row_rails)
+    assert len(found) == 2 and found[0].startswith("u_latd") and found[1].startswith("u_t"), found
 
 
 @needs_orfs

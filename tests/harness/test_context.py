@@ -40,9 +40,13 @@ def test_between(tmp_path):
     ly, top = _top(tmp_path / "b.gds")
     rows = {}
     for i in top.each_inst():
-        rows.setdefault(i.trans.is_mirror(), []).append((i.trans.disp.x, i.cell.name))
-    left, right = [n for _, n in sorted(rows[False])], [n for _, n in sorted(rows[True])]
-    assert left == ["sg13g2_dfrbpq_1", INV, "sg13g2_nand2_1"]
-    assert right == ["sg13g2_nand2_1", INV, "sg13g2_dfrbpq_1"]
+        pr = db.Box(0, 0, 1, H).transformed(i.trans)
+        rows.setdefault(pr.bottom // H, []).append((i.trans.disp.x, i.cell.name, i.trans.is_mirror()))
+    assert sorted(rows) == [0, 1, 2, 3]
+    for r, (left, right) in zip(range(0, 4, 2), context.NEIGHBOURS):
+        assert [n for _, n, _ in sorted(rows[r])] == [left, INV, right]
+        assert [n for _, n, _ in sorted(rows[r + 1])] == [right, INV, left]
+        assert not any(m for *_, m in rows[r]) and all(m for *_, m in rows[r + 1])
+    assert context.NEIGHBOURS[1] == ("sg13g2_fill_2", "sg13g2_fill_1")   # the flow's fillers
     pr = top.bbox_per_layer(ly.find_layer(189, 4))
-    assert pr.bottom == 0 and pr.top == 2 * H
+    assert pr.bottom == 0 and pr.top == 4 * H
