@@ -1,6 +1,7 @@
 // Every-cell block, the routable part: every_cell.v with gt_cntsh_1, whose CLK pin ORFS
 // cannot reach today (DRT-0073, see README), replaced by its kit equivalent
-// (xor2 + mux2 + dfrbpq_1 + and2). Same ports.
+// (xor2 + mux2 + dfrbpq_1 + and2); the double-height hardened latch gt_cfglatd_1 added
+// (output hdq). gt_cntsh_2 and gt_grayb_1 are left out (a pin the router cannot reach).
 // Original header:
 // Every-cell block (issue 6 item 5): one instance of every gamma-tally row cell of
 // library/gamma_tally.lef (the filler gt_fill_1 goes in as a filler cell of the flow),

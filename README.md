@@ -30,7 +30,7 @@ Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, kit ihp-sg13g2 0.3.0.
 | `gamma_tally/cells/*.py` | one source per cell family, assembling the primitives |
 | `gamma_tally/pcells.py` | the PCells and the `gamma_tally` KLayout library |
 | `gamma_tally/build.py`, `netlist.py` | GDS of each cell from its definition; LVS netlist from its schematic via xschem |
-| `gamma_tally/verify/` | harness: `drc.py`, `lvs.py`, `xor.py`, `context.py` (alone / between kit cells / abutment array) |
+| `gamma_tally/verify/` | harness: `drc.py`, `lvs.py`, `xor.py`, `context.py` (alone / between kit cells and between the kit's fillers / abutment array) |
 | `gamma_tally/check.py` | all checks on all cells, report in `build/reports/verification.md` |
 | `cells/<cell>/` | hand-made views: `<cell>.sch` (xschem, drawn first) and `definition.json` (family and PCell parameters) |
 | `library/` | merged LEF and Liberty (later issues) |
@@ -100,7 +100,7 @@ about one DRC plus one LVS; the table's header gives the run's wall time, each r
 
 | cell | sites | area um2 | kit nearest | kit area um2 | notes |
 |---|---|---|---|---|---|
-| gt_fill_1 | 1 | 1.814 | sg13g2_fill_1 | 1.814 | rails, ties, wells only |
+| gt_fill_1 | 1 | 1.814 | sg13g2_fill_1 | 1.814 | rails, ties, wells only; its tie implant runs 0.11 um past each edge inside the rail band (pSD.k alone) |
 | gt_ckbuf_4 | 8 | 14.515 | sg13g2_buf_4 | 14.515 | PMOS:NMOS 2:1 in both stages, tpLH/tpHL 151/157 ps at 65 fF (schematic, typ) |
 | gt_tsbuf_2 | 8 | 14.515 | sg13g2_ebufn_2 | 18.144 | tri-state column driver, active-low TE_B; stacked output, 2 fingers 0.72/0.96 um; hand-placed, Metal2 jumpers |
 | gt_tffr_1 | 29 | 52.618 | sg13g2_dfrbpq_1 + xor2_1 | 63.504 | toggle flop, async reset; 30 T; assembled from the schematic |
@@ -337,13 +337,24 @@ placement search at `--max-sites 38` with port_via found nothing in seeds 1-6, 2
 
 | block | result |
 |---|---|
-| every-cell (routable.v: every row cell but gt_cntsh_1, which is the kit's xor2 + mux2 + dfrbpq_1 + and2) | kit DRC 0, kit LVS match, setup slack +14.669 ns, hold +0.405 ns (typ, routed SPEF; the Liberty of gt_tsbuf_2, gt_tffr_2, gt_colmux4_1 was still that of their former layouts); ORFS to the final GDS 526 s (route 311 s), DRC 180 s, LVS 26 s on the loaded machine (docs/every_cell.md) |
+| every-cell (routable.v: every row cell whose pins the router reaches, i.e. not gt_cntsh_1/_2, gt_grayb_1; gt_cntsh_1 as the kit's xor2 + mux2 + dfrbpq_1 + and2; the double-height gt_cfglatd_1 included; gt_fill_1 in all 20 one-site gaps) | kit DRC 0, kit LVS match, setup slack +6.767 ns, hold +0.391 ns (typ, routed SPEF); ORFS to the final GDS 100 s (grt 28 s, route 28 s), DRC 63 s, LVS 9 s, sign-off 173 s, NUM_CORES=3 on the shared machine (load 7-9; docs/every_cell.md) |
 | every-cell (every_cell.v: all row cells) | stops at pin access: gt_cntsh_1 CLK (above) |
 | ripple (8 x gt_tffr_1, mixed synthesis) | routed to the final GDS (LEF before the Via1 fix: kit DRC V1.a x2, since fixed; kit LVS deep match) |
 | pixel column, kit and mixed | detailed-routed before gt_cntsh_1 landed (mixed mapped nothing); now mixed synthesis is 26476 um2 vs kit 35602 (74.4 %), every flop a gt_cntsh_1, not routed: gt_cntsh_1 CLK has no access point (docs/pixel_column.md) |
 
-gt_fill_1 is listed in the every-cell block's FILL_CELLS but the filler step picked the kit's
-fill cells of the same size: it is not exercised in the routed block yet.
+Double height: gt_cfglatd_1 (VSS-VDD-VSS, `SIZE 11.52 BY 7.56` on `CoreSite`, `SYMMETRY X Y`)
+needs nothing more from ORFS: OpenROAD's detailed placement takes it as a multi-height cell
+(DPL-0319) and puts it on an N row (VSS at the row's bottom, the FS row above), which the
+sign-off checks for every gamma-tally instance (`signoff.rail_misplaced`: the cell's bottom
+rail after its orientation against the row's; the kit's rows N = VSS at the bottom).
+
+Fillers: OpenROAD's `filler_placement` took the kit's sg13g2_fill_1 over gt_fill_1 (same
+width), so the block offers only `sg13g2_fill_2 gt_fill_1`. The first routed block with
+gt_fill_1 in it failed kit DRC (pSD.d x 18): its substrate-tie implant, grown upwards to meet
+the area rule pSD.k on its own, came 0.13 um from the n+ Activ the kit's fillers carry just
+above their rail band. It now grows sideways inside the rail band (0.70 um long), where every
+neighbour's band covers it; the between-kit context puts every cell beside the kit's fillers
+too (`context.NEIGHBOURS`), and a planted copy of the old implant fails it.
 
 ### Tests and CI
 
@@ -351,7 +362,10 @@ fill cells of the same size: it is not exercised in the routed block yet.
 unreachable), a Metal2 obstruction planted over gt_ckbuf_4's A and gt_tsbuf_2's A with the
 old jumper beside its pad must be reported (`tests/views/test_access.py`: the geometric
 check on synthetic pads and on gt_tsbuf_2's abstract); the every-cell block
-(routable) in full: every instance of our netlist survives, kit DRC 0, kit LVS match, setup and
-hold slack not negative; the routed CDL with gt_tffr_1's T and RESET_B swapped must fail LVS
+(routable) in full: every instance of our netlist survives, gt_cfglatd_1 once (routed Verilog,
+DEF, GDS) on an N row, gt_fill_1 as often in the DEF as in the GDS and in the CDL that LVS
+compares (and no sg13g2_fill_1), every instance on its row's rails, kit DRC 0, kit LVS match,
+setup and hold slack not negative; a double-height and a single-height cell moved onto rows
+of the wrong rail must be named by the rail check; the routed CDL with gt_tffr_1's T and RESET_B swapped must fail LVS
 against the same GDS; a missing cell GDS and a cell without a LEF macro are named before ORFS
-starts. `tests/flow/test_pnr.py` took 5 min here (every-cell sign-off about 4 of them). The pixel column to global route runs only with `GT_FLOW_COLUMN=1`: about 4.5 min of ORFS steps per variant to global route (the global route alone 4 min) and 21 min to the final GDS (detailed route 16-17 min) on this shared machine with 2 cores each, so the full column place and route does not fit CI's budget next to the rest, and even kit + mixed to global route (about 10 min) would take our part past 15 min: CI stops the column before place and route (synthesis and readout are in tests/flow/test_synth.py); `make column` runs it in full.
+starts. `tests/flow/test_pnr.py` took 3.6 min here (every-cell sign-off about 3 of them, NUM_CORES=3). The pixel column to global route runs only with `GT_FLOW_COLUMN=1`: about 4.5 min of ORFS steps per variant to global route (the global route alone 4 min) and 21 min to the final GDS (detailed route 16-17 min) on this shared machine with 2 cores each, so the full column place and route does not fit CI's budget next to the rest, and even kit + mixed to global route (about 10 min) would take our part past 15 min: CI stops the column before place and route (synthesis and readout are in tests/flow/test_synth.py); `make column` runs it in full.

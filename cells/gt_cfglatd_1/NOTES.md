@@ -89,7 +89,8 @@ them. A layout that also separates those is the next step.
 
 ## Known limits
 
-- Double height: the LEF is `SIZE 11.52 BY 7.56` on `CoreSite`; the cell has not been
-  through the ORFS flow (a placer must put it on an even row, VSS at its bottom).
+- Double height: the LEF is `SIZE 11.52 BY 7.56` on `CoreSite`; in the routed every-cell
+  block OpenROAD placed it as a multi-height cell on an N row (VSS at its bottom), kit DRC 0
+  and LVS match (docs/every_cell.md).
 - Metal2 is used inside the cell for every N-P crossing (OBS in the LEF).
 - 87.09 um2 is 4.8 x gt_cfglat_1 (18.14 um2) and 2.8 x sg13g2_dlhq_1 (30.85 um2).
