@@ -37,7 +37,7 @@ check: $(GDS) $(NETLISTS)
 venv: $(VENV)/bin/pytest
 $(VENV)/bin/pytest:
 	$(PY) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet pytest
+	$(VENV)/bin/pip install --quiet pytest ortools==9.15.6755
 
 test: venv $(GDS) $(NETLISTS)
 	$(VENV)/bin/python -m pytest -q --durations=15 tests

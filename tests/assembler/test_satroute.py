@@ -1,0 +1,141 @@
+"""satroute: the independent routing check (with planted faults) and the exact re-routing of
+a neighbourhood (finds a routing where one exists, proves none where a wall cuts a net)."""
+import copy
+import json
+import tempfile
+
+import pytest
+
+from conftest import REPO
+from gamma_tally import assembler as A
+from gamma_tally import satroute as S
+from gamma_tally.netlist import lvs_netlist
+
+pytest.importorskip("ortools")
+
+
+def _assembled(cell):
+    params = json.loads((REPO / "cells" / cell / "definition.json").read_text())["parameters"]
+    with tempfile.TemporaryDirectory() as tmp:
+        net = lvs_netlist(REPO / "cells" / cell / f"{cell}.sch", tmp)
+        return A.assemble(net, cell, placement=params["placement"], max_spacers=0,
+                          port_via=params.get("port_via", False),
+                          router_seed=params.get("router_seed", 7))
+
+
+def _check(asm, routing=None, fixed=None):
+    via_m1 = A.BESIDE if asm.grid.via_clear else A.AROUND
+    S.check_routing(routing or asm.routing, asm.terms, asm.fixed if fixed is None else fixed,
+                    asm.placement.n_slots, len(asm.grid.tracks), via_m1)
+
+
+@pytest.fixture(scope="module")
+def hitlat():
+    return _assembled("gt_hitlat_1")
+
+
+@pytest.mark.parametrize("cell", ["gt_hitlat_1", "gt_tffr_1", "gt_colmux4_1", "gt_cntsh_1"])
+def test_check_agrees_with_the_maze_router(cell):
+    """Every assembled cell's routing (router output plus Metal1 grown to area) keeps the
+    grid rules as the check states them independently of the router."""
+    _check(_assembled(cell))
+
+
+def _multi_terminal_net(asm):
+    counts = {}
+    for tm in asm.terms:
+        counts[tm.net] = counts.get(tm.net, 0) + 1
+    return max((n for n in counts if asm.routing.edges.get(n)), key=counts.get)
+
+
+def test_check_catches_a_cut_wire(hitlat):
+    bad = copy.deepcopy(hitlat.routing)
+    net = _multi_terminal_net(hitlat)
+    bad.edges[net] = set()
+    bad.vias[net] = set()
+    with pytest.raises(S.RoutingCheckError, match=f"{net}: terminals .* not connected"):
+        _check(hitlat, bad)
+
+
+def test_check_catches_metal1_beside_another_net(hitlat):
+    bad = copy.deepcopy(hitlat.routing)
+    (s, t), net = next(((node, n) for node, n in bad.occ[A.M1].items() if n not in A.SUPPLIES
+                        and bad.occ[A.M1].get((node[0] + 1, node[1])) is None
+                        and node[0] + 1 < hitlat.placement.n_slots))
+    other = next(n for n in bad.edges if n != net)
+    bad.occ[A.M1][(s + 1, t)] = other
+    with pytest.raises(S.RoutingCheckError, match="too close on Metal1"):
+        _check(hitlat, bad)
+
+
+def test_check_catches_metal2_diagonal_to_another_net(hitlat):
+    bad = copy.deepcopy(hitlat.routing)
+    a, b = sorted(n for n in bad.edges if n not in A.SUPPLIES)[:2]
+    free = next((s, t) for s in range(1, hitlat.placement.n_slots - 1) for t in range(len(hitlat.grid.tracks) - 1)
+                if all((s + ds, t + dt) not in bad.occ[A.M2] for ds in (-1, 0, 1, 2) for dt in (-1, 0, 1, 2)))
+    bad.occ[A.M2][free] = a
+    bad.occ[A.M2][(free[0] + 1, free[1] + 1)] = b
+    with pytest.raises(S.RoutingCheckError, match="too close on Metal2"):
+        _check(hitlat, bad)
+
+
+def test_check_catches_a_lost_supply_strap(hitlat):
+    bad = copy.deepcopy(hitlat.routing)
+    node = next(iter(hitlat.fixed))
+    del bad.occ[node[2]][node[:2]]
+    with pytest.raises(S.RoutingCheckError, match="supply strap"):
+        _check(hitlat, bad)
+
+
+def test_check_catches_a_via_without_its_metal2(hitlat):
+    bad = copy.deepcopy(hitlat.routing)
+    net = _multi_terminal_net(hitlat)
+    spot = next((s, t) for (s, t), n in bad.occ[A.M1].items() if n == net and (s, t) not in bad.occ[A.M2])
+    bad.vias.setdefault(net, set()).add(spot)
+    with pytest.raises(S.RoutingCheckError, match="lacks its own pads"):
+        _check(hitlat, bad)
+
+
+def _reroute(asm, free, fixed=None):
+    held = S.trees(asm.routing, asm.terms, asm.fixed)
+    keep = {n: tree for n, tree in held.items() if n not in free}
+    via_m1 = A.BESIDE if asm.grid.via_clear else A.AROUND
+    return S.reroute((asm.placement.n_slots, len(asm.grid.tracks)), asm.fixed if fixed is None else fixed,
+                     via_m1, asm.terms, keep, time_limit=30, workers=2), held
+
+
+def test_reroute_finds_a_routing_for_freed_nets():
+    asm = _assembled("gt_tffr_1")
+    free = {"CLK", "cn", "cp"}
+    (found, status), _ = _reroute(asm, free)
+    assert status in ("OPTIMAL", "FEASIBLE") and found is not None
+    _check(asm, found)
+    joined = [n for n in free if sum(tm.net == n for tm in asm.terms) > 1]
+    assert joined and all(found.edges[n] or found.vias[n] for n in joined)
+
+
+def test_reroute_proves_a_cut_net_infeasible():
+    """A wall of supply metal across a slot between a freed net's terminals (on every
+    node no held net uses) leaves no routing: CP-SAT must say INFEASIBLE, not time out."""
+    asm = _assembled("gt_tffr_1")
+    net = _multi_terminal_net(asm)
+    slots = sorted(s for tm in asm.terms if tm.net == net for s, _ in tm.options)
+    held = S.trees(asm.routing, asm.terms, asm.fixed)
+    taken = {node for n, tree in held.items() if n != net for node in tree[0]} | set(asm.fixed)
+    cut = next(s for s in range(slots[0] + 1, slots[-1]) if s % 2 == 0)
+    wall = dict(asm.fixed)
+    for t in range(len(asm.grid.tracks)):
+        for layer in (A.M1, A.M2):
+            if (cut, t, layer) not in taken:
+                wall[(cut, t, layer)] = "VSS"
+    (found, status), _ = _reroute(asm, {net}, fixed=wall)
+    assert found is None and status == "INFEASIBLE"
+
+
+def test_access_report_on_gt_cntsh_1_clk():
+    """The measured finding behind gt_cntsh_1's missing CLK access: with its stored
+    placement held, CLK alone cannot take a Via1 with a clear Metal2 landing."""
+    rows = S.access_report("gt_cntsh_1", ["CLK"], near=0)
+    assert rows == [(0, ["CLK"], "INFEASIBLE")]
+    with pytest.raises(ValueError, match="no ports"):
+        S.access_report("gt_cntsh_1", ["NOPE"], near=0)

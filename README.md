@@ -9,7 +9,7 @@ column mux, tri-state driver, clock buffer, filler). The cells sit on the kit's
 
 ```sh
 make          # generate every cell, run kit DRC / LVS / XOR, write every view (LEF, Verilog, Liberty, datasheets)
-make test     # install pytest into .venv, then run the test suite
+make test     # install pytest and ortools into .venv, then run the test suite
 ```
 
 Both need the image's tools (KLayout, xschem, the kit under `$PDK_ROOT`, default
@@ -355,6 +355,24 @@ the area rule pSD.k on its own, came 0.13 um from the n+ Activ the kit's fillers
 above their rail band. It now grows sideways inside the rail band (0.70 um long), where every
 neighbour's band covers it; the between-kit context puts every cell beside the kit's fillers
 too (`context.NEIGHBOURS`), and a planted copy of the old implant fails it.
+
+### Exact re-routing of a neighbourhood (`gamma_tally/satroute.py`)
+
+```sh
+python3 -m gamma_tally.satroute gt_cntsh_1 --access CLK --near 6   # needs .venv (ortools)
+```
+
+The assembler's maze router either routes or circles; its failure does not say whether a
+routing exists. `satroute.reroute` states the same grid, spacing rules and terminals as one
+OR-Tools CP-SAT model for the nets it is given, holding the others as routed: it finds a
+routing or proves (INFEASIBLE) there is none for those nets. `satroute.check_routing` checks
+any routing against the grid rules independently of the router (every assembled cell passes;
+tests plant a cut wire, Metal1 beside another net, diagonal Metal2, a lost supply strap and a
+via without its Metal2). Measured: 1-6 freed nets of gt_tffr_1 route again in 0.1-5 s; 9 nets
+or a whole cell get no answer in 20-100 s, so it answers questions about a neighbourhood and
+is not a whole-cell router. Its answer for gt_cntsh_1 CLK: the stored placement cannot give
+CLK a Via1 landing by re-routing CLK and its four nearest nets (proved), nor can nearby
+variants (cells/gt_cntsh_1/NOTES.md).
 
 ### Tests and CI
 

@@ -101,3 +101,28 @@ and the data path x -> y -> m1 -> m2, which span the cell in every placement the
 function prefers. Next: a placement cost that weighs the clock nets' span (cn/cp drive
 six columns) and keeps x/y/m1 columns adjacent, used in `order_columns`; then the
 search run longer than this session's time box allowed (about 10 min a seed here).
+
+## CLK access: what exact re-routing shows (2026-12-16, session 5)
+
+`python3 -m gamma_tally.satroute gt_cntsh_1 --access CLK --near N` holds the build's routing
+of the stored placement, adds a Metal2 access terminal for CLK (a Via1 whose Metal2 landing
+keeps Mn.b from the cell's other Metal2: the block router's way in) and re-routes CLK with
+its N nearest nets exactly (CP-SAT); INFEASIBLE is a proof for those nets.
+
+| start | nets re-routed | result |
+|---|---|---|
+| stored 38-site placement | CLK; + cn; + SI; + MODE; + mb | INFEASIBLE each |
+| the same, landing also allowed in the edge slots | the same five sets | INFEASIBLE each |
+| the same | + x, + y (6-7 nets) | no answer in 10 s |
+| first two columns swapped (mb inverter first, CLK pad beside the shared supply diffusion) | maze with the access from the start: 8 shared nodes (m1, m2, s1, y); those 4, + RESET_B, + cn | INFEASIBLE; 7-14 nets: no answer in 20-40 s |
+| one spacer (39 sites) at each of its 35 positions, router seeds 7 and 2, access from the start | maze: none routes; best spacer 4 / seed 7 (cn, m1, m2) and spacer 8 / seed 2 (m1, m2, y), 8 shared nodes | those 3 and + 1 nearest: INFEASIBLE; 5-10 nets: no answer in 30-40 s |
+
+Why (the routed map): the clock inverter is the first column; the gate pad's Metal1 keeps
+other nets off the nodes beside it, so its output cn (diffusion at slot 0, both rows) can
+only cross the pad's track on Metal2 in slot 0, and SI's Metal2 hop takes slot 2. A landing
+on CLK needs three tracks of slots 0-2 free of other Metal2. With the columns swapped the
+landing fits beside the pad, but the moved mb/MODE nets then jam the data path (m1, m2, y)
+further right. The limit is the single row's track supply on the left (CLK, MODE, SI, cn,
+mb, x, y), as the earlier notes said; a neighbourhood re-route cannot buy it back. Next:
+a placement whose first column is not the clock inverter (a clock input on a column whose
+both diffusions are supply), or two rows.
