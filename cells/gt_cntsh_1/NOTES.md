@@ -126,3 +126,21 @@ further right. The limit is the single row's track supply on the left (CLK, MODE
 mb, x, y), as the earlier notes said; a neighbourhood re-route cannot buy it back. Next:
 a placement whose first column is not the clock inverter (a clock input on a column whose
 both diffusions are supply), or two rows.
+
+### The maze router's price balance: CLK reachable, then the next pin boxed in
+
+The same stored placement, the maze router (assembler.Router) with an access terminal from
+the first pass and other prices (PRES_MAX, the cap of the present-sharing price, default 4;
+HIST_STEP, the history price a shared node earns per round, default 1; 300 rounds), in
+parallel sweeps on this machine (about 35 s a routing):
+
+| access terminals | configurations | routed |
+|---|---|---|
+| CLK | PRES_MAX 4/20/1e9 x HIST_STEP 0.3/1/3 x seeds 7, 11; PRES_MAX 20/40 x HIST_STEP 0.3/3 x seeds 1-12 | PRES_MAX 20, HIST_STEP 0.3, seed 2 (10 s): kit DRC 0 alone/between/array, LVS match; OpenROAD reaches CLK, but **MODE** is then unreachable |
+| CLK, MODE | PRES_MAX 10/20/40 x HIST_STEP 0.1/0.3/1 x seeds 1-8 (none); PRES_MAX 10/20 x HIST_STEP 0.3/0.5 x seeds 9-34 | PRES_MAX 20 or 10, HIST_STEP 0.5, seed 34: DRC/LVS clean, CLK and MODE reached, but **RESET_B** is then unreachable |
+
+A cap of 20 with a lighter history (0.3-0.5) settles where the defaults circle: most runs end
+with 2-8 shared nodes instead of 10-30. Each fix moved the boxed-in pad to the next input,
+so the next try gives every input (CLK, MODE, RESET_B, T, SI) an access terminal from the
+first pass and sweeps again; the landed cell is unchanged until one routing leaves every
+pin reachable (`make pin-access`) and the cell is characterized again.
