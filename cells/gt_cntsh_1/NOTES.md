@@ -139,8 +139,18 @@ parallel sweeps on this machine (about 35 s a routing):
 | CLK | PRES_MAX 4/20/1e9 x HIST_STEP 0.3/1/3 x seeds 7, 11; PRES_MAX 20/40 x HIST_STEP 0.3/3 x seeds 1-12 | PRES_MAX 20, HIST_STEP 0.3, seed 2 (10 s): kit DRC 0 alone/between/array, LVS match; OpenROAD reaches CLK, but **MODE** is then unreachable |
 | CLK, MODE | PRES_MAX 10/20/40 x HIST_STEP 0.1/0.3/1 x seeds 1-8 (none); PRES_MAX 10/20 x HIST_STEP 0.3/0.5 x seeds 9-34 | PRES_MAX 20 or 10, HIST_STEP 0.5, seed 34: DRC/LVS clean, CLK and MODE reached, but **RESET_B** is then unreachable |
 
+| CLK, MODE, RESET_B, T, SI | PRES_MAX 10/20 x HIST_STEP 0.3/0.5 x seeds 1-7 | PRES_MAX 20, HIST_STEP 0.3, seed 7 (38 s): LVS match, **every pin reached by OpenROAD** (`make pin-access` lists only gt_cntsh_2/CLK and gt_grayb_1/MODE), but kit DRC **M2.b** x1 alone (x2 between, x4 array): two Metal2 pieces in one column, x 0.86-1.06 um, ends 0.11 um apart at y 1.835/1.945 |
+
 A cap of 20 with a lighter history (0.3-0.5) settles where the defaults circle: most runs end
-with 2-8 shared nodes instead of 10-30. Each fix moved the boxed-in pad to the next input,
-so the next try gives every input (CLK, MODE, RESET_B, T, SI) an access terminal from the
-first pass and sweeps again; the landed cell is unchanged until one routing leaves every
-pin reachable (`make pin-access`) and the cell is characterized again.
+with 2-8 shared nodes instead of 10-30. Each fix moved the boxed-in pad to the next input
+until every input had an access terminal from the first pass. The M2.b of that last routing
+is the assembler's geometry, not the grid: the router keeps other nets off a Metal2 node's
+eight neighbours, but `m2_region` stretches a short Metal2 piece (an access landing is one
+via pad) along its column to the area rule Mn.d without looking at what lies beyond the next
+track. Next session: make the stretch stop Mn.b short of other nets' Metal2 (or grow the
+other way, or reserve the nodes in the router), rebuild with the definition parameters
+`router_seed 7, access_ports [CLK, MODE, RESET_B, T, SI], router_pres_max 20,
+router_hist_step 0.3, router_iterations 300` (the Router's PRES_MAX/HIST_STEP and the
+assembler's access list exposed to the definition: about 40 lines in assembler.py and
+cells/flops.py), characterize again (about 13 min) and route the mixed column. The landed
+cell is unchanged until then.
