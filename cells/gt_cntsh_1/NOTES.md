@@ -144,10 +144,11 @@ parallel sweeps on this machine (about 35 s a routing):
 A cap of 20 with a lighter history (0.3-0.5) settles where the defaults circle: most runs end
 with 2-8 shared nodes instead of 10-30. Each fix moved the boxed-in pad to the next input
 until every input had an access terminal from the first pass. The M2.b of that last routing
-is the assembler's geometry, not the grid: the router keeps other nets off a Metal2 node's
-eight neighbours, but `m2_region` stretches a short Metal2 piece (an access landing is one
-via pad) along its column to the area rule Mn.d without looking at what lies beyond the next
-track. Next session: make the stretch stop Mn.b short of other nets' Metal2 (or grow the
+is the assembler's geometry, not the grid (checked): the access landings of MODE and CLK
+sit in slot 2 on tracks 2 and 4, legal on the grid (two tracks apart), but `m2_region`
+stretches each one-via Metal2 piece along its column to the area rule Mn.d (MODE to y
+1.105-1.835 um, CLK to 1.945-2.675 um) without looking at the other net's piece beyond the
+free track between them. Next session: make the stretch stop Mn.b short of other nets' Metal2 (or grow the
 other way, or reserve the nodes in the router), rebuild with the definition parameters
 `router_seed 7, access_ports [CLK, MODE, RESET_B, T, SI], router_pres_max 20,
 router_hist_step 0.3, router_iterations 300` (the Router's PRES_MAX/HIST_STEP and the
