@@ -207,7 +207,6 @@ def reroute(grid_size: tuple[int, int], fixed: dict, via_m1, terms: list[Termina
                 m.Add(edges[net][edge] == 0)
 
     # spacing: one net at most in every rule window
-
     def one_net(window_nodes):
         nets = {}
         for node in window_nodes:
@@ -243,8 +242,8 @@ def reroute(grid_size: tuple[int, int], fixed: dict, via_m1, terms: list[Termina
                 for other, v in x.get((s_ + ds, t_ + dt, M1), {}).items():
                     if other == net:
                         continue
-                    lits = [l_.Not() for l_ in (e, v) if not isinstance(l_, int)]
-                    m.AddBoolOr(lits) if lits else m.AddBoolOr([])
+                    # both held (an empty clause) makes the model infeasible, as it should
+                    m.AddBoolOr([l_.Not() for l_ in (e, v) if not isinstance(l_, int)])
 
     cost = []
     for net in by_net:
@@ -368,20 +367,12 @@ def access_report(cell: str, ports: list[str], near: int, time_limit: float = 10
     give each of `ports` a Metal2 access terminal by re-routing the ports' nets and their
     k nearest nets (k = 0..near). Returns (k, freed nets, CP-SAT status) per try; stops at
     the first routing found (status OPTIMAL or FEASIBLE)."""
-    import json
-    import tempfile
-    from pathlib import Path
-
     from . import assembler
-    from .netlist import lvs_netlist
-    repo = Path(__file__).resolve().parent.parent
-    params = json.loads((repo / "cells" / cell / "definition.json").read_text())["parameters"]
-    with tempfile.TemporaryDirectory() as tmp:
-        netlist = lvs_netlist(repo / "cells" / cell / f"{cell}.sch", tmp)
-        cell_ports, devices = assembler.read_netlist(netlist, cell)
-        asm = assembler.assemble(netlist, cell, placement=params["placement"], max_spacers=0,
-                                 port_via=params.get("port_via", False),
-                                 router_seed=params.get("router_seed", 7))
+    from .build import definitions
+    from .cells.flops import stored_assembly
+    params = definitions()[cell]["parameters"]
+    asm, cell_ports, devices = stored_assembly(cell, params["placement"], params.get("port_via", False),
+                                               params.get("router_seed", 7))
     unknown = [p for p in ports if p not in cell_ports]
     if unknown:
         raise ValueError(f"{cell} has no ports {unknown}")

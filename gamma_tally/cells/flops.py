@@ -41,16 +41,22 @@ def flop(canvas: Canvas, placement: list, max_sites: int, cell: str = "", port_v
         raise ParameterError(f"{name}: port_via={port_via!r} must be true or false")
     if not isinstance(max_sites, int) or max_sites < 1:
         raise ParameterError(f"{name}: max_sites={max_sites!r} must be a positive integer")
-    sch = CELLS_DIR / name / f"{name}.sch"
-    with tempfile.TemporaryDirectory() as tmp:
-        net = lvs_netlist(sch, tmp)
-        ports, _ = assembler.read_netlist(net, name)
-        try:
-            asm = assembler.assemble(net, name, placement=placement, max_spacers=0,
-                                       port_via=port_via, router_seed=router_seed)
-        except assembler.AssemblyError as exc:
-            raise ParameterError(str(exc)) from exc
+    try:
+        asm, ports, _ = stored_assembly(name, placement, port_via, router_seed)
+    except assembler.AssemblyError as exc:
+        raise ParameterError(str(exc)) from exc
     sites = asm.width // canvas.t.template.site_width
     if sites > max_sites:
         raise ParameterError(f"{name}: assembled {sites} sites, over its budget of {max_sites}")
     assembler.draw(canvas, asm, ports)
+
+
+def stored_assembly(name: str, placement: list, port_via: bool = False, router_seed: int = 7):
+    """(Assembly, ports, devices) of cell `name`: its schematic netlisted for LVS, its
+    stored placement replayed and routed as the build does (raises AssemblyError)."""
+    with tempfile.TemporaryDirectory() as tmp:
+        net = lvs_netlist(CELLS_DIR / name / f"{name}.sch", tmp)
+        ports, devices = assembler.read_netlist(net, name)
+        asm = assembler.assemble(net, name, placement=placement, max_spacers=0,
+                                 port_via=port_via, router_seed=router_seed)
+    return asm, ports, devices

@@ -1,26 +1,21 @@
 """satroute: the independent routing check (with planted faults) and the exact re-routing of
 a neighbourhood (finds a routing where one exists, proves none where a wall cuts a net)."""
 import copy
-import json
-import tempfile
 
 import pytest
 
-from conftest import REPO
 from gamma_tally import assembler as A
 from gamma_tally import satroute as S
-from gamma_tally.netlist import lvs_netlist
+from gamma_tally.build import definitions
+from gamma_tally.cells.flops import stored_assembly
 
 pytest.importorskip("ortools")
 
 
 def _assembled(cell):
-    params = json.loads((REPO / "cells" / cell / "definition.json").read_text())["parameters"]
-    with tempfile.TemporaryDirectory() as tmp:
-        net = lvs_netlist(REPO / "cells" / cell / f"{cell}.sch", tmp)
-        return A.assemble(net, cell, placement=params["placement"], max_spacers=0,
-                          port_via=params.get("port_via", False),
-                          router_seed=params.get("router_seed", 7))
+    params = definitions()[cell]["parameters"]
+    return stored_assembly(cell, params["placement"], params.get("port_via", False),
+                           params.get("router_seed", 7))[0]
 
 
 def _check(asm, routing=None, fixed=None):
