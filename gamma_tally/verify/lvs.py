@@ -10,6 +10,16 @@ not expose. So a result is a mismatch when any of these holds:
 * a pin pair has a missing side, or its layout and schematic names differ;
 * the lvsdb's cross-reference section carries an error/warning message;
 * the run log says "Netlists don't match".
+
+One missing pin side is not a mismatch: a pin of a cell that nothing connects to, in either
+netlist (`unconnected_pin`). OpenROAD's clock-tree synthesis places dummy loads, buffers and
+inverters on a clock net whose output drives nothing; when a kit cell is used only that way,
+the deep extraction gives its layout circuit no output pin (nothing outside joins it), while
+the CDL declares one. Such a pin is accepted, and listed in LvsResult.accepted, only when
+the circuit is instantiated (not the top), the pin's net inside the cell is paired Match
+and, at every instance of the cell in the netlist that has the pin, the net on that pin
+makes no other connection: no device, no other subcircuit pin, no port of the parent. A
+pin connected anywhere on one side and missing on the other still fails.
 """
 
 import argparse
@@ -33,6 +43,7 @@ class LvsResult:
     seconds: float = 0.0
     lvsdb: str = ""
     log: str = ""
+    accepted: list = field(default_factory=list)   # pins missing on one side, unconnected on both
 
     @property
     def ok(self):
@@ -49,8 +60,48 @@ def _name(obj, kind):
     return obj.name
 
 
-def xref_problems(lvsdb_path):
-    """Every non-Match pair in the lvsdb cross-reference, as strings."""
+def unconnected_pin(lvs, xref, cp, side, pin):
+    """Why `pin` (of the circuit on `side` of circuit pair `cp`: 0 layout, 1 schematic, the
+    side that has the pin) connects to nothing, or None.
+
+    A reason only when the circuit has instances and, at every one of them, the net on the
+    pin is absent or makes no other connection (no device terminal, no other subcircuit pin,
+    not a port of the parent), and the pin's net inside the circuit is paired Match with a
+    net of the other netlist. A top circuit (no instance) never qualifies: its pins are the
+    block's ports."""
+    paired_circuit = (cp.first(), cp.second())[side]
+    if paired_circuit is None:
+        return None
+    # the circuit from its netlist: iterating the references of the cross-reference's own
+    # circuit object exhausts memory (KLayout 0.30.8)
+    circuit = (lvs.netlist(), lvs.reference)[side].circuit_by_name(paired_circuit.name)
+    pin = circuit.pin_by_id(pin.id()) if circuit is not None else None
+    if pin is None:
+        return None
+    inner = circuit.net_for_pin(pin.id())
+    if inner is None:
+        return None
+    paired = [np for np in xref.each_net_pair(cp) if (np.first(), np.second())[side] is not None
+              and (np.first(), np.second())[side].expanded_name() == inner.expanded_name()]
+    if len(paired) != 1 or paired[0].status() not in OK or None in (paired[0].first(), paired[0].second()):
+        return None
+    refs = list(circuit.each_ref())
+    if not refs:
+        return None
+    for sc in refs:
+        net = sc.net_for_pin(pin.id())
+        if net is None:
+            continue
+        if net.pin_count() or net.terminal_count() or net.subcircuit_pin_count() != 1:
+            return None
+    return f"unconnected at all {len(refs)} instance(s)"
+
+
+def xref_problems(lvsdb_path, accepted=None):
+    """Every non-Match pair in the lvsdb cross-reference, as strings.
+
+    accepted: a list that receives the pins missing on one side that connect to nothing on
+    either (`unconnected_pin`), which are not problems."""
     lvs = db.LayoutVsSchematic()
     lvs.read(lvsdb_path)
     xref = lvs.xref()
@@ -73,6 +124,14 @@ def xref_problems(lvsdb_path):
                     out.append(f"{cname} {kind} layout={a} schematic={b}: {p.status()}")
                 elif kind == "pin" and a.upper() != b.upper():
                     # status Match but the port is unlabelled or carries another name
+                    if "-" in (a, b):
+                        side = 0 if p.first() is not None else 1
+                        why = unconnected_pin(lvs, xref, cp, side, (p.first(), p.second())[side])
+                        if why:
+                            if accepted is not None:
+                                accepted.append(f"{cname} pin layout={a} schematic={b}: connects to nothing "
+                                                f"({why} in the {('layout', 'schematic')[side]})")
+                            continue
                     why = "missing" if "-" in (a, b) else "name differs"
                     out.append(f"{cname} pin layout={a} schematic={b}: {why}")
     return out + xref_messages(lvsdb_path)
@@ -132,12 +191,13 @@ def run_lvs(gds, cell, netlist, run_dir, run_mode=None):
     if proc.returncode != 0 or not os.path.isfile(lvsdb):
         raise ToolError(f"run_lvs.py exit {proc.returncode}, lvsdb "
                         f"{'present' if os.path.isfile(lvsdb) else 'missing'}; see {log}")
-    problems = xref_problems(lvsdb)
+    accepted = []
+    problems = xref_problems(lvsdb, accepted)
     with open(log, errors="replace") as fh:
         text = fh.read()
     if "Netlists don't match" in text:
         problems.append("log: Netlists don't match")
-    return LvsResult(problems, seconds, lvsdb, log)
+    return LvsResult(problems, seconds, lvsdb, log, accepted)
 
 
 def has_devices(netlist):
