@@ -100,20 +100,30 @@ views: lef verilog liberty datasheet
 
 # Flow (issue 6 items 4-6): place and route with OpenROAD-flow-scripts ($FLOW_HOME, platform
 # ihp-sg13g2), gamma-tally through ADDITIONAL_LEFS/LIBS/GDS (flow/common.mk). Everything goes to
-# build/flow/. NUM_CORES per ORFS run (the machine is shared). COLUMN_STOP=grt stops the
-# column at global route (what CI runs).
+# build/flow/. NUM_CORES per ORFS run (the machine is shared). `make column`: both pixel
+# columns (kit, mixed) to the final GDS, one after the other, each signed off (OpenSTA on the
+# routed SPEF, kit DRC, kit LVS deep: gamma_tally.signoff --skip-flow), then the side-by-side
+# report. COLUMN_STOP=grt stops both at global route (no sign-off; the report shows grt).
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 NUM_CORES ?= 2
 COLUMN_STOP ?= finish
 COLUMN_RTL := flow/pixel_column/pixel_column.v
-.PHONY: column column-kit column-mixed column-report every-cell every-cell-routable pin-access ripple
+.PHONY: column column-kit column-mixed column-signoff column-signoff-kit column-signoff-mixed column-report \
+  every-cell every-cell-routable pin-access ripple
 column: column-kit column-mixed
+ifeq ($(COLUMN_STOP),finish)
+	$(MAKE) column-signoff
+endif
 	$(MAKE) column-report
 column-kit column-mixed: column-%: gds
 	rm -rf build/flow/pixel_column/$*
 	$(PY) -m gamma_tally.orfs pixel_column $* --rtl $(COLUMN_RTL) --top pixel_column --lib $* \
 	  --stop $(COLUMN_STOP) --cores $(NUM_CORES)
+# sign-off of a column already routed to the final GDS (both: column-signoff)
+column-signoff: column-signoff-kit column-signoff-mixed
+column-signoff-kit column-signoff-mixed: column-signoff-%: gds netlists
+	$(PY) -m gamma_tally.signoff pixel_column --variant $* --skip-flow
 column-report:
 	$(PY) -m gamma_tally.flowreport pixel_column kit mixed --out build/flow/pixel_column_report.md \
 	  --command "make column NUM_CORES=$(NUM_CORES) COLUMN_STOP=$(COLUMN_STOP)"
@@ -121,7 +131,7 @@ every-cell: gds netlists
 	$(PY) -m gamma_tally.signoff every_cell --cores $(NUM_CORES)
 every-cell-routable: gds netlists
 	$(PY) -m gamma_tally.signoff every_cell --variant routable --netlist flow/every_cell/routable.v \
-	  --cores $(NUM_CORES)
+	  --cores $(NUM_CORES) --every-cell
 pin-access:
 	$(PY) -m gamma_tally.pinaccess
 ripple: gds

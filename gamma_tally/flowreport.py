@@ -4,7 +4,9 @@
 
 Reads ORFS's per-stage metrics (logs/.../*.json) of build/flow/DESIGN/VARIANT/, the cell
 usage of the last database (OpenROAD on the .odb), the synthesis stat (synth/stat.json,
-when the driver put one there) and the stage wall times (times.json); writes Markdown.
+when the driver put one there), the stage wall times (times.json) and, when
+`gamma_tally.signoff` ran on the variant, its signoff.json (OpenSTA on the routed SPEF, kit
+DRC, kit LVS and their times); writes Markdown.
 """
 from __future__ import annotations
 
@@ -128,6 +130,10 @@ def gather(design: str, variant: str) -> dict:
         wl, wl_stage = pick(m, "route__wirelength__estimated", stages=("detailedplace",))
         wl_stage = f"{wl_stage} (estimate)" if wl_stage else None
     core, _ = pick(m, "design__core__area")
+    so = p["work"] / "signoff.json"
+    signoff = json.loads(so.read_text()) if so.is_file() else None
+    if signoff:     # the sign-off's own steps (its "times" also repeat the ORFS run's)
+        signoff["steps"] = {k: v for k, v in signoff["times"].items() if k not in times}
     return {
         "variant": variant, "stage": stage, "odb": odb.name,
         "synth_area": synth_area, "synth_cells": synth_cells,
@@ -139,7 +145,7 @@ def gather(design: str, variant: str) -> dict:
         "wirelength": wl, "wirelength_stage": wl_stage,
         "ws": ws, "ws_stage": ws_stage, "hold_ws": hws,
         "power_w": power, "power_stage": power_stage,
-        "times": times, "log_times": log_times(p["logs"]),
+        "times": times, "log_times": log_times(p["logs"]), "signoff": signoff,
     }
 
 
@@ -147,7 +153,32 @@ def _f(v, fmt="{:.1f}"):
     return "n/a" if v is None else fmt.format(v)
 
 
-def markdown(design: str, runs: list[dict], command: str = "", top: int = 10) -> str:
+def _sta(r):
+    so = r["signoff"]
+    return "not run" if not so else f"{so['sta']['setup_ws_ns']:.3f} / {so['sta']['hold_ws_ns']:.3f}"
+
+
+def _drc(r):
+    so = r["signoff"]
+    if not so:
+        return "not run"
+    d = so["drc"]
+    return f"{d['total']} violations" + ("" if not d["total"] else " (" + ", ".join(
+        f"{k} {v}" for k, v in sorted(d["counts"].items())) + ")")
+
+
+def _lvs(r):
+    so = r["signoff"]
+    if not so:
+        return "not run"
+    l = so["lvs"]
+    text = "match" if l["match"] else f"MISMATCH ({len(l['problems'])} problems: {l['problems'][0]} ...)"
+    if l.get("accepted"):
+        text += f"; {len(l['accepted'])} pin(s) unconnected in both netlists accepted"
+    return text
+
+
+def markdown(design: str, runs: list[dict], command: str = "", top: int | None = None) -> str:
     out = [f"# {design}: place and route with OpenROAD-flow-scripts (ihp-sg13g2)", ""]
     if command:
         out += ["Reproduce:", "", "```sh", command, "```", ""]
@@ -166,6 +197,9 @@ def markdown(design: str, runs: list[dict], command: str = "", top: int = 10) ->
         ("worst setup slack ns", lambda r: f"{_f(r['ws'], '{:.3f}')} ({r['ws_stage']})"),
         ("worst hold slack ns", lambda r: _f(r["hold_ws"], "{:.3f}")),
         ("total power mW (typ)", lambda r: f"{_f(r['power_w'] and 1e3 * r['power_w'], '{:.3f}')} ({r['power_stage']})"),
+        ("sign-off OpenSTA setup / hold slack ns (routed SPEF)", _sta),
+        ("kit DRC on 6_final.gds (--no_density, extra rules)", _drc),
+        ("kit LVS (deep) of 6_final.gds", _lvs),
     ]
     for label, fn in rows:
         out.append(f"| {label} | " + " | ".join(fn(r) for r in runs) + " |")
@@ -179,10 +213,19 @@ def markdown(design: str, runs: list[dict], command: str = "", top: int = 10) ->
                                              for r in runs) + " |")
     out.append("| total | " + " | ".join(f"{sum(r['times'].values()):.0f} / {sum(r['log_times'].values()):.0f}"
                                          for r in runs) + " |")
+    steps = list(dict.fromkeys(k for r in runs if r["signoff"] for k in r["signoff"]["steps"]))
+    if steps:
+        out += ["", "Sign-off (`gamma_tally.signoff --skip-flow`), wall time s:", "",
+                "| step | " + " | ".join(r["variant"] for r in runs) + " |", "|---|" + "---|" * len(runs)]
+        for s in steps:
+            out.append(f"| {s} | " + " | ".join(_f(r["signoff"]["steps"].get(s) if r["signoff"] else None, "{:.0f}")
+                                                 for r in runs) + " |")
     for r in runs:
-        out += ["", f"Cell types of {r['variant']} (top {top} by area, of {len(r['types'])}):", "",
+        shown = r["types"] if top is None else r["types"][:top]
+        out += ["", f"Cell types of {r['variant']} ({'all' if len(shown) == len(r['types']) else f'top {top}'}"
+                f" {len(r['types'])} by area, fill/decap apart):", "",
                 "| cell | count | area um2 |", "|---|---|---|"]
-        out += [f"| {k} | {n} | {a:.1f} |" for k, (n, a) in r["types"][:top]]
+        out += [f"| {k} | {n} | {a:.1f} |" for k, (n, a) in shown]
     return "\n".join(out) + "\n"
 
 

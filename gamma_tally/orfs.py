@@ -126,6 +126,51 @@ def paths(design: str, variant: str) -> dict:
             "reports": w / "reports" / sub}
 
 
+def start(design: str, variant: str, rtl: Path, top: str, lib: str, stop: str = "grt", cores: int = 2,
+          nice: int = 5) -> subprocess.Popen:
+    """This driver (synthesis, then ORFS to `stop`) as a background process in a fresh
+    build/flow/DESIGN/VARIANT/, its output in driver.log there; the caller waits for it.
+
+    The process leads its own process group (`stop_background` ends the group: make and the
+    OpenROAD it started)."""
+    work = work_dir(design, variant)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    cmd = ["nice", "-n", str(nice), sys.executable, "-m", "gamma_tally.orfs", design, variant,
+           "--rtl", str(rtl), "--top", top, "--lib", lib, "--stop", stop, "--cores", str(cores)]
+    log = open(work / "driver.log", "w")
+    try:
+        return subprocess.Popen(cmd, cwd=REPO, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
+    finally:
+        log.close()
+
+
+def stop_background(proc: subprocess.Popen) -> None:
+    """End a `start`ed run that is still going (its own process group, by its id)."""
+    if proc.poll() is None:
+        import signal
+        try:
+            os.killpg(proc.pid, signal.SIGTERM)
+        except ProcessLookupError:
+            pass
+        proc.wait()
+
+
+def grt_check(design: str, variant: str) -> dict:
+    """What global route (ORFS 5_1_grt, which runs the detailed router's pin access first)
+    left: the total overflow of every congestion report in its log, the DRT-0073 lines (a
+    pin without an access point) of any log of the run, and whether 5_1_grt.odb exists."""
+    p = paths(design, variant)
+    log = p["logs"] / "5_1_grt.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    overflow = [int(x) for x in re.findall(
+        r"^Total\s+\d+\s+\d+\s+[\d.]+%\s+\d+\s*/\s*\d+\s*/\s*(\d+)\s*$", text, re.M)]
+    unreachable = [line for f in sorted(p["logs"].glob("*.log"))
+                   for line in f.read_text(errors="replace").splitlines() if "DRT-0073" in line]
+    return {"log": log, "overflow": overflow, "unreachable": unreachable,
+            "odb": (p["results"] / "5_1_grt.odb").is_file()}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("design")

@@ -1,12 +1,15 @@
-"""Every-cell block sign-off: ORFS place and route, then OpenSTA, kit DRC and kit LVS.
+"""Block sign-off: ORFS place and route, then OpenSTA, kit DRC and kit LVS.
 
     python3 -m gamma_tally.signoff every_cell [--variant V --netlist FILE] [--cores N] [--skip-flow]
+    python3 -m gamma_tally.signoff pixel_column --variant mixed --skip-flow
 
-(default: variant `run`, netlist flow/every_cell/every_cell.v; `make every-cell-routable` runs
-variant `routable` on flow/every_cell/routable.v: every row cell but gt_cntsh_1)
+(default: variant `run`, netlist flow/DESIGN/DESIGN.v; `make every-cell` signs off the
+every-cell block; `make column` signs off both pixel columns, which `gamma_tally.orfs`
+routed with --rtl, with --skip-flow)
 
-1. ORFS (gamma_tally.orfs) places and routes flow/every_cell/every_cell.v to the final GDS,
-   which ORFS merges from the kit's cell GDS and ours (built by `make gds`);
+1. ORFS (gamma_tally.orfs) places and routes the netlist to the final GDS, which ORFS
+   merges from the kit's cell GDS and ours (built by `make gds`); --skip-flow takes the
+   final GDS already in build/flow/DESIGN/VARIANT;
 2. OpenROAD extracts the routed parasitics (the platform's RCX rules) and writes the
    routed netlist as CDL (`write_cdl`, masters: the kit's CDL and our xschem LVS netlists
    from `make netlists`);
@@ -15,8 +18,10 @@ variant `routable` on flow/every_cell/routable.v: every row cell but gt_cntsh_1)
 4. the kit's KLayout DRC (`run_drc.py --no_density`, extra rules on) on the final GDS and
    the kit's LVS (`run_lvs.py`) against the CDL, judged by gamma_tally.verify.
 
-Writes build/flow/every_cell/VARIANT/signoff.json and signoff.md; exit 0 only when DRC is
-clean, LVS matches, the setup and hold slacks are not negative and every row cell is in.
+Writes build/flow/DESIGN/VARIANT/signoff.json and signoff.md; exit 0 only when DRC is
+clean, LVS matches, the setup and hold slacks are not negative, every gamma-tally instance
+sits on its row's rails and (the every-cell block; --every-cell for another design) every
+row cell of library/gamma_tally.lef is in the routed netlist.
 """
 from __future__ import annotations
 
@@ -42,6 +47,13 @@ def kit_dir() -> Path:
 
 def our_cells() -> list[str]:
     return orfs.lef_macros(REPO / "library" / "gamma_tally.lef")
+
+
+def row_cells(lef: Path | None = None) -> list[str]:
+    """Every MACRO of the library's LEF that is a row cell, i.e. not CLASS CORE SPACER (a filler)."""
+    text = (lef or REPO / "library" / "gamma_tally.lef").read_text()
+    return [name for name, cls in re.findall(r"^MACRO (\S+)\n(?:.*\n)*?\s*CLASS ([^;]*);", text, re.M)
+            if cls.split() != ["CORE", "SPACER"]]
 
 
 def cdl_masters(netlist_dir: Path) -> list[Path]:
@@ -185,7 +197,13 @@ def gds_instance_counts(gds: Path, prefix: str = "gt_") -> dict[str, int]:
 
 def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
         gds_dir: Path | None = None, netlist_dir: Path | None = None, netlist: Path | None = None,
-        variant: str = "run") -> dict:
+        variant: str = "run", every_cell: bool | None = None) -> dict:
+    """Sign off build/flow/DESIGN/VARIANT (after running ORFS unless skip_flow).
+
+    every_cell: require every row cell in the routed netlist (default: for the every-cell
+    block only)."""
+    if every_cell is None:
+        every_cell = design == "every_cell"
     netlist_dir = Path(netlist_dir or REPO / "build" / "netlist")
     masters = cdl_masters(netlist_dir)
     p = orfs.paths(design, variant)
@@ -208,7 +226,8 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
     t0 = time.monotonic()
     res["sta"] = sta(p, spef, out, design)
     res["times"]["sta"] = round(time.monotonic() - t0, 1)
-    missing = sorted(set(c for c in our_cells() if c != "gt_fill_1") - set(res["sta"]["cells"]))
+    missing = sorted(set(row_cells()) - set(res["sta"]["cells"])) if every_cell else []
+    res["every_cell"] = every_cell
     res["missing_cells"] = missing
     def_text = (p["results"] / "6_final.def").read_text()
     _rows, comps = def_placement(def_text)
@@ -227,7 +246,8 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
     res["drc"] = {"total": d.total, "counts": d.counts, "lyrdb": str(Path(d.lyrdb).relative_to(REPO))}
     l = vlvs.run_lvs(gds, design, lvs_netlist(top_cdl, masters, out, design), out / "lvs", run_mode="deep")
     res["times"]["lvs"] = round(l.seconds, 1)
-    res["lvs"] = {"match": l.ok, "problems": l.problems[:30], "lvsdb": str(Path(l.lvsdb).relative_to(REPO))}
+    res["lvs"] = {"match": l.ok, "problems": l.problems[:30], "accepted": l.accepted,
+                  "lvsdb": str(Path(l.lvsdb).relative_to(REPO))}
     res["clean"] = (d.total == 0 and l.ok and res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0
                     and not res["rail_misplaced"])
     res["ok"] = res["clean"] and not missing
@@ -239,9 +259,10 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
 def markdown(res: dict) -> str:
     s = res["sta"]
     out = [f"# {res['design']} ({res.get('variant', 'run')}): sign-off of the routed block", "",
-           f"- cells of gamma-tally in the routed netlist: {' '.join(c for c in s['cells'] if c.startswith('gt_'))}",
-           f"- missing row cells: {', '.join(res['missing_cells']) or 'none'}",
-           "- gamma-tally instances placed (final DEF, fillers included): "
+           f"- cells of gamma-tally in the routed netlist: {' '.join(c for c in s['cells'] if c.startswith('gt_')) or 'none'}"]
+    if res.get("every_cell", True):
+        out.append(f"- missing row cells: {', '.join(res['missing_cells']) or 'none'}")
+    out += ["- gamma-tally instances placed (final DEF, fillers included): "
            + ", ".join(f"{k} {v}" for k, v in res.get("gt_instances", {}).items()),
            "- gamma-tally instances in the final GDS: "
            + ", ".join(f"{k} {v}" for k, v in res.get("gds_gt_instances", {}).items()),
@@ -251,9 +272,10 @@ def markdown(res: dict) -> str:
            f"{s['setup_ws_ns']:.3f} ns, worst hold slack {s['hold_ws_ns']:.3f} ns",
            f"- kit DRC (run_drc.py --no_density, extra rules on): {res['drc']['total']} violation(s)"
            + ("".join(f"\n    - {k}: {v}" for k, v in sorted(res['drc']['counts'].items()))),
-           f"- kit LVS (run_lvs.py, judged by gamma_tally.verify.lvs): "
+           f"- kit LVS (run_lvs.py --run_mode=deep, judged by gamma_tally.verify.lvs): "
            f"{'MATCH' if res['lvs']['match'] else 'MISMATCH'}"
-           + "".join(f"\n    - {x}" for x in res["lvs"]["problems"][:10]),
+           + "".join(f"\n    - {x}" for x in res["lvs"]["problems"][:10])
+           + "".join(f"\n    - accepted: {x}" for x in res["lvs"].get("accepted", [])),
            "", "| stage | wall s |", "|---|---|"]
     out += [f"| {k} | {v:.0f} |" for k, v in res["times"].items()]
     out.append(f"| total | {sum(res['times'].values()):.0f} |")
@@ -271,9 +293,12 @@ def main(argv=None) -> int:
     ap.add_argument("--gds-dir", type=Path)
     ap.add_argument("--variant", default="run")
     ap.add_argument("--netlist", type=Path)
+    ap.add_argument("--every-cell", action=argparse.BooleanOptionalAction, default=None,
+                    help="require every row cell in the routed netlist (default: design every_cell)")
     a = ap.parse_args(argv)
     try:
-        res = run(a.design, a.cores, a.skip_flow, a.gds_dir, netlist=a.netlist, variant=a.variant)
+        res = run(a.design, a.cores, a.skip_flow, a.gds_dir, netlist=a.netlist, variant=a.variant,
+                  every_cell=a.every_cell)
     except (orfs.FlowError, vdrc.ToolError, FileNotFoundError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

@@ -8,8 +8,10 @@ The every-cell block (flow/every_cell/routable.v: every row cell whose pins the 
 reaches, gt_cntsh_1 replaced by its kit equivalent, the double-height gt_cfglatd_1 included;
 gt_fill_1 fills the one-site gaps) runs in full (ORFS to the final GDS, OpenSTA, kit DRC,
 kit LVS) and must be clean; a pin swap in the routed netlist must fail LVS, a cell whose
-rails miss its row's rails must be named. The pixel column runs to global route only
-when GT_FLOW_COLUMN=1 (it does not fit CI's budget next to the rest: see the README).
+rails miss its row's rails must be named.
+The pixel column, kit and mixed, goes through global route (pin access included) in two
+ORFS runs that start in the background after collection (tests/conftest.py) and overlap the
+rest of the session; its test runs last and waits for them.
 Needs `make gds netlists` (make test builds them) and ORFS at $FLOW_HOME.
 """
 import json
@@ -164,13 +166,29 @@ def test_cell_without_lef_macro_is_named(tmp_path):
 
 
 @needs_orfs
-@pytest.mark.skipif(os.environ.get("GT_FLOW_COLUMN") != "1", reason="set GT_FLOW_COLUMN=1 (about 10 min)")
+@pytest.mark.column_background
 @pytest.mark.parametrize("lib", ["kit", "mixed"])
-def test_pixel_column_to_global_route(lib):
+def test_pixel_column_through_global_route(request, lib):
+    """The pixel column, kit-only and mixed (every flop a gt_cntsh_1), synthesized and taken
+    by ORFS through global route, whose first step is the detailed router's pin access: no
+    DRT-0073 (a pin without an access point), 0 overflow, a 5_1_grt database, setup slack
+    not negative. The runs start in the background after collection (tests/conftest.py);
+    this test runs last and waits for them."""
+    from conftest import COLUMN_RUNS
+    run = request.config.stash[COLUMN_RUNS][lib]
     variant = f"ci_{lib}"
-    shutil.rmtree(orfs.work_dir("pixel_column", variant), ignore_errors=True)
-    times = orfs.synth_then_run("pixel_column", variant, REPO / "flow/pixel_column/pixel_column.v",
-                                "pixel_column", lib, stop="grt", cores=CORES)
-    assert set(times) == {"yosys", "orfs to grt"}
+    rc = run["proc"].wait()
+    work = orfs.work_dir("pixel_column", variant)
+    driver = (work / "driver.log").read_text(errors="replace")
+    print(f"pixel_column/{variant}: {driver.strip().splitlines()[-1] if driver.strip() else ''}")
+    g = orfs.grt_check("pixel_column", variant)
+    assert g["unreachable"] == [], g["unreachable"][:5]
+    assert rc == 0, driver[-3000:]
+    times = json.loads((work / "times.json").read_text())
+    assert set(times) == {"yosys", f"orfs to {run['stop']}"}
+    assert g["odb"] and g["overflow"] and set(g["overflow"]) == {0}, g
     m = json.loads((orfs.paths("pixel_column", variant)["logs"] / "5_1_grt.json").read_text())
     assert m["globalroute__timing__setup__ws"] >= 0
+    netlist = (work / "synth" / "netlist.v").read_text()
+    n_cntsh = len(re.findall(r"^\s*gt_cntsh_1\s", netlist, re.M))
+    assert n_cntsh == (384 if lib == "mixed" else 0), n_cntsh
