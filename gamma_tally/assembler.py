@@ -27,6 +27,7 @@ from __future__ import annotations
 
 import heapq
 import itertools
+import math
 import random
 import re
 from dataclasses import dataclass, field
@@ -506,8 +507,13 @@ class Router:
     PRES_MAX = 4.0
     HIST_STEP = 1.0
 
-    def __init__(self, n_slots: int, n_tracks: int, fixed: dict, via_clear: bool = False):
+    def __init__(self, n_slots: int, n_tracks: int, fixed: dict, via_clear: bool = False,
+                 pres_max: float | None = None, hist_step: float | None = None):
         self.S, self.T = n_slots, n_tracks
+        if pres_max is not None:
+            self.PRES_MAX = pres_max
+        if hist_step is not None:
+            self.HIST_STEP = hist_step
         self.fixed = fixed  # {(s, t, layer): net}, supply straps
         # Metal1 around a via pad that other nets must leave (see make_grid)
         self.via_m1 = BESIDE if via_clear else AROUND
@@ -834,9 +840,47 @@ def _finish(pl: Placement, grid: Grid, terms, routing, router, fixed, taps, port
     return asm, True
 
 
+ROUTER_DEFAULTS = {"router_seed": 7, "router_iterations": 100,
+                   "router_pres_max": Router.PRES_MAX, "router_hist_step": Router.HIST_STEP}
+
+
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def check_router_settings(cell: str, ports: list[str], access_ports=None, router_seed=7,
+                          router_iterations=100, router_pres_max=Router.PRES_MAX,
+                          router_hist_step=Router.HIST_STEP) -> None:
+    """Raise ParameterError naming the definition parameter that is not a valid router
+    setting or access list for `cell` (whose netlist ports are `ports`)."""
+    if not isinstance(router_seed, int) or isinstance(router_seed, bool):
+        raise ParameterError(f"{cell}: router_seed={router_seed!r} must be an integer")
+    if not isinstance(router_iterations, int) or isinstance(router_iterations, bool) or router_iterations < 1:
+        raise ParameterError(f"{cell}: router_iterations={router_iterations!r} must be a positive integer")
+    if not _number(router_pres_max) or router_pres_max <= 0:
+        raise ParameterError(f"{cell}: router_pres_max={router_pres_max!r} must be a positive number "
+                             "(the cap of the router's present-sharing price)")
+    if not _number(router_hist_step) or router_hist_step < 0:
+        raise ParameterError(f"{cell}: router_hist_step={router_hist_step!r} must be a number >= 0 "
+                             "(the history price a shared node earns per round)")
+    if access_ports is None:
+        return
+    if not isinstance(access_ports, list) or not all(isinstance(p, str) for p in access_ports):
+        raise ParameterError(f"{cell}: access_ports={access_ports!r} must be a list of port names")
+    twice = sorted({p for p in access_ports if access_ports.count(p) > 1})
+    if twice:
+        raise ParameterError(f"{cell}: access_ports names {twice} more than once")
+    signal = [p for p in ports if p not in SUPPLIES]
+    bad = [p for p in access_ports if p not in signal]
+    if bad:
+        raise ParameterError(f"{cell}: access_ports {bad} are not signal ports of the cell ({signal})")
+
+
 def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_attempts: int = 4,
              max_spacers: int = 8, iterations: int = 100, placement: list | None = None,
-             max_sites: int | None = None, port_via: bool = False, router_seed: int = 7) -> Assembly:
+             max_sites: int | None = None, port_via: bool = False, router_seed: int = 7,
+             access_ports: list[str] | None = None, pres_max: float = Router.PRES_MAX,
+             hist_step: float = Router.HIST_STEP) -> Assembly:
     """Place and route `cell` from its LVS netlist; raises AssemblyError if no placement
     routes. With `placement` (a placement_record) only that placement is routed (widened
     by up to max_spacers routing slots where it fails; the build replays with none).
@@ -848,8 +892,13 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
     With port_via every signal port net must have room for a Via1 (Router.via_spot): a port
     whose Metal1 is boxed in by other nets' Metal2 is routed again with a drawn Via1 and
     Metal2 landing (access_terminals), the block router's way in. Cells placed before this
-    option (stored placements without it) replay unchanged."""
+    option (stored placements without it) replay unchanged.
+
+    access_ports get an access terminal from the first routing pass (as port_via gives one
+    to a boxed port after a pass); pres_max and hist_step are the router's prices
+    (Router.PRES_MAX, Router.HIST_STEP), iterations its rounds, router_seed its net order."""
     ports, devices = read_netlist(netlist, cell)
+    check_router_settings(cell, ports, access_ports, router_seed, iterations, pres_max, hist_step)
     if not devices:
         raise AssemblyError(f"{cell}: no devices to assemble")
     grid = _grid_for(devices, cell)
@@ -867,11 +916,12 @@ def assemble(netlist: Path, cell: str, *, tries: int = 400, seed: int = 1, max_a
     while attempts:
         pl, spacers = attempts.pop(0)
         fixed, taps = _supply_straps(pl, grid)
-        boxed: list[str] = []  # ports given a drawn Via1 and Metal2 landing (port_via)
+        # ports given a drawn Via1 and Metal2 landing (access_ports, then port_via's finds)
+        boxed: list[str] = list(access_ports or [])
         while True:
             terms = terminals(pl, grid, devices, ports)
             terms += access_terminals(grid, pl.n_slots, boxed, devices)
-            router = Router(pl.n_slots, len(grid.tracks), fixed, grid.via_clear)
+            router = Router(pl.n_slots, len(grid.tracks), fixed, grid.via_clear, pres_max, hist_step)
             routing, failed = router.route(terms, iterations=iterations, seed=router_seed)
             if failed is not None or not port_via:
                 break
@@ -977,9 +1027,8 @@ def m1_boxes(asm: Assembly, net: str) -> list[kdb.Box]:
     return boxes
 
 
-def m2_region(asm: Assembly, net: str) -> kdb.Region:
-    """Metal2 of one net: wires with via endcaps (M2.c1), each piece stretched along its
-    run to the area rule Mn.d."""
+def _m2_wires(asm: Assembly, net: str) -> kdb.Region:
+    """Metal2 of one net as routed: wires and via landings with endcaps (M2.c1), merged."""
     t = tech()
     w = t.rule("Mn.a")
     reach = t.rule("V1.a") // 2 + um(M2_C1_ENDCAP_UM)
@@ -997,22 +1046,97 @@ def m2_region(asm: Assembly, net: str) -> kdb.Region:
     for s_, tr in asm.routing.vias.get(net, ()):
         x, y = asm.x(s_), g.tracks[tr]
         region.insert(kdb.Box(x - w // 2, y - reach, x + w // 2, y + reach))
+    return region.merged()
+
+
+def _stretch_candidates(poly: kdb.Polygon, limit: int):
+    """Boxes that bring a Metal2 piece below Mn.d to the area, best first: along the
+    piece's longer side, both ways evenly (the first, as drawn before other nets were
+    looked at), then ever more one-sided down to one way only; then widened across (one
+    side, the other, both) by grid steps up to Mn.b, each again with its length split."""
+    t = tech()
+    w, g = t.rule("Mn.a"), t.grid
+    bb, c = poly.bbox(), poly.bbox().center()
+    vertical = bb.height() >= bb.width()
+    piece = kdb.Region(poly)
+
+    def box(lo, hi, left, right):
+        if vertical:
+            return kdb.Box(c.x - w // 2 - left, bb.bottom - lo, c.x + w // 2 + right, bb.top + hi)
+        return kdb.Box(bb.left - lo, c.y - w // 2 - right, bb.right + hi, c.y + w // 2 + left)
+
+    def splits(total):
+        half = total // 2
+        yield half, total - half
+        for k in range(g, half + 1, g):
+            yield half - k, total - half + k
+            yield half + k, total - half - k
+
+    for extra in range(0, t.rule("Mn.b") + 1, g):
+        sides = [(0, 0)] if not extra else \
+            [(0, extra), (extra, 0)] + [(e, extra - e) for e in range(g, extra, g)]
+        for left, right in sides:
+            across = (piece + kdb.Region(box(0, 0, left, right))).merged().area() if extra else poly.area()
+            missing = limit - across
+            if missing <= 0:
+                yield box(0, 0, left, right)
+                continue
+            grow = snap_up(int(-(-missing // (w + left + right))) // 2 + 1, g)
+            for lo, hi in splits(2 * grow):
+                yield box(lo, hi, left, right)
+
+
+def m2_regions(asm: Assembly, nets=None, bounds: kdb.Box | None = None) -> dict[str, kdb.Region]:
+    """Metal2 of each routed net: wires with via endcaps (M2.c1), each piece below the area
+    rule Mn.d stretched to it.
+
+    The stretch goes along the piece's run, both ways evenly where that keeps Mn.b from
+    every other net's Metal2 (as routed, or as already stretched) and half Mn.b inside
+    `bounds` (default: the cell's row; a mirrored neighbour keeps the other half); where it
+    does not, one-sided or one way only, then widened across. Raises AssemblyError naming
+    the net when no stretch keeps clear."""
+    t = tech()
+    space = t.rule("Mn.b")
     limit = t.rule_um("Mn.d") * 1e6
-    out = kdb.Region()
-    for poly in region.merged().each():
-        out.insert(poly)
-        missing = limit - poly.area()
-        if missing <= 0:
-            continue
-        bb, c = poly.bbox(), poly.bbox().center()
-        # stretch along the piece's longer side, both ways, until the area rule holds
-        if bb.height() >= bb.width():
-            grow = snap_up(int(-(-missing // w)) // 2 + 1, t.grid)
-            out.insert(kdb.Box(c.x - w // 2, bb.bottom - grow, c.x + w // 2, bb.top + grow))
-        else:
-            grow = snap_up(int(-(-missing // w)) // 2 + 1, t.grid)
-            out.insert(kdb.Box(bb.left - grow, c.y - w // 2, bb.right + grow, c.y + w // 2))
-    return out.merged()
+    nets = sorted(asm.routing.edges) if nets is None else list(nets)
+    if bounds is None:
+        bounds = kdb.Box(0, 0, asm.width, t.template.row_height)
+    inside = bounds.enlarged(-(space // 2), -(space // 2))
+    drawn = {net: _m2_wires(asm, net) for net in nets}
+    for net in nets:
+        others = kdb.Region()
+        for o in nets:
+            if o != net:
+                others += drawn[o]
+        others.merge()
+        out = kdb.Region()
+        for poly in drawn[net].each():
+            out.insert(poly)
+            if poly.area() >= limit:
+                continue
+            piece = kdb.Region(poly)
+            for cand in _stretch_candidates(poly, limit):
+                if not inside.contains(cand.p1) or not inside.contains(cand.p2):
+                    continue
+                added = kdb.Region(cand) - piece
+                if not (added & others).is_empty():
+                    continue
+                if not added.separation_check(others, space).is_empty():
+                    continue
+                out.insert(cand)
+                break
+            else:
+                c = poly.bbox().center()
+                raise AssemblyError(f"Metal2 of net {net} at ({c.x / 1000:.3f}, {c.y / 1000:.3f}) um "
+                                    "cannot grow to the area rule Mn.d keeping Mn.b from the other "
+                                    "nets' Metal2: no room")
+        drawn[net] = out.merged()
+    return drawn
+
+
+def m2_region(asm: Assembly, net: str) -> kdb.Region:
+    """Metal2 of one net, stretched to Mn.d clear of the other nets (m2_regions)."""
+    return m2_regions(asm)[net]
 
 
 def small_m1(asm: Assembly) -> list[tuple[str, kdb.Polygon]]:
@@ -1144,9 +1268,10 @@ def draw(canvas: Canvas, asm: Assembly, ports: list[str]) -> dict[str, kdb.Regio
     boxes_of = {net: m1_boxes(asm, net) for net in sorted(asm.routing.edges)}
     m1 = {net: close_notches(kdb.Region(boxes), t.rule("M1.b")) for net, boxes in boxes_of.items()}
     m1 = area_patches(m1, kdb.Region(canvas.cell.shapes(canvas.layer("Metal1"))))
+    m2 = m2_regions(asm, list(boxes_of), kdb.Box(0, 0, asm.width, tp.row_height))
     for net, boxes in boxes_of.items():
         canvas.region("Metal1", m1[net])
-        canvas.region("Metal2", close_notches(m2_region(asm, net), t.rule("Mn.b")))
+        canvas.region("Metal2", close_notches(m2[net], t.rule("Mn.b")))
         for s, tr in sorted(asm.routing.vias.get(net, ())):
             x, y = asm.x(s), g.tracks[tr]
             canvas.box("Via1", x - v // 2, y - v // 2, x + v // 2, y + v // 2)
@@ -1200,8 +1325,9 @@ def area_patches(m1: dict[str, kdb.Region], fixed: kdb.Region) -> dict[str, kdb.
 
 
 def main(argv=None) -> int:
-    """Search a placement for a cell from its schematic and print it as the definition's
-    "placement" parameter (the build replays it; searching takes minutes)."""
+    """Search a placement for a cell from its schematic (or replay its stored one with
+    --replay) and print it with the router settings it routes with, as the definition's
+    parameters (the build replays them; searching takes minutes)."""
     import argparse
     import json
     import tempfile
@@ -1216,16 +1342,50 @@ def main(argv=None) -> int:
     ap.add_argument("--no-port-via", dest="port_via", action="store_false",
                     help="do not give every signal port a Via1/Metal2 access (placements stored "
                          "before the option)")
+    ap.add_argument("--replay", action="store_true",
+                    help="route the definition's stored placement (with up to --spacers routing "
+                         "slots where it fails) instead of searching")
+    ap.add_argument("--spacers", type=int, default=0, help="with --replay: most spacers to insert")
+    ap.add_argument("--access-ports", default="",
+                    help="ports (comma separated) given a Metal2 access terminal from the first pass")
+    ap.add_argument("--router-seed", type=int, default=ROUTER_DEFAULTS["router_seed"])
+    ap.add_argument("--router-iterations", type=int, default=ROUTER_DEFAULTS["router_iterations"])
+    ap.add_argument("--router-pres-max", type=float, default=ROUTER_DEFAULTS["router_pres_max"])
+    ap.add_argument("--router-hist-step", type=float, default=ROUTER_DEFAULTS["router_hist_step"])
     args = ap.parse_args(argv)
     repo = Path(__file__).resolve().parent.parent
-    with tempfile.TemporaryDirectory() as tmp:
-        net = lvs_netlist(repo / "cells" / args.cell / f"{args.cell}.sch", tmp)
-        asm, seed = search(net, args.cell, args.max_sites,
-                           seeds=range(args.first_seed, args.first_seed + args.seeds),
-                           max_attempts=args.attempts, port_via=args.port_via)
-    record = {"placement": placement_record(asm.placement)}
+    access = [p for p in args.access_ports.split(",") if p]
+    router = {"router_seed": args.router_seed, "router_iterations": args.router_iterations,
+              "router_pres_max": args.router_pres_max, "router_hist_step": args.router_hist_step}
+    kw = dict(port_via=args.port_via, access_ports=access or None, router_seed=args.router_seed,
+              iterations=args.router_iterations, pres_max=args.router_pres_max,
+              hist_step=args.router_hist_step)
+    try:
+        with tempfile.TemporaryDirectory() as tmp:
+            net = lvs_netlist(repo / "cells" / args.cell / f"{args.cell}.sch", tmp)
+            if args.replay:
+                stored = json.loads((repo / "cells" / args.cell / "definition.json").read_text())
+                asm = assemble(net, args.cell, placement=stored["parameters"]["placement"],
+                               max_spacers=args.spacers, max_sites=args.max_sites, **kw)
+            else:
+                asm, seed = search(net, args.cell, args.max_sites,
+                                   seeds=range(args.first_seed, args.first_seed + args.seeds),
+                                   max_attempts=args.attempts, **kw)
+    except (AssemblyError, ParameterError) as exc:
+        print(f"error: {exc}")
+        return 1
+    sites = asm.width // tech().template.site_width
+    if sites > args.max_sites:
+        print(f"error: {args.cell}: routes at {sites} sites, over --max-sites {args.max_sites}")
+        return 1
+    record = {"max_sites": sites, "placement": placement_record(asm.placement)}
     if args.port_via:
         record["port_via"] = True
+    if access:
+        record["access_ports"] = access
+    for k, v in router.items():
+        if v != ROUTER_DEFAULTS[k]:
+            record[k] = v
     print(json.dumps(record))
     return 0
 

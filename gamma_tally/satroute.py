@@ -362,17 +362,19 @@ def _zero(v) -> bool:
     return isinstance(v, int) and v == 0
 
 
-def access_report(cell: str, ports: list[str], near: int, time_limit: float = 10.0) -> list[tuple]:
-    """For a flop-family cell's stored placement: route it as the build does, then try to
-    give each of `ports` a Metal2 access terminal by re-routing the ports' nets and their
-    k nearest nets (k = 0..near). Returns (k, freed nets, CP-SAT status) per try; stops at
-    the first routing found (status OPTIMAL or FEASIBLE)."""
+def access_report(cell: str, ports: list[str], near: int, time_limit: float = 10.0,
+                  parameters: dict | None = None) -> list[tuple]:
+    """For a flop-family cell's stored placement (or the definition `parameters` given):
+    route it as the build does, then try to give each of `ports` a Metal2 access terminal
+    by re-routing the ports' nets and their k nearest nets (k = 0..near). Returns (k, freed
+    nets, CP-SAT status) per try; stops at the first routing found (status OPTIMAL or
+    FEASIBLE)."""
     from . import assembler
     from .build import definitions
-    from .cells.flops import stored_assembly
-    params = definitions()[cell]["parameters"]
-    asm, cell_ports, devices = stored_assembly(cell, params["placement"], params.get("port_via", False),
-                                               params.get("router_seed", 7))
+    from .cells.flops import replay
+    if definitions()[cell].get("family") != "flop":
+        raise ValueError(f"{cell} is not a flop-family cell")
+    asm, cell_ports, devices = replay(cell, parameters)
     unknown = [p for p in ports if p not in cell_ports]
     if unknown:
         raise ValueError(f"{cell} has no ports {unknown}")

@@ -395,7 +395,11 @@ def draw(canvas: Canvas, asm, plan: RingPlan, ports, n_slots: int, rows: list) -
         m1 = asmb.area_patches(m1, kdb.Region(canvas.cell.shapes(canvas.layer("Metal1"))))
     except asmb.AssemblyError as exc:
         raise ParameterError(str(exc)) from exc
-    m2 = {net: asmb.close_notches(asmb.m2_region(asm, net), t.rule("Mn.b")) for net in boxes_of}
+    try:
+        m2 = asmb.m2_regions(asm, list(boxes_of), kdb.Box(0, 0, w, top))
+    except asmb.AssemblyError as exc:
+        raise ParameterError(str(exc)) from exc
+    m2 = {net: asmb.close_notches(m2[net], t.rule("Mn.b")) for net in boxes_of}
     m2 = _fill_same_net_gaps(m2)
     for net, bx in boxes_of.items():
         canvas.region("Metal1", m1[net])

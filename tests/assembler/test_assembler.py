@@ -108,3 +108,69 @@ def test_search_budget_refuses_what_cannot_fit():
     refusal names the budget."""
     with pytest.raises(A.AssemblyError, match="fits 2 sites"):
         A.assemble(MUX, "t_mux2", tries=20, max_sites=2)
+
+
+# ---- Metal2 area stretch (m2_regions) -------------------------------------------------
+
+def _vias_only(grid, vias, n_slots=40, walls=()):
+    """An Assembly holding only planted Metal2: one-via pieces {net: [(slot, track)]} and
+    full-height Metal2 walls [(net, slot)]."""
+    from dataclasses import replace
+    routing = A.Routing()
+    for net, nodes in vias.items():
+        routing.vias[net] = set(nodes)
+        routing.edges[net] = set()
+    for net, s in walls:
+        edges = routing.edges.setdefault(net, set())
+        for t in range(len(grid.tracks) - 1):
+            edges.add(((s, t, A.M2), (s, t + 1, A.M2)))
+    width = (n_slots + 1) * grid.hp
+    return A.Assembly(replace(grid), None, [], routing, grid.hp, width, {}, [])
+
+
+def _space(a, b):
+    """Smallest distance between two regions (0 if they touch or overlap)."""
+    if not (a & b).is_empty():
+        return 0
+    pairs = a.separation_check(b, 10_000)
+    return min(ep.distance() for ep in pairs.each())
+
+
+def test_stretch_keeps_mn_b_between_two_nets_in_one_column():
+    """gt_cntsh_1's M2.b: two nets' one-via Metal2 pieces in one column, one free track
+    between them; stretched both ways to Mn.d each they came 0.11 um apart. They must keep
+    Mn.b and each reach Mn.d, and stay inside the cell."""
+    from gamma_tally.tech import tech
+    t = tech()
+    g = A.make_grid(130, 420, 620)
+    asm = _vias_only(g, {"MODE": [(20, 2)], "CLK": [(20, 4)]})
+    m2 = A.m2_regions(asm)
+    limit = t.rule_um("Mn.d") * 1e6
+    for net in ("MODE", "CLK"):
+        assert m2[net].count() == 1 and m2[net].area() >= limit, (net, m2[net].area())
+        assert m2[net].bbox().inside(kdb.Box(0, 0, asm.width, t.template.row_height))
+    assert _space(m2["MODE"], m2["CLK"]) >= t.rule("Mn.b")
+    # each still lands on its via
+    for net, tr in (("MODE", 2), ("CLK", 4)):
+        assert m2[net].bbox().contains(kdb.Point(asm.x(20), g.tracks[tr]))
+
+
+def test_stretch_far_from_other_nets_is_even():
+    """A piece with room on both sides grows both ways evenly, as before the fix."""
+    g = A.make_grid(130, 420, 620)
+    asm = _vias_only(g, {"X": [(10, 3)], "Y": [(30, 3)]})
+    for net, s in (("X", 10), ("Y", 30)):
+        bb = A.m2_regions(asm)[net].bbox()
+        y = g.tracks[3]
+        assert bb.center().y == y and bb.center().x == asm.x(s)
+
+
+def test_stretch_without_room_names_the_net():
+    """A one-via piece hemmed in by other nets' Metal2 on every side (closer than the grid
+    allows, planted) cannot reach Mn.d clear of them: refused, naming the net."""
+    from dataclasses import replace
+    g = replace(A.make_grid(130, 420, 620), tracks=(630, 1050, 1380, 1890, 2400, 2730, 3150))
+    asm = _vias_only(g, {"A": [(20, 2)], "B": [(20, 4)], "C": [(20, 3)]},
+                     walls=[("W", 18), ("W", 22)])
+    with pytest.raises(A.AssemblyError, match="net C"):
+        A.m2_regions(asm)

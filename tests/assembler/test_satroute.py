@@ -6,16 +6,13 @@ import pytest
 
 from gamma_tally import assembler as A
 from gamma_tally import satroute as S
-from gamma_tally.build import definitions
-from gamma_tally.cells.flops import stored_assembly
+from gamma_tally.cells.flops import replay
 
 pytest.importorskip("ortools")
 
 
 def _assembled(cell):
-    params = definitions()[cell]["parameters"]
-    return stored_assembly(cell, params["placement"], params.get("port_via", False),
-                           params.get("router_seed", 7))[0]
+    return replay(cell)[0]
 
 
 def _check(asm, routing=None, fixed=None):
@@ -129,8 +126,11 @@ def test_reroute_proves_a_cut_net_infeasible():
 
 def test_access_report_on_gt_cntsh_1_clk():
     """The measured finding behind gt_cntsh_1's missing CLK access: with its stored
-    placement held, CLK alone cannot take a Via1 with a clear Metal2 landing."""
-    rows = S.access_report("gt_cntsh_1", ["CLK"], near=0)
+    placement routed at the router's default prices (as it was stored before
+    access_ports) and held, CLK alone cannot take a Via1 with a clear Metal2 landing."""
+    from gamma_tally.build import definitions
+    old = {"placement": definitions()["gt_cntsh_1"]["parameters"]["placement"]}
+    rows = S.access_report("gt_cntsh_1", ["CLK"], near=0, parameters=old)
     assert rows == [(0, ["CLK"], "INFEASIBLE")]
     with pytest.raises(ValueError, match="no ports"):
-        S.access_report("gt_cntsh_1", ["NOPE"], near=0)
+        S.access_report("gt_cntsh_1", ["NOPE"], near=0, parameters=old)

@@ -64,6 +64,54 @@ def test_bad_placement_type_is_refused():
         make_layout("gt_tffr_1", "flop", _params("gt_tffr_1", placement="auto"))
 
 
+@pytest.mark.parametrize("param,value,message", [
+    ("access_ports", "CLK", "access_ports"),
+    ("access_ports", ["CLK", 3], "access_ports"),
+    ("access_ports", ["NOPE"], r"access_ports \['NOPE'\] are not signal ports"),
+    ("access_ports", ["VDD"], r"access_ports \['VDD'\] are not signal ports"),
+    ("access_ports", ["CLK", "CLK"], r"access_ports names \['CLK'\] more than once"),
+    ("router_pres_max", 0, "router_pres_max"),
+    ("router_pres_max", -4, "router_pres_max"),
+    ("router_pres_max", "20", "router_pres_max"),
+    ("router_pres_max", float("inf"), "router_pres_max"),
+    ("router_pres_max", True, "router_pres_max"),
+    ("router_hist_step", -0.3, "router_hist_step"),
+    ("router_hist_step", None, "router_hist_step"),
+    ("router_hist_step", float("nan"), "router_hist_step"),
+    ("router_iterations", 0, "router_iterations"),
+    ("router_iterations", 2.5, "router_iterations"),
+    ("router_iterations", True, "router_iterations"),
+    ("router_seed", "7", "router_seed"),
+])
+def test_bad_router_settings_are_refused(param, value, message):
+    """The router settings and the access list are definition parameters, each checked
+    and named when wrong (before any routing)."""
+    with pytest.raises(ParameterError, match=message):
+        make_layout("gt_tffr_1", "flop", _params("gt_tffr_1", **{param: value}))
+
+
+def test_router_defaults_replay_unchanged():
+    """Stating the defaults gives the same layout as leaving them out (every cell stored
+    before these parameters replays with them)."""
+    import klayout.db as kdb
+    plain = make_layout("gt_hitlat_1", "flop", _params("gt_hitlat_1"))
+    stated = make_layout("gt_hitlat_1", "flop", _params(
+        "gt_hitlat_1", access_ports=[], router_seed=7, router_pres_max=4, router_hist_step=1,
+        router_iterations=100))
+    assert kdb.LayoutDiff().compare(plain, stated, kdb.LayoutDiff.Silent)
+
+
+def test_access_ports_draw_a_via_on_each_port():
+    """Every port listed in access_ports gets a Via1 (the Metal2 access terminal) in the
+    stored gt_cntsh_1."""
+    from gamma_tally.cells.flops import replay
+    asm = replay("gt_cntsh_1")[0]
+    access = definitions()["gt_cntsh_1"]["parameters"]["access_ports"]
+    assert set(access) == {"CLK", "MODE", "RESET_B", "T", "SI"}
+    for p in access:
+        assert asm.routing.vias.get(p), p
+
+
 @pytest.mark.slow
 @pytest.mark.parametrize("name,shift_in", [("gt_lfsrb_1", "A"), ("gt_cntsh_1", "SI"),
                                            ("gt_grayb_1", "SI")])

@@ -1,7 +1,7 @@
 """Place and route with OpenROAD-flow-scripts (issue 6 items 4-6).
 
 Pin access: OpenROAD's detailed router must reach every signal pin of every cell of
-library/gamma_tally.lef but gt_cntsh_1's CLK (the one left: see the README); a Metal2
+library/gamma_tally.lef but those listed in UNREACHABLE (see the README); a Metal2
 obstruction planted over a pin and a pad boxed in by Metal2 (gt_tsbuf_2's A as it was)
 must be reported.
 The every-cell block (flow/every_cell/routable.v: every row cell whose pins the router
@@ -33,8 +33,8 @@ needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
 
 
 # cell layouts whose pin the router cannot reach (DRT-0073); fixing one fails this list
-UNREACHABLE = ["gt_cntsh_1/CLK", "gt_cntsh_2/CLK", "gt_grayb_1/MODE"]
-# the three cells with an unreachable pin
+UNREACHABLE = ["gt_cntsh_2/CLK", "gt_grayb_1/MODE"]
+# the cells left out of routable.v (each had an unreachable pin when it was written)
 MISSING_IN_ROUTABLE = ["gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"]
 VARIANT = "routable"
 NETLIST = REPO / "flow/every_cell/routable.v"

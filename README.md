@@ -299,7 +299,7 @@ Running our cells through ORFS found three faults of the abstracts, fixed in
    same net (V1.a, two markers in the kit DRC of the routed counter): the cuts are now in the
    PORT (own net) or OBS.
 
-### Pin access: three of four fixed, gt_cntsh_1 CLK left
+### Pin access
 
 `make pin-access` listed four pins the router could not reach. Found with OpenROAD's
 `pin_access` on the LEF and `python3 -m gamma_tally.views.access` (a geometric check: is there
@@ -312,7 +312,7 @@ of one of the pin's rectangles or on a pitch-long stretch of its centre line?):
 | gt_tsbuf_2 A | 0.30 x 0.32 um pad 0.005 um from ab's Metal2 jumper on d0: a landing beside it breaks Mn.b, one further right brings the via's Metal1 within M1.b of TE_B | ab's jumper moved out to the cell edge (half M1.b / Mn.b / V1.b from it, so mirrored neighbours keep the spacing), its Metal1 bridged to d0; `drivers.tsbuf` checks that the pad's centre takes a Via1 |
 | gt_tffr_2 RESET_B | a 0.16 um wire under Metal2 jumpers for nearly all its length | new placement (`port_via`, below), same 31 sites |
 | gt_colmux4_1 S1 | a 0.16 um wire between Metal2 verticals 0.2 um apart | new placement (`port_via`), 20 sites; its S0 gets a drawn Via1 + Metal2 |
-| gt_cntsh_1 CLK | the gate pad of the first column, between two full-height Metal2 columns one slot (0.255 um) away on each side | **not fixed**: see below |
+| gt_cntsh_1 CLK | the gate pad of the first column, between two full-height Metal2 columns one slot (0.255 um) away on each side | same placement, every input given an access terminal from the first pass and the router's prices changed (`access_ports`, `router_*`, below) |
 
 `assembler.assemble(..., port_via=True)` (definition parameter `"port_via": true`, printed by
 `python3 -m gamma_tally.assembler`, which now searches with it): after a placement routes,
@@ -325,13 +325,27 @@ with KLayout's LayoutDiff). The geometric check is stricter than OpenROAD: it fl
 MODE, gt_lfsrb_1 CLK/RESET_B and gt_tffr_1 CLK, which the router does reach; `make
 pin-access` is the judge.
 
-gt_cntsh_1 CLK: with port_via its stored 38-site placement no longer routes (CLK and MODE
-need a Via1; the router ends with 30-90 shared nodes; router net-order seeds 1-7, the mirrored
-placement, a warm start from the legal routing and the first column flipped all fail), and the
-placement search at `--max-sites 38` with port_via found nothing in seeds 1-6, 21, 41,
-100, 200, 300 (5-12 min a seed on this loaded machine). Until it is placed again
-`flow/every_cell/routable.v` replaces only gt_cntsh_1 by the kit's xor2_1 + mux2_1 + dfrbpq_1
-+ and2_1, and the mixed pixel column (every flop a gt_cntsh_1) is still not routed.
+gt_cntsh_1 CLK: port_via alone did not route its stored 38-site placement (the router ended
+with 30-90 shared nodes; placement searches at 38 sites found nothing). What routes (its
+NOTES): every input given an access terminal from the first routing pass, and the router's
+price cap and history step changed. The flop family takes these as definition parameters
+(printed by `python3 -m gamma_tally.assembler`, which with `--replay` routes the stored
+placement with other settings):
+
+| parameter | what | default |
+|---|---|---|
+| `access_ports` | signal ports given a Metal2 access terminal (Via1 + clear landing) from the first pass | none |
+| `router_seed` | net order of the router after its first pass | 7 |
+| `router_pres_max` | cap of the present-sharing price (`Router.PRES_MAX`) | 4 |
+| `router_hist_step` | history price a shared node earns per round (`Router.HIST_STEP`) | 1 |
+| `router_iterations` | rounds of rip-up and re-route | 100 |
+
+A one-via Metal2 landing is stretched to the area rule Mn.d along its column (`m2_regions`):
+evenly where that keeps Mn.b from every other net's Metal2, else one-sided or one way, else
+widened; AssemblyError names the net when there is no room (the first gt_cntsh_1 routing
+with these settings had MODE's and CLK's landings stretched to 0.11 um apart, M2.b).
+`flow/every_cell/routable.v` still replaces gt_cntsh_1 by the kit's xor2_1 + mux2_1 +
+dfrbpq_1 + and2_1 (written before the fix).
 
 ### Results (2026-12-16, this shared machine, NUM_CORES 2-3)
 

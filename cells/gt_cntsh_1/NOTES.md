@@ -148,10 +148,16 @@ is the assembler's geometry, not the grid (checked): the access landings of MODE
 sit in slot 2 on tracks 2 and 4, legal on the grid (two tracks apart), but `m2_region`
 stretches each one-via Metal2 piece along its column to the area rule Mn.d (MODE to y
 1.105-1.835 um, CLK to 1.945-2.675 um) without looking at the other net's piece beyond the
-free track between them. Next session: make the stretch stop Mn.b short of other nets' Metal2 (or grow the
-other way, or reserve the nodes in the router), rebuild with the definition parameters
-`router_seed 7, access_ports [CLK, MODE, RESET_B, T, SI], router_pres_max 20,
-router_hist_step 0.3, router_iterations 300` (the Router's PRES_MAX/HIST_STEP and the
-assembler's access list exposed to the definition: about 40 lines in assembler.py and
-cells/flops.py), characterize again (about 13 min) and route the mixed column. The landed
-cell is unchanged until then.
+free track between them.
+
+### Landed with every pin reached (session 6)
+
+`assembler.m2_regions` now stretches a piece below Mn.d evenly only where that keeps Mn.b
+from every other net's Metal2 (and half Mn.b inside the cell), else one-sided, one way, or
+widened; AssemblyError names the net if nothing fits (every other cell's GDS is unchanged,
+LayoutDiff). Here MODE's landing grows 0.32 um down and 0.12 up (y 1.005-1.735), 0.21 um
+from CLK's (1.945-2.675). Stored: the same 38-site placement with `access_ports [CLK,
+MODE, RESET_B, T, SI], router_seed 7, router_pres_max 20, router_hist_step 0.3,
+router_iterations 300`. Kit DRC 0 alone/between/array, LVS match, XOR differs from every
+kit cell, `pinaccess` lists nothing for it. The GDS changed: Liberty must be characterized
+again.
