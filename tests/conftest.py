@@ -49,6 +49,15 @@ def pytest_collection_finish(session):
         for lib in COLUMN_LIBS}
 
 
+@pytest.fixture
+def column_runs(request):
+    """{lib: {"proc": Popen, "stop": stage, "cores": n}} of the background column runs."""
+    runs = request.config.stash.get(COLUMN_RUNS, None)
+    if runs is None:
+        pytest.fail("the column runs were not started (collection did not see a column_background test)")
+    return runs
+
+
 def pytest_sessionfinish(session, exitstatus):
     runs = session.config.stash.get(COLUMN_RUNS, {})
     if runs:

@@ -168,14 +168,13 @@ def test_cell_without_lef_macro_is_named(tmp_path):
 @needs_orfs
 @pytest.mark.column_background
 @pytest.mark.parametrize("lib", ["kit", "mixed"])
-def test_pixel_column_through_global_route(request, lib):
+def test_pixel_column_through_global_route(column_runs, lib):
     """The pixel column, kit-only and mixed (every flop a gt_cntsh_1), synthesized and taken
     by ORFS through global route, whose first step is the detailed router's pin access: no
     DRT-0073 (a pin without an access point), 0 overflow, a 5_1_grt database, setup slack
     not negative. The runs start in the background after collection (tests/conftest.py);
     this test runs last and waits for them."""
-    from conftest import COLUMN_RUNS
-    run = request.config.stash[COLUMN_RUNS][lib]
+    run = column_runs[lib]
     variant = f"ci_{lib}"
     rc = run["proc"].wait()
     work = orfs.work_dir("pixel_column", variant)
