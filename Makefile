@@ -123,7 +123,7 @@ every-cell-routable: gds netlists
 	$(PY) -m gamma_tally.signoff every_cell --variant routable --netlist flow/every_cell/routable.v \
 	  --cores $(NUM_CORES)
 pin-access:
-	$(PY) -m gamma_tally.pinaccess
+	$(PY) -m gamma_tally.pinaccess --cores $(NUM_CORES)
 ripple: gds
 	rm -rf build/flow/ripple/mixed
 	$(PY) -m gamma_tally.orfs ripple mixed --rtl flow/ripple/ripple.v --top ripple --lib mixed \

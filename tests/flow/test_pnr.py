@@ -1,9 +1,9 @@
 """Place and route with OpenROAD-flow-scripts (issue 6 items 4-6).
 
 Pin access: OpenROAD's detailed router must reach every signal pin of every cell of
-library/gamma_tally.lef but gt_cntsh_1's CLK (the one left: see the README); a Metal2
-obstruction planted over a pin and a pad boxed in by Metal2 (gt_tsbuf_2's A as it was)
-must be reported.
+library/gamma_tally.lef, on both track plans (ORFS's and the kit's LibreLane one), in every
+orientation and at every Metal2 track offset; a Metal2 obstruction planted over a pin and
+a pad boxed in by Metal2 (gt_tsbuf_2's A as it was) must be reported on both plans.
 The every-cell block (flow/every_cell/routable.v: every row cell whose pins the router
 reaches, gt_cntsh_1 replaced by its kit equivalent, the double-height gt_cfglatd_1 included;
 gt_fill_1 fills the one-site gaps) runs in full (ORFS to the final GDS, OpenSTA, kit DRC,
@@ -32,8 +32,6 @@ needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
                                 reason="OpenROAD-flow-scripts not at $FLOW_HOME")
 
 
-# cell layouts whose pin the router cannot reach (DRT-0073); fixing one fails this list
-UNREACHABLE = ["gt_cntsh_1/CLK", "gt_cntsh_2/CLK", "gt_grayb_1/MODE"]
 # the three cells with an unreachable pin
 MISSING_IN_ROUTABLE = ["gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"]
 VARIANT = "routable"
@@ -42,7 +40,39 @@ NETLIST = REPO / "flow/every_cell/routable.v"
 
 @needs_orfs
 def test_pin_access_of_every_cell():
-    assert pinaccess.check() == UNREACHABLE
+    found = pinaccess.check_plans(cores=CORES)
+    assert found == {plan: {} for plan in pinaccess.PLANS}
+
+
+def test_pin_access_places_every_orientation_and_metal2_offset():
+    """Each single-height cell at 7 site offsets (every residue of 0.48 um modulo 0.42 um)
+    in N and FN on a VSS row and FS and S on a VDD row; a double-height cell in all four
+    on VSS rows; no two instances overlap."""
+    cells = {"a": {"A": "INPUT"}, "dd": {"D": "INPUT"}}
+    placed, n_sites = pinaccess.placements(cells, {"a": (5, 1), "dd": (9, 2)}, row_pairs=1)
+    for cell, rows in (("a", {"R0": 0, "MY": 0, "MX": 1, "R180": 1}), ("dd", dict.fromkeys(("R0", "MY", "MX", "R180"), 0))):
+        for orient, row in rows.items():
+            sites = sorted(s % 7 for _, c, r, s, o in placed if c == cell and o == orient and r == row)
+            assert sites == list(range(7)), (cell, orient, sites)
+    assert len(placed) == 4 * 7 * 2
+    occupied = set()
+    for _, cell, row, site, _ in placed:
+        w, h = {"a": (5, 1), "dd": (9, 2)}[cell]
+        cover = {(r, s) for r in range(row, row + h) for s in range(site, site + w)}
+        assert not cover & occupied
+        occupied |= cover
+    assert n_sites > max(s for _, s in occupied)
+    with pytest.raises(ValueError, match="row_pairs"):
+        pinaccess.placements(cells, {"a": (5, 1), "dd": (9, 2)}, row_pairs=0)
+    with pytest.raises(ValueError, match="3 rows high"):
+        pinaccess.placements({"t": {}}, {"t": (2, 3)})
+
+
+def test_pin_access_refuses_an_unknown_track_plan_and_a_missing_lef(tmp_path):
+    with pytest.raises(ValueError, match="nokit"):
+        pinaccess.track_commands("nokit")
+    with pytest.raises(ValueError, match="LEF not found"):
+        pinaccess.check_plan(tmp_path / "none.lef")
 
 
 @needs_orfs
@@ -59,7 +89,8 @@ def test_pin_access_catches_a_boxed_in_pad(tmp_path):
     bad = only[:at] + jumper + only[at:]
     assert bad.count("LAYER Metal2") == only.count("LAYER Metal2") + 1
     (tmp_path / "bad.lef").write_text(text[:text.index("MACRO ")] + bad + "\nEND LIBRARY\n")
-    assert pinaccess.check(tmp_path / "bad.lef") == ["gt_tsbuf_2/A"]
+    found = pinaccess.check_plans(tmp_path / "bad.lef", cores=CORES)
+    assert {plan: sorted(f) for plan, f in found.items()} == {p: ["gt_tsbuf_2/A"] for p in pinaccess.PLANS}
 
 
 @needs_orfs
@@ -70,7 +101,8 @@ def test_pin_access_catches_a_metal2_obstruction_over_a_pin(tmp_path):
     bad = text[:at] + "    LAYER Metal2 ;\n      RECT 0 1.2 0.9 2.2 ;\n" + text[at:]
     only = re.sub(r"^MACRO (?!gt_ckbuf_4\n)(\S+)\n.*?^END \1\n", "", bad, flags=re.S | re.M)
     (tmp_path / "bad.lef").write_text(only)
-    assert pinaccess.check(tmp_path / "bad.lef") == ["gt_ckbuf_4/A"]
+    found = pinaccess.check_plans(tmp_path / "bad.lef", cores=CORES)
+    assert {plan: sorted(f) for plan, f in found.items()} == {p: ["gt_ckbuf_4/A"] for p in pinaccess.PLANS}
 
 
 @pytest.fixture(scope="module")
