@@ -96,6 +96,28 @@ def cell_usage(odb: Path) -> dict[str, tuple[int, float]]:
     return {k: (v[0], v[1]) for k, v in usage.items()}
 
 
+def liberty_power_gaps(cells: list[str], lib: Path | None = None) -> dict[str, list[str]]:
+    """{cell: input pins without an internal_power group} of our typ Liberty, for the cells
+    given (a cell that is not in the Liberty is left out)."""
+    from .orfs import REPO
+    text = (lib or REPO / "library" / "gamma_tally_typ_1p20V_25C.lib").read_text()
+    starts = [(m.start(), m.group(1)) for m in re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', text, re.M)]
+    out = {}
+    for i, (at, name) in enumerate(starts):
+        if name not in cells:
+            continue
+        body = text[at:starts[i + 1][0] if i + 1 < len(starts) else len(text)]
+        pins = [(m.start(), m.group(1)) for m in re.finditer(r'^\s*pin\s*\(\s*"?(\w+)"?\s*\)', body, re.M)]
+        gaps = []
+        for j, (pat, pin) in enumerate(pins):
+            pbody = body[pat:pins[j + 1][0] if j + 1 < len(pins) else len(body)]
+            if re.search(r"direction\s*:\s*\"?input", pbody) and "internal_power" not in pbody:
+                gaps.append(pin)
+        if gaps:
+            out[name] = gaps
+    return out
+
+
 def last_odb(variant_paths: dict) -> Path:
     for name in ODB:
         f = variant_paths["results"] / f"{name}.odb"
@@ -146,6 +168,7 @@ def gather(design: str, variant: str) -> dict:
         "ws": ws, "ws_stage": ws_stage, "hold_ws": hws,
         "power_w": power, "power_stage": power_stage,
         "times": times, "log_times": log_times(p["logs"]), "signoff": signoff,
+        "power_gaps": liberty_power_gaps([k for k in logic if k.startswith("gt_")]),
     }
 
 
@@ -203,23 +226,33 @@ def markdown(design: str, runs: list[dict], command: str = "", top: int | None =
     ]
     for label, fn in rows:
         out.append(f"| {label} | " + " | ".join(fn(r) for r in runs) + " |")
-    stages = [s for r in runs for s in r["times"]]
-    stages = list(dict.fromkeys(stages))
-    out += ["", "Wall time per stage, s: driver (each `make` call, as waited for) / ORFS logs (the steps "
-            "that made these results):", "",
-            "| stage | " + " | ".join(r["variant"] for r in runs) + " |", "|---|" + "---|" * len(runs)]
-    for s in stages:
-        out.append(f"| {s} | " + " | ".join(f"{_f(r['times'].get(s), '{:.0f}')} / {_f(r['log_times'].get(s), '{:.0f}')}"
-                                             for r in runs) + " |")
-    out.append("| total | " + " | ".join(f"{sum(r['times'].values()):.0f} / {sum(r['log_times'].values()):.0f}"
-                                         for r in runs) + " |")
+    # one table of wall times: the synthesis and the whole ORFS make call as the driver waited
+    # for them, each ORFS stage as its own logs give it, then the sign-off's steps
+    orfs_calls = list(dict.fromkeys(k for r in runs for k in r["times"] if k.startswith("orfs to")))
+    pre = list(dict.fromkeys(k for r in runs for k in r["times"] if k not in orfs_calls))
+    logged = [st for _, st in STEP_STAGE if any(st in r["log_times"] for r in runs)]
     steps = list(dict.fromkeys(k for r in runs if r["signoff"] for k in r["signoff"]["steps"]))
-    if steps:
-        out += ["", "Sign-off (`gamma_tally.signoff --skip-flow`), wall time s:", "",
-                "| step | " + " | ".join(r["variant"] for r in runs) + " |", "|---|" + "---|" * len(runs)]
-        for s in steps:
-            out.append(f"| {s} | " + " | ".join(_f(r["signoff"]["steps"].get(s) if r["signoff"] else None, "{:.0f}")
-                                                 for r in runs) + " |")
+    table = ([(k, f"{k} (driver)", lambda r, k=k: r["times"].get(k)) for k in pre]
+             + [(st, f"ORFS {st} (its logs)", lambda r, st=st: r["log_times"].get(st)) for st in logged]
+             + [(k, f"{k} (driver: the whole make call)", lambda r, k=k: r["times"].get(k)) for k in orfs_calls]
+             + [(k, f"sign-off {k}", lambda r, k=k: r["signoff"]["steps"].get(k) if r["signoff"] else None)
+                for k in steps])
+    out += ["", "Wall time per stage, s (the ORFS stages from ORFS's own logs; their sum is below the "
+            "make call's, which also loads and writes databases between steps):", "",
+            "| stage | " + " | ".join(r["variant"] for r in runs) + " |", "|---|" + "---|" * len(runs)]
+    for _key, label, get in table:
+        out.append(f"| {label} | " + " | ".join(_f(get(r), "{:.0f}") for r in runs) + " |")
+
+    def total(r):
+        return sum(v for k, v in r["times"].items()) + (sum(r["signoff"]["steps"].values()) if r["signoff"] else 0)
+    out.append("| total (driver + sign-off) | " + " | ".join(f"{total(r):.0f}" for r in runs) + " |")
+    gaps = [(r["variant"], c, pins) for r in runs for c, pins in r.get("power_gaps", {}).items()]
+    if gaps:
+        out += ["", "Power caveat: " + "; ".join(
+            f"{c} ({v}) has no internal power on its input pin(s) {', '.join(pins)} in "
+            f"library/gamma_tally_typ_1p20V_25C.lib" for v, c, pins in gaps)
+            + ". The energy drawn when only an input toggles (for a flop: every clock edge) is not in "
+              "its total power; the kit's flops carry it."]
     for r in runs:
         shown = r["types"] if top is None else r["types"][:top]
         out += ["", f"Cell types of {r['variant']} ({'all' if len(shown) == len(r['types']) else f'top {top}'}"
