@@ -32,7 +32,7 @@ needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
                                 reason="OpenROAD-flow-scripts not at $FLOW_HOME")
 
 
-# the three cells with an unreachable pin
+# the cells left out of routable.v (each had an unreachable pin when it was written)
 MISSING_IN_ROUTABLE = ["gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"]
 VARIANT = "routable"
 NETLIST = REPO / "flow/every_cell/routable.v"
