@@ -241,7 +241,7 @@ make column          # pixel column: synthesis kit + mixed, then ORFS to the fin
 make column COLUMN_STOP=grt   # the same, stopping at global route
 make every-cell-routable      # every-cell block: ORFS, OpenSTA, kit DRC, kit LVS (signoff.md/json)
 make every-cell               # the same on every row cell (stops today: see "Known" below)
-make pin-access               # can the router reach every pin of every cell? (about 30 s CPU)
+make pin-access               # can the router reach every pin of every cell, on both track plans? (exit 1 if not; about 15 min CPU)
 make ripple                   # 8-bit counter, mixed synthesis -> 8 x gt_tffr_1, to the final GDS
 ```
 
@@ -281,9 +281,16 @@ GDS. Deep mode keeps the block's hierarchy: in the default flat mode the cells' 
 become top-level nets and ports of the layout and the comparison fails on ports although the
 circuit matches.
 
-`gamma_tally.pinaccess` places one instance of every cell of a LEF on a few rows and runs
-OpenROAD's `pin_access` (the first step of detailed routing, where ORFS stops with DRT-0073)
-on Metal2-Metal5; it lists the pins the router cannot reach.
+`gamma_tally.pinaccess` places every cell of a LEF in every orientation a block gives it
+(N and FN on VSS rows, FS and S on VDD rows; a double-height cell in all four on VSS rows)
+and at each of 7 consecutive sites (ORFS's Metal2 tracks are 0.42 um apart, the sites 0.48 um,
+so the cell meets every Metal2 offset), each pin on its own net, and runs OpenROAD's
+`pin_access` (the first step of detailed routing, where ORFS stops with DRT-0073) on
+Metal2-Metal5, on two track plans: ORFS's platform tracks (`make_tracks.tcl`, what `make
+column` uses) and the kit's LibreLane plan (`libs.tech/librelane/sg13g2_stdcell/tracks.info`,
+the tech LEF's pitches, Metal2 at 0.48 um). It lists every pin without an access point with
+its orientations and exits 1 if there is any; no pin is expected to fail. `--row-pairs 4`
+also walks the 8 Metal1 offsets a row can have (about four times as long).
 
 ### What the flow changed in the library
 
