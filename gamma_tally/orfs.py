@@ -127,8 +127,9 @@ def paths(design: str, variant: str) -> dict:
 
 
 def start(design: str, variant: str, rtl: Path, top: str, lib: str, stop: str = "grt", cores: int = 2,
-          nice: int = 5) -> subprocess.Popen:
-    """This driver (synthesis, then ORFS to `stop`) as a background process in a fresh
+          nice: int = 5, signoff: bool = False) -> subprocess.Popen:
+    """This driver (synthesis, then ORFS to `stop`, then with `signoff` and stop "finish"
+    gamma_tally.signoff on the result) as a background process in a fresh
     build/flow/DESIGN/VARIANT/, its output in driver.log there; the caller waits for it.
 
     The process leads its own process group (`stop_background` ends the group: make and the
@@ -138,6 +139,8 @@ def start(design: str, variant: str, rtl: Path, top: str, lib: str, stop: str = 
     work.mkdir(parents=True)
     cmd = ["nice", "-n", str(nice), sys.executable, "-m", "gamma_tally.orfs", design, variant,
            "--rtl", str(rtl), "--top", top, "--lib", lib, "--stop", stop, "--cores", str(cores)]
+    if signoff:
+        cmd.append("--signoff")
     log = open(work / "driver.log", "w")
     try:
         return subprocess.Popen(cmd, cwd=REPO, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
@@ -185,7 +188,11 @@ def main(argv=None) -> int:
     ap.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", "2")))
     ap.add_argument("--gds-dir", type=Path, default=None)
     ap.add_argument("--set", action="append", default=[], help="NAME=VALUE passed to ORFS make")
+    ap.add_argument("--signoff", action="store_true",
+                    help="then gamma_tally.signoff on the final GDS (with --stop finish): exit 1 unless clean")
     a = ap.parse_args(argv)
+    if a.signoff and a.stop != "finish":
+        ap.error("--signoff needs --stop finish")
     extra = dict(s.split("=", 1) for s in a.set)
     try:
         kw = dict(stop=a.stop, cores=a.cores, gds_dir=a.gds_dir, extra=extra)
@@ -199,7 +206,17 @@ def main(argv=None) -> int:
     except FlowError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
-    print(f"{a.design}/{a.variant}: " + ", ".join(f"{k} {v:.0f} s" for k, v in times.items()))
+    print(f"{a.design}/{a.variant}: " + ", ".join(f"{k} {v:.0f} s" for k, v in times.items()), flush=True)
+    if a.signoff:
+        from . import signoff
+        from .verify.drc import ToolError
+        try:
+            res = signoff.run(a.design, a.cores, skip_flow=True, gds_dir=a.gds_dir, variant=a.variant)
+        except (FlowError, ToolError, FileNotFoundError) as exc:
+            print(f"error: sign-off: {exc}", file=sys.stderr)
+            return 2
+        print(signoff.markdown(res), end="")
+        return 0 if res["clean"] else 1
     return 0
 
 

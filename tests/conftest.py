@@ -4,8 +4,9 @@ the pixel-column runs in the background when a test that waits for them was coll
 `column_background` tests (tests/flow/test_pnr.py) wait for two ORFS runs of the pixel
 column, kit and mixed, that `gamma_tally.orfs.start` launches right after collection, each
 with its own run folder (build/flow/pixel_column/ci_kit, ci_mixed) and GT_COLUMN_CORES
-cores (default 2), to GT_COLUMN_STOP (default grt). Those tests are moved to the end of
-the session, so the runs overlap every other test.
+cores (default 2), to GT_COLUMN_STOP (default grt; with finish each run is also signed off:
+OpenSTA, kit DRC, kit LVS). Those tests are moved to the end of the session, so the runs
+overlap every other test.
 """
 import os
 import sys
@@ -44,7 +45,8 @@ def pytest_collection_finish(session):
     stop = os.environ.get("GT_COLUMN_STOP", "grt")
     rtl = REPO / "flow" / "pixel_column" / "pixel_column.v"
     config.stash[COLUMN_RUNS] = {
-        lib: {"proc": orfs.start("pixel_column", f"ci_{lib}", rtl, "pixel_column", lib, stop=stop, cores=cores),
+        lib: {"proc": orfs.start("pixel_column", f"ci_{lib}", rtl, "pixel_column", lib, stop=stop, cores=cores,
+                                 signoff=stop == "finish"),
               "stop": stop, "cores": cores}
         for lib in COLUMN_LIBS}
 

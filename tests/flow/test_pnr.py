@@ -200,26 +200,35 @@ def test_cell_without_lef_macro_is_named(tmp_path):
 @needs_orfs
 @pytest.mark.column_background
 @pytest.mark.parametrize("lib", ["kit", "mixed"])
-def test_pixel_column_through_global_route(column_runs, lib):
+def test_pixel_column_place_and_route(column_runs, lib):
     """The pixel column, kit-only and mixed (every flop a gt_cntsh_1), synthesized and taken
     by ORFS through global route, whose first step is the detailed router's pin access: no
     DRT-0073 (a pin without an access point), 0 overflow, a 5_1_grt database, setup slack
-    not negative. The runs start in the background after collection (tests/conftest.py);
-    this test runs last and waits for them."""
+    not negative. With GT_COLUMN_STOP=finish the runs go on to the final GDS and are signed
+    off: kit DRC 0, kit LVS (deep) match, OpenSTA setup and hold not negative. The runs
+    start in the background after collection (tests/conftest.py); this test runs last and
+    waits for them."""
     run = column_runs[lib]
     variant = f"ci_{lib}"
     rc = run["proc"].wait()
     work = orfs.work_dir("pixel_column", variant)
     driver = (work / "driver.log").read_text(errors="replace")
-    print(f"pixel_column/{variant}: {driver.strip().splitlines()[-1] if driver.strip() else ''}")
+    print(f"pixel_column/{variant}: {driver.strip().splitlines()[0] if driver.strip() else ''}")
     g = orfs.grt_check("pixel_column", variant)
     assert g["unreachable"] == [], g["unreachable"][:5]
     assert rc == 0, driver[-3000:]
     times = json.loads((work / "times.json").read_text())
-    assert set(times) == {"yosys", f"orfs to {run['stop']}"}
+    assert set(times) >= {"yosys", f"orfs to {run['stop']}"}
     assert g["odb"] and g["overflow"] and set(g["overflow"]) == {0}, g
     m = json.loads((orfs.paths("pixel_column", variant)["logs"] / "5_1_grt.json").read_text())
     assert m["globalroute__timing__setup__ws"] >= 0
     netlist = (work / "synth" / "netlist.v").read_text()
     n_cntsh = len(re.findall(r"^\s*gt_cntsh_1\s", netlist, re.M))
     assert n_cntsh == (384 if lib == "mixed" else 0), n_cntsh
+    if run["stop"] == "finish":
+        res = json.loads((work / "signoff.json").read_text())
+        assert res["drc"]["total"] == 0, res["drc"]["counts"]
+        assert res["lvs"]["match"], res["lvs"]["problems"]
+        assert res["sta"]["setup_ws_ns"] >= 0 and res["sta"]["hold_ws_ns"] >= 0, res["sta"]
+        assert res["rail_misplaced"] == []
+        assert res["gds_gt_instances"] == ({"gt_cntsh_1": 384} if lib == "mixed" else {})

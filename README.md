@@ -70,7 +70,17 @@ python3 -m gamma_tally.verify.xor build/gds/gt_ckbuf_4.gds gt_ckbuf_4
 DRC is the kit's `run_drc.py --no_density` with the extra rules (`sg13g2_maximal.drc`)
 on. LVS is the kit's `run_lvs.py`; it exits 0 on a mismatch, so `verify.lvs` judges the
 lvsdb itself: every cross-reference pair, every pin pair's names, the lvsdb's port
-mismatch messages and the log. The kit deck cannot compare a cell without devices (the
+mismatch messages and the log. A pin pair with one side missing is a mismatch, with one
+exception derived from the netlists: a pin that connects to nothing, in either netlist. A
+routed block's clock tree has dummy loads (a kit buffer or inverter on a clock net whose
+output drives nothing); a kit cell used only that way has no output pin in the layout's deep
+extraction while the CDL declares one. `verify.lvs` accepts such a pin (and lists it in
+`LvsResult.accepted`) only when its circuit is instantiated (not the top), the pin's net
+inside the cell is matched, and at every instance the net on the pin makes no other
+connection (no device, no other subcircuit pin, no port). `tests/cases/lvs/dummy_load.py`
+builds a hand-routed case from the kit's cells; the same missing pin behind a real
+connection (to an inner net, or to a port whose wire runs over the pin without its via) and
+an unlabelled top port still fail (`tests/harness/test_lvs_dummy_load.py`). The kit deck cannot compare a cell without devices (the
 kit's own `sg13g2_fill_2` fails the same way), so a filler is compared abutted to
 `gt_ckbuf_4` against the buffer's netlist (`--beside`): it must add no device, net or short.
 
