@@ -107,7 +107,7 @@ about one DRC plus one LVS; the table's header gives the run's wall time, each r
 | gt_tffr_2 | 31 | 56.246 | sg13g2_dfrbpq_2 + xor2_1 | 65.318 | as gt_tffr_1, 2x output (four Q fingers) |
 | gt_lfsrb_1 | 32 | 58.061 | sg13g2_sdfrbpq_1 + xor2_1 | ~78 | LFSR bit with shift mode, async reset; 38 T; assembled |
 | gt_cntsh_1 | 38 | 68.947 | sg13g2_sdfrbpq_1 + xor2_1 + and2_1 | ~85 (47 sites) | counter/shift bit, async reset, carry out CO = T & Q; 41 T; assembled; 38 sites is a shortfall of the issue's 36 |
-| gt_cntsh_2 | 43 | 78.019 | sg13g2_sdfrbpq_2 + xor2_1 + and2_1 | 88.906 (49 sites) | gt_cntsh_1 with 2x Q drive (four Q fingers); 41 T; assembled; CLK has no router access point yet (as gt_cntsh_1); see cells/gt_cntsh_2/NOTES.md |
+| gt_cntsh_2 | 41 | 74.390 | sg13g2_sdfrbpq_2 + xor2_1 + and2_1 | 88.906 (49 sites) | gt_cntsh_1 with 2x Q drive (four Q fingers); 41 T; assembled (gt_cntsh_1's placement + 2 fingers + 1 spacer, every input with a Metal2 access terminal); see cells/gt_cntsh_2/NOTES.md |
 | gt_grayb_1 | 39 | 70.762 | sg13g2_sdfrbpq_1 + xor2_1 + and2_1 + nor2b_1 | 96.163 (53 sites) | Gray-code counter bit with shift mode: Q <= MODE ? SI : Q ^ T, TO = AI & Q, AO = AI & !Q; a chain of n bits plus one parity bit counts in Gray code (Icarus chain test); 46 T; assembled; MODE has no router access point yet; see cells/gt_grayb_1/NOTES.md |
 | gt_cfglat_1 | 10 | 18.144 | sg13g2_dlhq_1 | 30.845 | trim latch, transparent while GATE = 1; 14T static, output inverter outside the loop; hand-placed, gb crosses in poly |
 | gt_colmux4_1 | 20 | 36.288 | sg13g2_mux4_1 | 38.102 | 4:1 column mux, TG tree + select inverters + inverter-pair restore, 20 T (kit 26); inputs drive TG source/drain only; A0->X 190/185 ps vs kit 205/231 ps at 10 fF (schematic, typ); assembled. Over the 14-site aim: see cells/gt_colmux4_1/NOTES.md |

@@ -15,15 +15,22 @@ Function checked at typ in the schematic bench (`python3 cells/gt_cntsh_2/bench/
 the gt_cntsh_1 bench with the kit's sdfrbpq_2 as reference): one bit and three bits
 chained.
 
-## Layout (43 sites)
+## Layout (41 sites, every pin reached)
 
-**43 sites, 20.64 x 3.78 um = 78.019 um2** (kit equivalent above: 49 sites, 88.91 um2;
-gt_cntsh_1 is 38 sites). Placement: gt_cntsh_1's stored placement with the two extra
-Q fingers appended after MMN19.1 (same orientation), replayed with up to 6 router-chosen
-spacers (44 sites), then one spacer removed (43); no other spacer can go. A fresh search
-(`--max-sites 40`, seeds 1-2) found nothing; other finger positions (flipped, at the
-left end) did not route with 3 spacers.
-Checked: kit DRC 0 alone / between / array, LVS match, XOR differs from every kit cell;
-funcheck PASS typ and slow (64/64 samples each). Pin access: **CLK has no access point**
-(as gt_cntsh_1, whose left end the placement shares: the CLK pad sits between the cn/cp
-Metal2 straps); the other six signal pins are reachable.
+**41 sites, 19.68 x 3.78 um = 74.390 um2** (kit equivalent above: 49 sites, 88.91 um2;
+gt_cntsh_1 is 38 sites). Placement: gt_cntsh_1's stored placement with the two extra Q
+fingers appended after MMN19.1 (same orientation), routed with gt_cntsh_1's kind of
+settings and 1-3 router-chosen spacers; seed 3 put one spacer (after MMN4.0). Stored:
+`access_ports [CLK, MODE, RESET_B, T, SI], router_seed 3, router_pres_max 20,
+router_hist_step 0.5, router_iterations 300`. Checked: kit DRC 0 alone / between /
+array, LVS match, XOR differs from every kit cell; OpenROAD pin_access reaches every pin
+on the ORFS track plan (7 x offsets) and the kit's LibreLane plan, N and FS.
+(Before, 2026-12-16: 43 sites, CLK unreachable, the CLK pad between the cn/cp Metal2
+straps.)
+
+### Search history (session 6, 4 parallel workers, ~30-160 s a try)
+
+| placement | settings (all: access on the five inputs, 300 rounds) | result |
+|---|---|---|
+| gt_cntsh_1's + 2 Q fingers (40 sites), up to 3 router spacers (max 43) | seeds 1-4 x PRES_MAX 20/10 x HIST_STEP 0.3/0.5, seed 7 20/0.3 | 3 of 17 route: seed 3 20/0.5 at **41**, seed 2 10/0.5 at 42, seed 2 20/0.5 at 43; every pin reached in all three |
+| the same, no spacer (40 sites) | seeds 1-12 x 20/10 x 0.3/0.5 | see below |

@@ -87,3 +87,13 @@ fingers (0.37/0.56 um) so that every finger fits the grid's rows. Sign-off: kit 
 alone, between kit cells and in the abutment array, kit LVS match, XOR differs from
 every kit cell; the Verilog model agrees with the extracted netlist in ngspice at typ and
 slow (`make funcheck`).
+
+Pin access on the kit's LibreLane track plan (Metal2 every 0.48 um at offset 0, i.e. on
+the site edges): OpenROAD found no access point for CLK (a LibreLane run of 8 x gt_tffr_1
+stopped with DRT-0073): the only Metal2 track over the CLK pad (x 0.48) runs over the
+cn strap's Metal2 (x 0.23-0.43), and the pad is too short for an off-track Via1 clear of
+both straps. Fix (session 6): the same placement (29 sites) with `access_ports [CLK]`
+(a Via1 with a clear Metal2 landing on CLK) and `router_seed 3` (seeds 7, 1, 2 do not
+route at the default prices; seed 3 does, as do several PRES_MAX 10/20 settings, one of
+which left RESET_B boxed). Kit DRC 0 alone/between/array, LVS match, XOR clean; every pin
+reached on both track plans, N and FS. The GDS changed.
