@@ -3,65 +3,49 @@
 Reproduce:
 
 ```sh
-make column NUM_CORES=2
+make column NUM_CORES=3 COLUMN_STOP=finish
 ```
 
 | | kit | mixed |
 |---|---|---|
 | furthest stage (metrics / database) | 6_report / 6_final.odb | 6_report / 6_final.odb |
-| synthesis cell area um2 (Yosys stat) | 35602.3 | 36164.9 |
-| synthesis cells | 2195 | 2228 |
-| placed cell area um2 (no fill/decap) | 38617.7 | 39314.4 |
-| instances (no fill/decap) | 2449 | 2491 |
-| fill/decap instances | 5115 | 5258 |
-| core area um2 | 87885.9 | 89586.0 |
-| utilisation | 43.9 % | 43.9 % |
-| wire length um | 53177 (detailedroute) | 54907 (detailedroute) |
-| worst setup slack ns | 18.001 (finish) | 18.152 (finish) |
-| worst hold slack ns | 0.270 | 0.275 |
-| total power mW (typ) | 1.836 (finish) | 1.822 (finish) |
+| synthesis cell area um2 (Yosys stat) | 35602.3 | 26475.7 |
+| synthesis cells | 2195 | 384 |
+| placed cell area um2 (no fill/decap) | 38617.7 | 27952.6 |
+| instances (no fill/decap) | 2449 | 426 |
+| fill/decap instances | 13958 | 10319 |
+| core area um2 | 87885.9 | 65037.2 |
+| utilisation | 43.9 % | 43.0 % |
+| wire length um | 53177 (detailedroute) | 23537 (detailedroute) |
+| worst setup slack ns | 18.001 (finish) | 17.827 (finish) |
+| worst hold slack ns | 0.270 | 0.469 |
+| total power mW (typ) | 1.833 (finish) | 0.370 (finish) |
+| sign-off OpenSTA setup / hold slack ns (routed SPEF) | 18.001 / 0.270 | 17.827 / 0.469 |
+| kit DRC on 6_final.gds (--no_density, extra rules) | 0 violations | 0 violations |
+| kit LVS (deep) of 6_final.gds | match; 3 pin(s) unconnected in both netlists accepted | match; 3 pin(s) unconnected in both netlists accepted |
 
-
-## Synthesis with gt_cntsh_1 in the library (2026-12-16, later)
-
-The table above was routed before gt_cntsh_1 joined the library (mixed mapped nothing).
-With gt_cntsh_1 (38 sites, 68.947 um2) in `library/`, `python3 -m gamma_tally.synth
-flow/pixel_column/pixel_column.v pixel_column {kit,mixed} OUT` gives:
-
-| | kit | mixed |
-|---|---|---|
-| synthesis cell area um2 (Yosys stat) | 35602.3 | 26475.7 (74.4 % of kit) |
-| cells | 2195 | 384 (all gt_cntsh_1; 352 take T from the neighbour's CO) |
-| area per counter bit um2 | 92.7 | 68.9 |
-| readout testbench (32 pixels, 384 bits) | PASS | PASS (same checksum) |
-
-The mixed column is not routed yet: `make pin-access` finds no access point on
-gt_cntsh_1 CLK, so ORFS would stop at detailed routing. The three other unreachable pins
-(gt_tsbuf_2 A, gt_tffr_2 RESET_B, gt_colmux4_1 S1) are fixed; gt_cntsh_1 needs a new
-placement found with `port_via` within its 38 sites, which the searches of 2026-12-16 did not
-find (README, "Pin access").
-
-Kit column re-run on 2026-12-16 (`make column-kit NUM_CORES=3`, machine load about 20 on 8
-cores): the same figures as the table above (placed area 38617.7 um2, 2449 instances, wire
-length 53177 um, setup +18.001 ns, power 1.836 mW); 2047 s to the final GDS, of which ORFS's
-logs: global route 157 s, detailed route 1744 s, report 33 s, the rest under 10 s a step. The 60 % goal needs gt_cntsh_1
-at about 30 sites (or gt_cnt2sh_1).
-
-Wall time per stage, s: driver (each `make` call, as waited for) / ORFS logs (the steps that made these results):
+Wall time per stage, s (the ORFS stages from ORFS's own logs; their sum is below the make call's, which also loads and writes databases between steps):
 
 | stage | kit | mixed |
 |---|---|---|
-| yosys | 8 / n/a | 17 / n/a |
-| synth | 12 / 1 | 12 / 2 |
-| floorplan | 33 / 4 | 33 / 4 |
-| place | 127 / 17 | 134 / 20 |
-| cts | 152 / 6 | 169 / 4 |
-| grt | 1090 / 238 | 1130 / 233 |
-| route | 2008 / 957 | 2023 / 1014 |
-| finish | 1306 / 25 | 1355 / 22 |
-| total | 4737 / 1248 | 4873 / 1298 |
+| yosys (driver) | 1 | 1 |
+| ORFS synth (its logs) | 0 | 1 |
+| ORFS floorplan (its logs) | 1 | 2 |
+| ORFS place (its logs) | 6 | 4 |
+| ORFS cts (its logs) | 2 | 4 |
+| ORFS grt (its logs) | 76 | 169 |
+| ORFS route (its logs) | 253 | 233 |
+| ORFS finish (its logs) | 14 | 9 |
+| orfs to finish (driver: the whole make call) | 377 | 450 |
+| sign-off rcx+cdl | 1 | 0 |
+| sign-off sta | 1 | 0 |
+| sign-off drc | 250 | 169 |
+| sign-off lvs | 36 | 30 |
+| total (driver + sign-off) | 665 | 650 |
 
-Cell types of kit (top 10 by area, of 30):
+Power caveat: gt_cntsh_1 (mixed) has no internal power on its input pin(s) CLK, MODE, RESET_B, SI, T in library/gamma_tally_typ_1p20V_25C.lib. The energy drawn when only an input toggles (for a flop: every clock edge) is not in its total power; the kit's flops carry it.
+
+Cell types of kit (all 30 by area, fill/decap apart):
 
 | cell | count | area um2 |
 |---|---|---|
@@ -75,41 +59,79 @@ Cell types of kit (top 10 by area, of 30):
 | sg13g2_nor2_1 | 152 | 1103.2 |
 | sg13g2_a21oi_1 | 97 | 880.0 |
 | sg13g2_nand4_1 | 78 | 849.1 |
+| sg13g2_nand3_1 | 78 | 707.6 |
+| sg13g2_and2_1 | 76 | 689.5 |
+| sg13g2_inv_1 | 115 | 626.0 |
+| sg13g2_and4_1 | 34 | 493.5 |
+| sg13g2_a22oi_1 | 45 | 489.9 |
+| sg13g2_a21o_1 | 36 | 457.2 |
+| sg13g2_nor3_1 | 45 | 408.2 |
+| sg13g2_or2_1 | 37 | 335.7 |
+| sg13g2_nor4_1 | 17 | 185.1 |
+| sg13g2_nand2b_1 | 13 | 117.9 |
+| sg13g2_buf_8 | 4 | 94.3 |
+| sg13g2_a221oi_1 | 6 | 87.1 |
+| sg13g2_or3_1 | 6 | 76.2 |
+| sg13g2_and3_1 | 5 | 63.5 |
+| sg13g2_mux2_1 | 3 | 54.4 |
+| sg13g2_inv_2 | 7 | 50.8 |
+| sg13g2_inv_8 | 1 | 18.1 |
+| sg13g2_or4_1 | 1 | 14.5 |
+| sg13g2_xor2_1 | 1 | 14.5 |
+| sg13g2_nand3b_1 | 1 | 12.7 |
 
-Cell types of mixed (top 10 by area, of 30):
+Cell types of mixed (all 6 by area, fill/decap apart):
 
 | cell | count | area um2 |
 |---|---|---|
-| sg13g2_dfrbpq_1 | 384 | 18811.7 |
-| sg13g2_o21ai_1 | 255 | 2313.4 |
-| sg13g2_nand2_1 | 292 | 2119.2 |
-| sg13g2_xnor2_1 | 136 | 1974.1 |
-| sg13g2_nor2b_1 | 177 | 1605.7 |
-| sg13g2_buf_1 | 216 | 1567.6 |
-| sg13g2_a21oi_1 | 166 | 1506.0 |
-| sg13g2_a22oi_1 | 137 | 1491.4 |
-| sg13g2_buf_16 | 31 | 1406.2 |
-| sg13g2_nor2_1 | 132 | 958.0 |
+| gt_cntsh_1 | 384 | 26475.7 |
+| sg13g2_buf_16 | 27 | 1224.7 |
+| sg13g2_buf_8 | 7 | 165.1 |
+| sg13g2_buf_2 | 4 | 36.3 |
+| sg13g2_inv_8 | 2 | 36.3 |
+| sg13g2_inv_2 | 2 | 14.5 |
 
 ## Notes
 
-- Both columns placed, routed and written to the final GDS by ORFS (kit cells only in both,
-  so the merged GDS adds nothing of ours here; our LEF/Liberty/GDS through place, route and
-  the final merge are shown by the every-cell block and the gt_tffr_1 counter, README).
-- Mixed maps nothing yet: gt_cntsh_1 is not in library/ on this branch (its layout is being
-  made elsewhere) and the counter bits have a mode mux, so they are no gt_tffr_1 either
-  (mapping.txt: 384 flops, 0 mapped). The mixed netlist goes through the generic netlist and
-  the mapping pass's rewrite before Yosys maps it to the kit again, which lands 33 cells /
-  1.6 % more synthesis area than the kit-only path. The acceptance (mixed below kit-only,
-  goal 60 %) can only be judged once gt_cntsh_1 is in library/.
-- Same constraints: one SDC (25 ns clock, IO delays 20 %, 10 fF output load), CORE_UTILIZATION
-  40 %, PLACE_DENSITY 0.60; the core area follows each netlist's area.
-- "placed cell area" includes the buffers ORFS adds (clock tree, IO buffers, repair); fill and
-  decap cells are counted apart. Slack and power: ORFS's final report (typ, global-route
-  parasitics estimate as ORFS does).
-- Wall times: an 8-core machine shared with three other workers (load average 25-30),
-  NUM_CORES=2 per run, kit and mixed at once; yosys timed separately with the same command.
-  The driver column is inflated: this run's driver called make once per stage and each call
-  redid every stage from synthesis (ORFS's SYNTH_NETLIST_FILES copy keeps the netlist's old
-  time stamp); the ORFS-log column is the time of the steps that made these results (about
-  21 minutes each, detailed route 16-17 of them). The driver now calls make once.
+- Run on 2026-12-16 on the shared 8-core machine, one column at a time, `NUM_CORES=3`,
+  `nice`: kit first (`make column-kit column-signoff-kit`, load average 4-8 from the other
+  engineers' jobs), then mixed once gt_cntsh_1's re-placement (every pin reached by
+  OpenROAD) and its re-characterized Liberty were merged (`make column-mixed
+  column-signoff-mixed`, load 5-9). `make column NUM_CORES=3` runs the same four steps and
+  this report in one command. Fixed seeds: the CI runs of both columns (tests/flow,
+  `GT_COLUMN_STOP=finish`, 2 cores each) gave the same slacks, DRC and LVS results.
+- Same constraints for both: one SDC (25 ns clock, IO delays 20 %, 10 fF output load),
+  CORE_UTILIZATION 40 %, PLACE_DENSITY 0.60, the same fillers; the core area follows each
+  netlist's area.
+- Mixed: every one of the 384 counter bits is a gt_cntsh_1 (352 take T from the
+  neighbour's CO); the other 42 instances are the clock tree (16 of them CTS dummy loads)
+  and the buffers ORFS adds. Against the kit column: placed cell area 27953 vs 38618 um2
+  (72.4 %), core 65037 vs 87886 um2 (74.0 %), wire 23537 vs 53177 um (44.3 %), instances
+  426 vs 2449. Global route: 0 overflow and no DRT-0073 in either. Detailed route:
+  mixed 1005 -> 65 -> 60 -> 2 -> 2 -> 0 violations (6 iterations), kit 1122 -> 359 -> 313
+  -> 6 -> 1 ... -> 0 (21 iterations).
+- Slack: ORFS's final report and the sign-off's OpenSTA (typ, kit + gamma-tally Liberty,
+  routed SPEF, propagated clock) agree: setup +18.001 (kit) / +17.827 ns (mixed), hold
+  +0.270 / +0.469 ns.
+- Power (ORFS's final report, typ, default activities) is **not comparable**: kit 1.833 mW, of
+  which the flops (Sequential) 1.23 mW, nearly all of it the internal power of their clock
+  pins; mixed 0.370 mW, of which gt_cntsh_1 0.056 mW, because gt_cntsh_1's Liberty has no
+  internal power on any input pin (the caveat above), so its clock energy is missing. The
+  clock trees are comparable (kit 0.337 mW, mixed 0.314 mW). The same gap is in every
+  sequential cell of library/gamma_tally_typ_1p20V_25C.lib (gt_cntsh_2, gt_grayb_1,
+  gt_tffr_1, ...): characterization's side.
+- DRC: the kit's deck (`run_drc.py --no_density`, extra rules on) on the merged
+  `6_final.gds`: 0 for both. The first kit run used the platform's fillers, which include
+  sg13g2_decap_4/_8: ORFS places fillers after detailed routing without looking at the
+  routing, and one decap_4's VSS strap (0.13 um inside its edge) came 0.145 um from a Via1's
+  Metal1 (M1.b). flow/pixel_column/config.mk now offers only sg13g2_fill_1/_2, for both
+  columns (hence more fill instances than in the earlier report, and no decaps).
+- LVS: the kit's deck in deep mode, judged by `gamma_tally.verify.lvs`: match for both. The
+  accepted pins are clock-tree dummy loads (OpenROAD CTS's `clkload*`, a buffer or inverter
+  whose output drives nothing, `_unconnected_N` in the CDL): a kit cell used only that way has
+  no output pin in the layout's deep extraction. The judge accepts such a pin only where it
+  connects to nothing at every instance, in both netlists (README, "Checking one cell").
+- Wall times: under the load above. An earlier kit run on this machine at load 20 took
+  2047 s to the final GDS (detailed route 1744 s); at load 4-8 it took 377 s. In CI's
+  background (2 cores each, the flow tests beside them, all on 3 CPUs) the same runs took
+  783 s (kit) and 990 s (mixed) to the final GDS, then DRC 286 / 159 s and LVS 46 / 19 s.
