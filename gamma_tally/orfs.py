@@ -161,17 +161,22 @@ def stop_background(proc: subprocess.Popen) -> None:
 
 def grt_check(design: str, variant: str) -> dict:
     """What global route (ORFS 5_1_grt, which runs the detailed router's pin access first)
-    left: the total overflow of every congestion report in its log, the DRT-0073 lines (a
-    pin without an access point) of any log of the run, and whether 5_1_grt.odb exists."""
+    left in build/flow/DESIGN/VARIANT: see grt_summary."""
     p = paths(design, variant)
-    log = p["logs"] / "5_1_grt.log"
+    return grt_summary(p["logs"], p["results"])
+
+
+def grt_summary(logs: Path, results: Path) -> dict:
+    """The total overflow of every congestion report in 5_1_grt.log, the DRT-0073 lines (a pin
+    without an access point) of any log in `logs`, and whether results/5_1_grt.odb exists."""
+    log = logs / "5_1_grt.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
     overflow = [int(x) for x in re.findall(
         r"^Total\s+\d+\s+\d+\s+[\d.]+%\s+\d+\s*/\s*\d+\s*/\s*(\d+)\s*$", text, re.M)]
-    unreachable = [line for f in sorted(p["logs"].glob("*.log"))
+    unreachable = [line for f in sorted(logs.glob("*.log"))
                    for line in f.read_text(errors="replace").splitlines() if "DRT-0073" in line]
     return {"log": log, "overflow": overflow, "unreachable": unreachable,
-            "odb": (p["results"] / "5_1_grt.odb").is_file()}
+            "odb": (results / "5_1_grt.odb").is_file()}
 
 
 def main(argv=None) -> int:
