@@ -1,14 +1,18 @@
 """The netlist-driven assembler: reading netlists, the rule-derived grid, placement, and a
 hand-written test cell assembled clean in the kit's DRC and LVS."""
+from pathlib import Path
+
 import klayout.db as kdb
 import pytest
 
-from conftest import REPO
 from gamma_tally import assembler as A
 from gamma_tally.primitives import Canvas, ParameterError
 from gamma_tally.verify.drc import run_drc
 from gamma_tally.verify.lvs import run_lvs
 
+# not `from conftest import REPO`: collected beside tests/views, whose conftest.py takes
+# the module name, that import fails
+REPO = Path(__file__).resolve().parents[2]
 MUX = REPO / "tests" / "cases" / "assembler" / "t_mux2.spice"
 
 

@@ -21,10 +21,11 @@ def test_counter_cells_are_flops():
 def test_within_area_budget(name):
     """The issue's 'must reach' widths: tffr <= 30 sites, lfsrb/cntsh <= 36. gt_cntsh_1 is
     a documented shortfall at 38 sites (its NOTES: nothing routed within 36); the kit's
-    equivalent is 47 sites. gt_grayb_1 (46 T) at 39 is a shortfall too (its NOTES: no
-    placement of it fits 36); gt_cntsh_2 is gt_cntsh_1 with four Q fingers (kit 49 sites),
-    41 sites since its pins all take access terminals (was 43)."""
-    must = {"gt_tffr_1": 30, "gt_cntsh_1": 38, "gt_lfsrb_1": 36, "gt_cntsh_2": 41, "gt_grayb_1": 39}
+    equivalent is 47 sites. gt_grayb_1 (46 T) is a shortfall too (its NOTES: no
+    placement of it fits 36), 40 since its pins all take access terminals (was 39, MODE
+    unreachable); gt_cntsh_2 is gt_cntsh_1 with four Q fingers (kit 49 sites), 41 sites
+    since its pins all take access terminals (was 43)."""
+    must = {"gt_tffr_1": 30, "gt_cntsh_1": 38, "gt_lfsrb_1": 36, "gt_cntsh_2": 41, "gt_grayb_1": 40}
     d = definitions()[name]
     ly = make_layout(name, "flop", d["parameters"])
     # the cell's width is its prBoundary (wells and implants reach past it)

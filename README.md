@@ -108,7 +108,7 @@ about one DRC plus one LVS; the table's header gives the run's wall time, each r
 | gt_lfsrb_1 | 32 | 58.061 | sg13g2_sdfrbpq_1 + xor2_1 | ~78 | LFSR bit with shift mode, async reset; 38 T; assembled |
 | gt_cntsh_1 | 38 | 68.947 | sg13g2_sdfrbpq_1 + xor2_1 + and2_1 | ~85 (47 sites) | counter/shift bit, async reset, carry out CO = T & Q; 41 T; assembled; 38 sites is a shortfall of the issue's 36 |
 | gt_cntsh_2 | 41 | 74.390 | sg13g2_sdfrbpq_2 + xor2_1 + and2_1 | 88.906 (49 sites) | gt_cntsh_1 with 2x Q drive (four Q fingers); 41 T; assembled (gt_cntsh_1's placement + 2 fingers + 1 spacer, every input with a Metal2 access terminal); see cells/gt_cntsh_2/NOTES.md |
-| gt_grayb_1 | 39 | 70.762 | sg13g2_sdfrbpq_1 + xor2_1 + and2_1 + nor2b_1 | 96.163 (53 sites) | Gray-code counter bit with shift mode: Q <= MODE ? SI : Q ^ T, TO = AI & Q, AO = AI & !Q; a chain of n bits plus one parity bit counts in Gray code (Icarus chain test); 46 T; assembled; MODE has no router access point yet; see cells/gt_grayb_1/NOTES.md |
+| gt_grayb_1 | 40 | 72.576 | sg13g2_sdfrbpq_1 + xor2_1 + and2_1 + nor2b_1 | 96.163 (53 sites) | Gray-code counter bit with shift mode: Q <= MODE ? SI : Q ^ T, TO = AI & Q, AO = AI & !Q; a chain of n bits plus one parity bit counts in Gray code (Icarus chain test); 46 T; assembled (one more routing spacer and five inputs with Metal2 access terminals, so that every pin is reached); see cells/gt_grayb_1/NOTES.md |
 | gt_cfglat_1 | 10 | 18.144 | sg13g2_dlhq_1 | 30.845 | trim latch, transparent while GATE = 1; 14T static, output inverter outside the loop; hand-placed, gb crosses in poly |
 | gt_colmux4_1 | 20 | 36.288 | sg13g2_mux4_1 | 38.102 | 4:1 column mux, TG tree + select inverters + inverter-pair restore, 20 T (kit 26); inputs drive TG source/drain only; A0->X 190/185 ps vs kit 205/231 ps at 10 fF (schematic, typ); assembled. Over the 14-site aim: see cells/gt_colmux4_1/NOTES.md |
 | gt_hitlat_1 | 8 | 14.515 | sg13g2_dllrq_1 (NAND SR: 2 x sg13g2_nand2_1) | 29.030 (14.515) | hit latch, clear dominant: HIT (active high) sets Q, CLR_B (active low) clears and wins; OAI21 + inverter loop, own output inverter, 10 T static; HIT->Q 194 ps vs dllrq 261 ps at 10 fF (schematic, typ); assembled; see cells/gt_hitlat_1/NOTES.md |
@@ -320,6 +320,9 @@ of one of the pin's rectangles or on a pitch-long stretch of its centre line?):
 | gt_tffr_2 RESET_B | a 0.16 um wire under Metal2 jumpers for nearly all its length | new placement (`port_via`, below), same 31 sites |
 | gt_colmux4_1 S1 | a 0.16 um wire between Metal2 verticals 0.2 um apart | new placement (`port_via`), 20 sites; its S0 gets a drawn Via1 + Metal2 |
 | gt_cntsh_1 CLK | the gate pad of the first column, between two full-height Metal2 columns one slot (0.255 um) away on each side | same placement, every input given an access terminal from the first pass and the router's prices changed (`access_ports`, `router_*`, below) |
+| gt_cntsh_2 CLK | as gt_cntsh_1 (same left end) | gt_cntsh_1's placement + the two Q fingers, its settings swept: 41 sites (was 43), one spacer |
+| gt_grayb_1 MODE (both plans), CLK (ORFS plan) | pads boxed in by Metal2 jumpers | the same placement + one router spacer, access on CLK MODE SI T AI: 40 sites (was 39); nothing at 39 in ~190 tries (its NOTES) |
+| gt_tffr_1 CLK (LibreLane plan) | its only Metal2 track over the pad (x 0.48) lies on the cn strap; the pad is too short for an off-track Via1 | same placement and 29 sites, `access_ports [CLK]`, router seed 3 |
 
 `assembler.assemble(..., port_via=True)` (definition parameter `"port_via": true`, printed by
 `python3 -m gamma_tally.assembler`, which now searches with it): after a placement routes,
@@ -361,7 +364,7 @@ dfrbpq_1 + and2_1 (written before the fix).
 | every-cell (routable.v: every row cell whose pins the router reaches, i.e. not gt_cntsh_1/_2, gt_grayb_1; gt_cntsh_1 as the kit's xor2 + mux2 + dfrbpq_1 + and2; the double-height gt_cfglatd_1 included; gt_fill_1 in all 20 one-site gaps) | kit DRC 0, kit LVS match, setup slack +6.767 ns, hold +0.391 ns (typ, routed SPEF); ORFS to the final GDS 100 s (grt 28 s, route 28 s), DRC 63 s, LVS 9 s, sign-off 173 s, NUM_CORES=3 on the shared machine (load 7-9; docs/every_cell.md) |
 | every-cell (every_cell.v: all row cells) | stops at pin access: gt_cntsh_1 CLK (above) |
 | ripple (8 x gt_tffr_1, mixed synthesis) | routed to the final GDS (LEF before the Via1 fix: kit DRC V1.a x2, since fixed; kit LVS deep match) |
-| pixel column, kit and mixed | detailed-routed before gt_cntsh_1 landed (mixed mapped nothing); now mixed synthesis is 26476 um2 vs kit 35602 (74.4 %), every flop a gt_cntsh_1, not routed: gt_cntsh_1 CLK has no access point (docs/pixel_column.md) |
+| pixel column, kit and mixed | detailed-routed before gt_cntsh_1 landed (mixed mapped nothing); now mixed synthesis is 26476 um2 vs kit 35602 (74.4 %), every flop a gt_cntsh_1, not routed at the time: gt_cntsh_1 CLK had no access point (docs/pixel_column.md; fixed since, not yet re-run) |
 
 Double height: gt_cfglatd_1 (VSS-VDD-VSS, `SIZE 11.52 BY 7.56` on `CoreSite`, `SYMMETRY X Y`)
 needs nothing more from ORFS: OpenROAD's detailed placement takes it as a multi-height cell
@@ -397,8 +400,8 @@ variants (cells/gt_cntsh_1/NOTES.md).
 
 ### Tests and CI
 
-`tests/flow/test_pnr.py` (in `make test`): the pin access of every cell (only gt_cntsh_1 CLK
-unreachable), a Metal2 obstruction planted over gt_ckbuf_4's A and gt_tsbuf_2's A with the
+`tests/flow/test_pnr.py` (in `make test`): the pin access of every cell (none
+unreachable, both track plans), a Metal2 obstruction planted over gt_ckbuf_4's A and gt_tsbuf_2's A with the
 old jumper beside its pad must be reported (`tests/views/test_access.py`: the geometric
 check on synthetic pads and on gt_tsbuf_2's abstract); the every-cell block
 (routable) in full: every instance of our netlist survives, gt_cfglatd_1 once (routed Verilog,

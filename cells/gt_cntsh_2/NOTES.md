@@ -33,4 +33,4 @@ straps.)
 | placement | settings (all: access on the five inputs, 300 rounds) | result |
 |---|---|---|
 | gt_cntsh_1's + 2 Q fingers (40 sites), up to 3 router spacers (max 43) | seeds 1-4 x PRES_MAX 20/10 x HIST_STEP 0.3/0.5, seed 7 20/0.3 | 3 of 17 route: seed 3 20/0.5 at **41**, seed 2 10/0.5 at 42, seed 2 20/0.5 at 43; every pin reached in all three |
-| the same, no spacer (40 sites) | seeds 1-12 x 20/10 x 0.3/0.5 | see below |
+| the same, no spacer (40 sites) | seeds 1-12 x 20/10 x 0.3/0.5 (48 tries, 25-45 s each) | none routes; best 2 shared nodes (seed 3 10/0.5, seed 8 10/0.3) |

@@ -65,19 +65,37 @@ the next bit are driven levels (T is pass data into the XOR while that bit's Q =
 gt_cntsh_1). Kit equivalent: `sg13g2_sdfrbpq_1` + `sg13g2_xor2_1` + `sg13g2_and2_1` +
 `sg13g2_nor2b_1` = 35 + 8 + 5 + 5 = 53 sites, 25.44 x 3.78 um = 96.17 um2.
 
-## Layout (39 sites)
+## Layout (40 sites, every pin reached)
 
-**39 sites, 18.72 x 3.78 um = 70.762 um2** (kit equivalent above: 53 sites, 96.17 um2).
-The aim was 36 sites (the lfsr/cntsh must-reach): not reached. Placement:
-`python3 -m gamma_tally.assembler gt_grayb_1 --max-sites 44 --first-seed 61 --seeds 3`
-(seed 61: 39 sites; seed 62: 42; seed 63: none), stored in definition.json.
-Checked: kit DRC 0 alone / between kit cells / abutment array, LVS match, XOR differs from
-every kit cell; funcheck PASS typ and slow (192/192 samples each); the swapped mode mux
-fails LVS (tests/cells/test_flops.py). Pin access (`gamma_tally.pinaccess` on the cell
-LEF): **MODE has no access point** (the other eight signal pins are reachable); this is
-the assembler's pin-access question, as gt_cntsh_1 CLK.
+**40 sites, 19.20 x 3.78 um = 72.576 um2** (kit equivalent above: 53 sites, 96.17 um2).
+The aim was 36 sites (the lfsr/cntsh must-reach): not reached. Placement: the 39-site
+one below (`python3 -m gamma_tally.assembler gt_grayb_1 --max-sites 44 --first-seed 61
+--seeds 3`, seed 61) with one router-chosen spacer (after MMN8.0), routed with
+`access_ports [CLK, MODE, SI, T, AI], router_seed 6, router_pres_max 20,
+router_hist_step 0.3, router_iterations 300`. Checked: kit DRC 0
+alone / between kit cells / abutment array, LVS match, XOR differs from every kit cell;
+`gamma_tally.pinaccess --plan all`: every pin reached on both track plans in all four
+orientations and seven offsets. (Before, 39 sites: MODE unreachable on both plans, CLK
+too on the ORFS plan.) Earlier checks of the 39-site layout: funcheck PASS typ and slow
+(192/192 samples each); the swapped mode mux fails LVS (tests/cells/test_flops.py).
 
-### Search history (2026-12-16, shared machine, ~5-10 min a seed)
+### Pin access search (session 6, 4 parallel workers, 25-160 s a try)
+
+Screened with OpenROAD pin_access on the ORFS and LibreLane plans (N and FS); 300 rounds.
+
+| placement | access terminals; settings | result |
+|---|---|---|
+| 39-site, as stored | all six inputs; seeds 1-4 x PRES_MAX 20/10 x HIST_STEP 0.3/0.5 | none routes |
+| 39-site | MODE; CLK+MODE; CLK MODE RESET_B T SI; MODE SI T (16 each, same grid) | only MODE SI T seed 3 10/0.3 routes: CLK then unreachable |
+| 39-site | CLK MODE SI T: seeds 1-8 x 10/20 x 0.3/0.5 | only seed 4 10/0.3 routes: AI then unreachable |
+| 39-site | CLK MODE SI T AI: seeds 1-8 x 10/20 x 0.3/0.5 | none routes (best 6 shared nodes) |
+| 39-site | CLK MODE SI T + port_via: seeds 1-8 x 10/20 at 0.3 | none routes |
+| the spacer moved to each of the other 32 places (39 sites) | MODE, seed 2 20/0.3 | none routes |
+| + up to 1 router spacer (40) | CLK MODE SI T AI, or all six; seeds 1-6 x 20 x 0.5/0.3 | CLK MODE SI T AI seed 6 20/0.3 at **40**, every pin reached (landed); the other 23 do not route |
+| + up to 2 (41) | the same, seeds 1-4 | CLK MODE SI T AI seed 1 20/0.5 at 41, every pin reached |
+| + up to 3 (42) | all six or CLK MODE RESET_B T SI; seeds 1-3 x 20/0.5, 20/0.3, 10/0.5 | all six seed 1 20/0.3 at 42, every pin reached; CLK..SI seed 2 20/0.5 at 40 with AI unreachable |
+
+### Placement search history (2026-12-16, shared machine, ~5-10 min a seed)
 
 | netlist | result |
 |---|---|
