@@ -76,8 +76,8 @@ router_hist_step 0.3, router_iterations 300`. Checked: kit DRC 0
 alone / between kit cells / abutment array, LVS match, XOR differs from every kit cell;
 `gamma_tally.pinaccess --plan all`: every pin reached on both track plans in all four
 orientations and seven offsets. (Before, 39 sites: MODE unreachable on both plans, CLK
-too on the ORFS plan.) Earlier checks of the 39-site layout: funcheck PASS typ and slow
-(192/192 samples each); the swapped mode mux fails LVS (tests/cells/test_flops.py).
+too on the ORFS plan.) funcheck PASS typ and slow (5673/5673 samples each); the swapped
+mode mux fails LVS (tests/cells/test_flops.py).
 
 ### Pin access search (session 6, 4 parallel workers, 25-160 s a try)
 
