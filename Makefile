@@ -110,7 +110,7 @@ NUM_CORES ?= 2
 COLUMN_STOP ?= finish
 COLUMN_RTL := flow/pixel_column/pixel_column.v
 .PHONY: column column-kit column-mixed column-signoff column-signoff-kit column-signoff-mixed column-report \
-  every-cell every-cell-routable pin-access ripple
+  every-cell pin-access ripple
 column: column-kit column-mixed
 ifeq ($(COLUMN_STOP),finish)
 	$(MAKE) column-signoff
@@ -129,9 +129,6 @@ column-report:
 	  --command "make column NUM_CORES=$(NUM_CORES) COLUMN_STOP=$(COLUMN_STOP)"
 every-cell: gds netlists
 	$(PY) -m gamma_tally.signoff every_cell --cores $(NUM_CORES)
-every-cell-routable: gds netlists
-	$(PY) -m gamma_tally.signoff every_cell --variant routable --netlist flow/every_cell/routable.v \
-	  --cores $(NUM_CORES) --every-cell
 pin-access:
 	$(PY) -m gamma_tally.pinaccess --cores $(NUM_CORES)
 ripple: gds

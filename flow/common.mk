@@ -26,4 +26,6 @@ export USE_FILL = 1
 # keep every gamma-tally instance as placed in our netlist (no removal, resizing or swap)
 export POST_SYNTH_TCL = $(GT_REPO)/flow/keep_gt.tcl
 export PRE_CTS_TCL = $(GT_REPO)/flow/release_gt.tcl
+# multi-row gamma-tally cells onto rows whose rails match theirs, held there (FIRM)
+export PRE_DETAIL_PLACE_TCL = $(GT_REPO)/flow/rows_gt.tcl
 export POST_CTS_TCL = $(GT_REPO)/flow/keep_gt.tcl

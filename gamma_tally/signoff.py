@@ -136,7 +136,7 @@ def def_placement(def_text: str) -> tuple[dict[int, str], dict[str, tuple[str, i
     """Rows {y: orientation} and components {instance: (master, x, y, orientation)} of a DEF."""
     rows = {int(y): o for y, o in re.findall(r"^ROW \S+ \S+ -?\d+ (-?\d+) (\S+)", def_text, re.M)}
     comps = {n: (m, int(x), int(y), o) for n, m, x, y, o in re.findall(
-        r"^\s*- (\S+) (\S+)[^;]*?\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \) (\S+)", def_text, re.M)}
+        r"^\s*- (\S+) (\S+)[^;]*?\+ (?:PLACED|FIXED|FIRM|LOCKED|COVER) \( (-?\d+) (-?\d+) \) (\S+)", def_text, re.M)}
     return rows, comps
 
 

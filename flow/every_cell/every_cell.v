@@ -1,6 +1,7 @@
-// Every-cell block (issue 6 item 5): one instance of every gamma-tally row cell of
+// Every-cell block (issue 6 item 5, issue 14): one instance of every gamma-tally row cell of
 // library/gamma_tally.lef (the filler gt_fill_1 goes in as a filler cell of the flow),
 // wired to kit cells around them. Gate level: ORFS places and routes it as written.
+// tests/flow/test_pnr.py requires every row cell MACRO of the LEF in the routed netlist.
 //
 // clk -> gt_ckbuf_4 -> clock of the three flops (a 4-bit state: tffr_1, tffr_2, lfsrb_1)
 // gt_tffr_1 toggles when en; gt_tffr_2 toggles when en & q1 (kit and2);
@@ -22,7 +23,12 @@ module every_cell (
     output wire cq,
     output wire co,
     output wire eno,
-    output wire ovf
+    output wire ovf,
+    output wire c2q,
+    output wire c2o,
+    output wire gq,
+    output wire gx,
+    output wire hdq
 );
     wire gclk, q1, q2, q3, t2, x13, lq, q3_n;
 
@@ -53,4 +59,22 @@ module every_cell (
     gt_satb_1    u_sat    (.CLK(gclk), .RESET_B(rst_n), .EN(en), .TC(cn_co), .ENO(s_eno), .OVF(s_ovf));
     sg13g2_buf_1 u_buf6   (.A(s_eno), .X(eno));
     sg13g2_buf_1 u_buf7   (.A(s_ovf), .X(ovf));
+    // second counter bit, 2x drive: counts the first bit's carry, shifts its Q in (mode = 1)
+    wire c2_q, c2_co;
+    gt_cntsh_2   u_cnt2   (.CLK(gclk), .RESET_B(rst_n), .MODE(mode), .T(cn_co), .SI(cn_q), .Q(c2_q), .CO(c2_co));
+    sg13g2_buf_1 u_buf9   (.A(c2_q), .X(c2q));
+    sg13g2_buf_1 u_buf10  (.A(c2_co), .X(c2o));
+    // Gray-code bit: toggles on en, shifts the second bit in (mode = 1), carry in from it;
+    // its two carry outputs leave through one kit xor
+    wire g_q, g_to, g_ao, g_x;
+    gt_grayb_1   u_gray   (.CLK(gclk), .RESET_B(rst_n), .MODE(mode), .T(en), .SI(c2_q), .AI(c2_co),
+                           .Q(g_q), .TO(g_to), .AO(g_ao));
+    sg13g2_buf_1 u_buf11  (.A(g_q), .X(gq));
+    sg13g2_xor2_1 u_xor2  (.A(g_to), .B(g_ao), .X(g_x));
+    sg13g2_buf_1 u_buf12  (.A(g_x), .X(gx));
+    // hardened trim latch (double height, VSS-VDD-VSS: placed on an N row, the FS row above)
+    // holds q2 while gate = 0
+    wire dq;
+    gt_cfglatd_1 u_latd   (.D(q2), .GATE(gate), .Q(dq));
+    sg13g2_buf_1 u_buf8   (.A(dq), .X(hdq));
 endmodule

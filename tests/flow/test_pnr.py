@@ -1,14 +1,14 @@
-"""Place and route with OpenROAD-flow-scripts (issue 6 items 4-6).
+"""Place and route with OpenROAD-flow-scripts (issue 6 items 4-6, issue 14).
 
 Pin access: OpenROAD's detailed router must reach every signal pin of every cell of
 library/gamma_tally.lef, on both track plans (ORFS's and the kit's LibreLane one), in every
 orientation and at every Metal2 track offset; a Metal2 obstruction planted over a pin and
 a pad boxed in by Metal2 (gt_tsbuf_2's A as it was) must be reported on both plans.
-The every-cell block (flow/every_cell/routable.v: every row cell whose pins the router
-reaches, gt_cntsh_1 replaced by its kit equivalent, the double-height gt_cfglatd_1 included;
-gt_fill_1 fills the one-site gaps) runs in full (ORFS to the final GDS, OpenSTA, kit DRC,
-kit LVS) and must be clean; a pin swap in the routed netlist must fail LVS, a cell whose
-rails miss its row's rails must be named.
+The every-cell block (flow/every_cell/every_cell.v: every row cell of the LEF, the
+double-height gt_cfglatd_1 included, no kit stand-ins; gt_fill_1 fills the one-site gaps)
+runs in full (ORFS to the final GDS, OpenSTA, kit DRC, kit LVS deep) and must be clean, with
+every row cell MACRO of the LEF in its routed netlist; a pin swap in the routed netlist must
+fail LVS, a cell whose rails miss its row's rails must be named.
 The pixel column, kit and mixed, goes through global route (pin access included) in two
 ORFS runs that start in the background after collection (tests/conftest.py) and overlap the
 rest of the session; its test runs last and waits for them.
@@ -18,6 +18,7 @@ import json
 import os
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -34,10 +35,8 @@ needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
                                 reason="OpenROAD-flow-scripts not at $FLOW_HOME")
 
 
-# the cells left out of routable.v (each had an unreachable pin when it was written)
-MISSING_IN_ROUTABLE = ["gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"]
-VARIANT = "routable"
-NETLIST = REPO / "flow/every_cell/routable.v"
+VARIANT = "run"
+NETLIST = REPO / "flow/every_cell/every_cell.v"
 
 
 @needs_orfs
@@ -115,7 +114,7 @@ def every_cell():
 @needs_orfs
 def test_every_cell_block_is_routed_and_clean(every_cell):
     res = every_cell
-    assert res["missing_cells"] == MISSING_IN_ROUTABLE
+    assert res["missing_cells"] == []
     assert "gt_tffr_1" in res["sta"]["cells"] and "gt_lfsrb_1" in res["sta"]["cells"]
     assert res["drc"]["total"] == 0, res["drc"]["counts"]
     assert res["lvs"]["match"], res["lvs"]["problems"]
@@ -125,7 +124,7 @@ def test_every_cell_block_is_routed_and_clean(every_cell):
     # survives with its cell (ORFS may still remove or resize kit buffers, e.g. u_buf)
     final_v = (orfs.paths("every_cell", VARIANT)["results"] / "6_final.v").read_text()
     ours = re.findall(r"^\s*(gt_\w+)\s+(u_\w+)\s*\(", NETLIST.read_text(), re.M)
-    assert len(ours) == 10
+    assert len(ours) == 13
     for cell, inst in ours:
         assert re.search(rf"^\s*{cell}\s+{inst}\b", final_v, re.M), (cell, inst)
     # the double-height latch is in the routed netlist, placed on an N row (VSS at its
@@ -143,6 +142,61 @@ def test_every_cell_block_is_routed_and_clean(every_cell):
     assert not any(m == "sg13g2_fill_1" for m, *_ in comps.values())
     cdl = (orfs.paths("every_cell", VARIANT)["work"] / "signoff" / "final_top.cdl").read_text()
     assert len(re.findall(r"^X\S*.*\bgt_fill_1\s*$", cdl, re.M)) == fill_def
+
+
+def lef_row_cells(lef_text):
+    """MACROs of a LEF that are row cells: CLASS CORE but not CLASS CORE SPACER."""
+    out = []
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1\b", lef_text, re.M | re.S):
+        cls = re.search(r"^\s*CLASS ([^;]*);", body, re.M).group(1).split()
+        if cls[0] == "CORE" and cls != ["CORE", "SPACER"]:
+            out.append(name)
+    return out
+
+
+@needs_orfs
+def test_every_row_cell_of_the_lef_is_in_the_routed_block(every_cell):
+    """Every row cell MACRO of library/gamma_tally.lef (not CLASS CORE SPACER) is
+    instantiated in the block's routed netlist, and the source netlist has no kit flop or
+    latch standing in for one of ours."""
+    lef = (REPO / "library" / "gamma_tally.lef").read_text()
+    cells = lef_row_cells(lef)
+    assert "gt_fill_1" in re.findall(r"^MACRO (\S+)", lef, re.M) and "gt_fill_1" not in cells
+    assert {"gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1", "gt_cfglatd_1"} <= set(cells)
+    assert cells == signoff.row_cells()
+    final_v = (orfs.paths("every_cell", VARIANT)["results"] / "6_final.v").read_text()
+    placed = set(re.findall(r"^\s*(gt_\w+)\s+\S+\s*\(", final_v, re.M))
+    assert [c for c in cells if c not in placed] == []
+    assert not re.search(r"^\s*sg13g2_(s?dfr|dlh|dll)\w*\s", NETLIST.read_text(), re.M)
+
+
+@needs_orfs
+def test_rows_hook_takes_a_double_height_cell_off_an_fs_row(every_cell, tmp_path):
+    """flow/rows_gt.tcl (ORFS's PRE_DETAIL_PLACE hook) on the block's database before detailed
+    placement, with gt_cfglatd_1 put where OpenROAD's legalizer once put it (an FS row, MX):
+    the hook moves it to an N row (R0, VSS at its bottom), FIRM, and detailed placement then
+    legalizes the rest around it without moving it."""
+    res_dir = orfs.paths("every_cell", VARIANT)["results"]
+    rows, _ = signoff.def_placement((res_dir / "6_final.def").read_text())
+    fs_y = min(y for y, o in rows.items() if o == "FS")
+    out = tmp_path / "where.txt"
+    tcl = tmp_path / "t.tcl"
+    tcl.write_text(
+        f"read_db {{{res_dir / '3_4_place_resized.odb'}}}\n"
+        "set i [[ord::get_db_block] findInst u_latd]\n"
+        f"$i setOrient MX\n$i setLocation [lindex [$i getLocation] 0] {fs_y}\n"
+        f"source {{{REPO / 'flow' / 'rows_gt.tcl'}}}\n"
+        "set before [concat [$i getLocation] [$i getOrient] [$i getPlacementStatus]]\n"
+        "detailed_placement\n"
+        f"set fh [open {{{out}}} w]\n"
+        "puts $fh \"$before [concat [$i getLocation] [$i getOrient] [$i getPlacementStatus]]\"\n"
+        "puts $fh [check_placement -verbose]\nclose $fh\n")
+    r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    x0, y0, o0, s0, x1, y1, o1, s1 = out.read_text().split("\n")[0].split()
+    assert (o0, s0) == ("R0", "FIRM") and rows[int(y0)] == "N" and abs(int(y0) - fs_y) == 3780
+    assert (x1, y1, o1, s1) == (x0, y0, o0, s0)
+    assert "rows_gt: u_latd (gt_cfglatd_1, rails VSS-VSS)" in r.stdout
 
 
 def test_rail_check_catches_a_double_height_cell_on_an_fs_row():
