@@ -243,14 +243,15 @@ style (generate loop, adder of the hit bit, concatenation shift) and maps the sa
 `tests/cases/flow/pixel_column_tb.v` counts known hits into every pixel, shifts all bits
 out and checks them, on RTL, kit-only and mixed netlists (`tests/flow/`).
 
-## Flow: place and route with OpenROAD-flow-scripts (issue 6)
+## Flow: place and route with OpenROAD-flow-scripts (issue 6, issue 14)
 
 ```sh
-make column          # pixel column: synthesis kit + mixed, then ORFS to the final GDS, each;
-                     #   report build/flow/pixel_column_report.md (copy: docs/pixel_column.md)
-make column COLUMN_STOP=grt   # the same, stopping at global route
-make every-cell-routable      # every-cell block: ORFS, OpenSTA, kit DRC, kit LVS (signoff.md/json)
-make every-cell               # the same on every row cell (stops today: see "Known" below)
+make column          # pixel column: synthesis kit + mixed, ORFS to the final GDS, each signed off
+                     #   (OpenSTA on the routed SPEF, kit DRC, kit LVS deep); report
+                     #   build/flow/pixel_column_report.md (copy: docs/pixel_column.md)
+make column COLUMN_STOP=grt   # the same, stopping at global route (no sign-off)
+make column-signoff           # sign-off only, of both columns already routed (-kit / -mixed: one)
+make every-cell               # every-cell block, every row cell: ORFS, OpenSTA, kit DRC, kit LVS (signoff.md/json)
 make pin-access               # can the router reach every pin of every cell, on both track plans? (exit 1 if not; about 15 min CPU)
 make ripple                   # 8-bit counter, mixed synthesis -> 8 x gt_tffr_1, to the final GDS
 ```
@@ -277,11 +278,16 @@ own time is read from ORFS's logs. Every gamma-tally instance is do-not-touch in
 
 `python3 -m gamma_tally.flowreport DESIGN VARIANT...` gathers, side by side, ORFS's per-stage
 metrics (the furthest stage reached), the cell usage of the last database (OpenROAD; fill
-and decap cells counted apart), Yosys's stat and the stage times (the driver's and those in
-ORFS's own logs).
+and decap cells counted apart; every cell type), Yosys's stat, the wall time of each stage
+(the driver's, each ORFS stage from ORFS's own logs, and the sign-off's steps) and, where
+`gamma_tally.signoff` ran, its OpenSTA slacks, kit DRC and kit LVS results. It flags a
+gamma-tally cell whose Liberty has no internal power on its input pins (its power is then
+understated: docs/pixel_column.md).
 
-`python3 -m gamma_tally.signoff every_cell [--variant V --netlist N]` is the block sign-off:
-ORFS to the final GDS; OpenROAD extracts the routed parasitics (the platform's RCX rules) and
+`python3 -m gamma_tally.signoff DESIGN [--variant V --netlist N] [--skip-flow]` is the block
+sign-off (`make every-cell`; `make column` runs it with `--skip-flow` on each column, and
+`python3 -m gamma_tally.orfs ... --stop finish --signoff` after its own run): ORFS to the
+final GDS (or the one already in build/flow/DESIGN/VARIANT); OpenROAD extracts the routed parasitics (the platform's RCX rules) and
 writes the routed netlist as CDL (`write_cdl`, masters: the kit's CDL and our xschem LVS
 netlists, `make netlists`); OpenSTA reads the kit's Liberty and ours, the routed Verilog, the
 SDC and the SPEF (propagated clock); the kit's DRC (`run_drc.py --no_density`, extra rules on,
@@ -289,7 +295,10 @@ through `gamma_tally.verify.drc`) and the kit's LVS (`run_lvs.py --run_mode=deep
 `gamma_tally.verify.lvs`: every pair, pin names, the lvsdb messages and the log) on the merged
 GDS. Deep mode keeps the block's hierarchy: in the default flat mode the cells' own pin labels
 become top-level nets and ports of the layout and the comparison fails on ports although the
-circuit matches.
+circuit matches. Clock-tree dummy loads (kit buffers whose output drives nothing) are the
+one kind of pin missing on one side that the judge accepts, and the report lists them
+("Checking one cell"). For the every-cell block the sign-off also requires every row cell
+of the LEF in the routed netlist (`--every-cell` asks it of another design).
 
 `gamma_tally.pinaccess` places every cell of a LEF in every orientation a block gives it
 (N and FN on VSS rows, FS and S on VDD rows; a double-height cell in all four on VSS rows)
@@ -364,23 +373,28 @@ A one-via Metal2 landing is stretched to the area rule Mn.d along its column (`m
 evenly where that keeps Mn.b from every other net's Metal2, else one-sided or one way, else
 widened; AssemblyError names the net when there is no room (the first gt_cntsh_1 routing
 with these settings had MODE's and CLK's landings stretched to 0.11 um apart, M2.b).
-`flow/every_cell/routable.v` still replaces gt_cntsh_1 by the kit's xor2_1 + mux2_1 +
-dfrbpq_1 + and2_1 (written before the fix).
+With every pin reachable, the every-cell block holds every row cell (the kit stand-in for
+gt_cntsh_1, `flow/every_cell/routable.v`, is gone) and the mixed pixel column routes.
 
-### Results (2026-12-16, this shared machine, NUM_CORES 2-3)
+### Results (2026-12-16/17, this shared machine, NUM_CORES 3)
 
 | block | result |
 |---|---|
-| every-cell (routable.v: every row cell whose pins the router reaches, i.e. not gt_cntsh_1/_2, gt_grayb_1; gt_cntsh_1 as the kit's xor2 + mux2 + dfrbpq_1 + and2; the double-height gt_cfglatd_1 included; gt_fill_1 in all 20 one-site gaps) | kit DRC 0, kit LVS match, setup slack +6.767 ns, hold +0.391 ns (typ, routed SPEF); ORFS to the final GDS 100 s (grt 28 s, route 28 s), DRC 63 s, LVS 9 s, sign-off 173 s, NUM_CORES=3 on the shared machine (load 7-9; docs/every_cell.md) |
-| every-cell (every_cell.v: all row cells) | stops at pin access: gt_cntsh_1 CLK (above) |
+| every-cell (`flow/every_cell/every_cell.v`: every row cell of the LEF, gt_cntsh_1, gt_cntsh_2, gt_grayb_1 and the double-height gt_cfglatd_1 included, no kit stand-ins; gt_fill_1 in all 18 one-site gaps) | kit DRC 0, kit LVS deep match, setup slack +6.765 ns, hold +0.500 ns (typ, routed SPEF); ORFS to the final GDS 116 s (grt 28 s, route 50 s), DRC 41 s, LVS 8 s, sign-off 165 s (`make every-cell NUM_CORES=3`, load 3-7; docs/every_cell.md) |
 | ripple (8 x gt_tffr_1, mixed synthesis) | routed to the final GDS (LEF before the Via1 fix: kit DRC V1.a x2, since fixed; kit LVS deep match) |
-| pixel column, kit and mixed | detailed-routed before gt_cntsh_1 landed (mixed mapped nothing); now mixed synthesis is 26476 um2 vs kit 35602 (74.4 %), every flop a gt_cntsh_1, not routed at the time: gt_cntsh_1 CLK had no access point (docs/pixel_column.md; fixed since, not yet re-run) |
+| pixel column, kit and mixed (`make column NUM_CORES=3`, one column at a time) | both to the final GDS, kit DRC 0 and kit LVS deep match for both; mixed (384 gt_cntsh_1) vs kit: placed cell area 27953 vs 38618 um2 (72.4 %), core 65037 vs 87886 um2, 426 vs 2449 instances, wire 23537 vs 53177 um, setup +17.827 / +18.001 ns, hold +0.469 / +0.270 ns; power 0.370 / 1.833 mW is not comparable (our flops' Liberty has no input-pin internal power); ORFS to the final GDS 450 / 377 s (grt 169 / 76 s, route 233 / 253 s), DRC 169 / 250 s, LVS 30 / 36 s (docs/pixel_column.md) |
 
 Double height: gt_cfglatd_1 (VSS-VDD-VSS, `SIZE 11.52 BY 7.56` on `CoreSite`, `SYMMETRY X Y`)
-needs nothing more from ORFS: OpenROAD's detailed placement takes it as a multi-height cell
-(DPL-0319) and puts it on an N row (VSS at the row's bottom, the FS row above), which the
-sign-off checks for every gamma-tally instance (`signoff.rail_misplaced`: the cell's bottom
-rail after its orientation against the row's; the kit's rows N = VSS at the bottom).
+is a multi-height cell to OpenROAD's detailed placement (DPL-0319), which legalizes it onto
+any row in the row's orientation: in the block with every cell it landed on an FS row, its
+VSS rails on VDD (ORFS's final report stopped at PSM-0069, VDD unconnected). `flow/rows_gt.tcl`
+(ORFS's `PRE_DETAIL_PLACE_TCL`, set in `flow/common.mk`) puts every multi-row gamma-tally
+instance, before detailed placement, on the nearest row and site whose rails match its own
+(N on an N row when its bottom pin is the row's bottom rail, FS on an FS row when its top pin
+is; the rails read from the LEFs, the rows' from the kit's sg13g2_fill_1) and holds it there
+(FIRM) for the rest of the flow; the legalizer places the other cells around it. The sign-off
+checks every gamma-tally instance again (`signoff.rail_misplaced`: the cell's bottom rail after
+its orientation against the row's; the kit's rows N = VSS at the bottom).
 
 Fillers: OpenROAD's `filler_placement` took the kit's sg13g2_fill_1 over gt_fill_1 (same
 width), so the block offers only `sg13g2_fill_2 gt_fill_1`. The first routed block with
@@ -410,14 +424,41 @@ variants (cells/gt_cntsh_1/NOTES.md).
 
 ### Tests and CI
 
-`tests/flow/test_pnr.py` (in `make test`): the pin access of every cell (none
-unreachable, both track plans), a Metal2 obstruction planted over gt_ckbuf_4's A and gt_tsbuf_2's A with the
-old jumper beside its pad must be reported (`tests/views/test_access.py`: the geometric
-check on synthetic pads and on gt_tsbuf_2's abstract); the every-cell block
-(routable) in full: every instance of our netlist survives, gt_cfglatd_1 once (routed Verilog,
-DEF, GDS) on an N row, gt_fill_1 as often in the DEF as in the GDS and in the CDL that LVS
-compares (and no sg13g2_fill_1), every instance on its row's rails, kit DRC 0, kit LVS match,
-setup and hold slack not negative; a double-height and a single-height cell moved onto rows
-of the wrong rail must be named by the rail check; the routed CDL with gt_tffr_1's T and RESET_B swapped must fail LVS
+`tests/flow/test_pnr.py` (in `make test`): the pin access of every cell on both track plans,
+in every orientation and Metal2 offset (no pin unreachable); a Metal2 obstruction planted
+over gt_ckbuf_4's A and gt_tsbuf_2's A with the old jumper beside its pad must be reported
+(`tests/views/test_access.py`: the geometric check on synthetic pads and on gt_tsbuf_2's
+abstract); the every-cell block (`flow/every_cell/every_cell.v`) in full: every row cell
+MACRO of `library/gamma_tally.lef` (not CLASS CORE SPACER) instantiated in the routed
+netlist and no kit flop or latch standing in for one, every instance of our netlist
+survives, gt_cfglatd_1 once (routed Verilog, DEF, GDS) on an N row, gt_fill_1 as often in the
+DEF as in the GDS and in the CDL that LVS compares (and no sg13g2_fill_1), every instance on
+its row's rails, kit DRC 0 (extra rules on), kit LVS deep match, setup and hold slack not
+negative; a double-height and a single-height cell moved onto rows of the wrong rail must be
+named by the rail check; the routed CDL with gt_tffr_1's T and RESET_B swapped must fail LVS
 against the same GDS; a missing cell GDS and a cell without a LEF macro are named before ORFS
-starts. `tests/flow/test_pnr.py` took 3.6 min here (every-cell sign-off about 3 of them, NUM_CORES=3). The pixel column to global route runs only with `GT_FLOW_COLUMN=1`: about 4.5 min of ORFS steps per variant to global route (the global route alone 4 min) and 21 min to the final GDS (detailed route 16-17 min) on this shared machine with 2 cores each, so the full column place and route does not fit CI's budget next to the rest, and even kit + mixed to global route (about 10 min) would take our part past 15 min: CI stops the column before place and route (synthesis and readout are in tests/flow/test_synth.py); `make column` runs it in full.
+starts. `tests/flow/test_report.py` checks the readers behind the column checks on synthetic
+logs and Liberty. `tests/harness/test_lvs_dummy_load.py` is the LVS judge's dummy-load case.
+
+The pixel column runs in CI with no skip: `tests/conftest.py` starts two runs of
+`gamma_tally.orfs` right after collection, kit and mixed, each in its own folder
+(`build/flow/pixel_column/ci_kit`, `ci_mixed`) with `GT_COLUMN_CORES` cores (default 2),
+`nice`d, to `GT_COLUMN_STOP` (default `grt`); `test_pixel_column_place_and_route[kit|mixed]`
+runs last and waits for them: no DRT-0073 in any log (pin access is the first step of ORFS's
+global route), 0 overflow, the 5_1_grt database, setup slack not negative, 384 gt_cntsh_1 in
+the mixed netlist. With `GT_COLUMN_STOP=finish` both go on to the final GDS and are signed
+off (kit DRC 0, kit LVS deep match, OpenSTA setup/hold not negative, 384 gt_cntsh_1 in the
+mixed GDS). Measured here (`tests/flow` only, everything pinned to 3 CPUs of the shared
+machine with `taskset`, `NUM_CORES=2`, the same code in each pair of runs, before gt_grayb_1
+landed): without the column 691 s; with both columns to global route 786 s (+95 s; the runs
+took 259 s and 441 s and were done long before the column test, which waited 0 s); with both
+to the final GDS and signed off 1171 s (+480 s; the runs took 1117 s and 1170 s, the column
+tests waited 67 + 53 s at the end). With every cell in the block, `tests/flow/test_pnr.py`
+without its pin-access test took 441 s in the same setting (the every-cell sign-off 335 s,
+the mixed column's wait 44 s); the pin-access test on both track plans alone took 1418 s
+there, the largest part of `tests/flow` now. The full column
+work costs about 2300 CPU seconds (ORFS 906 s kit + 1205 s mixed, DRC and LVS about 200 s
+each); on CI's 8 cores, beside a suite of 40-44 min, both modes should finish inside the
+suite's own time, but the finish mode's cost there was not measured, so `.ci/run` (`make
+test`) stays at global route; `make column` adds detailed route, the final GDS, the sign-off
+of both columns and the report.
