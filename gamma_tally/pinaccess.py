@@ -27,6 +27,7 @@ access does not depend on its thread count.
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -213,12 +214,27 @@ def check(lef: Path = LEF, plans=PLANS, row_pairs: int = 1, cores: int = 2) -> l
     return sorted({pin for found in check_plans(lef, plans, row_pairs, cores).values() for pin in found})
 
 
+def start(out: Path, cores: int = 2, nice: int = 5) -> subprocess.Popen:
+    """This check of library/gamma_tally.lef on both plans as a background process (its own
+    process group), writing `out` (JSON, see main's --json) and its output beside it in
+    `out`.log; the caller waits for it (a test that runs while others do)."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.unlink(missing_ok=True)
+    cmd = ["nice", "-n", str(nice), sys.executable, "-m", "gamma_tally.pinaccess",
+           "--cores", str(cores), "--json", str(out)]
+    with open(out.with_suffix(".log"), "w") as log:
+        return subprocess.Popen(cmd, cwd=REPO, stdout=log, stderr=subprocess.STDOUT,
+                                start_new_session=True)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--lef", type=Path, default=LEF)
     ap.add_argument("--plan", choices=PLANS + ("all",), default="all")
     ap.add_argument("--row-pairs", type=int, default=1)
     ap.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", "2")))
+    ap.add_argument("--json", type=Path, help="also write {plan: {cell/pin: [orientations]}} here")
     a = ap.parse_args(argv)
     plans = PLANS if a.plan == "all" else (a.plan,)
     try:
@@ -226,6 +242,9 @@ def main(argv=None) -> int:
     except (ValueError, RuntimeError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
+    if a.json:
+        a.json.write_text(json.dumps({plan: {pin: sorted(o) for pin, o in sorted(found.items())}
+                                      for plan, found in results.items()}, indent=1) + "\n")
     bad = 0
     for plan, found in results.items():
         for pin, orients in sorted(found.items()):

@@ -1,12 +1,16 @@
 """Test-wide set-up: import the package from the checkout, register the markers, and start
-the pixel-column runs in the background when a test that waits for them was collected.
+long tool runs in the background when a test that waits for them was collected.
 
-`column_background` tests (tests/flow/test_pnr.py) wait for two ORFS runs of the pixel
-column, kit and mixed, that `gamma_tally.orfs.start` launches right after collection, each
-with its own run folder (build/flow/pixel_column/ci_kit, ci_mixed) and GT_COLUMN_CORES
-cores (default 2), to GT_COLUMN_STOP (default grt; with finish each run is also signed off:
-OpenSTA, kit DRC, kit LVS). Those tests are moved to the end of the session, so the runs
-overlap every other test.
+A test marked `background("job", ...)` waits (fixture `background`) for jobs that start
+right after collection, each a process group with its own run folder and core share, and
+is moved to the end of the session, so the jobs overlap every other test:
+
+- `column_kit`, `column_mixed`: the pixel column through ORFS (`gamma_tally.orfs.start`,
+  build/flow/pixel_column/ci_kit, ci_mixed), GT_COLUMN_CORES cores each (default 2), to
+  GT_COLUMN_STOP (default grt; with finish each run is also signed off: OpenSTA, kit DRC,
+  kit LVS);
+- `pin_access`: `gamma_tally.pinaccess` on library/gamma_tally.lef, both track plans
+  (build/pinaccess/ci.json), GT_PIN_ACCESS_CORES threads (default 2).
 """
 import os
 import sys
@@ -18,51 +22,85 @@ REPO = Path(__file__).resolve().parents[1]
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
-COLUMN_RUNS = pytest.StashKey[dict]()
+BACKGROUND = pytest.StashKey[dict]()
 COLUMN_LIBS = ("kit", "mixed")
+
+
+def _column_job(lib):
+    def start():
+        from gamma_tally import orfs
+        cores = int(os.environ.get("GT_COLUMN_CORES", "2"))
+        stop = os.environ.get("GT_COLUMN_STOP", "grt")
+        rtl = REPO / "flow" / "pixel_column" / "pixel_column.v"
+        return {"proc": orfs.start("pixel_column", f"ci_{lib}", rtl, "pixel_column", lib, stop=stop,
+                                   cores=cores, signoff=stop == "finish"),
+                "stop": stop, "cores": cores}
+    return start
+
+
+def _pin_access_job():
+    from gamma_tally import pinaccess
+    out = REPO / "build" / "pinaccess" / "ci.json"
+    cores = int(os.environ.get("GT_PIN_ACCESS_CORES", "2"))
+    return {"proc": pinaccess.start(out, cores=cores), "out": out, "log": out.with_suffix(".log")}
+
+
+JOBS = {**{f"column_{lib}": _column_job(lib) for lib in COLUMN_LIBS}, "pin_access": _pin_access_job}
+
+
+def _waits_for(item) -> list[str]:
+    return [name for m in item.iter_markers("background") for name in m.args]
 
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "slow: runs a kit DRC or LVS (seconds each)")
-    config.addinivalue_line("markers", "column_background: waits for the pixel-column ORFS runs started "
+    config.addinivalue_line("markers", "background(*jobs): waits for jobs (tests/conftest.py JOBS) started "
                                        "in the background after collection (runs last)")
 
 
 def pytest_collection_modifyitems(session, config, items):
-    waiting = [i for i in items if i.get_closest_marker("column_background")]
+    for item in items:
+        unknown = set(_waits_for(item)) - set(JOBS)
+        if unknown:
+            raise pytest.UsageError(f"{item.nodeid} waits for unknown background jobs {sorted(unknown)}")
+    waiting = [i for i in items if _waits_for(i)]
     if waiting:
-        items[:] = [i for i in items if not i.get_closest_marker("column_background")] + waiting
+        items[:] = [i for i in items if not _waits_for(i)] + waiting
 
 
 def pytest_collection_finish(session):
     config = session.config
-    if config.option.collectonly or not any(i.get_closest_marker("column_background") for i in session.items):
+    if config.option.collectonly:
         return
-    from gamma_tally import orfs
-    if not (orfs.flow_home() / "Makefile").is_file():
-        return                         # the tests skip themselves (no ORFS)
-    cores = int(os.environ.get("GT_COLUMN_CORES", "2"))
-    stop = os.environ.get("GT_COLUMN_STOP", "grt")
-    rtl = REPO / "flow" / "pixel_column" / "pixel_column.v"
-    config.stash[COLUMN_RUNS] = {
-        lib: {"proc": orfs.start("pixel_column", f"ci_{lib}", rtl, "pixel_column", lib, stop=stop, cores=cores,
-                                 signoff=stop == "finish"),
-              "stop": stop, "cores": cores}
-        for lib in COLUMN_LIBS}
+    wanted = sorted({name for item in session.items for name in _waits_for(item)})
+    runs = {}
+    for name in wanted:
+        try:
+            runs[name] = JOBS[name]()
+        except Exception as exc:  # the waiting test fails with it
+            runs[name] = {"error": f"{type(exc).__name__}: {exc}"}
+    config.stash[BACKGROUND] = runs
 
 
 @pytest.fixture
-def column_runs(request):
-    """{lib: {"proc": Popen, "stop": stage, "cores": n}} of the background column runs."""
-    runs = request.config.stash.get(COLUMN_RUNS, None)
-    if runs is None:
-        pytest.fail("the column runs were not started (collection did not see a column_background test)")
-    return runs
+def background(request):
+    """{job: {"proc": Popen, ...}} of the background jobs the test's marker names."""
+    runs = request.config.stash.get(BACKGROUND, {})
+    out = {}
+    for name in _waits_for(request.node):
+        run = runs.get(name)
+        if run is None:
+            pytest.fail(f"background job {name} was not started")
+        if "error" in run:
+            pytest.fail(f"background job {name} could not start: {run['error']}")
+        out[name] = run
+    return out
 
 
 def pytest_sessionfinish(session, exitstatus):
-    runs = session.config.stash.get(COLUMN_RUNS, {})
+    runs = session.config.stash.get(BACKGROUND, {})
     if runs:
         from gamma_tally import orfs
         for run in runs.values():
-            orfs.stop_background(run["proc"])
+            if "proc" in run:
+                orfs.stop_background(run["proc"])

@@ -41,9 +41,17 @@ NETLIST = REPO / "flow/every_cell/routable.v"
 
 
 @needs_orfs
-def test_pin_access_of_every_cell():
-    found = pinaccess.check_plans(cores=CORES)
-    assert found == {plan: {} for plan in pinaccess.PLANS}
+@pytest.mark.background("pin_access")
+def test_pin_access_of_every_cell(background):
+    """`make pin-access` on library/gamma_tally.lef (both track plans, every orientation,
+    every Metal2 offset), run in the background from collection: no pin unreachable."""
+    run = background["pin_access"]
+    rc = run["proc"].wait()
+    log = run["log"].read_text(errors="replace")
+    assert rc in (0, 1), log[-3000:]
+    found = json.loads(run["out"].read_text())
+    assert found == {plan: {} for plan in pinaccess.PLANS}, found
+    assert rc == 0, log[-3000:]
 
 
 def test_pin_access_places_every_orientation_and_metal2_offset():
@@ -198,9 +206,9 @@ def test_cell_without_lef_macro_is_named(tmp_path):
 
 
 @needs_orfs
-@pytest.mark.column_background
+@pytest.mark.background("column_kit", "column_mixed")
 @pytest.mark.parametrize("lib", ["kit", "mixed"])
-def test_pixel_column_place_and_route(column_runs, lib):
+def test_pixel_column_place_and_route(background, lib):
     """The pixel column, kit-only and mixed (every flop a gt_cntsh_1), synthesized and taken
     by ORFS through global route, whose first step is the detailed router's pin access: no
     DRT-0073 (a pin without an access point), 0 overflow, a 5_1_grt database, setup slack
@@ -208,7 +216,7 @@ def test_pixel_column_place_and_route(column_runs, lib):
     off: kit DRC 0, kit LVS (deep) match, OpenSTA setup and hold not negative. The runs
     start in the background after collection (tests/conftest.py); this test runs last and
     waits for them."""
-    run = column_runs[lib]
+    run = background[f"column_{lib}"]
     variant = f"ci_{lib}"
     rc = run["proc"].wait()
     work = orfs.work_dir("pixel_column", variant)
