@@ -27,11 +27,11 @@ ff: clocked_on = CLK, next_state = (MODE&SI)\|(!MODE&(T^IQ)), clear = !RESET_B; 
 
 | pin | direction | C typ (fF) | kit C typ (fF) |
 |---|---|---|---|
-| CLK | input | 2.48 | 2.94 |
-| RESET_B | input | 4.25 | 5.10 |
-| MODE | input | 3.56 | – |
-| T | input | 6.92 | – |
-| SI | input | 2.43 | – |
+| CLK | input | 2.71 | 2.94 |
+| RESET_B | input | 4.16 | 5.10 |
+| MODE | input | 4.07 | – |
+| T | input | 6.68 | – |
+| SI | input | 2.05 | – |
 | Q | output | – | – |
 | CO | output | – | – |
 | VDD | power | – | – |
@@ -48,36 +48,36 @@ ff: clocked_on = CLK, next_state = (MODE&SI)\|(!MODE&(T^IQ)), clear = !RESET_B; 
 
 | arc | quantity (ps) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| T→CO | delay rise | 259.8 | – | 411.7 | – |
-| T→CO | delay fall | 225.2 | – | 351.7 | – |
-| T→CO | transition rise | 335.5 | – | 547.0 | – |
-| T→CO | transition fall | 170.1 | – | 287.7 | – |
-| CLK→CO (rising_edge) | delay rise | 626.4 | 274.4 (CLK→Q) | 1021.8 | 417.0 (CLK→Q) |
-| CLK→CO (rising_edge) | delay fall | 625.9 | 276.2 (CLK→Q) | 999.5 | 418.8 (CLK→Q) |
-| CLK→CO (rising_edge) | transition rise | 390.4 | 97.0 (CLK→Q) | 631.3 | 150.9 (CLK→Q) |
-| CLK→CO (rising_edge) | transition fall | 241.2 | 77.8 (CLK→Q) | 404.7 | 126.5 (CLK→Q) |
-| CLK→Q (rising_edge) | delay rise | 541.7 | 274.4 | 873.6 | 417.0 |
-| CLK→Q (rising_edge) | delay fall | 552.3 | 276.2 | 870.6 | 418.8 |
-| CLK→Q (rising_edge) | transition rise | 264.8 | 97.0 | 430.7 | 150.9 |
-| CLK→Q (rising_edge) | transition fall | 152.5 | 77.8 | 244.4 | 126.5 |
-| RESET_B→CO (clear) | delay fall | 349.0 | 202.2 (RESET_B→Q) | 530.5 | 290.5 (RESET_B→Q) |
-| RESET_B→CO (clear) | transition fall | 214.6 | 81.2 (RESET_B→Q) | 363.7 | 131.5 (RESET_B→Q) |
-| RESET_B→Q (clear) | delay fall | 274.1 | 202.2 | 400.2 | 290.5 |
-| RESET_B→Q (clear) | transition fall | 104.0 | 81.2 | 168.7 | 131.5 |
-| MODE to CLK | setup_rising rise | 125.8 | – | 211.1 | – |
-| MODE to CLK | setup_rising fall | 146.0 | – | 242.5 | – |
-| SI to CLK | setup_rising rise | 99.8 | – | 157.3 | – |
-| SI to CLK | setup_rising fall | 62.5 | – | 106.5 | – |
-| T to CLK | setup_rising rise | 239.8 | – | 393.4 | – |
-| T to CLK | setup_rising fall | 158.5 | – | 271.2 | – |
-| MODE to CLK | hold_rising rise | -123.9 | – | -206.9 | – |
-| MODE to CLK | hold_rising fall | -142.2 | – | -241.3 | – |
-| SI to CLK | hold_rising rise | -95.7 | – | -156.0 | – |
-| SI to CLK | hold_rising fall | -58.7 | – | -102.4 | – |
-| T to CLK | hold_rising rise | -238.6 | – | -390.2 | – |
-| T to CLK | hold_rising fall | -157.2 | – | -267.3 | – |
-| RESET_B to CLK | recovery_rising rise | -35.5 | 133.6 | -58.4 | 216.8 |
-| RESET_B to CLK | removal_rising rise | 39.7 | -111.1 | 59.7 | -182.4 |
+| T→CO | delay rise | 258.3 | – | 408.6 | – |
+| T→CO | delay fall | 225.2 | – | 351.8 | – |
+| T→CO | transition rise | 331.8 | – | 540.1 | – |
+| T→CO | transition fall | 170.2 | – | 287.7 | – |
+| CLK→CO (rising_edge) | delay rise | 630.0 | 274.4 (CLK→Q) | 1028.1 | 417.0 (CLK→Q) |
+| CLK→CO (rising_edge) | delay fall | 628.4 | 276.2 (CLK→Q) | 1004.0 | 418.8 (CLK→Q) |
+| CLK→CO (rising_edge) | transition rise | 388.1 | 97.0 (CLK→Q) | 627.4 | 150.9 (CLK→Q) |
+| CLK→CO (rising_edge) | transition fall | 240.5 | 77.8 (CLK→Q) | 403.6 | 126.5 (CLK→Q) |
+| CLK→Q (rising_edge) | delay rise | 545.5 | 274.4 | 880.2 | 417.0 |
+| CLK→Q (rising_edge) | delay fall | 554.7 | 276.2 | 875.0 | 418.8 |
+| CLK→Q (rising_edge) | transition rise | 262.2 | 97.0 | 426.6 | 150.9 |
+| CLK→Q (rising_edge) | transition fall | 151.2 | 77.8 | 242.5 | 126.5 |
+| RESET_B→CO (clear) | delay fall | 347.4 | 202.2 (RESET_B→Q) | 528.9 | 290.5 (RESET_B→Q) |
+| RESET_B→CO (clear) | transition fall | 214.5 | 81.2 (RESET_B→Q) | 363.6 | 131.5 (RESET_B→Q) |
+| RESET_B→Q (clear) | delay fall | 272.5 | 202.2 | 398.5 | 290.5 |
+| RESET_B→Q (clear) | transition fall | 103.6 | 81.2 | 168.2 | 131.5 |
+| MODE to CLK | setup_rising rise | 125.2 | – | 207.9 | – |
+| MODE to CLK | setup_rising fall | 154.3 | – | 260.8 | – |
+| SI to CLK | setup_rising rise | 93.9 | – | 150.7 | – |
+| SI to CLK | setup_rising fall | 62.3 | – | 108.8 | – |
+| T to CLK | setup_rising rise | 228.6 | – | 372.1 | – |
+| T to CLK | setup_rising fall | 162.1 | – | 278.0 | – |
+| MODE to CLK | hold_rising rise | -121.0 | – | -203.7 | – |
+| MODE to CLK | hold_rising fall | -153.0 | – | -256.7 | – |
+| SI to CLK | hold_rising rise | -92.3 | – | -146.9 | – |
+| SI to CLK | hold_rising fall | -60.7 | – | -105.0 | – |
+| T to CLK | hold_rising rise | -224.8 | – | -369.7 | – |
+| T to CLK | hold_rising fall | -158.2 | – | -274.1 | – |
+| RESET_B to CLK | recovery_rising rise | -41.4 | 133.6 | -68.0 | 216.8 |
+| RESET_B to CLK | removal_rising rise | 42.9 | -111.1 | 71.9 | -182.4 |
 
 at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins); interpolated in each table
 
@@ -85,15 +85,15 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→CO | rise | 31.74 | – | 24.94 | – |
-| CLK→CO | fall | 31.74 | – | 24.94 | – |
-| RESET_B→CO | fall | 29.24 | – | 22.77 | – |
-| T→CO | rise | 13.63 | – | 11.05 | – |
-| T→CO | fall | 13.63 | – | 11.05 | – |
-| CLK→Q | rise | 31.64 | 17.14 | 24.95 | 13.52 |
-| CLK→Q | fall | 31.64 | 18.47 | 24.95 | 14.62 |
+| CLK→CO | rise | 31.95 | – | 25.14 | – |
+| CLK→CO | fall | 31.95 | – | 25.14 | – |
+| RESET_B→CO | fall | 29.24 | – | 22.80 | – |
+| T→CO | rise | 13.16 | – | 10.65 | – |
+| T→CO | fall | 13.16 | – | 10.65 | – |
+| CLK→Q | rise | 31.84 | 17.14 | 25.15 | 13.52 |
+| CLK→Q | fall | 31.84 | 18.47 | 25.15 | 14.62 |
 | RESET_B→Q | rise | – | 0.00 | – | 0.00 |
-| RESET_B→Q | fall | 29.26 | 20.04 | 22.71 | 16.09 |
+| RESET_B→Q | fall | 29.26 | 20.04 | 22.75 | 16.09 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 

@@ -27,11 +27,11 @@ ff: clocked_on = CLK, next_state = (MODE&SI)\|(!MODE&(T^IQ)), clear = !RESET_B; 
 
 | pin | direction | C typ (fF) | kit C typ (fF) |
 |---|---|---|---|
-| CLK | input | 2.43 | 2.94 |
-| RESET_B | input | 4.31 | 5.11 |
-| MODE | input | 3.65 | – |
-| T | input | 6.95 | – |
-| SI | input | 2.61 | – |
+| CLK | input | 2.79 | 2.94 |
+| RESET_B | input | 4.11 | 5.11 |
+| MODE | input | 4.14 | – |
+| T | input | 6.93 | – |
+| SI | input | 1.94 | – |
 | Q | output | – | – |
 | CO | output | – | – |
 | VDD | power | – | – |
@@ -41,43 +41,43 @@ ff: clocked_on = CLK, next_state = (MODE&SI)\|(!MODE&(T^IQ)), clear = !RESET_B; 
 
 | cell | area (um2) | sites | W x H (um) |
 |---|---|---|---|
-| gt_cntsh_2 | 78.019 | 43 | 20.64 x 3.78 |
+| gt_cntsh_2 | 74.390 | 41 | 19.68 x 3.78 |
 | sg13g2_sdfrbpq_2 | 65.318 | 36 | 17.28 x 3.78 |
 
 ## Timing
 
 | arc | quantity (ps) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| T→CO | delay rise | 219.5 | – | 338.9 | – |
+| T→CO | delay rise | 220.1 | – | 340.2 | – |
 | T→CO | delay fall | 225.2 | – | 352.0 | – |
-| T→CO | transition rise | 270.4 | – | 434.5 | – |
+| T→CO | transition rise | 273.8 | – | 440.4 | – |
 | T→CO | transition fall | 170.2 | – | 287.7 | – |
-| CLK→CO (rising_edge) | delay rise | 609.3 | 271.8 (CLK→Q) | 995.9 | 414.8 (CLK→Q) |
-| CLK→CO (rising_edge) | delay fall | 645.4 | 279.1 (CLK→Q) | 1029.7 | 420.3 (CLK→Q) |
-| CLK→CO (rising_edge) | transition rise | 327.8 | 68.9 (CLK→Q) | 528.4 | 108.1 (CLK→Q) |
-| CLK→CO (rising_edge) | transition fall | 226.3 | 59.9 (CLK→Q) | 378.8 | 95.6 (CLK→Q) |
-| CLK→Q (rising_edge) | delay rise | 512.4 | 271.8 | 829.4 | 414.8 |
-| CLK→Q (rising_edge) | delay fall | 559.0 | 279.1 | 880.5 | 420.3 |
-| CLK→Q (rising_edge) | transition rise | 191.7 | 68.9 | 312.9 | 108.1 |
-| CLK→Q (rising_edge) | transition fall | 145.4 | 59.9 | 231.2 | 95.6 |
-| RESET_B→CO (clear) | delay fall | 348.6 | 203.3 (RESET_B→Q) | 526.0 | 287.9 (RESET_B→Q) |
-| RESET_B→CO (clear) | transition fall | 190.1 | 61.1 (RESET_B→Q) | 321.6 | 96.9 (RESET_B→Q) |
-| RESET_B→Q (clear) | delay fall | 267.2 | 203.3 | 385.0 | 287.9 |
-| RESET_B→Q (clear) | transition fall | 79.5 | 61.1 | 126.6 | 96.9 |
-| MODE to CLK | setup_rising rise | 134.1 | – | 221.1 | – |
-| MODE to CLK | setup_rising fall | 146.5 | – | 245.8 | – |
-| SI to CLK | setup_rising rise | 102.4 | – | 160.9 | – |
-| SI to CLK | setup_rising fall | 59.5 | – | 103.5 | – |
-| T to CLK | setup_rising rise | 229.7 | – | 376.8 | – |
-| T to CLK | setup_rising fall | 146.7 | – | 252.5 | – |
-| MODE to CLK | hold_rising rise | -130.3 | – | -219.8 | – |
-| MODE to CLK | hold_rising fall | -144.9 | – | -242.0 | – |
-| SI to CLK | hold_rising rise | -98.7 | – | -159.4 | – |
-| SI to CLK | hold_rising fall | -55.3 | – | -99.4 | – |
-| T to CLK | hold_rising rise | -225.9 | – | -374.3 | – |
-| T to CLK | hold_rising fall | -145.4 | – | -251.2 | – |
-| RESET_B to CLK | recovery_rising rise | -17.2 | 132.1 | -28.6 | 216.8 |
-| RESET_B to CLK | removal_rising rise | 21.0 | -111.1 | 32.4 | -182.4 |
+| CLK→CO (rising_edge) | delay rise | 615.6 | 271.8 (CLK→Q) | 1005.7 | 414.8 (CLK→Q) |
+| CLK→CO (rising_edge) | delay fall | 667.2 | 279.1 (CLK→Q) | 1062.2 | 420.3 (CLK→Q) |
+| CLK→CO (rising_edge) | transition rise | 328.9 | 68.9 (CLK→Q) | 529.9 | 108.1 (CLK→Q) |
+| CLK→CO (rising_edge) | transition fall | 228.3 | 59.9 (CLK→Q) | 381.9 | 95.6 (CLK→Q) |
+| CLK→Q (rising_edge) | delay rise | 518.2 | 271.8 | 838.5 | 414.8 |
+| CLK→Q (rising_edge) | delay fall | 580.4 | 279.1 | 912.3 | 420.3 |
+| CLK→Q (rising_edge) | transition rise | 193.0 | 68.9 | 314.9 | 108.1 |
+| CLK→Q (rising_edge) | transition fall | 148.5 | 59.9 | 236.1 | 95.6 |
+| RESET_B→CO (clear) | delay fall | 346.3 | 203.3 (RESET_B→Q) | 519.0 | 287.9 (RESET_B→Q) |
+| RESET_B→CO (clear) | transition fall | 190.6 | 61.1 (RESET_B→Q) | 321.9 | 96.9 (RESET_B→Q) |
+| RESET_B→Q (clear) | delay fall | 264.8 | 203.3 | 378.0 | 287.9 |
+| RESET_B→Q (clear) | transition fall | 81.0 | 61.1 | 128.5 | 96.9 |
+| MODE to CLK | setup_rising rise | 116.1 | – | 192.4 | – |
+| MODE to CLK | setup_rising fall | 133.1 | – | 224.5 | – |
+| SI to CLK | setup_rising rise | 83.7 | – | 130.8 | – |
+| SI to CLK | setup_rising fall | 44.0 | – | 80.4 | – |
+| T to CLK | setup_rising rise | 235.8 | – | 386.1 | – |
+| T to CLK | setup_rising fall | 147.0 | – | 254.1 | – |
+| MODE to CLK | hold_rising rise | -112.3 | – | -191.1 | – |
+| MODE to CLK | hold_rising fall | -129.3 | – | -220.7 | – |
+| SI to CLK | hold_rising rise | -82.4 | – | -129.5 | – |
+| SI to CLK | hold_rising fall | -40.1 | – | -75.9 | – |
+| T to CLK | hold_rising rise | -232.0 | – | -383.0 | – |
+| T to CLK | hold_rising fall | -143.1 | – | -252.5 | – |
+| RESET_B to CLK | recovery_rising rise | -37.8 | 132.1 | -60.9 | 216.8 |
+| RESET_B to CLK | removal_rising rise | 39.0 | -111.1 | 65.1 | -182.4 |
 
 at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins); interpolated in each table
 
@@ -85,15 +85,15 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→CO | rise | 37.01 | – | 28.54 | – |
-| CLK→CO | fall | 37.01 | – | 28.54 | – |
-| RESET_B→CO | fall | 35.44 | – | 27.57 | – |
-| T→CO | rise | 12.59 | – | 10.21 | – |
-| T→CO | fall | 12.59 | – | 10.21 | – |
-| CLK→Q | rise | 36.43 | 21.16 | 28.27 | 16.61 |
-| CLK→Q | fall | 36.43 | 22.24 | 28.27 | 17.64 |
+| CLK→CO | rise | 39.26 | – | 30.23 | – |
+| CLK→CO | fall | 39.26 | – | 30.23 | – |
+| RESET_B→CO | fall | 34.36 | – | 26.49 | – |
+| T→CO | rise | 14.43 | – | 11.70 | – |
+| T→CO | fall | 14.43 | – | 11.70 | – |
+| CLK→Q | rise | 38.65 | 21.16 | 29.95 | 16.61 |
+| CLK→Q | fall | 38.65 | 22.24 | 29.95 | 17.64 |
 | RESET_B→Q | rise | – | 0.00 | – | 0.00 |
-| RESET_B→Q | fall | 35.38 | 23.78 | 27.56 | 18.92 |
+| RESET_B→Q | fall | 34.26 | 23.78 | 26.45 | 18.92 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 

@@ -27,12 +27,12 @@ ff: clocked_on = CLK, next_state = (MODE&SI)\|(!MODE&(T^IQ)), clear = !RESET_B; 
 
 | pin | direction | C typ (fF) | kit C typ (fF) |
 |---|---|---|---|
-| CLK | input | 2.42 | 2.94 |
-| RESET_B | input | 3.49 | 5.10 |
-| MODE | input | 3.92 | – |
-| T | input | 8.06 | – |
-| SI | input | 1.92 | – |
-| AI | input | 1.86 | – |
+| CLK | input | 2.86 | 2.94 |
+| RESET_B | input | 3.46 | 5.10 |
+| MODE | input | 4.27 | – |
+| T | input | 8.05 | – |
+| SI | input | 2.08 | – |
+| AI | input | 2.24 | – |
 | Q | output | – | – |
 | TO | output | – | – |
 | AO | output | – | – |
@@ -43,55 +43,55 @@ ff: clocked_on = CLK, next_state = (MODE&SI)\|(!MODE&(T^IQ)), clear = !RESET_B; 
 
 | cell | area (um2) | sites | W x H (um) |
 |---|---|---|---|
-| gt_grayb_1 | 70.762 | 39 | 18.72 x 3.78 |
+| gt_grayb_1 | 72.576 | 40 | 19.2 x 3.78 |
 | sg13g2_sdfrbpq_1 | 63.504 | 35 | 16.8 x 3.78 |
 
 ## Timing
 
 | arc | quantity (ps) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| AI→AO | delay rise | 345.2 | – | 529.2 | – |
-| AI→AO | delay fall | 266.0 | – | 410.6 | – |
-| AI→AO | transition rise | 311.9 | – | 486.6 | – |
+| AI→AO | delay rise | 346.9 | – | 531.9 | – |
+| AI→AO | delay fall | 268.3 | – | 414.1 | – |
+| AI→AO | transition rise | 311.7 | – | 486.3 | – |
 | AI→AO | transition fall | 174.2 | – | 293.5 | – |
-| AI→TO | delay rise | 347.8 | – | 538.2 | – |
-| AI→TO | delay fall | 270.1 | – | 417.5 | – |
-| AI→TO | transition rise | 315.2 | – | 496.4 | – |
-| AI→TO | transition fall | 176.6 | – | 297.7 | – |
-| CLK→AO (rising_edge) | delay rise | 731.4 | 274.4 (CLK→Q) | 1154.8 | 417.0 (CLK→Q) |
-| CLK→AO (rising_edge) | delay fall | 580.8 | 276.2 (CLK→Q) | 952.9 | 418.8 (CLK→Q) |
-| CLK→AO (rising_edge) | transition rise | 314.2 | 97.0 (CLK→Q) | 490.2 | 150.9 (CLK→Q) |
-| CLK→AO (rising_edge) | transition fall | 170.3 | 77.8 (CLK→Q) | 288.3 | 126.5 (CLK→Q) |
-| CLK→Q (rising_edge) | delay rise | 554.3 | 274.4 | 900.1 | 417.0 |
-| CLK→Q (rising_edge) | delay fall | 562.2 | 276.2 | 890.9 | 418.8 |
-| CLK→Q (rising_edge) | transition rise | 249.4 | 97.0 | 405.7 | 150.9 |
-| CLK→Q (rising_edge) | transition fall | 155.4 | 77.8 | 250.2 | 126.5 |
-| CLK→TO (rising_edge) | delay rise | 816.8 | 274.4 (CLK→Q) | 1319.6 | 417.0 (CLK→Q) |
-| CLK→TO (rising_edge) | delay fall | 687.3 | 276.2 (CLK→Q) | 1095.6 | 418.8 (CLK→Q) |
-| CLK→TO (rising_edge) | transition rise | 474.3 | 97.0 (CLK→Q) | 766.5 | 150.9 (CLK→Q) |
-| CLK→TO (rising_edge) | transition fall | 228.3 | 77.8 (CLK→Q) | 371.2 | 126.5 (CLK→Q) |
-| RESET_B→AO (clear) | delay rise | 471.9 | – | 720.1 | – |
+| AI→TO | delay rise | 349.5 | – | 540.8 | – |
+| AI→TO | delay fall | 272.1 | – | 420.6 | – |
+| AI→TO | transition rise | 314.8 | – | 495.4 | – |
+| AI→TO | transition fall | 176.3 | – | 297.1 | – |
+| CLK→AO (rising_edge) | delay rise | 728.6 | 274.4 (CLK→Q) | 1149.5 | 417.0 (CLK→Q) |
+| CLK→AO (rising_edge) | delay fall | 587.4 | 276.2 (CLK→Q) | 963.8 | 418.8 (CLK→Q) |
+| CLK→AO (rising_edge) | transition rise | 313.8 | 97.0 (CLK→Q) | 489.5 | 150.9 (CLK→Q) |
+| CLK→AO (rising_edge) | transition fall | 170.2 | 77.8 (CLK→Q) | 288.1 | 126.5 (CLK→Q) |
+| CLK→Q (rising_edge) | delay rise | 561.8 | 274.4 | 912.4 | 417.0 |
+| CLK→Q (rising_edge) | delay fall | 559.8 | 276.2 | 885.8 | 418.8 |
+| CLK→Q (rising_edge) | transition rise | 249.9 | 97.0 | 406.6 | 150.9 |
+| CLK→Q (rising_edge) | transition fall | 154.9 | 77.8 | 249.2 | 126.5 |
+| CLK→TO (rising_edge) | delay rise | 821.6 | 274.4 (CLK→Q) | 1327.6 | 417.0 (CLK→Q) |
+| CLK→TO (rising_edge) | delay fall | 683.4 | 276.2 (CLK→Q) | 1088.3 | 418.8 (CLK→Q) |
+| CLK→TO (rising_edge) | transition rise | 470.7 | 97.0 (CLK→Q) | 760.9 | 150.9 (CLK→Q) |
+| CLK→TO (rising_edge) | transition fall | 228.3 | 77.8 (CLK→Q) | 371.6 | 126.5 (CLK→Q) |
+| RESET_B→AO (clear) | delay rise | 470.5 | – | 718.1 | – |
 | RESET_B→AO (clear) | delay fall | – | 202.2 (RESET_B→Q) | – | 290.5 (RESET_B→Q) |
-| RESET_B→AO (clear) | transition rise | 312.1 | – | 487.1 | – |
+| RESET_B→AO (clear) | transition rise | 311.7 | – | 486.4 | – |
 | RESET_B→AO (clear) | transition fall | – | 81.2 (RESET_B→Q) | – | 131.5 (RESET_B→Q) |
-| RESET_B→Q (clear) | delay fall | 284.6 | 202.2 | 416.2 | 290.5 |
-| RESET_B→Q (clear) | transition fall | 104.6 | 81.2 | 169.9 | 131.5 |
-| RESET_B→TO (clear) | delay fall | 371.6 | 202.2 (RESET_B→Q) | 572.4 | 290.5 (RESET_B→Q) |
-| RESET_B→TO (clear) | transition fall | 180.0 | 81.2 (RESET_B→Q) | 301.0 | 131.5 (RESET_B→Q) |
-| MODE to CLK | setup_rising rise | 175.6 | – | 287.4 | – |
-| MODE to CLK | setup_rising fall | 212.0 | – | 355.3 | – |
-| SI to CLK | setup_rising rise | 144.1 | – | 228.4 | – |
-| SI to CLK | setup_rising fall | 96.5 | – | 161.7 | – |
-| T to CLK | setup_rising rise | 281.4 | – | 460.5 | – |
-| T to CLK | setup_rising fall | 201.4 | – | 338.7 | – |
-| MODE to CLK | hold_rising rise | -171.8 | – | -286.1 | – |
-| MODE to CLK | hold_rising fall | -207.9 | – | -351.8 | – |
-| SI to CLK | hold_rising rise | -140.3 | – | -227.0 | – |
-| SI to CLK | hold_rising fall | -92.6 | – | -160.1 | – |
-| T to CLK | hold_rising rise | -277.5 | – | -459.2 | – |
-| T to CLK | hold_rising fall | -197.0 | – | -336.2 | – |
-| RESET_B to CLK | recovery_rising rise | -35.6 | 133.6 | -55.8 | 216.8 |
-| RESET_B to CLK | removal_rising rise | 36.9 | -111.1 | 59.6 | -182.4 |
+| RESET_B→Q (clear) | delay fall | 283.5 | 202.2 | 414.6 | 290.5 |
+| RESET_B→Q (clear) | transition fall | 104.4 | 81.2 | 169.5 | 131.5 |
+| RESET_B→TO (clear) | delay fall | 369.6 | 202.2 (RESET_B→Q) | 569.3 | 290.5 (RESET_B→Q) |
+| RESET_B→TO (clear) | transition fall | 180.1 | 81.2 (RESET_B→Q) | 301.4 | 131.5 (RESET_B→Q) |
+| MODE to CLK | setup_rising rise | 173.3 | – | 284.5 | – |
+| MODE to CLK | setup_rising fall | 186.8 | – | 315.3 | – |
+| SI to CLK | setup_rising rise | 143.8 | – | 228.0 | – |
+| SI to CLK | setup_rising fall | 83.1 | – | 140.8 | – |
+| T to CLK | setup_rising rise | 284.7 | – | 466.2 | – |
+| T to CLK | setup_rising fall | 178.4 | – | 302.3 | – |
+| MODE to CLK | hold_rising rise | -169.5 | – | -280.7 | – |
+| MODE to CLK | hold_rising fall | -185.5 | – | -311.4 | – |
+| SI to CLK | hold_rising rise | -140.0 | – | -223.6 | – |
+| SI to CLK | hold_rising fall | -79.0 | – | -136.7 | – |
+| T to CLK | hold_rising rise | -280.9 | – | -462.1 | – |
+| T to CLK | hold_rising fall | -177.1 | – | -300.8 | – |
+| RESET_B to CLK | recovery_rising rise | -29.8 | 133.6 | -48.9 | 216.8 |
+| RESET_B to CLK | removal_rising rise | 33.6 | -111.1 | 52.7 | -182.4 |
 
 at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins); interpolated in each table
 
@@ -99,20 +99,20 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| AI→AO | rise | 6.90 | – | 5.50 | – |
-| AI→AO | fall | 6.90 | – | 5.50 | – |
-| CLK→AO | rise | 37.69 | – | 29.26 | – |
-| CLK→AO | fall | 37.69 | – | 29.26 | – |
-| RESET_B→AO | rise | 33.80 | – | 26.61 | – |
-| CLK→Q | rise | 31.47 | 17.14 | 24.64 | 13.52 |
-| CLK→Q | fall | 31.47 | 18.47 | 24.64 | 14.62 |
+| AI→AO | rise | 7.05 | – | 5.62 | – |
+| AI→AO | fall | 7.05 | – | 5.62 | – |
+| CLK→AO | rise | 37.63 | – | 29.24 | – |
+| CLK→AO | fall | 37.63 | – | 29.24 | – |
+| RESET_B→AO | rise | 33.71 | – | 26.57 | – |
+| CLK→Q | rise | 31.51 | 17.14 | 24.70 | 13.52 |
+| CLK→Q | fall | 31.51 | 18.47 | 24.70 | 14.62 |
 | RESET_B→Q | rise | – | 0.00 | – | 0.00 |
-| RESET_B→Q | fall | 28.68 | 20.04 | 22.28 | 16.09 |
-| AI→TO | rise | 7.54 | – | 6.49 | – |
-| AI→TO | fall | 7.54 | – | 6.49 | – |
-| CLK→TO | rise | 37.37 | – | 28.92 | – |
-| CLK→TO | fall | 37.37 | – | 28.92 | – |
-| RESET_B→TO | fall | 35.24 | – | 27.84 | – |
+| RESET_B→Q | fall | 28.86 | 20.04 | 22.40 | 16.09 |
+| AI→TO | rise | 7.65 | – | 6.58 | – |
+| AI→TO | fall | 7.65 | – | 6.58 | – |
+| CLK→TO | rise | 37.29 | – | 28.89 | – |
+| CLK→TO | fall | 37.29 | – | 28.89 | – |
+| RESET_B→TO | fall | 35.15 | – | 27.78 | – |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 

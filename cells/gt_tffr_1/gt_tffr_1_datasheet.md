@@ -21,9 +21,9 @@ ff: clocked_on = CLK, next_state = T^IQ, clear = !RESET_B; IQ = stored bit, IQ+ 
 
 | pin | direction | C typ (fF) | kit C typ (fF) |
 |---|---|---|---|
-| CLK | input | 2.57 | 2.77 |
+| CLK | input | 2.89 | 2.77 |
 | RESET_B | input | 4.46 | 5.09 |
-| T | input | 7.51 | – |
+| T | input | 7.96 | – |
 | Q | output | – | – |
 | VDD | power | – | – |
 | VSS | ground | – | – |
@@ -39,18 +39,18 @@ ff: clocked_on = CLK, next_state = T^IQ, clear = !RESET_B; IQ = stored bit, IQ+ 
 
 | arc | quantity (ps) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→Q (rising_edge) | delay rise | 504.3 | 249.6 | 812.4 | 372.4 |
-| CLK→Q (rising_edge) | delay fall | 477.5 | 238.4 | 752.1 | 361.2 |
-| CLK→Q (rising_edge) | transition rise | 216.7 | 90.0 | 356.0 | 139.2 |
-| CLK→Q (rising_edge) | transition fall | 135.2 | 69.0 | 218.3 | 113.5 |
-| RESET_B→Q (clear) | delay fall | 249.7 | 311.1 | 370.5 | 467.4 |
-| RESET_B→Q (clear) | transition fall | 90.8 | 68.9 | 148.4 | 113.3 |
-| T to CLK | setup_rising rise | 77.4 | 126.1 (CLK→D) | 121.2 | 207.0 (CLK→D) |
-| T to CLK | setup_rising fall | 76.6 | 120.7 (CLK→D) | 130.7 | 187.1 (CLK→D) |
-| T to CLK | hold_rising rise | -75.5 | -71.6 (CLK→D) | -117.4 | -114.3 (CLK→D) |
-| T to CLK | hold_rising fall | -72.8 | -42.8 (CLK→D) | -126.6 | -57.9 (CLK→D) |
-| RESET_B to CLK | recovery_rising rise | -73.6 | 132.8 | -116.8 | 218.1 |
-| RESET_B to CLK | removal_rising rise | 74.9 | -113.6 | 120.7 | -183.1 |
+| CLK→Q (rising_edge) | delay rise | 502.8 | 249.6 | 811.6 | 372.4 |
+| CLK→Q (rising_edge) | delay fall | 482.4 | 238.4 | 762.6 | 361.2 |
+| CLK→Q (rising_edge) | transition rise | 230.8 | 90.0 | 378.9 | 139.2 |
+| CLK→Q (rising_edge) | transition fall | 141.9 | 69.0 | 229.2 | 113.5 |
+| RESET_B→Q (clear) | delay fall | 251.2 | 311.1 | 371.1 | 467.4 |
+| RESET_B→Q (clear) | transition fall | 94.8 | 68.9 | 155.0 | 113.3 |
+| T to CLK | setup_rising rise | 98.1 | 126.1 (CLK→D) | 156.2 | 207.0 (CLK→D) |
+| T to CLK | setup_rising fall | 82.6 | 120.7 (CLK→D) | 143.5 | 187.1 (CLK→D) |
+| T to CLK | hold_rising rise | -96.8 | -71.6 (CLK→D) | -152.1 | -114.3 (CLK→D) |
+| T to CLK | hold_rising fall | -81.3 | -42.8 (CLK→D) | -139.6 | -57.9 (CLK→D) |
+| RESET_B to CLK | recovery_rising rise | -61.7 | 132.8 | -100.3 | 218.1 |
+| RESET_B to CLK | removal_rising rise | 65.9 | -113.6 | 104.4 | -183.1 |
 
 at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins); interpolated in each table
 
@@ -58,10 +58,10 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→Q | rise | 26.72 | 25.04 | 21.23 | 19.91 |
-| CLK→Q | fall | 26.72 | 26.04 | 21.23 | 20.69 |
+| CLK→Q | rise | 26.81 | 25.04 | 21.22 | 19.91 |
+| CLK→Q | fall | 26.81 | 26.04 | 21.22 | 20.69 |
 | RESET_B→Q | rise | – | 0.00 | – | 0.00 |
-| RESET_B→Q | fall | 28.60 | 16.59 | 22.76 | 13.06 |
+| RESET_B→Q | fall | 28.52 | 16.59 | 22.64 | 13.06 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 
