@@ -440,8 +440,11 @@ against the same GDS; a missing cell GDS and a cell without a LEF macro are name
 starts. `tests/flow/test_report.py` checks the readers behind the column checks on synthetic
 logs and Liberty. `tests/harness/test_lvs_dummy_load.py` is the LVS judge's dummy-load case.
 
-The pixel column runs in CI with no skip: `tests/conftest.py` starts two runs of
-`gamma_tally.orfs` right after collection, kit and mixed, each in its own folder
+The pixel column runs in CI with no skip. A test marked `background(job, ...)` waits for
+jobs that `tests/conftest.py` starts right after collection and runs at the end of the
+session, so the jobs overlap every other test: the pin-access check of every cell
+(`pinaccess.start`, `GT_PIN_ACCESS_CORES` threads) and two runs of `gamma_tally.orfs`, kit
+and mixed pixel column, each in its own folder
 (`build/flow/pixel_column/ci_kit`, `ci_mixed`) with `GT_COLUMN_CORES` cores (default 2),
 `nice`d, to `GT_COLUMN_STOP` (default `grt`); `test_pixel_column_place_and_route[kit|mixed]`
 runs last and waits for them: no DRT-0073 in any log (pin access is the first step of ORFS's
@@ -455,8 +458,8 @@ took 259 s and 441 s and were done long before the column test, which waited 0 s
 to the final GDS and signed off 1171 s (+480 s; the runs took 1117 s and 1170 s, the column
 tests waited 67 + 53 s at the end). With every cell in the block, `tests/flow/test_pnr.py`
 without its pin-access test took 441 s in the same setting (the every-cell sign-off 335 s,
-the mixed column's wait 44 s); the pin-access test on both track plans alone took 1418 s
-there, the largest part of `tests/flow` now. The full column
+the mixed column's wait 44 s); the pin-access check on both track plans alone took 1418 s
+there (before it too ran in the background), the largest part of `tests/flow`. The full column
 work costs about 2300 CPU seconds (ORFS 906 s kit + 1205 s mixed, DRC and LVS about 200 s
 each); on CI's 8 cores, beside a suite of 40-44 min, both modes should finish inside the
 suite's own time, but the finish mode's cost there was not measured, so `.ci/run` (`make
