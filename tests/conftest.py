@@ -7,8 +7,8 @@ is moved to the end of the session, so the jobs overlap every other test:
 
 - `column_kit`, `column_mixed`: the pixel column through ORFS (`gamma_tally.orfs.start`,
   build/flow/pixel_column/ci_kit, ci_mixed), GT_COLUMN_CORES cores each (default 2), to
-  GT_COLUMN_STOP (default grt; with finish each run is also signed off: OpenSTA, kit DRC,
-  kit LVS);
+  GT_COLUMN_STOP (default finish: the final GDS, signed off with OpenSTA, kit DRC and kit
+  LVS; grt stops at global route, where pin access runs);
 - `pin_access`: `gamma_tally.pinaccess` on library/gamma_tally.lef, both track plans
   (build/pinaccess/ci.json), GT_PIN_ACCESS_CORES threads (default 2).
 """
@@ -30,7 +30,7 @@ def _column_job(lib):
     def start():
         from gamma_tally import orfs
         cores = int(os.environ.get("GT_COLUMN_CORES", "2"))
-        stop = os.environ.get("GT_COLUMN_STOP", "grt")
+        stop = os.environ.get("GT_COLUMN_STOP", "finish")
         rtl = REPO / "flow" / "pixel_column" / "pixel_column.v"
         return {"proc": orfs.start("pixel_column", f"ci_{lib}", rtl, "pixel_column", lib, stop=stop,
                                    cores=cores, signoff=stop == "finish"),

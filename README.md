@@ -446,12 +446,12 @@ session, so the jobs overlap every other test: the pin-access check of every cel
 (`pinaccess.start`, `GT_PIN_ACCESS_CORES` threads) and two runs of `gamma_tally.orfs`, kit
 and mixed pixel column, each in its own folder
 (`build/flow/pixel_column/ci_kit`, `ci_mixed`) with `GT_COLUMN_CORES` cores (default 2),
-`nice`d, to `GT_COLUMN_STOP` (default `grt`); `test_pixel_column_place_and_route[kit|mixed]`
+`nice`d, to `GT_COLUMN_STOP` (default `finish`; `grt` stops at global route); `test_pixel_column_place_and_route[kit|mixed]`
 runs last and waits for them: no DRT-0073 in any log (pin access is the first step of ORFS's
 global route), 0 overflow, the 5_1_grt database, setup slack not negative, 384 gt_cntsh_1 in
 the mixed netlist. With `GT_COLUMN_STOP=finish` both go on to the final GDS and are signed
 off (kit DRC 0, kit LVS deep match, OpenSTA setup/hold not negative, 384 gt_cntsh_1 in the
-mixed GDS). Measured here (`tests/flow` only, everything pinned to 3 CPUs of the shared
+mixed GDS); `make test`, and so CI, runs them to the final GDS. Measured here (`tests/flow` only, everything pinned to 3 CPUs of the shared
 machine with `taskset`, `NUM_CORES=2`, the same code in each pair of runs, before gt_grayb_1
 landed): without the column 691 s; with both columns to global route 786 s (+95 s; the runs
 took 259 s and 441 s and were done long before the column test, which waited 0 s); with both
@@ -461,7 +461,7 @@ without its pin-access test took 441 s in the same setting (the every-cell sign-
 the mixed column's wait 44 s); the pin-access check on both track plans alone took 1418 s
 there (before it too ran in the background), the largest part of `tests/flow`. The full column
 work costs about 2300 CPU seconds (ORFS 906 s kit + 1205 s mixed, DRC and LVS about 200 s
-each); on CI's 8 cores, beside a suite of 40-44 min, both modes should finish inside the
-suite's own time, but the finish mode's cost there was not measured, so `.ci/run` (`make
-test`) stays at global route; `make column` adds detailed route, the final GDS, the sign-off
-of both columns and the report.
+each). A clean-clone `.ci/run` with both columns to global route took 21.5 min on this
+8-core machine (566 tests, 20.0 min of tests; the background jobs were done before the suite
+ended), so CI takes both columns to the final GDS and signs them off; `make column` adds
+only the side-by-side report (`docs/pixel_column.md`).
