@@ -9,9 +9,10 @@ double-height gt_cfglatd_1 included, no kit stand-ins; gt_fill_1 fills the one-s
 runs in full (ORFS to the final GDS, OpenSTA, kit DRC, kit LVS deep) and must be clean, with
 every row cell MACRO of the LEF in its routed netlist; a pin swap in the routed netlist must
 fail LVS, a cell whose rails miss its row's rails must be named.
-The pixel column, kit and mixed, goes through global route (pin access included) in two
-ORFS runs that start in the background after collection (tests/conftest.py) and overlap the
-rest of the session; its test runs last and waits for them.
+The pixel column, kit and mixed, goes to the final GDS and is signed off (GT_COLUMN_STOP=grt:
+through global route, pin access included) in two ORFS runs that start in the background
+after collection (tests/conftest.py) and overlap the rest of the session; its test runs
+last and waits for them.
 Needs `make gds netlists` (make test builds them) and ORFS at $FLOW_HOME.
 """
 import json
@@ -266,8 +267,8 @@ def test_pixel_column_place_and_route(background, lib):
     """The pixel column, kit-only and mixed (every flop a gt_cntsh_1), synthesized and taken
     by ORFS through global route, whose first step is the detailed router's pin access: no
     DRT-0073 (a pin without an access point), 0 overflow, a 5_1_grt database, setup slack
-    not negative. With GT_COLUMN_STOP=finish the runs go on to the final GDS and are signed
-    off: kit DRC 0, kit LVS (deep) match, OpenSTA setup and hold not negative. The runs
+    not negative. With GT_COLUMN_STOP=finish (the default) the runs go on to the final GDS
+    and are signed off: kit DRC 0, kit LVS (deep) match, OpenSTA setup and hold not negative. The runs
     start in the background after collection (tests/conftest.py); this test runs last and
     waits for them."""
     run = background[f"column_{lib}"]
