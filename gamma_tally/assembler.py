@@ -1134,11 +1134,6 @@ def m2_regions(asm: Assembly, nets=None, bounds: kdb.Box | None = None) -> dict[
     return drawn
 
 
-def m2_region(asm: Assembly, net: str) -> kdb.Region:
-    """Metal2 of one net, stretched to Mn.d clear of the other nets (m2_regions)."""
-    return m2_regions(asm)[net]
-
-
 def small_m1(asm: Assembly) -> list[tuple[str, kdb.Polygon]]:
     """Routed Metal1 pieces below the area rule M1.d."""
     limit = tech().rule_um("M1.d") * 1e6
