@@ -459,7 +459,10 @@ to the final GDS and signed off 1171 s (+480 s; the runs took 1117 s and 1170 s,
 tests waited 67 + 53 s at the end). With every cell in the block, `tests/flow/test_pnr.py`
 without its pin-access test took 441 s in the same setting (the every-cell sign-off 335 s,
 the mixed column's wait 44 s); the pin-access check on both track plans alone took 1418 s
-there (before it too ran in the background), the largest part of `tests/flow`. The full column
+there (before it too ran in the background), the largest part of `tests/flow`. The whole of
+`tests/flow` as merged (all three jobs in the background, pinned to 3 CPUs, machine load 9-13)
+took 1877 s, 30 passed: the columns reached global route in 463 s and 659 s and their tests
+waited 0 s; the pin-access job finished last (its test waited 1375 s). The full column
 work costs about 2300 CPU seconds (ORFS 906 s kit + 1205 s mixed, DRC and LVS about 200 s
 each); on CI's 8 cores, beside a suite of 40-44 min, both modes should finish inside the
 suite's own time, but the finish mode's cost there was not measured, so `.ci/run` (`make
