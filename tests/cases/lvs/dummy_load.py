@@ -24,20 +24,17 @@ The GDS is written at test time from the kit's own cells (nothing built is commi
 """
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import klayout.db as db
+
+from gamma_tally.signoff import kit_dir
 
 VARIANTS = ("dummy", "x_to_mid", "x_to_port")
 TOP = "dummy_load"
 # cell, instance, x (nm) in the row; the kit cells' prBoundary starts at x = 0
 ROW = (("sg13g2_inv_1", "u1", 0), ("sg13g2_inv_1", "u2", 1440), ("sg13g2_buf_1", "dummy", 2880))
 M1_TEXT, M2, M2_TEXT, V1 = (8, 25), (10, 0), (10, 25), (19, 0)
-
-
-def kit_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 
 
 def _pin(ly: db.Layout, cell: db.Cell, name: str) -> tuple[int, int]:
@@ -54,7 +51,7 @@ def write_case(out_dir, variant: str = "dummy") -> tuple[Path, Path, str]:
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     src = db.Layout()
-    src.read(str(kit_root() / "gds" / "sg13g2_stdcell.gds"))
+    src.read(str(kit_dir() / "gds" / "sg13g2_stdcell.gds"))
     ly = db.Layout()
     ly.dbu = src.dbu
     top = ly.create_cell(TOP)
@@ -104,7 +101,7 @@ def write_case(out_dir, variant: str = "dummy") -> tuple[Path, Path, str]:
     gds = out / f"{TOP}.gds"
     ly.write(str(gds))
 
-    cdl_kit = (kit_root() / "cdl" / "sg13g2_stdcell.cdl").read_text()
+    cdl_kit = (kit_dir() / "cdl" / "sg13g2_stdcell.cdl").read_text()
     ports = "in out VDD VSS" + (" out2" if variant == "x_to_port" else "")
     x_net = {"dummy": "_unconnected_0", "x_to_mid": "mid", "x_to_port": "out2"}[variant]
     # CDL pin order of the kit cells: inv_1 Y A VDD VSS, buf_1 X A VDD VSS
