@@ -466,5 +466,7 @@ waited 0 s; the pin-access job finished last (its test waited 1375 s). The full 
 work costs about 2300 CPU seconds (ORFS 906 s kit + 1205 s mixed, DRC and LVS about 200 s
 each). A clean-clone `.ci/run` with both columns to global route took 21.5 min on this
 8-core machine (566 tests, 20.0 min of tests; the background jobs were done before the suite
-ended), so CI takes both columns to the final GDS and signs them off; `make column` adds
-only the side-by-side report (`docs/pixel_column.md`).
+ended), so CI takes both columns to the final GDS and signs them off: 33.2 min for the whole
+`.ci/run` (568 tests, 31.2 min of tests; ORFS to the final GDS 725 s kit and 891 s mixed in
+the background, both kit DRC 0 and LVS match, the same slacks as `make column`). `make
+column` adds only the side-by-side report (`docs/pixel_column.md`).
