@@ -39,8 +39,19 @@ $(VENV)/bin/pytest:
 	$(PY) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet pytest ortools==9.15.6755
 
+# -rs lists every skip; a skip must name an unmet row of targets.toml (tests/conftest.py)
 test: venv $(GDS) $(NETLISTS)
-	$(VENV)/bin/python -m pytest -q --durations=15 tests
+	$(VENV)/bin/python -m pytest -q -rs --durations=15 tests
+
+# The unmet list (targets.toml): the rows not met by what this checkout built and the last
+# test session measured (build/reports/tests.json). CHECK_MARKS=1 (CI, after the full
+# suite) also fails when a row's met/unmet mark disagrees with its check.
+.PHONY: unmet release-check
+unmet:
+	$(PY) -m gamma_tally.verify.targets $(if $(CHECK_MARKS),--check-marks)
+# No release tag while the list holds a row.
+release-check:
+	$(PY) -m gamma_tally.verify.targets --check-marks --release
 
 # The reference documents, copied unchanged with their index.
 refs:

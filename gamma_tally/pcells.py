@@ -108,6 +108,7 @@ class PinStub(_Base):
 
 class Fill(_Base):
     """gt_fill_<sites>: filler."""
+    family = "fill"   # the definition.json family it draws
 
     def __init__(self):
         super().__init__()
@@ -122,6 +123,7 @@ class Fill(_Base):
 
 class Ckbuf(_Base):
     """gt_ckbuf_<fingers>: balanced clock buffer."""
+    family = "ckbuf"   # the definition.json family it draws
 
     def __init__(self):
         super().__init__()
@@ -140,6 +142,7 @@ class Ckbuf(_Base):
 
 class Tsbuf(_Base):
     """gt_tsbuf_2: column tri-state driver, active-low enable TE_B."""
+    family = "tsbuf"   # the definition.json family it draws
 
     def __init__(self):
         super().__init__()
@@ -156,6 +159,7 @@ class Tsbuf(_Base):
 
 class Cfglat(_Base):
     """gt_cfglat_1: pixel trim latch (D latch, transparent while GATE = 1)."""
+    family = "cfglat"   # the definition.json family it draws
 
     def __init__(self):
         super().__init__()
@@ -173,6 +177,7 @@ class Cfglat(_Base):
 class Flop(_Base):
     """Counter, shift and LFSR bits assembled from their schematics (family ``flop``):
     the cell is chosen by name and built from its definition's stored placement."""
+    family = "flop"   # the definition.json family it draws
 
     def __init__(self):
         super().__init__()

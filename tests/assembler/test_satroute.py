@@ -8,7 +8,7 @@ from gamma_tally import assembler as A
 from gamma_tally import satroute as S
 from gamma_tally.cells.flops import replay
 
-pytest.importorskip("ortools")
+pytestmark = pytest.mark.tools("ortools")
 
 
 def _assembled(cell):

@@ -1,9 +1,7 @@
 """Counter family (issue 4): each schematic netlists to the expected devices, and its
 ngspice bench (cells/<cell>/bench/bench.py) finds the function correct at typ."""
 import importlib.util
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,9 +10,7 @@ import pytest
 from gamma_tally.netlist import lvs_netlist
 
 REPO = Path(__file__).resolve().parents[2]
-pytestmark = pytest.mark.skipif(
-    not (shutil.which("xschem") and shutil.which("ngspice") and os.environ.get("PDK_ROOT")),
-    reason="needs xschem, ngspice and the kit under PDK_ROOT")
+pytestmark = pytest.mark.tools("xschem", "ngspice", "kit")
 
 # cell: (ports in order, NMOS count, PMOS count, output-stage fingers)
 CELLS = {
@@ -90,7 +86,7 @@ def test_bench_catches_a_wrong_model():
     assert len(errors) >= 5
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+@pytest.mark.tools("iverilog", "vvp")
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_verilog_model(cell, tmp_path):
     """The Verilog model follows the same vectors as the bench's Python model."""
@@ -134,7 +130,7 @@ def run_gray_chain(model, n, tmp_path):
     return subprocess.run(["vvp", str(exe)], capture_output=True, text=True, check=True).stdout
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+@pytest.mark.tools("iverilog", "vvp")
 @pytest.mark.parametrize("n", [4, 8])
 def test_gray_chain_counts_in_gray_code(n, tmp_path):
     """A parity bit and n gt_grayb_1 models chained as NOTES.md says step through the Gray
@@ -143,7 +139,7 @@ def test_gray_chain_counts_in_gray_code(n, tmp_path):
     assert "PASS" in out and "FAIL" not in out, out
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+@pytest.mark.tools("iverilog", "vvp")
 @pytest.mark.parametrize("fault", [("and (AO, AI, !IQ);", "and (AO, AI, IQ);"),      # AO polarity
                                    ("and (TO, AI, IQ);", "buf (TO, IQ);"),          # TO ignores AI
                                    ("IQ <= MODE ? SI : (IQ ^ T);", "IQ <= MODE ? SI : T;")])

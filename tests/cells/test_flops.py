@@ -120,8 +120,7 @@ def test_access_ports_draw_a_via_on_each_port():
 def test_swapped_mode_mux_fails_lvs(tmp_path, name, shift_in):
     """The mode mux with its selects swapped (shift where count should be, and back) is a
     different circuit: the layout must not match it."""
-    if name not in FLOPS:
-        pytest.skip(f"{name} has no definition")
+    assert name in FLOPS, f"{name} has no definition"
     gds = tmp_path / f"{name}.gds"
     make_layout(name, "flop", definitions()[name]["parameters"]).write(str(gds))
     good = lvs_netlist(CELLS_DIR / name / f"{name}.sch", tmp_path / "net")

@@ -2,7 +2,6 @@
 gt_satb_1 model at the bottom (tests/cases/satb/satb_chain_tb.v) stops at 4095 and raises
 OVF exactly when a hit is refused; models with a planted fault must fail the same bench."""
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -14,7 +13,7 @@ MODEL = CELLS_DIR / "gt_satb_1" / "gt_satb_1.v"
 CNTSH = CELLS_DIR / "gt_cntsh_1" / "gt_cntsh_1.v"
 FULL = 4095
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+pytestmark = pytest.mark.tools("iverilog", "vvp")
 
 
 def run_chain(tmp_path, hits, model_text=None):

@@ -32,8 +32,7 @@ GDS = REPO / "build" / "gds"
 NETLISTS = REPO / "build" / "netlist"
 CORES = int(os.environ.get("NUM_CORES", "2"))
 
-needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
-                                reason="OpenROAD-flow-scripts not at $FLOW_HOME")
+needs_orfs = pytest.mark.tools("orfs", "openroad", "yosys", "klayout")
 
 
 VARIANT = "run"

@@ -148,13 +148,15 @@ def test_bad_input_is_named(tmp_path):
     assert not (tmp_path / "o" / "netlist.v").exists()
 
 
-def test_full_column_mixed_is_smaller_and_reads_out(tmp_path):
+def test_full_column_mixed_is_smaller_and_reads_out(tmp_path, record_property):
     """The reference block at full size (32 x 12 bits): every flop a gt_cntsh_1, less cell
-    area than kit-only, and the readout still counts right."""
+    area than kit-only, and the readout still counts right. Records the area ratio for the
+    unmet list (targets.toml figure.column_*)."""
     area = {}
     for lib in ("kit", "mixed"):
         stat = synth.synthesize(RTL, "pixel_column", lib, tmp_path / lib)
         area[lib] = stat["modules"]["\\pixel_column"]["area"]
+    record_property("figure:column_cell_area_ratio", area["mixed"] / area["kit"])
     assert "gt_cntsh_1: 384" in (tmp_path / "mixed" / "mapping.txt").read_text()
     assert area["mixed"] < area["kit"], area
     kit_models = [KIT_V / "sg13g2_stdcell.v", KIT_V / "sg13g2_udp.v"]

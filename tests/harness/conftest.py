@@ -1,5 +1,4 @@
 """Shared fixtures for the harness tests: kit cells copied into tmp_path at test time."""
-import os
 import sys
 from pathlib import Path
 
@@ -12,9 +11,7 @@ import klayout.db as db  # noqa: E402
 
 from gamma_tally.verify.context import kit_gds  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-needs_kit = pytest.mark.skipif(not (KIT / "libs.ref").is_dir(),
-                               reason="needs PDK_ROOT with the ihp-sg13g2 kit")
+needs_kit = pytest.mark.tools("kit")
 
 
 
@@ -48,7 +45,8 @@ def find_shape(ly, cell, layer, box):
 
 def kit_subckt(name, out):
     """Extract `.SUBCKT name` ... `.ENDS` from the kit CDL into `out`."""
-    cdl = KIT / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
+    from gamma_tally.tech import kit_root
+    cdl = kit_root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
     lines, keep = [], False
     for line in cdl.read_text().splitlines():
         if line.upper().startswith(".SUBCKT ") and line.split()[1] == name:

@@ -1,7 +1,5 @@
 """LVS netlists of the gamma-tally cells come out of xschem with the expected devices."""
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,9 +11,7 @@ sys.path.insert(0, str(REPO))
 
 from gamma_tally.netlist import NetlistError, lvs_netlist  # noqa: E402
 
-pytestmark = pytest.mark.skipif(
-    shutil.which("xschem") is None or not os.environ.get("PDK_ROOT"),
-    reason="needs xschem and PDK_ROOT with the ihp-sg13g2 kit")
+pytestmark = pytest.mark.tools("xschem", "kit")
 
 SCALE = {"u": 1e-6, "n": 1e-9}
 

@@ -1,7 +1,6 @@
 """The gamma_tally KLayout library: every PCell re-instantiated from parameter strings
 draws exactly what its drawing function draws, in Python and inside `klayout -zz`."""
 import os
-import shutil
 import subprocess
 import sys
 
@@ -28,6 +27,8 @@ CASES = {
     "gt_fill": [{"sites": "1"}, {"sites": "8"}],
     "gt_ckbuf": [{"fingers": "4", "wn": "0.6", "wp": "1.2", "l": "0.13"},
                  {"fingers": "2", "wn": "0.5", "wp": "1.0", "l": "0.15"}],
+    "gt_tsbuf": [{"wn": "0.72", "wp": "0.96", "l": "0.13"}],
+    "gt_cfglat": [{"wn": "0.42", "wp": "0.64", "l": "0.13"}],
     "gt_flop": [{"flop": "gt_tffr_1"}],
 }
 
@@ -114,7 +115,7 @@ def test_bad_parameter_gives_empty_cell():
         assert flat_region(ly, cell, layer).is_empty(), layer
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout binary not on PATH")
+@pytest.mark.tools("klayout", "kit")
 def test_loads_in_klayout_batch(tmp_path):
     script = tmp_path / "load.py"
     script.write_text(

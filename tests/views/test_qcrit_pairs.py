@@ -63,7 +63,7 @@ def test_dice_pair_flips_where_one_node_does_not(tmp_path):
     gds = REPO / "build" / "gds" / f"{CELL}.gds"
     sch = REPO / "build" / "netlist" / f"{CELL}.spice"
     if not gds.is_file() or not sch.is_file():
-        pytest.skip("needs make gds netlists")
+        pytest.fail(f"{gds} or {sch} missing: run make gds netlists first")
     net = extract(gds, CELL, tmp_path)
     names = {s: x for x, s in internal_nets(match(net, CELL, sch)).items()}
     d, st = _state()
