@@ -32,6 +32,7 @@ Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, kit ihp-sg13g2 0.3.0.
 | `gamma_tally/build.py`, `netlist.py` | GDS of each cell from its definition; LVS netlist from its schematic via xschem |
 | `gamma_tally/verify/` | harness: `drc.py`, `lvs.py`, `xor.py`, `context.py` (alone / between kit cells and between the kit's fillers / abutment array) |
 | `gamma_tally/check.py` | all checks on all cells, report in `build/reports/verification.md` |
+| `targets.toml`, `gamma_tally/verify/targets.py` | the unmet list: every target and the check that decides it (`make unmet`) |
 | `cells/<cell>/` | hand-made views: `<cell>.sch` (xschem, drawn first) and `definition.json` (family and PCell parameters) |
 | `library/` | merged LEF and Liberty (later issues) |
 | `flow/` | reference blocks (later issues) |
@@ -105,6 +106,41 @@ the UTC date, printed with the table). The table ends the pytest output and goes
 `build/reports/damage.md`; any "no" fails. Jobs run in parallel and class 1 checks all cells in
 one kit DRC run (the damaged copies side by side): with a core per job the wall time is
 about one DRC plus one LVS; the table's header gives the run's wall time, each row its seconds.
+
+## The unmet list (what is not built or not met yet)
+
+```sh
+make unmet            # the rows of targets.toml not met by this checkout's build and last test run
+make release-check    # exit 1 while the list holds a row (no release tag is cut before)
+```
+
+`targets.toml` lists, in our words, every row, cell, view, check and planted fault of the
+brief (`../shared/BRIEF.md`) and every figure target an issue set (cell widths, the column's
+area ratio, characterization accuracy, CI time), each with the check that decides it: test
+outcomes of this run (`build/reports/tests.json`, written by `tests/conftest.py` at the end of
+every pytest session, with the figures tests record), files the run built, or a figure
+measured from them (a cell's width from `build/gds`, a Liberty or LEF entry, a schematic's
+readability, a symbol's pins). `python3 -m gamma_tally.verify.targets` evaluates it and prints
+each unmet row with its target and the figure measured (or "not measured in this run"); rows
+with no check yet (`none = "..."`) stay unmet. Per-cell rows run over the roster in
+`[cells]`: the brief's 14 cells and the phase-2 pair (our names gt_cntshrh_1, gt_cfglatd_1).
+
+Each row is marked `met = true|false` (per-cell rows: `unmet = [cells]`). `.ci/run` prints the
+list at its end and runs it with `--check-marks`: CI fails when a mark disagrees with its check
+either way (a row marked met whose check fails or did not run; a row marked unmet whose check
+passes), when a row of the brief is quoted by no item, or when a cell of the brief or of
+`cells/` is missing from the roster (`tests/targets/` plants each case).
+
+Nothing else is skipped: `make test` runs pytest with `-rs`, and a skip fails the session unless
+its reason starts with `unmet <row>` of a row marked unmet (`targets.skip_unmet(row, why)`). A
+test that needs a tool carries `@pytest.mark.tools("iverilog", ...)` (a command on PATH, or
+`kit`, `orfs`, `ortools`) and fails naming the tool where it is missing.
+
+A schematic counts as drawn (row `view.schematic_readable`) when at least half of its
+transistors' signal terminals (drain, gate, source; not the body, not a supply) are joined by
+wires or pin contact to another transistor or a port (`gamma_tally.verify.schematic`; today's
+schematics label every terminal and score 0 %). A symbol (`view.symbol`) is
+`cells/<cell>/<cell>.sym` with one pin per schematic port, same direction.
 
 ## Cells
 
