@@ -105,9 +105,16 @@ datasheet: venv $(GDS)
 datasheet-check:
 	$(PY) -m gamma_tally.views.datasheet --check
 
+# xschem symbols (cells/<cell>/<cell>.sym, committed): one pin per schematic port.
+.PHONY: symbols symbol-check
+symbols:
+	$(PY) -m gamma_tally.views.symbol
+symbol-check:
+	$(PY) -m gamma_tally.views.symbol --check
+
 # Every view of every cell from one command (after the sign-off checks in `make`).
 .PHONY: views
-views: lef verilog liberty datasheet
+views: lef verilog symbols liberty datasheet
 
 # Flow (issue 6 items 4-6): place and route with OpenROAD-flow-scripts ($FLOW_HOME, platform
 # ihp-sg13g2), gamma-tally through ADDITIONAL_LEFS/LIBS/GDS (flow/common.mk). Everything goes to

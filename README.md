@@ -140,7 +140,10 @@ A schematic counts as drawn (row `view.schematic_readable`) when at least half o
 transistors' signal terminals (drain, gate, source; not the body, not a supply) are joined by
 wires or pin contact to another transistor or a port (`gamma_tally.verify.schematic`; today's
 schematics label every terminal and score 0 %). A symbol (`view.symbol`) is
-`cells/<cell>/<cell>.sym` with one pin per schematic port, same direction.
+`cells/<cell>/<cell>.sym` with one pin per schematic port, same direction; `make symbols`
+writes them (`gamma_tally.views.symbol`: a `type=subcircuit` box, inputs left, outputs right,
+VDD top, VSS bottom, pins in the schematic's port order), and a test places every symbol in
+one schematic that xschem netlists as calls of the cells' subcircuits.
 
 ## Cells
 
@@ -182,6 +185,7 @@ charge on both nets). Results: `docs/hardening.md`.
 ## Views: LEF, Verilog, function check
 
 ```sh
+make symbols    # cells/<cell>/<cell>.sym: xschem symbol from the schematic's ports (committed)
 make lef        # cells/<cell>/<cell>.lef + library/gamma_tally.lef, from the layout (committed)
 make verilog    # cells/<cell>/<cell>.v (generated for combinational cells and fillers) + library/gamma_tally.v
 make funcheck   # each model against its Magic-extracted netlist in ngspice, typ and slow
