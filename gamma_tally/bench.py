@@ -20,6 +20,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from gamma_tally import tech
 from gamma_tally.netlist import lvs_netlist
 
 REPO = Path(__file__).resolve().parents[1]
@@ -34,10 +35,7 @@ CLOAD = 10e-15              # load on every output
 
 
 def kit_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    return Path(root) / "ihp-sg13g2"
+    return tech.kit_root()
 
 
 def m_to_x(text: str) -> str:

@@ -17,7 +17,7 @@ import klayout.db as kdb
 
 from .cells import FAMILIES
 from .primitives import Canvas, ParameterError
-from .tech import DBU_UM
+from .tech import DBU_UM, KitError
 
 REPO = Path(__file__).resolve().parent.parent
 CELLS_DIR = REPO / "cells"
@@ -65,7 +65,7 @@ def main(argv=None) -> int:
     for name in names:
         try:
             print(write_cell(name, Path(args.out)))
-        except (ParameterError, KeyError) as exc:
+        except (ParameterError, KeyError, KitError) as exc:
             print(f"{name}: {exc}", file=sys.stderr)
             return 1
     return 0

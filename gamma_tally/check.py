@@ -16,6 +16,7 @@ import time
 from pathlib import Path
 
 from .build import REPO, definitions
+from .tech import KitError
 from .verify import context, drc, lvs, xor
 
 LVS_PARTNER = "gt_ckbuf_4"  # the device cell a filler is compared beside
@@ -67,7 +68,7 @@ def main(argv=None) -> int:
     for name in names:
         try:
             rows = check_cell(name, build)
-        except (drc.ToolError, FileNotFoundError) as exc:
+        except (drc.ToolError, FileNotFoundError, KitError) as exc:
             print(f"{name}: tool error: {exc}", file=sys.stderr)
             return 2
         for check, ok, detail, seconds in rows:

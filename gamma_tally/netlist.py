@@ -7,7 +7,8 @@ matches.  Port order is the order the pins were placed in the schematic
 (gt_ckbuf_4: ``A X VDD VSS``; gt_fill_1: ``VDD VSS``).
 
 CLI: ``python3 -m gamma_tally.netlist CELL.sch OUTDIR``  -> writes OUTDIR/CELL.spice
-Needs PDK_ROOT (kit at $PDK_ROOT/ihp-sg13g2); PDK is forced to ihp-sg13g2.
+Needs the kit at $PDK_ROOT/ihp-sg13g2 (``tech.kit_root``); xschem runs with PDK=ihp-sg13g2
+and a HOME of its own (``xschem_env``).
 """
 from __future__ import annotations
 
@@ -15,20 +16,29 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
-PDK = "ihp-sg13g2"
+from .tech import KIT as PDK, KitError, kit_root
 
 
 class NetlistError(RuntimeError):
     """xschem did not produce a usable netlist."""
 
 
+# xschem keeps its state in $HOME/.xschem and its undo files on disk. Runs that start
+# together sometimes exit 1 (some without a netlist) when they share that state, most
+# often under a HOME without .xschem (CI); each run gets its own HOME and undo in memory.
+XSCHEM_UNDO_IN_MEMORY = "set undo_type memory"
+
+
+def xschem_env(home) -> dict:
+    """Environment of one xschem run: the kit's PDK name and a HOME of the run's own."""
+    return dict(os.environ, PDK=PDK, HOME=str(home))
+
+
 def _xschemrc() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise NetlistError("PDK_ROOT is not set (kit expected at $PDK_ROOT/ihp-sg13g2)")
-    rc = Path(root) / PDK / "libs.tech" / "xschem" / "xschemrc"
+    rc = kit_root() / "libs.tech" / "xschem" / "xschemrc"
     if not rc.is_file():
         raise NetlistError(f"kit xschemrc not found: {rc}")
     return rc
@@ -47,22 +57,23 @@ def lvs_netlist(sch_path, out_dir, timeout: float = 120.0) -> Path:
     if not sch.is_file():
         raise NetlistError(f"schematic not found: {sch}")
     cell = sch.stem
+    rc = _xschemrc()  # before the output folder exists: a missing kit leaves nothing behind
     out = Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
     final = out / f"{cell}.spice"
     tmp = out / f".{cell}.spice.{os.getpid()}.tmp"
 
-    env = dict(os.environ, PDK=PDK)
     cmd = [
         "xschem", "-n", "-s", "-q", "-x",
-        "--rcfile", str(_xschemrc()),
-        "--tcl", "set lvs_netlist 1",
+        "--rcfile", str(rc),
+        "--tcl", f"set lvs_netlist 1; {XSCHEM_UNDO_IN_MEMORY}",
         "-o", str(out), "-N", tmp.name, str(sch),
     ]
     try:
         try:
-            proc = subprocess.run(cmd, cwd=sch.parent, env=env, capture_output=True,
-                                  text=True, timeout=timeout)
+            with tempfile.TemporaryDirectory(prefix="xschem-home-") as home:
+                proc = subprocess.run(cmd, cwd=sch.parent, env=xschem_env(home), capture_output=True,
+                                      text=True, timeout=timeout)
         except FileNotFoundError as exc:
             raise NetlistError(f"xschem not found on PATH while netlisting {sch}") from exc
         except subprocess.TimeoutExpired as exc:
@@ -94,7 +105,7 @@ def main(argv=None) -> int:
         return 2
     try:
         print(lvs_netlist(argv[0], argv[1]))
-    except NetlistError as exc:
+    except (NetlistError, KitError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     return 0

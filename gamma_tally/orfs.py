@@ -24,6 +24,8 @@ import sys
 import time
 from pathlib import Path
 
+from .tech import KitError, kit_root
+
 REPO = Path(__file__).resolve().parents[1]
 STAGES = ["synth", "floorplan", "place", "cts", "grt", "route", "finish"]
 
@@ -96,7 +98,7 @@ def run(design: str, variant: str, netlist: Path, stop: str = "finish", cores: i
             shutil.copyfile(src, dst)        # a new copy only when the library changed
         lib_files[name] = dst
     env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp",
-               PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+               PDK_ROOT=str(kit_root().parent))
     args = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={cfg}",
             f"WORK_HOME={work}", f"FLOW_VARIANT={variant}", f"NUM_CORES={cores}",
             f"GT_REPO={REPO}", f"GT_NETLIST={netlist}", f"GT_GDS_DIR={gds_dir}",
@@ -208,7 +210,7 @@ def main(argv=None) -> int:
             times = synth_then_run(a.design, a.variant, a.rtl, a.top, a.lib, params, **kw)
         else:
             times = run(a.design, a.variant, a.netlist, **kw)
-    except FlowError as exc:
+    except (FlowError, KitError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     print(f"{a.design}/{a.variant}: " + ", ".join(f"{k} {v:.0f} s" for k, v in times.items()), flush=True)
@@ -217,7 +219,7 @@ def main(argv=None) -> int:
         from .verify.drc import ToolError
         try:
             res = signoff.run(a.design, a.cores, skip_flow=True, gds_dir=a.gds_dir, variant=a.variant)
-        except (FlowError, ToolError, FileNotFoundError) as exc:
+        except (FlowError, ToolError, FileNotFoundError, KitError) as exc:
             print(f"error: sign-off: {exc}", file=sys.stderr)
             return 2
         print(signoff.markdown(res), end="")

@@ -36,6 +36,7 @@ import tempfile
 from pathlib import Path
 
 from .orfs import REPO, flow_home
+from .tech import kit_root
 
 LEF = REPO / "library" / "gamma_tally.lef"
 PLANS = ("orfs", "librelane")
@@ -45,10 +46,6 @@ GAP_SITES = 4  # empty sites between instances: each cell's access is judged on 
 # orientations by the rail at a row's bottom (kit rows: R0 has VSS at its bottom)
 ON_VSS_ROW, ON_VDD_ROW = ("R0", "MY"), ("MX", "R180")
 DEF_NAME = {"R0": "N", "MY": "FN", "MX": "FS", "R180": "S"}
-
-
-def kit_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 def macros(lef_text: str) -> dict[str, dict[str, str]]:

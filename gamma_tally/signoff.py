@@ -35,6 +35,7 @@ import time
 from pathlib import Path
 
 from . import orfs
+from .tech import KitError, kit_root
 from .verify import drc as vdrc
 from .verify import lvs as vlvs
 
@@ -42,7 +43,7 @@ REPO = orfs.REPO
 
 
 def kit_dir() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+    return kit_root() / "libs.ref/sg13g2_stdcell"
 
 
 def our_cells() -> list[str]:
@@ -299,7 +300,7 @@ def main(argv=None) -> int:
     try:
         res = run(a.design, a.cores, a.skip_flow, a.gds_dir, netlist=a.netlist, variant=a.variant,
                   every_cell=a.every_cell)
-    except (orfs.FlowError, vdrc.ToolError, FileNotFoundError) as exc:
+    except (orfs.FlowError, vdrc.ToolError, FileNotFoundError, KitError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     print(markdown(res), end="")

@@ -34,6 +34,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from .tech import KitError, kit_root
+
 REPO = Path(__file__).resolve().parents[1]
 MAX_LEAVES = 18          # truth tables of 2**18 bits: a few ms per flop
 FLOPS = {"$_DFF_P_": None, "$_DFF_PN0_": "0", "$_DFF_PN1_": "1"}
@@ -68,14 +70,10 @@ class SynthError(RuntimeError):
     """Bad input or a failed tool run, with the reason."""
 
 
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-
 def kit_liberty() -> Path:
-    p = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+    p = kit_root() / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
     if not p.is_file():
-        raise SynthError(f"kit Liberty not found: {p} (is $PDK_ROOT set?)")
+        raise SynthError(f"kit Liberty not found: {p}")
     return p
 
 
@@ -435,7 +433,7 @@ def main(argv=None) -> int:
         params[k] = v
     try:
         stat = synthesize(a.rtl, a.top, a.lib, a.out, params)
-    except SynthError as exc:
+    except (SynthError, KitError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     top = stat["modules"].get(f"\\{a.top}") or next(iter(stat["modules"].values()))

@@ -32,17 +32,29 @@ M2_C1_ENDCAP_UM = 0.05  # M2.c1: min. Metal2 endcap enclosure of Via1
 
 
 class KitError(RuntimeError):
-    """The process kit is missing or does not hold what we read from it."""
+    """The process kit is missing, is not ihp-sg13g2, or does not hold what we read from it."""
+
+
+KIT = "ihp-sg13g2"  # the one kit gamma-tally draws for
+DEFAULT_PDK_ROOT = "/opt/pdk"  # the documented default where PDK_ROOT is unset
 
 
 def kit_root() -> Path:
-    """Root of the ihp-sg13g2 kit: $PDK_ROOT/ihp-sg13g2."""
-    pdk_root = os.environ.get("PDK_ROOT")
+    """The kit's folder, $PDK_ROOT/ihp-sg13g2, for every module that reads the kit.
+
+    PDK, when set, must name ihp-sg13g2 (kit tools on a shared machine may default to
+    another kit); PDK_ROOT defaults to DEFAULT_PDK_ROOT. Raises KitError naming the kit
+    or the full path looked for.
+    """
+    pdk = os.environ.get("PDK", KIT)
+    if pdk != KIT:
+        raise KitError(f"PDK={pdk}: gamma-tally draws for {KIT} only; set PDK={KIT}")
+    pdk_root = os.environ.get("PDK_ROOT", DEFAULT_PDK_ROOT)
     if not pdk_root:
-        raise KitError("PDK_ROOT is not set; it must point at the folder holding ihp-sg13g2")
-    root = Path(pdk_root) / "ihp-sg13g2"
+        raise KitError(f"PDK_ROOT is empty; set it to the folder holding {KIT} (default {DEFAULT_PDK_ROOT})")
+    root = Path(pdk_root).absolute() / KIT
     if not root.is_dir():
-        raise KitError(f"kit folder not found: {root}")
+        raise KitError(f"kit {KIT} not found: no folder {root} (PDK_ROOT={pdk_root})")
     return root
 
 

@@ -22,17 +22,15 @@ import os
 
 import klayout.db as db
 
+from ..tech import kit_root
+
 ROW_H = 3780                      # row pitch in dbu (nm), CoreSite height
 PR_BOUNDARY = (189, 4)            # kit cells carry their prBoundary on 189/4
 
 
 def kit_gds():
     """Path of the kit's standard-cell GDS (resolved at run time from $PDK_ROOT)."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    return os.path.join(root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds",
-                        "sg13g2_stdcell.gds")
+    return os.path.join(kit_root(), "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
 
 
 def read_layout(path):

@@ -15,6 +15,7 @@ from dataclasses import dataclass, field
 
 import klayout.rdb as rdb
 
+from ..tech import KitError, kit_root
 from . import context
 
 
@@ -35,10 +36,7 @@ class ToolError(RuntimeError):
 
 
 def kit_tool(*parts):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ToolError("PDK_ROOT is not set")
-    return os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "tech", *parts)
+    return os.path.join(kit_root(), "libs.tech", "klayout", "tech", *parts)
 
 
 def python_exe():
@@ -108,7 +106,7 @@ def main(argv=None):
             for rule, n in sorted(res.counts.items()):
                 print(f"    {rule:<24} {n}")
             dirty |= res.total > 0
-    except (ToolError, FileNotFoundError, ValueError) as e:
+    except (ToolError, FileNotFoundError, ValueError, KitError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     return 1 if dirty else 0

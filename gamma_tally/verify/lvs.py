@@ -32,6 +32,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from ..tech import KitError
 from .drc import ToolError, kit_env, kit_tool, python_exe
 
 OK = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
@@ -275,7 +276,7 @@ def main(argv=None):
                       "use --beside", file=sys.stderr)
                 return 2
             res = run_lvs(a.gds, a.cell, a.netlist, run_dir)
-    except (ToolError, FileNotFoundError) as e:
+    except (ToolError, FileNotFoundError, KitError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     print(f"{a.cell}: {'MATCH' if res.ok else 'MISMATCH'} in {res.seconds:.1f} s ({res.lvsdb})")

@@ -50,6 +50,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from ..netlist import XSCHEM_UNDO_IN_MEMORY, xschem_env
+from ..tech import KitError, kit_root
 from .characterize.libparse import Group, parse as parse_liberty
 from .characterize.logic import Expr, SpecError
 from .characterize.spec import parse as parse_spec
@@ -57,7 +59,6 @@ from .characterize.spec import parse as parse_spec
 REPO = Path(__file__).resolve().parents[2]
 CELLS_DIR = REPO / "cells"
 LIBRARY_DIR = REPO / "library"
-PDK = "ihp-sg13g2"
 
 # corner -> (label, our Liberty file name, the kit's Liberty file name)
 CORNERS = {
@@ -102,13 +103,7 @@ def load_definition(name: str, cells_dir: Path = CELLS_DIR) -> dict:
 
 
 def kit_dir() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DatasheetError("PDK_ROOT is not set (the kit lives at $PDK_ROOT/ihp-sg13g2)")
-    kit = Path(root) / PDK
-    if not kit.is_dir():
-        raise DatasheetError(f"kit not found: {kit}")
-    return kit
+    return kit_root()
 
 
 def kit_file(*parts) -> Path:
@@ -672,8 +667,8 @@ def schematic_png(sch: Path, out: Path, width: int = 1200) -> Path:
     with tempfile.TemporaryDirectory() as td:
         svg = Path(td) / "s.svg"
         cmd = ["xschem", "-q", "-x", "--rcfile", str(rc), "--preinit", "set dark_colorscheme 0",
-               "--svg", "--plotfile", str(svg), str(sch.resolve())]
-        proc = subprocess.run(cmd, cwd=sch.parent, env=dict(os.environ, PDK=PDK),
+               "--tcl", XSCHEM_UNDO_IN_MEMORY, "--svg", "--plotfile", str(svg), str(sch.resolve())]
+        proc = subprocess.run(cmd, cwd=sch.parent, env=xschem_env(td),  # its own HOME: see netlist.py
                               capture_output=True, text=True, timeout=120)
         if proc.returncode != 0 or not svg.is_file() or svg.stat().st_size == 0:
             raise DatasheetError(f"xschem wrote no SVG for {sch} (exit {proc.returncode}):\n"
@@ -883,7 +878,7 @@ def main(argv=None) -> int:
             if not a.md_only:
                 for f in write_page(c, Path(a.gds_dir), Path(a.out)):
                     print(f)
-    except (DatasheetError, SpecError, OSError, subprocess.TimeoutExpired) as exc:
+    except (DatasheetError, KitError, SpecError, OSError, subprocess.TimeoutExpired) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     return bad

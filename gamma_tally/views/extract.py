@@ -21,6 +21,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from ..tech import KitError, kit_root
+
 ENGINES = ("magic", "kpex")
 
 
@@ -29,10 +31,7 @@ class ExtractionError(RuntimeError):
 
 
 def _kit(*parts) -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractionError("PDK_ROOT is not set")
-    return Path(root, "ihp-sg13g2", *parts)
+    return kit_root().joinpath(*parts)
 
 
 MAGIC_SCRIPT = """\
@@ -110,7 +109,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         print(extract(Path(a.gds), a.cell, Path(a.out_dir), a.engine))
-    except ExtractionError as exc:
+    except (ExtractionError, KitError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -49,6 +49,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from ..tech import kit_root
 from .extract import ExtractionError, extract
 from .spice import subckt_body
 from .verilog import INPUTS, OUTPUTS, SUPPLY, kit_verilog_dir
@@ -79,10 +80,7 @@ class FuncheckError(RuntimeError):
 
 
 def _kit(*parts) -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise FuncheckError("PDK_ROOT is not set")
-    return Path(root, "ihp-sg13g2", *parts)
+    return kit_root().joinpath(*parts)
 
 
 @dataclass(frozen=True)

@@ -50,7 +50,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..tech import STDCELL_LEF, TECH_LEF, _kit_file, _lef_block, tech
+from ..tech import STDCELL_LEF, TECH_LEF, KitError, _kit_file, _lef_block, tech
 from .extract import ExtractionError, extract
 from .spice import mos_devices, subckt_body
 
@@ -462,7 +462,7 @@ def main(argv=None) -> int:
             return 1
     try:
         files = generate(names, Path(a.gds_dir))
-    except (LefError, ExtractionError, ValueError) as exc:
+    except (LefError, ExtractionError, KitError, ValueError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     if a.cells:

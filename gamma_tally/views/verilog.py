@@ -29,6 +29,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from ..tech import KitError, kit_root
+
 REPO = Path(__file__).resolve().parents[2]
 CELLS_DIR = REPO / "cells"
 LIBRARY_V = REPO / "library" / "gamma_tally.v"
@@ -44,10 +46,7 @@ class VerilogError(ValueError):
 
 
 def kit_verilog_dir() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise VerilogError("PDK_ROOT is not set")
-    return Path(root, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    return kit_root() / "libs.ref" / "sg13g2_stdcell" / "verilog"
 
 
 def kit_models() -> list[Path]:
@@ -345,7 +344,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         files = generate()
-    except (VerilogError, ValueError) as exc:
+    except (VerilogError, KitError, ValueError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     if a.check:

@@ -14,6 +14,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from gamma_tally.tech import kit_root  # noqa: E402
+
 DECK = Path(__file__).with_name("ckbuf_balance.spice")
 WP_MAX, WN_MAX, WN_NOM = 1.24, 0.86, 0.60
 
@@ -45,7 +48,7 @@ def sizes(ratio):
 def main():
     run_dir = Path(sys.argv[1] if len(sys.argv) > 1 else "build/bench")
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
+    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", run_dir)
     ratios = os.environ.get(
         "RATIOS", "1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.0667 2.2 2.4 2.6").split()
     print(f"{'P/N 1':>6} {'P/N 2':>6} {'Wn1':>5} {'Wp1':>5} {'Wn2/f':>5} {'Wp2/f':>5} {'tpLH':>7} {'tpHL':>7} {'dDel%':>6} "

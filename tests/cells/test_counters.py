@@ -1,7 +1,6 @@
 """Counter family (issue 4): each schematic netlists to the expected devices, and its
 ngspice bench (cells/<cell>/bench/bench.py) finds the function correct at typ."""
 import importlib.util
-import os
 import re
 import shutil
 import subprocess
@@ -12,9 +11,8 @@ import pytest
 from gamma_tally.netlist import lvs_netlist
 
 REPO = Path(__file__).resolve().parents[2]
-pytestmark = pytest.mark.skipif(
-    not (shutil.which("xschem") and shutil.which("ngspice") and os.environ.get("PDK_ROOT")),
-    reason="needs xschem, ngspice and the kit under PDK_ROOT")
+pytestmark = pytest.mark.skipif(not (shutil.which("xschem") and shutil.which("ngspice")),
+                                reason="needs xschem and ngspice")
 
 # cell: (ports in order, NMOS count, PMOS count, output-stage fingers)
 CELLS = {

@@ -1,5 +1,4 @@
 """The pixel column through Yosys, kit-only and mixed, and its readout testbench (issue 6)."""
-import os
 import subprocess
 from pathlib import Path
 
@@ -8,13 +7,14 @@ import re
 import pytest
 
 from gamma_tally import synth
+from gamma_tally.tech import kit_root
 
 REPO = Path(__file__).resolve().parents[2]
 RTL = REPO / "flow" / "pixel_column" / "pixel_column.v"
 ALT = REPO / "tests" / "cases" / "flow" / "pixel_column_alt.v"
 TB = REPO / "tests" / "cases" / "flow" / "pixel_column_tb.v"
 SMALL = {"NPIX": "3", "WIDTH": "4"}
-KIT_V = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+KIT_V = kit_root() / "libs.ref/sg13g2_stdcell/verilog"
 CNTSH_MODEL = REPO / "cells" / "gt_cntsh_1" / "gt_cntsh_1.v"
 COMPOUND = {"gt_cntsh_1", "gt_tffr_1"}
 

@@ -1,21 +1,14 @@
 """Shared fixtures for the harness tests: kit cells copied into tmp_path at test time."""
-import os
 import sys
 from pathlib import Path
-
-import pytest
 
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 
 import klayout.db as db  # noqa: E402
 
+from gamma_tally.tech import kit_root  # noqa: E402
 from gamma_tally.verify.context import kit_gds  # noqa: E402
-
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-needs_kit = pytest.mark.skipif(not (KIT / "libs.ref").is_dir(),
-                               reason="needs PDK_ROOT with the ihp-sg13g2 kit")
-
 
 
 def copy_kit_cell(name, out):
@@ -48,7 +41,7 @@ def find_shape(ly, cell, layer, box):
 
 def kit_subckt(name, out):
     """Extract `.SUBCKT name` ... `.ENDS` from the kit CDL into `out`."""
-    cdl = KIT / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
+    cdl = kit_root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
     lines, keep = [], False
     for line in cdl.read_text().splitlines():
         if line.upper().startswith(".SUBCKT ") and line.split()[1] == name:

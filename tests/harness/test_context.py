@@ -1,10 +1,9 @@
 """Context layouts place instances abutted on prBoundary with the right flips."""
 import klayout.db as db
-from conftest import copy_kit_cell, needs_kit
+from conftest import copy_kit_cell
 
 from gamma_tally.verify import context
 
-pytestmark = needs_kit
 INV, W, H = "sg13g2_inv_1", 1440, 3780
 
 

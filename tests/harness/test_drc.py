@@ -1,11 +1,11 @@
 """run_drc finds a planted Metal1 spacing fault and reports a clean kit cell as clean."""
 import klayout.db as db
 import pytest
-from conftest import copy_kit_cell, edit_cell, find_shape, needs_kit
+from conftest import copy_kit_cell, edit_cell, find_shape
 
 from gamma_tally.verify.drc import run_drc
 
-pytestmark = [needs_kit, pytest.mark.slow]
+pytestmark = pytest.mark.slow
 
 INV = "sg13g2_inv_1"
 A_PAD = db.Box(310, 1520, 625, 1850)      # Metal1 pad of input A; Y bar starts at x=855

@@ -1,11 +1,10 @@
 """run_lvs matches kit cells and catches a missing contact and swapped pin labels."""
 import klayout.db as db
 import pytest
-from conftest import copy_kit_cell, edit_cell, find_shape, kit_subckt, needs_kit
+from conftest import copy_kit_cell, edit_cell, find_shape, kit_subckt
 
 from gamma_tally.verify.lvs import run_lvs
 
-pytestmark = needs_kit
 
 
 @pytest.mark.parametrize("cell", ["sg13g2_inv_1", "sg13g2_nand2_1"])

@@ -11,14 +11,13 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from conftest import needs_kit
 
 from gamma_tally.verify import lvs as vlvs
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "cases" / "lvs"))
 import dummy_load  # noqa: E402
 
-pytestmark = [needs_kit, pytest.mark.slow]
+pytestmark = pytest.mark.slow
 
 
 def _run(tmp_path, variant):

@@ -1,10 +1,9 @@
 """equal_kit_cells spots a kit copy (also flipped) and passes a modified one."""
 import klayout.db as db
-from conftest import copy_kit_cell, edit_cell, find_shape, needs_kit
+from conftest import copy_kit_cell, edit_cell, find_shape
 
 from gamma_tally.verify.xor import equal_kit_cells
 
-pytestmark = needs_kit
 INV = "sg13g2_inv_1"
 
 

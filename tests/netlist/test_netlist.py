@@ -1,9 +1,9 @@
 """LVS netlists of the gamma-tally cells come out of xschem with the expected devices."""
-import os
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -13,9 +13,7 @@ sys.path.insert(0, str(REPO))
 
 from gamma_tally.netlist import NetlistError, lvs_netlist  # noqa: E402
 
-pytestmark = pytest.mark.skipif(
-    shutil.which("xschem") is None or not os.environ.get("PDK_ROOT"),
-    reason="needs xschem and PDK_ROOT with the ihp-sg13g2 kit")
+pytestmark = pytest.mark.skipif(shutil.which("xschem") is None, reason="needs xschem")
 
 SCALE = {"u": 1e-6, "n": 1e-9}
 
@@ -94,3 +92,17 @@ def test_cli(tmp_path):
                          cwd=REPO, capture_output=True, text=True)
     assert bad.returncode == 1
     assert "missing.sch" in bad.stderr
+
+
+def test_home_of_its_own(tmp_path, monkeypatch):
+    """Runs that start together under one HOME without .xschem (a fresh CI machine) sometimes
+    exit 1: each xschem run gets a HOME of its own, so the user's HOME stays untouched."""
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    schematics = sorted(REPO.glob("cells/*/*.sch"))
+    assert len(schematics) >= 4
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        outs = list(pool.map(lambda sch: lvs_netlist(sch, tmp_path / "out"), schematics))
+    assert [p.name for p in outs] == [f"{sch.stem}.spice" for sch in schematics]
+    assert list(home.iterdir()) == []

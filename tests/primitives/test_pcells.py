@@ -11,6 +11,7 @@ import pytest
 from conftest import REPO
 from gamma_tally import pcells
 from gamma_tally.build import definitions, make_layout
+from gamma_tally.tech import kit_root
 
 # Parameters as a user types them (strings), per PCell.
 CASES = {
@@ -126,7 +127,7 @@ def test_loads_in_klayout_batch(tmp_path):
         "ly = kdb.Layout(); ly.dbu = 0.001\n"
         "c = ly.create_cell('gt_ckbuf', 'gamma_tally', {'fingers': 4})\n"
         "print('BBOX', c.bbox())\n")
-    env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+    env = dict(os.environ, KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
     out = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, env=env, timeout=120)
     assert out.returncode == 0, out.stderr
     assert "BBOX (-240,-220;4080,4170)" in out.stdout

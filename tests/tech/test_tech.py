@@ -27,20 +27,8 @@ def test_layers_from_lyp():
     assert t.layers["prBoundary"] == (189, 4)
 
 
-def test_missing_pdk_root(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(techmod.KitError, match="PDK_ROOT is not set"):
-        techmod.Tech()
-
-
 def test_missing_kit_file(monkeypatch, tmp_path):
     (tmp_path / "ihp-sg13g2").mkdir()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(techmod.KitError, match="sg13g2_tech_mod.json"):
-        techmod.Tech()
-
-
-def test_missing_kit_folder(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(techmod.KitError, match="kit folder not found"):
         techmod.Tech()

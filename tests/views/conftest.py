@@ -1,15 +1,14 @@
 """Fixtures for the views tests: library GDS and kit cells written into tmp folders."""
-import os
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from gamma_tally.build import definitions, write_cell
+from gamma_tally.tech import kit_root
 from gamma_tally.views.extract import extract
 
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
-KIT_REF = KIT / "libs.ref" / "sg13g2_stdcell"
+KIT_REF = kit_root() / "libs.ref" / "sg13g2_stdcell"
 
 
 @pytest.fixture(scope="session")
