@@ -1,11 +1,25 @@
 # gamma-tally: build and verify the library.
 #   make        generate every cell, netlist its schematic, run DRC/LVS/XOR, then
 #               write every view (LEF, Verilog, Liberty typ/slow, datasheets)
-#   make test   run the test suite (installs pytest into .venv first)
-PDK := ihp-sg13g2
-export PDK
+#   make test   run the test suite
+# Both install .venv (`make venv`: the pins of requirements.txt; the one place that
+# installs Python packages).
+KIT := ihp-sg13g2
+PDK ?= $(KIT)
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+export PDK PDK_ROOT
+
+# A wrong kit stops make before anything is built (gamma_tally.tech.kit_root says the same
+# to Python). clean, refs and venv never read the kit and stay usable without one.
+KIT_FREE_GOALS := clean refs venv
+ifneq ($(filter-out $(KIT_FREE_GOALS),$(or $(MAKECMDGOALS),all)),)
+  ifneq ($(PDK),$(KIT))
+    $(error PDK=$(PDK): gamma-tally draws for $(KIT) only; set PDK=$(KIT))
+  endif
+  ifeq ($(wildcard $(PDK_ROOT)/$(KIT)/.),)
+    $(error kit $(KIT) not found: no folder $(abspath $(PDK_ROOT)/$(KIT)) (PDK_ROOT=$(PDK_ROOT)))
+  endif
+endif
 # The system Python carries KLayout's klayout.db module; the kit's runners use $PYTHON_EXE.
 PY ?= /usr/bin/python3
 VENV := .venv
@@ -34,18 +48,21 @@ build/netlist/%.spice: cells/$$*/$$*.sch gamma_tally/netlist.py
 check: $(GDS) $(NETLISTS)
 	$(PY) -m gamma_tally.check $(CELLS)
 
-venv: $(VENV)/bin/pytest
-$(VENV)/bin/pytest:
+# --system-site-packages: the system Python's klayout.db (the image's KLayout) stays visible.
+venv: $(VENV)/.requirements
+$(VENV)/.requirements: requirements.txt
 	$(PY) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet pytest ortools==9.15.6755
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	cp requirements.txt $@
 
 test: venv $(GDS) $(NETLISTS)
 	$(VENV)/bin/python -m pytest -q --durations=15 tests
 
-# The reference documents, copied unchanged with their index.
+# The reference documents, copied unchanged with their index (not committed: not our text).
 refs:
+	@test -f $(SHARED)/refs/INDEX.md || { echo "error: no $(SHARED)/refs/INDEX.md (set SHARED=<folder holding refs/>)" >&2; exit 1; }
 	mkdir -p docs/refs
-	cp $(SHARED)/refs/* docs/refs/
+	install -m 644 $(SHARED)/refs/* docs/refs/
 
 clean:
 	rm -rf build
@@ -83,12 +100,8 @@ test: $(PEX)
 
 # Datasheet (issue 3 item 7): cells/<cell>/<cell>_datasheet.md (committed, tables only;
 # `make test` compares) and build/datasheets/<cell>.pdf/.png (one page, with pictures).
-# The page needs matplotlib and cairosvg in .venv.
+# The page needs matplotlib and cairosvg in .venv (requirements.txt).
 .PHONY: datasheet datasheet-check
-venv: $(VENV)/.datasheet-deps
-$(VENV)/.datasheet-deps: $(VENV)/bin/pytest
-	$(VENV)/bin/pip install --quiet matplotlib==3.11.2 cairosvg==2.9.1
-	touch $@
 datasheet: venv $(GDS)
 	$(VENV)/bin/python -m gamma_tally.views.datasheet --gds-dir build/gds
 datasheet-check:

@@ -8,18 +8,46 @@ column mux, tri-state driver, clock buffer, filler). The cells sit on the kit's
 ## Set-up (fresh machine)
 
 ```sh
-make          # generate every cell, run kit DRC / LVS / XOR, write every view (LEF, Verilog, Liberty, datasheets)
-make test     # install pytest and ortools into .venv, then run the test suite
+make          # every cell, kit DRC / LVS / XOR, every view (LEF, Verilog, Liberty, datasheets); installs .venv
+make test     # installs .venv, builds the cells' GDS, netlists and extractions, runs the test suite
 ```
 
-Both need the image's tools (KLayout, xschem, the kit under `$PDK_ROOT`, default
-`/opt/pdk`); the Makefile sets `PDK=ihp-sg13g2`. `make refs` copies the reference
-documents from `../shared/refs/` into `docs/refs/`. CI runs `.ci/run`, which calls
-`make test`.
+Both run `make venv`, the one place that installs Python packages: `.venv` (with the
+system site packages, for `klayout.db`) and the pins of `requirements.txt`: pytest 9.2.0,
+ortools 9.15.6755 (CP-SAT re-routing), matplotlib 3.11.2 and cairosvg 2.9.1 (datasheet page),
+with what pip pulls in for them. `make` and `make test` install nothing else.
 
-Built and tested with: KLayout 0.30.8 (`klayout.db` in `/usr/bin/python3`; the kit
-runners use 0.30.12 in `$PYTHON_EXE`), xschem 3.4.7, ngspice 45, Magic 8.3.629,
-Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, kit ihp-sg13g2 0.3.0.
+The kit: `PDK` unset or `ihp-sg13g2`, the kit at `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` default
+`/opt/pdk`). Any other `PDK` (this machine's shells default to `sky130A`: set
+`PDK=ihp-sg13g2`) or a `PDK_ROOT` without the kit stops `make`, and every module, with an
+error naming the kit or the full path; every module finds the kit through
+`gamma_tally.tech.kit_root()`. `make clean`, `make refs` and `make venv` need no kit.
+
+CI runs `.ci/run` on a fresh Debian 13 machine that has the tools below: `apt-get update`,
+then `apt-get install --no-upgrade` of make, python3-venv, libcairo2 (for cairosvg), fontconfig
+and fonts-dejavu-core (the schematic's text in the datasheet), ca-certificates (pip);
+`.ci/check-tools`, which stops naming every missing tool, kit or flow; `make venv`;
+`make test`, whose exit status it returns. `.ci/run --setup-only` stops after `make venv`.
+It needs no HOME of its own: each xschem run gets a temporary one.
+
+Tools (from the machine's image, not from Debian's archive), versions measured here:
+
+| tool | version | used for |
+|---|---|---|
+| KLayout: `klayout`, `klayout.db` in `/usr/bin/python3` (3.13) | 0.30.8 | drawing, PCells, XOR, pictures |
+| KLayout in `$PYTHON_EXE` (default `/opt/eda/bin/python3`, 3.11) | 0.30.12 | the kit's `run_drc.py`, `run_lvs.py` |
+| xschem | 3.4.7 | LVS netlists, schematic pictures |
+| ngspice | 45 | characterization, function checks, benches, critical charge |
+| Magic | 8.3.629 | extraction |
+| Yosys | 0.69 | synthesis |
+| OpenROAD, OpenSTA (`openroad`, `sta`) | 26Q2, 3.1.0 | reading LEF and Liberty, timing, place and route |
+| Icarus Verilog (`iverilog`, `vvp`) | 13.0 | Verilog models, column readout |
+| OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow`), platform ihp-sg13g2 | (no version file) | place and route |
+| kit ihp-sg13g2 at `$PDK_ROOT/ihp-sg13g2` | 0.3.0 | everything |
+
+Netgen is not used (LVS is the kit's KLayout deck); klayout-pex (`kpex`) is optional
+(extraction cross-checks). `make refs` copies the reference documents, with their
+`INDEX.md`, from `../shared/refs/` into `docs/refs/` (not committed: not our text).
 
 ## Layout of the repository
 
@@ -33,12 +61,31 @@ Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, kit ihp-sg13g2 0.3.0.
 | `gamma_tally/verify/` | harness: `drc.py`, `lvs.py`, `xor.py`, `context.py` (alone / between kit cells and between the kit's fillers / abutment array) |
 | `gamma_tally/check.py` | all checks on all cells, report in `build/reports/verification.md` |
 | `cells/<cell>/` | hand-made views: `<cell>.sch` (xschem, drawn first) and `definition.json` (family and PCell parameters) |
-| `library/` | merged LEF and Liberty (later issues) |
+| `library/` | merged LEF, Verilog and Liberty (typ, slow) with the Liberty input hashes |
 | `flow/` | reference blocks (later issues) |
 | `tests/<subsystem>/` | pytest, by subsystem; `tests/cases/` inputs we wrote, `tests/fixtures/` files from elsewhere |
-| `docs/refs/` | reference documents, copied by `make refs` |
+| `docs/` | short reports of measured results; `docs/refs/`: the reference documents, copied by `make refs` (not committed) |
+| `requirements.txt`, `.ci/` | pinned Python packages (`make venv`); CI entry `.ci/run` and its tool check |
 
-Nothing built is committed: GDS, netlists, DRC/LVS databases all go to `build/`.
+## What is committed and why
+
+Sources: the drawing code and PCells (`gamma_tally/`), each cell's xschem schematic and
+`definition.json`, the hand-written Verilog models of sequential cells, the cells' benches,
+the flow configurations, the tests and their cases. Some generated views are committed as
+well, because a library user takes them without building anything; the tests regenerate each
+and require it to equal the committed file exactly, so a stale view fails:
+
+| view | committed files | regenerated and compared by |
+|---|---|---|
+| LEF | `cells/<cell>/<cell>.lef`, `library/gamma_tally.lef` | `tests/views/test_lef.py` (from fresh layouts), `make lef-check` |
+| Verilog, where generated (combinational cells, fillers) | `cells/<cell>/<cell>.v` with the "Generated" header, `library/gamma_tally.v` | `tests/views/test_verilog.py`, `make verilog-check` |
+| Liberty typ and slow, and their input hashes | `library/gamma_tally_typ_1p20V_25C.lib`, `library/gamma_tally_slow_1p08V_125C.lib`, `library/*.hashes.json` | `tests/views/test_characterize.py` (fresh extractions; a cell whose inputs hash as recorded is reused, any other re-simulated) |
+| datasheet tables | `cells/<cell>/<cell>_datasheet.md` | `tests/views/test_datasheet.py`, `make datasheet-check` |
+
+Everything else that is built goes to `build/` (GDS, netlists, extractions, DRC/LVS
+databases, ORFS runs, datasheet PDF/PNG, reports) or `.venv/` and is not committed;
+`.gitignore` also hides the tools' own outputs (`*.gds`, `*.lyrdb`, `*.raw`, `*.vcd`, `*.spef`,
+`*.def`, `*.odb`, `*.log`, ...) wherever they are written.
 
 ## Using the library in KLayout
 

@@ -48,9 +48,10 @@ charge per node under an even split, not a per-ion figure.
 
 Nothing here is a claim about LET thresholds: converting charge to LET needs collection
 depths and efficiencies this work has not measured or simulated. The 0.35 um results in
-docs/refs (standard library SEU threshold about 5.5 MeV cm2/mg, DICE with ringed-source
-layout near the 67.7 MeV cm2/mg maximum of the cocktail; latch-up only without guard
-rings) are the motivation for the structure, not a prediction for this cell.
+the reference documents (`make refs` copies them to docs/refs: standard library SEU
+threshold about 5.5 MeV cm2/mg, DICE with ringed-source layout near the 67.7 MeV cm2/mg
+maximum of the cocktail; latch-up only without guard rings) are the motivation for the
+structure, not a prediction for this cell.
 
 ## Critical charge: results
 
