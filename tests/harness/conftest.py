@@ -2,17 +2,13 @@
 import sys
 from pathlib import Path
 
-import pytest
-
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 
 import klayout.db as db  # noqa: E402
 
+from gamma_tally.tech import kit_root  # noqa: E402
 from gamma_tally.verify.context import kit_gds  # noqa: E402
-
-needs_kit = pytest.mark.tools("kit")
-
 
 
 def copy_kit_cell(name, out):
@@ -45,7 +41,6 @@ def find_shape(ly, cell, layer, box):
 
 def kit_subckt(name, out):
     """Extract `.SUBCKT name` ... `.ENDS` from the kit CDL into `out`."""
-    from gamma_tally.tech import kit_root
     cdl = kit_root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
     lines, keep = [], False
     for line in cdl.read_text().splitlines():

@@ -2,6 +2,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -90,3 +91,17 @@ def test_cli(tmp_path):
                          cwd=REPO, capture_output=True, text=True)
     assert bad.returncode == 1
     assert "missing.sch" in bad.stderr
+
+
+def test_home_of_its_own(tmp_path, monkeypatch):
+    """Runs that start together under one HOME without .xschem (a fresh CI machine) sometimes
+    exit 1: each xschem run gets a HOME of its own, so the user's HOME stays untouched."""
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    schematics = sorted(REPO.glob("cells/*/*.sch"))
+    assert len(schematics) >= 4
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        outs = list(pool.map(lambda sch: lvs_netlist(sch, tmp_path / "out"), schematics))
+    assert [p.name for p in outs] == [f"{sch.stem}.spice" for sch in schematics]
+    assert list(home.iterdir()) == []
