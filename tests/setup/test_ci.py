@@ -1,5 +1,6 @@
 """Set-up of a fresh machine: .ci/run's steps and exit status, .ci/check-tools naming each
 missing tool, and the Python packages pinned in requirements.txt, installed by `make venv` only."""
+import json
 import os
 import shutil
 import subprocess
@@ -62,7 +63,7 @@ echo "{name} $*" >> "$CALLS"
 """
 
 
-def fake_ci(tmp_path, test_status=0, tools_status=0):
+def fake_ci(tmp_path, test_status=0, tools_status=0, unmet_status=0):
     """A copy of .ci/run beside a recording check-tools, with apt-get, sudo and make stand-ins."""
     repo = tmp_path / "repo"
     (repo / ".ci").mkdir(parents=True)
@@ -72,7 +73,7 @@ def fake_ci(tmp_path, test_status=0, tools_status=0):
     bodies = {
         "apt-get": "exit 0",
         "sudo": '"$@"',
-        "make": f'[ "$1" = test ] && exit {test_status}; exit 0',
+        "make": f'[ "$1" = test ] && exit {test_status}; [ "$2" = unmet ] && exit {unmet_status}; exit 0',
     }
     for name, body in bodies.items():
         (fakes / name).write_text(FAKE.format(name=name, body=body))
@@ -95,6 +96,7 @@ def run_fake(tmp_path, *args, **kw):
     return r.returncode, [c for c in calls if not c.startswith("sudo ")]  # as root or not
 
 
+UNMET = "make --no-print-directory unmet CHECK_MARKS=1"
 APT_INSTALL = ("apt-get install -y --no-install-recommends --no-upgrade make python3-venv libcairo2 "
                "fontconfig fonts-dejavu-core ca-certificates")
 
@@ -102,12 +104,18 @@ APT_INSTALL = ("apt-get install -y --no-install-recommends --no-upgrade make pyt
 def test_ci_run_steps_in_order(tmp_path):
     status, calls = run_fake(tmp_path)
     assert status == 0
-    assert calls == ["apt-get update", APT_INSTALL, "check-tools ", "make venv", "make test"]
+    assert calls == ["apt-get update", APT_INSTALL, "check-tools ", "make venv", "make test", UNMET]
+    assert set(json.loads((tmp_path / "repo" / "build" / "reports" / "ci.json").read_text())) == {"wall_s"}
 
 
 def test_ci_run_keeps_the_test_status(tmp_path):
     status, calls = run_fake(tmp_path, test_status=3)
-    assert status == 3 and calls[-1] == "make test"
+    assert status == 3 and calls[-2:] == ["make test", UNMET]
+
+
+def test_ci_run_fails_when_the_unmet_list_is_out_of_step(tmp_path):
+    status, calls = run_fake(tmp_path, unmet_status=2)
+    assert status == 1 and calls[-1] == UNMET
 
 
 def test_ci_run_stops_at_a_missing_tool(tmp_path):

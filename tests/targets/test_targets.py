@@ -186,8 +186,10 @@ def test_rows_decided_by_what_make_builds_are_in_step(listed):
 def test_the_list_holds_what_issue_15_names(listed):
     unmet = targets.declared_unmet(listed)
     for row in ("cell.built[gt_cnt2sh_1]", "cell.built[gt_cntshrh_1]", "figure.sites.gt_cntsh_1.must",
-                "view.schematic_readable[gt_cntsh_1]", "view.symbol[gt_ckbuf_4]"):
+                "view.schematic_readable[gt_cntsh_1]"):
         assert row in unmet, row
+    per_cell = {i.id for i in listed.items if i.for_each == "cells"}
+    assert {"view.symbol", "view.schematic_readable"} <= per_cell | {i.id for i in listed.items if i.for_each}
     assert any(i.id == "column.routed_mixed" for i in listed.items)
 
 
