@@ -15,7 +15,7 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from .build import definitions
-from .cells import buffers, drivers, fillers, flops, latches
+from .cells import buffers, drivers, fillers, flops, latches, ringed
 from .primitives import (GATE_CONTACT_SIDES, MOS_TYPES, TAP_KINDS, Canvas, finger_stack, guard_ring,
                          pin, row_frame, tap_strip)
 from .tech import tech, um
@@ -195,7 +195,30 @@ class Flop(_Base):
 
 
 def flop_cells() -> list[str]:
-    return sorted(n for n, d in definitions().items() if d["family"] == "flop")
+    return family_cells("flop")
+
+
+def family_cells(family: str) -> list[str]:
+    return sorted(n for n, d in definitions().items() if d["family"] == family)
+
+
+class Ringed(_Base):
+    """Hardened cells inside guard rings (family ``ringed``, e.g. the DICE latch
+    gt_cfglatd_1): the cell is chosen by name and built from its definition's placement."""
+    family = "ringed"   # the definition.json family it draws
+
+    def __init__(self):
+        super().__init__()
+        names = family_cells("ringed")
+        self.param("ringed", self.TypeString, "Cell", default=names[0] if names else "",
+                   choices=_choices(names))
+
+    def display_text_impl(self):
+        return self.ringed
+
+    def produce_impl(self):
+        d = definitions()[self.ringed]
+        ringed.ringed(self.canvas(), cell=self.ringed, **d["parameters"])
 
 
 PCELLS = {
@@ -208,6 +231,7 @@ PCELLS = {
     "gt_tsbuf": Tsbuf,
     "gt_cfglat": Cfglat,
     "gt_flop": Flop,
+    "gt_ringed": Ringed,
 }
 
 

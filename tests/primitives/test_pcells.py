@@ -31,6 +31,7 @@ CASES = {
     "gt_tsbuf": [{"wn": "0.72", "wp": "0.96", "l": "0.13"}],
     "gt_cfglat": [{"wn": "0.42", "wp": "0.64", "l": "0.13"}],
     "gt_flop": [{"flop": "gt_tffr_1"}],
+    "gt_ringed": [{"ringed": "gt_cfglatd_1"}],
 }
 
 
@@ -103,6 +104,17 @@ def test_flop_pcell_equals_built_cell():
     cell = ly.create_cell("gt_flop", "gamma_tally", {"flop": "gt_lfsrb_1"})
     d = definitions()["gt_lfsrb_1"]
     built = make_layout("gt_lfsrb_1", "flop", d["parameters"])
+    for layer in set(pcells.tech().layers.values()):
+        assert (flat_region(ly, cell, layer) ^ flat_region(built, built.top_cell(), layer)).is_empty()
+
+
+def test_ringed_pcell_equals_built_cell():
+    """gt_ringed with ringed=gt_cfglatd_1 draws the shapes the build writes for gt_cfglatd_1."""
+    pcells.register()
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell("gt_ringed", "gamma_tally", {"ringed": "gt_cfglatd_1"})
+    built = make_layout("gt_cfglatd_1", "ringed", definitions()["gt_cfglatd_1"]["parameters"])
     for layer in set(pcells.tech().layers.values()):
         assert (flat_region(ly, cell, layer) ^ flat_region(built, built.top_cell(), layer)).is_empty()
 

@@ -103,7 +103,7 @@ buf = ly.create_cell("gt_ckbuf", "gamma_tally", {"fingers": 4})
 
 The same script runs under `klayout -zz -r script.py` (set
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`). PCells: `gt_mos_stack`,
-`gt_tap_strip`, `gt_row_frame`, `gt_pin_stub`, `gt_fill`, `gt_ckbuf`, `gt_tsbuf`, `gt_cfglat`. A bad parameter
+`gt_tap_strip`, `gt_row_frame`, `gt_pin_stub`, `gt_fill`, `gt_ckbuf`, `gt_tsbuf`, `gt_cfglat`, `gt_flop` (the assembled cells, by name), `gt_ringed` (the guard-ringed cells, by name). A bad parameter
 raises `ParameterError` naming the parameter and the rule (drawing functions), or
 leaves an empty variant with KLayout's error marker (PCells).
 
