@@ -2,15 +2,16 @@
 draws exactly what its drawing function draws, in Python and inside `klayout -zz`."""
 import os
 import subprocess
-import sys
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from conftest import REPO
 from gamma_tally import pcells
 from gamma_tally.build import definitions, make_layout
 from gamma_tally.tech import kit_root
+
+REPO = Path(__file__).resolve().parents[2]
 
 # Parameters as a user types them (strings), per PCell.
 CASES = {
