@@ -174,51 +174,43 @@ class Cfglat(_Base):
         latches.cfglat(self.canvas(), wn=self.wn, wp=self.wp, l=self.l)
 
 
-class Flop(_Base):
-    """Counter, shift and LFSR bits assembled from their schematics (family ``flop``):
-    the cell is chosen by name and built from its definition's stored placement."""
-    family = "flop"   # the definition.json family it draws
+class _ByName(_Base):
+    """A cell of a family whose layout comes from its definition's stored placement: the
+    PCell parameter (named after the family: "cell" and "name" are the helper's own
+    attributes) chooses the cell by name."""
+    family = ""
+    draw = None                 # the family's drawing function, draw(canvas, cell=..., **parameters)
 
     def __init__(self):
         super().__init__()
-        names = flop_cells()
-        # "flop", not "cell" or "name": those are the helper's own attributes
-        self.param("flop", self.TypeString, "Cell", default=names[0] if names else "",
+        names = family_cells(self.family)
+        self.param(self.family, self.TypeString, "Cell", default=names[0] if names else "",
                    choices=_choices(names))
 
+    def chosen(self) -> str:
+        return getattr(self, self.family)
+
     def display_text_impl(self):
-        return self.flop
+        return self.chosen()
 
     def produce_impl(self):
-        d = definitions()[self.flop]
-        flops.flop(self.canvas(), cell=self.flop, **d["parameters"])
+        type(self).draw(self.canvas(), cell=self.chosen(), **definitions()[self.chosen()]["parameters"])
 
 
-def flop_cells() -> list[str]:
-    return family_cells("flop")
+class Flop(_ByName):
+    """Counter, shift and LFSR bits assembled from their schematics (family ``flop``)."""
+    family = "flop"
+    draw = flops.flop
+
+
+class Ringed(_ByName):
+    """Hardened cells inside guard rings (family ``ringed``, e.g. the DICE latch gt_cfglatd_1)."""
+    family = "ringed"
+    draw = ringed.ringed
 
 
 def family_cells(family: str) -> list[str]:
     return sorted(n for n, d in definitions().items() if d["family"] == family)
-
-
-class Ringed(_Base):
-    """Hardened cells inside guard rings (family ``ringed``, e.g. the DICE latch
-    gt_cfglatd_1): the cell is chosen by name and built from its definition's placement."""
-    family = "ringed"   # the definition.json family it draws
-
-    def __init__(self):
-        super().__init__()
-        names = family_cells("ringed")
-        self.param("ringed", self.TypeString, "Cell", default=names[0] if names else "",
-                   choices=_choices(names))
-
-    def display_text_impl(self):
-        return self.ringed
-
-    def produce_impl(self):
-        d = definitions()[self.ringed]
-        ringed.ringed(self.canvas(), cell=self.ringed, **d["parameters"])
 
 
 PCELLS = {

@@ -71,49 +71,20 @@ def _write(tmp_path, body: str) -> Path:
     return path
 
 
+def _item(iid: str, check: str, mark: str, extra: str = "") -> str:
+    """One [[item]] of a planted list: its check and its mark as TOML lines."""
+    return f'[[item]]\nid = "{iid}"\nkind = "check"\nwhat = "w"\nsource = "test"\n{extra}{check}\n{mark}\n\n'
+
+
 def test_marked_met_while_its_check_fails_is_out_of_step(tmp_path):
     (tmp_path / "here.txt").write_text("x")
-    path = _write(tmp_path, """
-[[item]]
-id = "a.file"
-kind = "view"
-what = "a file that is missing"
-source = "test"
-files = ["gone.txt"]
-met = true
-
-[[item]]
-id = "a.test"
-kind = "check"
-what = "a test that failed"
-source = "test"
-tests = ["tests/x.py::test_y[*]"]
-met = true
-
-[[item]]
-id = "a.unrun"
-kind = "check"
-what = "a test that did not run"
-source = "test"
-tests = ["tests/x.py::test_z"]
-met = true
-
-[[item]]
-id = "a.present"
-kind = "view"
-what = "a file that is there"
-source = "test"
-files = ["here.txt"]
-met = true
-
-[[item]]
-id = "a.none"
-kind = "check"
-what = "no check yet"
-source = "test"
-none = "not written"
-met = true
-""")
+    path = _write(tmp_path, "".join([
+        _item("a.file", 'files = ["gone.txt"]', "met = true"),                # a file that is missing
+        _item("a.test", 'tests = ["tests/x.py::test_y[*]"]', "met = true"),   # one of them failed
+        _item("a.unrun", 'tests = ["tests/x.py::test_z"]', "met = true"),     # did not run
+        _item("a.present", 'files = ["here.txt"]', "met = true"),             # in step
+        _item("a.none", 'none = "not written"', "met = true"),                # no check yet
+    ]))
     run = targets.Run({"tests/x.py::test_y[1]": "passed", "tests/x.py::test_y[2]": "failed"}, {}, {}, tmp_path)
     bad = targets.out_of_step(targets.evaluate(targets.load(path), run))
     named = sorted(b.split()[0] for b in bad)
@@ -124,26 +95,10 @@ met = true
 def test_marked_unmet_while_its_check_passes_is_out_of_step(tmp_path):
     for name in ("gt_a_1", "gt_b_1"):
         (tmp_path / f"{name}.txt").write_text("x")
-    path = _write(tmp_path, """
-[[item]]
-id = "b.per_cell"
-kind = "view"
-what = "a file per cell"
-source = "test"
-for_each = "cells"
-files = ["{cell}.txt"]
-unmet = ["gt_b_1"]
-
-[[item]]
-id = "b.figure"
-kind = "figure"
-what = "a figure"
-source = "test"
-measure = "figure"
-args = { name = "ratio" }
-max = 0.6
-met = false
-""")
+    path = _write(tmp_path, "".join([
+        _item("b.per_cell", 'files = ["{cell}.txt"]', 'unmet = ["gt_b_1"]', 'for_each = "cells"\n'),
+        _item("b.figure", 'measure = "figure"\nargs = { name = "ratio" }\nmax = 0.6', "met = false"),
+    ]))
     run = targets.Run({}, {"ratio": 0.59}, {}, tmp_path)
     bad = targets.out_of_step(targets.evaluate(targets.load(path), run))
     assert sorted(b.split()[0] for b in bad) == ["b.figure", "b.per_cell[gt_b_1]"], bad
