@@ -16,10 +16,19 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SOURCES := $(wildcard gamma_tally/*.py gamma_tally/cells/*.py)
 
+# Independent targets (one cell each) run on every CPU this process may use (nproc counts
+# its affinity), unless the command line gives -jN. Each cell check's kit DRC runs on one
+# thread, so N cells at once keep to N CPUs.
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(shell nproc)
+endif
+
 .PHONY: all gds netlists check test venv refs clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
+# the checks first, then the views (each may use every CPU): not side by side
+.NOTPARALLEL: all
 all: check views
 
 gds: $(GDS)
@@ -31,16 +40,27 @@ build/gds/%.gds: cells/%/definition.json $(SOURCES)
 build/netlist/%.spice: cells/$$*/$$*.sch gamma_tally/netlist.py
 	$(PY) -m gamma_tally.netlist $< build/netlist
 
-check: $(GDS) $(NETLISTS)
-	$(PY) -m gamma_tally.check $(CELLS)
+# One target per cell: its checks in its own run folder build/check/<cell>/ (emptied first),
+# its rows in result.json there (a failing check is a result; a tool error leaves no file);
+# then one step merges them into build/reports/verification.md and fails if any check did.
+# A device-less cell is compared beside gt_ckbuf_4, so every cell's result depends on it too.
+CHECK_RESULTS := $(CELLS:%=build/check/%/result.json)
+CHECK_SOURCES := gamma_tally/check.py gamma_tally/runs.py $(wildcard gamma_tally/verify/*.py)
+check: $(CHECK_RESULTS)
+	$(PY) -m gamma_tally.check --merge $(CHECK_RESULTS) --report build/reports/verification.md
+build/check/%/result.json: build/gds/%.gds build/netlist/%.spice build/gds/gt_ckbuf_4.gds \
+  build/netlist/gt_ckbuf_4.spice $(CHECK_SOURCES)
+	$(PY) -m gamma_tally.check --cell $* --run-dir build/check/$*
 
 venv: $(VENV)/bin/pytest
 $(VENV)/bin/pytest:
 	$(PY) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet pytest ortools==9.15.6755
 
+# pytest's temporary folders live in this checkout's build/pytest (emptied by pytest at
+# the start of each run), not in the machine-wide folder other runs prune.
 test: venv $(GDS) $(NETLISTS)
-	$(VENV)/bin/python -m pytest -q --durations=15 tests
+	$(VENV)/bin/python -m pytest -q --durations=15 --basetemp=$(CURDIR)/build/pytest tests
 
 # The reference documents, copied unchanged with their index.
 refs:
@@ -94,8 +114,10 @@ datasheet: venv $(GDS)
 datasheet-check:
 	$(PY) -m gamma_tally.views.datasheet --check
 
-# Every view of every cell from one command (after the sign-off checks in `make`).
+# Every view of every cell from one command (after the sign-off checks in `make`), one
+# after the other: the datasheets read the Liberty that `liberty` writes.
 .PHONY: views
+.NOTPARALLEL: views
 views: lef verilog liberty datasheet
 
 # Flow (issue 6 items 4-6): place and route with OpenROAD-flow-scripts ($FLOW_HOME, platform
@@ -111,6 +133,8 @@ COLUMN_STOP ?= finish
 COLUMN_RTL := flow/pixel_column/pixel_column.v
 .PHONY: column column-kit column-mixed column-signoff column-signoff-kit column-signoff-mixed column-report \
   every-cell pin-access ripple
+# one column at a time (each ORFS run takes NUM_CORES)
+.NOTPARALLEL: column column-signoff
 column: column-kit column-mixed
 ifeq ($(COLUMN_STOP),finish)
 	$(MAKE) column-signoff

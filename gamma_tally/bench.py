@@ -138,7 +138,8 @@ def deck(corner, subckts, body, tstop, step=2e-12):
 
 
 def parallel(fn, jobs, workers=None):
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 2))
+    from gamma_tally.runs import pool_size
+    workers = workers or pool_size(len(jobs))   # the CPUs this process may use (affinity)
     with ThreadPoolExecutor(workers) as ex:
         return list(ex.map(lambda j: fn(*j), jobs))
 

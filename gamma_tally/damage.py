@@ -7,7 +7,7 @@ cells/. Where a damage is placed is chosen by a ``random.Random`` the caller see
 (``rng_for``: one stream per damage class and cell, so adding a cell moves no other
 damage).
 
-    python3 -m pytest -q tests/damage          # the suite (GT_DAMAGE_SEED=N to repeat a run)
+    python3 -m pytest -q tests/damage          # the suite (GT_DAMAGE_SEED=N for other places)
 
 Classes (issue 7):
 
@@ -22,7 +22,6 @@ Classes (issue 7):
 """
 from __future__ import annotations
 
-import datetime
 import itertools
 import os
 import random
@@ -35,14 +34,20 @@ import klayout.db as kdb
 from .tech import tech
 
 SEED_ENV = "GT_DAMAGE_SEED"
+# The seed every run uses unless GT_DAMAGE_SEED says otherwise: one commit is damaged the
+# same way on every day and every machine.
+DEFAULT_SEED = 20261216
 
 
 def seed() -> int:
-    """GT_DAMAGE_SEED if set, else today's UTC date as YYYYMMDD (printed by the suite)."""
+    """GT_DAMAGE_SEED if set (a whole number), else DEFAULT_SEED (printed by the suite)."""
     text = os.environ.get(SEED_ENV, "").strip()
-    if text:
+    if not text:
+        return DEFAULT_SEED
+    try:
         return int(text)
-    return int(datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%d"))
+    except ValueError:
+        raise ValueError(f"{SEED_ENV}={text!r} is not a whole number") from None
 
 
 def rng_for(base: int, klass: str, cell: str) -> random.Random:

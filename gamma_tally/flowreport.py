@@ -13,12 +13,12 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 from .orfs import paths
+from .runs import run_guarded
 
 # stage metrics files, last first: the report reads the furthest stage reached
 STAGE_JSON = ["6_report", "5_3_fillcell", "5_2_route", "5_1_grt", "4_1_cts", "3_5_place_dp", "2_1_floorplan"]
@@ -82,8 +82,9 @@ def cell_usage(odb: Path) -> dict[str, tuple[int, float]]:
             "foreach inst [$block getInsts] {\n  set m [$inst getMaster]\n"
             "  puts $fh \"[$m getName] [expr {double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]\"\n}\n"
             "close $fh\n")
-        r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)],
-                           capture_output=True, text=True, timeout=300)
+        r = run_guarded(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)],
+                        tool=f"openroad (cell usage of {odb.name})", guard_s=300,
+                        capture_output=True, text=True)
         if r.returncode != 0 or not out.is_file():
             raise RuntimeError(f"openroad could not read {odb}: {(r.stdout + r.stderr)[-800:]}")
         usage: dict[str, list] = {}

@@ -13,9 +13,10 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from .runs import run_guarded
 
 PDK = "ihp-sg13g2"
 
@@ -34,12 +35,13 @@ def _xschemrc() -> Path:
     return rc
 
 
-def lvs_netlist(sch_path, out_dir, timeout: float = 120.0) -> Path:
+def lvs_netlist(sch_path, out_dir, guard_s: float = 120.0) -> Path:
     """Write OUT_DIR/CELL.spice (LVS form) from SCH_PATH and return its path.
 
     The netlist is written to a temporary name in OUT_DIR and renamed only after it
     is checked to contain ``.subckt CELL``; on failure nothing is left behind and a
-    NetlistError naming the schematic is raised.
+    NetlistError naming the schematic is raised (also when xschem hangs: no exit within
+    the guard_s hang guard).
     """
     sch = Path(sch_path).resolve()
     if sch.suffix != ".sch":
@@ -61,12 +63,10 @@ def lvs_netlist(sch_path, out_dir, timeout: float = 120.0) -> Path:
     ]
     try:
         try:
-            proc = subprocess.run(cmd, cwd=sch.parent, env=env, capture_output=True,
-                                  text=True, timeout=timeout)
+            proc = run_guarded(cmd, tool=f"xschem (netlist of {sch})", guard_s=guard_s, error=NetlistError,
+                               cwd=sch.parent, env=env, capture_output=True, text=True)
         except FileNotFoundError as exc:
             raise NetlistError(f"xschem not found on PATH while netlisting {sch}") from exc
-        except subprocess.TimeoutExpired as exc:
-            raise NetlistError(f"xschem timed out after {timeout}s on {sch}") from exc
         log = (proc.stdout + proc.stderr).strip()
         if proc.returncode != 0:
             raise NetlistError(f"xschem failed (exit {proc.returncode}) on {sch}:\n{log}")

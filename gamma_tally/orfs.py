@@ -8,9 +8,10 @@ With --rtl the netlist is first made by `gamma_tally.synth` into build/flow/DESI
 netlist (kit cells and/or ours) that ORFS takes through SYNTH_NETLIST_FILES without
 re-synthesizing. gamma-tally enters through ADDITIONAL_LEFS / ADDITIONAL_LIBS /
 ADDITIONAL_GDS (flow/common.mk); the GDS of our cells come from build/gds/ (make gds).
-Everything goes to build/flow/DESIGN/VARIANT/ (ORFS's WORK_HOME); the wall time of the
-synthesis and of the whole ORFS run to build/flow/DESIGN/VARIANT/times.json (each stage's
-own time is in ORFS's logs: gamma_tally.flowreport).
+Everything goes to build/flow/DESIGN/VARIANT/ (ORFS's WORK_HOME), emptied before each run
+(nothing of an earlier run is read: ORFS would otherwise take its old results as done);
+the wall time of the synthesis and of the whole ORFS run to build/flow/DESIGN/VARIANT/times.json
+(each stage's own time is in ORFS's logs: gamma_tally.flowreport).
 """
 from __future__ import annotations
 
@@ -23,6 +24,8 @@ import subprocess
 import sys
 import time
 from pathlib import Path
+
+from .runs import fresh_dir
 
 REPO = Path(__file__).resolve().parents[1]
 STAGES = ["synth", "floorplan", "place", "cts", "grt", "route", "finish"]
@@ -63,22 +66,30 @@ def work_dir(design: str, variant: str) -> Path:
     return REPO / "build" / "flow" / design / variant
 
 
+def driver_log(design: str, variant: str) -> Path:
+    """The output of a `start`ed run: beside its run folder, which the run empties first."""
+    return work_dir(design, variant).parent / f"{variant}.driver.log"
+
+
 def synth_then_run(design: str, variant: str, rtl: Path, top: str, lib: str, params=None, **kw) -> dict:
-    """gamma_tally.synth into build/flow/DESIGN/VARIANT/synth, then run(); {stage: seconds}."""
+    """gamma_tally.synth into build/flow/DESIGN/VARIANT/synth (the run folder emptied
+    first), then run(); {stage: seconds}."""
     from . import synth
-    out = work_dir(design, variant) / "synth"
+    out = fresh_dir(work_dir(design, variant)) / "synth"
     t0 = time.monotonic()
     try:
         synth.synthesize(Path(rtl), top, lib, out, params or {})
     except synth.SynthError as exc:
         raise FlowError(f"synthesis of {rtl} ({lib}) failed: {exc}") from exc
     times = {"yosys": round(time.monotonic() - t0, 1)}
-    return run(design, variant, out / "netlist.v", pre_times=times, **kw)
+    return run(design, variant, out / "netlist.v", pre_times=times, fresh=False, **kw)
 
 
 def run(design: str, variant: str, netlist: Path, stop: str = "finish", cores: int = 2,
-        gds_dir: Path | None = None, extra: dict | None = None, pre_times: dict | None = None) -> dict:
-    """Run ORFS stage by stage up to `stop`; return {stage: seconds}."""
+        gds_dir: Path | None = None, extra: dict | None = None, pre_times: dict | None = None,
+        fresh: bool = True) -> dict:
+    """Run ORFS stage by stage up to `stop` in build/flow/DESIGN/VARIANT, emptied first
+    (fresh=False only for a folder its caller has just emptied itself); {stage: seconds}."""
     cfg = REPO / "flow" / design / "config.mk"
     if not cfg.is_file():
         raise FlowError(f"no ORFS config for {design}: {cfg}")
@@ -86,14 +97,20 @@ def run(design: str, variant: str, netlist: Path, stop: str = "finish", cores: i
     gds_dir = Path(gds_dir or REPO / "build" / "gds").resolve()
     check_inputs(netlist, gds_dir)
     work = work_dir(design, variant)
+    if fresh:
+        for given in (netlist, gds_dir):
+            if given.is_relative_to(work):
+                raise FlowError(f"{given} lies inside the run folder {work}, which a run empties first")
+        fresh_dir(work)
     work.mkdir(parents=True, exist_ok=True)
     snap = work / "lib"
     snap.mkdir(exist_ok=True)
     lib_files = {}
     for name in ("gamma_tally.lef", "gamma_tally_typ_1p20V_25C.lib"):
+        # a snapshot: editing library/ while the run goes on does not make ORFS start over
         src, dst = REPO / "library" / name, snap / name
         if not dst.is_file() or dst.read_bytes() != src.read_bytes():
-            shutil.copyfile(src, dst)        # a new copy only when the library changed
+            shutil.copyfile(src, dst)
         lib_files[name] = dst
     env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp",
                PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -130,18 +147,16 @@ def start(design: str, variant: str, rtl: Path, top: str, lib: str, stop: str = 
           nice: int = 5, signoff: bool = False) -> subprocess.Popen:
     """This driver (synthesis, then ORFS to `stop`, then with `signoff` and stop "finish"
     gamma_tally.signoff on the result) as a background process in a fresh
-    build/flow/DESIGN/VARIANT/, its output in driver.log there; the caller waits for it.
+    build/flow/DESIGN/VARIANT/, its output in `driver_log` beside it; the caller waits for it.
 
     The process leads its own process group (`stop_background` ends the group: make and the
     OpenROAD it started)."""
-    work = work_dir(design, variant)
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
+    fresh_dir(work_dir(design, variant))   # emptied here too: nothing old is read if the driver fails to start
     cmd = ["nice", "-n", str(nice), sys.executable, "-m", "gamma_tally.orfs", design, variant,
            "--rtl", str(rtl), "--top", top, "--lib", lib, "--stop", stop, "--cores", str(cores)]
     if signoff:
         cmd.append("--signoff")
-    log = open(work / "driver.log", "w")
+    log = open(driver_log(design, variant), "w")
     try:
         return subprocess.Popen(cmd, cwd=REPO, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
     finally:

@@ -18,11 +18,16 @@ either finds a routing or proves (status INFEASIBLE) that none exists for those 
   (a path node has two path edges, an end node one), the net's metal being their union;
 * wire cost (assembler.BASE) as the objective.
 
-Measured on gt_tffr_1 (15 nets, 53 x 7 grid, 8 threads): any 1-6 nets freed around the
-rest of its routing are routed again in 0.1-5 s; 9 nets half the time get no answer in
-20 s; the whole cell from nothing gets none in 100 s, even with every terminal's place
-given. So this answers questions about a neighbourhood; it is not a router for whole
-cells (the model's connectivity is local and CP-SAT searches it slowly).
+The solver runs on one worker with a fixed seed and stops at a deterministic limit
+(`max_deterministic_time`, CP-SAT's count of work done, not the clock): the same question
+gets the same answer on every run, on a loaded machine or an idle one, and an answer of
+UNKNOWN means the limit was reached, never that the machine was slow.
+
+Measured on gt_tffr_1 (15 nets, 53 x 7 grid, 8 threads, before the single worker): any
+1-6 nets freed around the rest of its routing are routed again in 0.1-5 s; 9 nets half the
+time get no answer in 20 s; the whole cell from nothing gets none in 100 s, even with every
+terminal's place given. So this answers questions about a neighbourhood; it is not a router
+for whole cells (the model's connectivity is local and CP-SAT searches it slowly).
 
     python3 -m gamma_tally.satroute gt_cntsh_1 --access CLK --near 6
 
@@ -31,10 +36,12 @@ block router's way in) by re-routing CLK and its 0..6 nearest nets.
 """
 from __future__ import annotations
 
-import os
 from collections import deque
 
 from .assembler import AROUND, BASE, BESIDE, M1, M2, Routing, Terminal
+
+# CP-SAT deterministic time per question (its own count of work done, one worker)
+DETERMINISTIC_LIMIT = 10.0
 
 # integer wire costs for the objective, in the proportions of the maze router's BASE
 _COST = {kind: int(round(2 * v)) for kind, v in BASE.items()}
@@ -57,16 +64,20 @@ def trees(routing: Routing, terms: list[Terminal], fixed: dict) -> dict:
 
 
 def reroute(grid_size: tuple[int, int], fixed: dict, via_m1, terms: list[Terminal], keep: dict,
-            margin: int = 12, time_limit: float = 10.0, workers: int | None = None,
+            margin: int = 12, deterministic_limit: float = DETERMINISTIC_LIMIT,
             seed: int = 7) -> tuple[Routing | None, str]:
     """Route the nets of `terms` not in `keep` (net -> (nodes, wires, vias, choice), held
     as they are) around the kept ones and the supply straps `fixed`, exactly.
 
     grid_size: (slots, tracks); via_m1: the Metal1 neighbourhood a via keeps clear
     (assembler.BESIDE at the via pitch, AROUND at the wire pitch); margin: grid slots beyond
-    its terminals' span a free net may use. Returns (routing, CP-SAT status): the routing
-    is None unless a routing was found (status OPTIMAL or FEASIBLE); INFEASIBLE is a proof
-    that none exists within the margins."""
+    its terminals' span a free net may use; deterministic_limit: CP-SAT's deterministic time
+    (a count of work, one worker, seed `seed`), so the answer is the same on every run.
+    Returns (routing, CP-SAT status): the routing is None unless a routing was found (status
+    OPTIMAL or FEASIBLE); INFEASIBLE is a proof that none exists within the margins; UNKNOWN
+    means the limit was reached first."""
+    if not deterministic_limit > 0:
+        raise ValueError(f"deterministic_limit={deterministic_limit!r} must be positive")
     S, T = grid_size
     from ortools.sat.python import cp_model
 
@@ -253,8 +264,9 @@ def reroute(grid_size: tuple[int, int], fixed: dict, via_m1, terms: list[Termina
     m.Minimize(sum(cost))
 
     solver = cp_model.CpSolver()
-    solver.parameters.max_time_in_seconds = time_limit
-    solver.parameters.num_workers = workers or min(8, os.cpu_count() or 1)
+    # one worker and a limit by work done, not seconds: the same model always gets the same answer
+    solver.parameters.max_deterministic_time = deterministic_limit
+    solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
     status = solver.Solve(m)
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
@@ -362,7 +374,7 @@ def _zero(v) -> bool:
     return isinstance(v, int) and v == 0
 
 
-def access_report(cell: str, ports: list[str], near: int, time_limit: float = 10.0,
+def access_report(cell: str, ports: list[str], near: int, deterministic_limit: float = DETERMINISTIC_LIMIT,
                   parameters: dict | None = None) -> list[tuple]:
     """For a flop-family cell's stored placement (or the definition `parameters` given):
     route it as the build does, then try to give each of `ports` a Metal2 access terminal
@@ -393,7 +405,7 @@ def access_report(cell: str, ports: list[str], near: int, time_limit: float = 10
         free = set(ports) | set(order[:k])
         keep = {n: tree for n, tree in held.items() if n not in free}
         found, status = reroute((pl.n_slots, len(grid.tracks)), fixed, via_m1, wanted, keep,
-                                time_limit=time_limit)
+                                deterministic_limit=deterministic_limit)
         if found is not None:
             check_routing(found, wanted, fixed, pl.n_slots, len(grid.tracks), via_m1)
         out.append((k, sorted(free), status))
@@ -409,9 +421,11 @@ def main(argv=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--access", required=True, help="ports, comma separated")
     ap.add_argument("--near", type=int, default=6, help="most neighbouring nets to free")
-    ap.add_argument("--seconds", type=float, default=10.0, help="CP-SAT time per try")
+    ap.add_argument("--deterministic-time", type=float, default=DETERMINISTIC_LIMIT,
+                    help="CP-SAT deterministic time per try (a count of work, not seconds)")
     args = ap.parse_args(argv)
-    for k, free, status in access_report(args.cell, args.access.split(","), args.near, args.seconds):
+    for k, free, status in access_report(args.cell, args.access.split(","), args.near,
+                                         args.deterministic_time):
         print(f"{k} nearest nets freed: {' '.join(free)}: {status}")
     return 0
 

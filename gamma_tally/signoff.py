@@ -8,8 +8,8 @@ every-cell block; `make column` signs off both pixel columns, which `gamma_tally
 routed with --rtl, with --skip-flow)
 
 1. ORFS (gamma_tally.orfs) places and routes the netlist to the final GDS, which ORFS
-   merges from the kit's cell GDS and ours (built by `make gds`); --skip-flow takes the
-   final GDS already in build/flow/DESIGN/VARIANT;
+   merges from the kit's cell GDS and ours (built by `make gds`), in build/flow/DESIGN/VARIANT
+   emptied first; --skip-flow takes the final GDS already there;
 2. OpenROAD extracts the routed parasitics (the platform's RCX rules) and writes the
    routed netlist as CDL (`write_cdl`, masters: the kit's CDL and our xschem LVS netlists
    from `make netlists`);
@@ -29,12 +29,12 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 from . import orfs
+from .runs import fresh_dir, pool_size, run_guarded
 from .verify import drc as vdrc
 from .verify import lvs as vlvs
 
@@ -69,8 +69,8 @@ def cdl_masters(netlist_dir: Path) -> list[Path]:
 def openroad(script: str, work: Path, name: str) -> str:
     tcl = work / f"{name}.tcl"
     tcl.write_text(script)
-    r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True,
-                       text=True, timeout=900, cwd=work)
+    r = run_guarded(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], tool=f"openroad ({tcl.name})",
+                    guard_s=900, error=orfs.FlowError, capture_output=True, text=True, cwd=work)
     (work / f"{name}.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise orfs.FlowError(f"openroad {tcl} failed:\n{(r.stdout + r.stderr)[-1500:]}")
@@ -119,8 +119,8 @@ def sta(p: dict, spef: Path, out: Path, design: str = "every_cell") -> dict:
                "puts \"CELLS [join [lsort -unique $refs] { }]\"\n"
                "exit\n")
     (out / "sta.tcl").write_text(script)
-    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(out / "sta.tcl")],
-                       capture_output=True, text=True, timeout=600)
+    r = run_guarded(["sta", "-no_init", "-no_splash", "-exit", str(out / "sta.tcl")], tool="OpenSTA (sign-off)",
+                    guard_s=600, error=orfs.FlowError, capture_output=True, text=True)
     rpt.write_text(r.stdout + r.stderr)
     setup = re.search(r"^WORST_SETUP\s+(\S+)", r.stdout, re.M)
     hold = re.search(r"^WORST_HOLD\s+(\S+)", r.stdout, re.M)
@@ -218,8 +218,7 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
     gds = p["results"] / "6_final.gds"
     if not gds.is_file():
         raise orfs.FlowError(f"no final GDS: {gds}")
-    out = p["work"] / "signoff"
-    out.mkdir(exist_ok=True)
+    out = fresh_dir(p["work"] / "signoff")     # no result of an earlier sign-off is read
     t0 = time.monotonic()
     spef, top_cdl = extract_and_cdl(p, out, masters)
     res["times"]["rcx+cdl"] = round(time.monotonic() - t0, 1)
@@ -241,7 +240,7 @@ def run(design: str = "every_cell", cores: int = 2, skip_flow: bool = False,
     row_rails = lef_rails(kit_lef.read_text())["sg13g2_fill_1"]
     res["rail_misplaced"] = rail_misplaced(def_text, lef_rails((REPO / "library" / "gamma_tally.lef").read_text()),
                                            row_rails)
-    d = vdrc.run_drc(gds, design, out / "drc")
+    d = vdrc.run_drc(gds, design, out / "drc", threads=pool_size(cores))
     res["times"]["drc"] = round(d.seconds, 1)
     res["drc"] = {"total": d.total, "counts": d.counts, "lyrdb": str(Path(d.lyrdb).relative_to(REPO))}
     l = vlvs.run_lvs(gds, design, lvs_netlist(top_cdl, masters, out, design), out / "lvs", run_mode="deep")

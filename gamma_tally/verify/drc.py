@@ -3,6 +3,11 @@
 The kit runner exits 1 on violations and 0 when clean, so its exit code alone
 cannot tell "clean" from "crashed before writing results": we require the
 ``*_full.lyrdb`` to exist and take the counts from it.
+
+Threads: the kit's run_drc.py hands every deck `-rd threads=<--density_thr>`, whose default
+is os.cpu_count() (all the machine's CPUs, whatever this process may use), and its decks
+call `threads($threads)`. We always pass it: one thread by default (cells are checked many
+at a time, one run per worker), more only where a caller runs one large layout.
 """
 
 import argparse
@@ -63,15 +68,19 @@ def count_lyrdb(path):
     return counts
 
 
-def run_drc(gds, topcell, run_dir):
-    """DRC `topcell` of `gds` into `run_dir`; returns a DrcResult, raises ToolError."""
+def run_drc(gds, topcell, run_dir, threads: int = 1):
+    """DRC `topcell` of `gds` into `run_dir` on `threads` KLayout threads; returns a
+    DrcResult, raises ToolError."""
     if not os.path.isfile(gds):
         raise FileNotFoundError(f"GDS not found: {gds}")
+    if not (isinstance(threads, int) and threads >= 1):
+        raise ValueError(f"DRC threads={threads!r} must be a whole number >= 1")
     os.makedirs(run_dir, exist_ok=True)
     for old in glob.glob(os.path.join(run_dir, "*_full.lyrdb")):
         os.remove(old)                 # never read a stale report
     cmd = [python_exe(), kit_tool("drc", "run_drc.py"), f"--path={os.path.abspath(gds)}",
-           f"--topcell={topcell}", "--no_density", f"--run_dir={os.path.abspath(run_dir)}"]
+           f"--topcell={topcell}", "--no_density", f"--run_dir={os.path.abspath(run_dir)}",
+           f"--density_thr={threads}"]     # run_drc.py's name for every deck's thread count
     log = os.path.join(run_dir, "drc.log")
     t0 = time.monotonic()
     with open(log, "w") as fh:

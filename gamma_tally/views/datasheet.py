@@ -42,7 +42,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import textwrap
 import tempfile
@@ -50,6 +49,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from ..runs import run_guarded
 from .characterize.libparse import Group, parse as parse_liberty
 from .characterize.logic import Expr, SpecError
 from .characterize.spec import parse as parse_spec
@@ -673,8 +673,8 @@ def schematic_png(sch: Path, out: Path, width: int = 1200) -> Path:
         svg = Path(td) / "s.svg"
         cmd = ["xschem", "-q", "-x", "--rcfile", str(rc), "--preinit", "set dark_colorscheme 0",
                "--svg", "--plotfile", str(svg), str(sch.resolve())]
-        proc = subprocess.run(cmd, cwd=sch.parent, env=dict(os.environ, PDK=PDK),
-                              capture_output=True, text=True, timeout=120)
+        proc = run_guarded(cmd, tool=f"xschem (SVG of {sch.name})", guard_s=120, error=DatasheetError,
+                           cwd=sch.parent, env=dict(os.environ, PDK=PDK), capture_output=True, text=True)
         if proc.returncode != 0 or not svg.is_file() or svg.stat().st_size == 0:
             raise DatasheetError(f"xschem wrote no SVG for {sch} (exit {proc.returncode}):\n"
                                  + (proc.stdout + proc.stderr)[-2000:])
@@ -883,7 +883,7 @@ def main(argv=None) -> int:
             if not a.md_only:
                 for f in write_page(c, Path(a.gds_dir), Path(a.out)):
                     print(f)
-    except (DatasheetError, SpecError, OSError, subprocess.TimeoutExpired) as exc:
+    except (DatasheetError, SpecError, OSError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     return bad

@@ -16,10 +16,11 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from ..runs import run_guarded
 
 ENGINES = ("magic", "kpex")
 
@@ -82,14 +83,16 @@ def extract(gds: Path, cell: str, out_dir: Path, engine: str = "magic", expect_d
                 raise ExtractionError(f"kit file missing: {rc}")
             script = Path(tmp) / "extract.tcl"
             script.write_text(MAGIC_SCRIPT.format(gds=gds, cell=cell, out=tmp_out))
-            proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                                  cwd=tmp, capture_output=True, text=True, env=env, timeout=300)
+            proc = run_guarded(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+                               tool=f"magic (extraction of {cell})", guard_s=300, error=ExtractionError,
+                               cwd=tmp, capture_output=True, text=True, env=env)
         else:
             if shutil.which("kpex") is None:
                 raise ExtractionError("kpex is not on PATH (install klayout-pex in a Python 3.12 venv)")
-            proc = subprocess.run(["kpex", "--pdk", "ihp_sg13g2", "--gds", str(gds), "--cell", cell,
-                                   "--2.5D", "--out-dir", tmp, "-o", str(tmp_out)],
-                                  cwd=tmp, capture_output=True, text=True, env=env, timeout=600)
+            proc = run_guarded(["kpex", "--pdk", "ihp_sg13g2", "--gds", str(gds), "--cell", cell,
+                                "--2.5D", "--out-dir", tmp, "-o", str(tmp_out)],
+                               tool=f"kpex (extraction of {cell})", guard_s=600, error=ExtractionError,
+                               cwd=tmp, capture_output=True, text=True, env=env)
         if proc.returncode != 0 or not tmp_out.is_file():
             tail = (proc.stdout + proc.stderr)[-2000:]
             raise ExtractionError(f"{engine} extraction of {cell} failed (exit {proc.returncode}):\n{tail}")

@@ -49,6 +49,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from ..runs import run_guarded
 from .extract import ExtractionError, extract
 from .spice import subckt_body
 from .verilog import INPUTS, OUTPUTS, SUPPLY, kit_verilog_dir
@@ -211,11 +212,13 @@ def run_model(cell: str, model_files: list[Path], inputs: list[str], outputs: li
     tb = workdir / "funcheck_tb.v"
     tb.write_text("\n".join(lines))
     exe = workdir / "funcheck_tb.vvp"
-    proc = subprocess.run(["iverilog", "-g2005", "-s", "funcheck_tb", "-o", str(exe), str(tb)]
-                          + [str(f) for f in files], capture_output=True, text=True, timeout=300)
+    proc = run_guarded(["iverilog", "-g2005", "-s", "funcheck_tb", "-o", str(exe), str(tb)]
+                       + [str(f) for f in files], tool=f"iverilog (model of {cell})", guard_s=300,
+                       error=FuncheckError, capture_output=True, text=True)
     if proc.returncode != 0:
         raise FuncheckError(f"iverilog failed on the model of {cell}:\n{(proc.stdout + proc.stderr)[-2000:]}")
-    proc = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=300, cwd=workdir)
+    proc = run_guarded(["vvp", "-n", str(exe)], tool=f"vvp (model of {cell})", guard_s=300,
+                       error=FuncheckError, capture_output=True, text=True, cwd=workdir)
     rows = [l.split() for l in proc.stdout.splitlines() if l.startswith("S ")]
     if proc.returncode != 0 or len(rows) != len(vectors):
         raise FuncheckError(f"vvp run of the model of {cell} failed:\n{(proc.stdout + proc.stderr)[-2000:]}")

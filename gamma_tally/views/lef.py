@@ -42,7 +42,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, field
@@ -50,6 +49,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..runs import run_guarded
 from ..tech import STDCELL_LEF, TECH_LEF, _kit_file, _lef_block, tech
 from .extract import ExtractionError, extract
 from .spice import mos_devices, subckt_body
@@ -431,17 +431,19 @@ def write_files(files: dict[Path, str]) -> None:
         os.replace(tmp, path)
 
 
-def openroad_read(lefs: list[Path], timeout: float = 120) -> list[str]:
+def openroad_read(lefs: list[Path], guard_s: float = 120) -> list[str]:
     """Read the kit's tech LEF, then `lefs`, in OpenROAD; returns its warning and error
-    lines (empty: read cleanly). Raises LefError if OpenROAD is missing or crashes."""
+    lines (empty: read cleanly). Raises LefError if OpenROAD is missing, crashes or hangs
+    (no exit within the guard_s hang guard)."""
     if shutil.which("openroad") is None:
         raise LefError("openroad is not on PATH")
     tech_lef = _kit_file(TECH_LEF)
     with tempfile.TemporaryDirectory(prefix="lef_read_") as tmp:
         script = Path(tmp) / "read.tcl"
         script.write_text("".join(f"read_lef {{{p}}}\n" for p in [tech_lef, *map(Path, lefs)]))
-        proc = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
-                              capture_output=True, text=True, timeout=timeout, cwd=tmp)
+        proc = run_guarded(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
+                           tool="openroad (read_lef)", guard_s=guard_s, error=LefError,
+                           capture_output=True, text=True, cwd=tmp)
     out = proc.stdout + proc.stderr
     problems = [l for l in out.splitlines() if re.search(r"\b(WARNING|ERROR|Error)\b", l)]
     if proc.returncode != 0 and not problems:

@@ -24,10 +24,11 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from ..runs import run_guarded
 
 REPO = Path(__file__).resolve().parents[2]
 CELLS_DIR = REPO / "cells"
@@ -331,8 +332,9 @@ def compile_check(files: list[Path], top: str | None = None) -> list[str]:
         cmd = ["iverilog", "-g2005", "-o", str(Path(tmp) / "a.out")]
         if top:
             cmd += ["-s", top]
-        proc = subprocess.run(cmd + [str(f) for f in files] + [str(f) for f in kit_models()],
-                              capture_output=True, text=True, timeout=120)
+        proc = run_guarded(cmd + [str(f) for f in files] + [str(f) for f in kit_models()],
+                           tool="iverilog (compile check)", guard_s=120, error=VerilogError,
+                           capture_output=True, text=True)
     msgs = [l for l in (proc.stdout + proc.stderr).splitlines() if l.strip() and not _HARMLESS.search(l)]
     if proc.returncode != 0 and not msgs:
         msgs = [f"iverilog exit {proc.returncode}"]

@@ -88,12 +88,41 @@ def test_check_catches_a_via_without_its_metal2(hitlat):
         _check(hitlat, bad)
 
 
-def _reroute(asm, free, fixed=None):
+def _reroute(asm, free, fixed=None, deterministic_limit=30):
     held = S.trees(asm.routing, asm.terms, asm.fixed)
     keep = {n: tree for n, tree in held.items() if n not in free}
     via_m1 = A.BESIDE if asm.grid.via_clear else A.AROUND
     return S.reroute((asm.placement.n_slots, len(asm.grid.tracks)), asm.fixed if fixed is None else fixed,
-                     via_m1, asm.terms, keep, time_limit=30, workers=2), held
+                     via_m1, asm.terms, keep, deterministic_limit=deterministic_limit), held
+
+
+def _as_data(routing):
+    """A routing as plain sorted data (terminal choices by their place in the list)."""
+    return ({layer: sorted(occ.items()) for layer, occ in routing.occ.items()},
+            {n: sorted(e) for n, e in sorted(routing.edges.items())},
+            {n: sorted(v) for n, v in sorted(routing.vias.items())},
+            sorted(routing.chosen.items()))
+
+
+def test_reroute_gives_the_same_routing_twice():
+    """One worker, a fixed seed and a deterministic limit: one small re-route run twice
+    gives the same status and the same routing, wire for wire."""
+    asm = _assembled("gt_hitlat_1")
+    free = set(sorted(n for n in asm.routing.edges if n not in A.SUPPLIES)[:2])
+    (first, status1), _ = _reroute(asm, free, deterministic_limit=5)
+    (second, status2), _ = _reroute(asm, free, deterministic_limit=5)
+    assert status1 == status2 and status1 in ("OPTIMAL", "FEASIBLE")
+    assert _as_data(first) == _as_data(second)
+    moved = copy.deepcopy(first)     # planted: the comparison sees one wire less
+    net = next(n for n in sorted(free) if moved.edges.get(n))
+    moved.edges[net].pop()
+    assert _as_data(moved) != _as_data(first)
+
+
+def test_reroute_refuses_a_limit_that_is_not_positive():
+    asm = _assembled("gt_hitlat_1")
+    with pytest.raises(ValueError, match="deterministic_limit=0 must be positive"):
+        _reroute(asm, {"Q"}, deterministic_limit=0)
 
 
 def test_reroute_finds_a_routing_for_freed_nets():

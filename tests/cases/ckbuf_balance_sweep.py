@@ -10,9 +10,11 @@ their own ratios (RATIOS="2.4:1.9 2.067:1.9").
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))   # run as a script from the checkout
+from gamma_tally.runs import run_guarded  # noqa: E402
 
 DECK = Path(__file__).with_name("ckbuf_balance.spice")
 WP_MAX, WN_MAX, WN_NOM = 1.24, 0.86, 0.60
@@ -26,8 +28,8 @@ def run(run_dir: Path, wn1, wp1, wn2, wp2):
     deck = run_dir / "ckbuf_balance_sweep.spice"
     deck.write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    out = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
-                         capture_output=True, text=True, timeout=120).stdout
+    out = run_guarded(["ngspice", "-b", deck.name], tool="ngspice (ckbuf balance sweep)", guard_s=120,
+                      cwd=run_dir, env=env, capture_output=True, text=True).stdout
     m = re.search(r"RESULT (.*)", out)
     if not m:
         raise RuntimeError(f"no RESULT line for {wn1} {wp1} {wn2} {wp2}:\n{out[-2000:]}")

@@ -1,6 +1,5 @@
 """Sign-off of every library cell (kit DRC in three contexts, kit LVS, XOR against the
 kit), and planted faults on copies of gt_ckbuf_4 / gt_fill_1 that the checks must catch."""
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as kdb
@@ -10,6 +9,7 @@ from gamma_tally.build import definitions, write_cell
 from gamma_tally.check import LVS_PARTNER
 from gamma_tally.netlist import lvs_netlist
 from gamma_tally.build import CELLS_DIR
+from gamma_tally.runs import pool_size
 from gamma_tally.verify import context, drc, lvs, xor
 
 pytestmark = pytest.mark.slow
@@ -44,9 +44,10 @@ def _drc_in_context(built, root, name, ctx):
 @pytest.fixture(scope="module")
 def signoff(built, tmp_path_factory):
     """Kit DRC of every cell in every context and kit LVS of every cell, run side by side
-    (each run is one single-threaded kit runner); {("drc", name, ctx) | ("lvs", name): future}."""
+    (each run is one single-threaded kit runner, half the usable CPUs at once: the other half
+    is left to the background jobs of the session); {("drc", name, ctx) | ("lvs", name): future}."""
     root = tmp_path_factory.mktemp("signoff")
-    pool = ThreadPoolExecutor(max_workers=max(1, (os.cpu_count() or 2) // 2))
+    pool = ThreadPoolExecutor(max_workers=pool_size(share=2))
     jobs = {("drc", n, c): pool.submit(_drc_in_context, built, root, n, c)
             for n in CELLS for c in context.CONTEXTS}
     jobs.update({("lvs", n): pool.submit(lvs_of, built, n, built[n][0], root / f"lvs_{n}") for n in CELLS})

@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from gamma_tally.build import CELLS_DIR
+from gamma_tally.runs import run_guarded
 
 BENCH = CELLS_DIR.parent / "tests" / "cases" / "satb" / "satb_chain_tb.v"
 MODEL = CELLS_DIR / "gt_satb_1" / "gt_satb_1.v"
@@ -25,8 +26,8 @@ def run_chain(tmp_path, hits, model_text=None):
     exe = tmp_path / f"tb{hits}"
     subprocess.run(["iverilog", "-g2005", f"-Psatb_chain_tb.NHITS={hits}", "-o", str(exe),
                     str(BENCH), str(model), str(CNTSH)], check=True, capture_output=True)
-    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, check=True,
-                         timeout=120).stdout
+    out = run_guarded(["vvp", "-n", str(exe)], tool="vvp (saturate chain)", guard_s=120,
+                      capture_output=True, text=True, check=True).stdout
     m = re.search(r"RESULT COUNT=(\S+) OVF=(\S) WRAPPED=(\d) EARLY=(\d) HITS=(\d+)", out)
     assert m, out
     return {"count": int(m[1]) if m[1].isdigit() else m[1], "ovf": m[2], "wrapped": m[3] == "1", "early": m[4] == "1",

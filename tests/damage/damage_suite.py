@@ -2,10 +2,19 @@
 the project's own checks must catch each fault and name it.
 
 Runs every damage of every cell (cells/*/definition.json) once per session, in parallel
-(kit DRC and LVS are subprocesses: one worker per core), prints the table
+(kit DRC and LVS are single-threaded subprocesses: one worker per usable CPU), prints the table
 damage | cell | check | caught in the terminal summary and writes it to
-build/reports/damage.md. The damage places come from GT_DAMAGE_SEED (default: today's
-UTC date as YYYYMMDD), printed with the table.
+build/reports/damage.md. The damage places come from GT_DAMAGE_SEED (default:
+gamma_tally.damage.DEFAULT_SEED), printed with the table.
+
+It damages only artefacts it knows to be current: before anything is copied, `make -q`
+must find each cell's build/gds, build/netlist and build/pex file up to date with its
+sources, else the suite refuses and names the stale or missing files (run `make gds
+netlists pex`, as `make test` does). The LEF and the typ Liberty it copies are the
+committed library files the same `make test` checks (tests/views); each damaged copy is
+judged only where its undamaged copy passes the same check (LVS, LEF against the layout,
+re-simulation), so a fault is never "caught" by a check that fails anyway. Each damage
+job works in its own folder (<run>/<class>/<cell>).
 """
 from __future__ import annotations
 
@@ -18,7 +27,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gamma_tally import damage as D
-from gamma_tally.build import CELLS_DIR, REPO, definitions, write_cell
+from gamma_tally.build import CELLS_DIR, REPO, definitions
+from gamma_tally.runs import pool_size, run_guarded
 
 CLASSES = [  # (key, damage, check)
     ("spacing", "1 spacing below M1.b/Gat.b", "kit DRC"),
@@ -57,35 +67,56 @@ def cells() -> dict[str, dict]:
 
 # ---------------------------------------------------------------- artefact copies
 
-def _copy_or_build(cell: str, root: Path) -> dict:
-    """Copies of the cell's built artefacts in `root` (built there if build/ lacks them)."""
-    from gamma_tally.netlist import lvs_netlist
-    from gamma_tally.views.extract import extract
-    d = cells()[cell]
-    out = {}
-    (root / "gds").mkdir(parents=True, exist_ok=True)
-    built = REPO / "build" / "gds" / f"{cell}.gds"
-    out["gds"] = root / "gds" / f"{cell}.gds"
-    if built.is_file():
-        shutil.copyfile(built, out["gds"])
-    else:
-        write_cell(cell, root / "gds")
-    built = REPO / "build" / "netlist" / f"{cell}.spice"
-    out["netlist"] = root / "netlist" / f"{cell}.spice"
-    out["netlist"].parent.mkdir(exist_ok=True)
-    if built.is_file():
-        shutil.copyfile(built, out["netlist"])
-    else:
-        out["netlist"] = lvs_netlist(CELLS_DIR / cell / f"{cell}.sch", root / "netlist")
-    lib = d.get("liberty") or {}
+class StaleArtefacts(RuntimeError):
+    """A built artefact the suite would damage is missing or older than its sources."""
+
+
+def built_artefacts(cell: str) -> dict[str, Path]:
+    """{kind: path in build/} of the artefacts the suite copies for `cell` (the extracted
+    netlist only for a cell with timing arcs)."""
+    out = {"gds": REPO / "build" / "gds" / f"{cell}.gds",
+           "netlist": REPO / "build" / "netlist" / f"{cell}.spice"}
+    lib = cells()[cell].get("liberty") or {}
     if lib and not lib.get("filler"):
-        built = REPO / "build" / "pex" / f"{cell}_pex.spice"
-        out["pex"] = root / "pex" / f"{cell}_pex.spice"
-        out["pex"].parent.mkdir(exist_ok=True)
-        if built.is_file():
-            shutil.copyfile(built, out["pex"])
-        else:
-            out["pex"] = extract(out["gds"], cell, root / "pex")
+        out["pex"] = REPO / "build" / "pex" / f"{cell}_pex.spice"
+    return out
+
+
+def stale(paths: list[Path], root: Path = REPO, assume_new: tuple = ()) -> list[str]:
+    """The paths (relative to `root`) that `make -q` in `root` would remake: missing, or
+    older than a source they are made from. assume_new: sources make is told to take as
+    just changed (`make -W`, nothing is touched)."""
+    out = []
+    for path in paths:
+        rel = Path(path).relative_to(root).as_posix()
+        cmd = ["make", "-q", *[f"-W{s}" for s in assume_new], rel]
+        # a make of its own, not a child of the `make test` that may have started pytest
+        env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+        r = run_guarded(cmd, tool=f"make -q {rel}", guard_s=120, cwd=root, capture_output=True, text=True,
+                        env=env)
+        if r.returncode == 1:
+            out.append(f"{rel} ({'missing' if not (root / rel).exists() else 'older than its sources'})")
+        elif r.returncode != 0:
+            raise StaleArtefacts(f"make -q {rel} could not tell (exit {r.returncode}): "
+                                 f"{(r.stdout + r.stderr).strip()[-500:]}")
+    return out
+
+
+def require_current(names: list[str], assume_new: tuple = ()) -> None:
+    """Refuse (StaleArtefacts naming the files) unless every artefact of `names` is current."""
+    bad = stale([p for c in names for p in built_artefacts(c).values()], assume_new=assume_new)
+    if bad:
+        raise StaleArtefacts("the damage suite damages only current artefacts; stale or missing: "
+                             + ", ".join(bad) + " (run `make gds netlists pex`)")
+
+
+def _copy(cell: str, root: Path) -> dict:
+    """Copies of the cell's built artefacts (current: require_current) in `root`."""
+    out = {}
+    for kind, built in built_artefacts(cell).items():
+        out[kind] = root / kind / built.name
+        out[kind].parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(built, out[kind])
     return out
 
 
@@ -136,6 +167,10 @@ def _run(key: str, cell: str, art: dict, work: Path, base: int) -> tuple[str, st
             shutil.copyfile(REPO / "library" / "gamma_tally.lef", lef)
             if f"MACRO {cell}\n" not in lef.read_text():
                 return "no", "", f"{cell} has no MACRO in library/gamma_tally.lef (run make lef)"
+            base_problems = check_against_layout(lef.read_text(), a["gds"].parent, names=[cell])
+            if base_problems:
+                return "no", "", ("the undamaged LEF fails against the layout too, nothing is proven: "
+                                  + base_problems[0])
             text, p = D.lef_pin_moved(lef.read_text(), cell, rng)
             lef.write_text(text)
             problems = check_against_layout(lef.read_text(), a["gds"].parent, names=[cell])
@@ -156,10 +191,15 @@ def _run(key: str, cell: str, art: dict, work: Path, base: int) -> tuple[str, st
             shutil.copyfile(LIB_TYP, copy)
             if f"cell ({cell})" not in copy.read_text():
                 return "no", "", f"{cell} is not in {LIB_TYP.name} (run make liberty)"
+            simulated = {}      # one simulation judges the undamaged and the damaged copy
+            base_problems = resim.check(copy.read_text(), {cell: ref}, simulated)
+            if base_problems:
+                return "no", "", ("the undamaged Liberty fails the re-simulation too, nothing is proven: "
+                                  + base_problems[0])
             text, p = D.lib_delay_halved(copy.read_text(), cell, arc.rel, arc.out, arc.ttype,
                                          list(arc.dirs), resim.SLEW_INDEX, rng)
             copy.write_text(text)
-            problems = resim.check(copy.read_text(), {cell: ref})
+            problems = resim.check(copy.read_text(), {cell: ref}, simulated)
             named = [x for x in problems if x.startswith(cell) and p.detail["key"] in x]
             return ("yes" if named else "no"), p.what, "; ".join(named or problems) or "within 10 %"
         if key == "kit_copy":
@@ -235,13 +275,15 @@ def run_all(work: Path) -> dict:
     base = D.seed()
     names = sorted(cells())
     t0 = time.monotonic()
-    art = {c: _copy_or_build(c, work / "artefacts" / c) for c in names}
+    require_current(sorted(set(names) | ({LVS_PARTNER} & set(cells()))))
+    art = {c: _copy(c, work / "artefacts" / c) for c in names}
     if LVS_PARTNER not in art and LVS_PARTNER in cells():
-        art[LVS_PARTNER] = _copy_or_build(LVS_PARTNER, work / "artefacts" / LVS_PARTNER)
+        art[LVS_PARTNER] = _copy(LVS_PARTNER, work / "artefacts" / LVS_PARTNER)
     # kit DRC first (longest), then LVS, then the in-process checks
     order = {"spacing": 0, "contact": 1, "swap": 1, "cut": 1, "lib_delay": 2, "lef_pin": 3, "kit_copy": 3, "guard": 3}
     jobs = sorted(((k, c) for c in names for k, _, _ in CLASSES), key=lambda j: order[j[0]])
-    with ThreadPoolExecutor(max_workers=max(2, os.cpu_count() or 2)) as ex:
+    # FIFO: the baselines are taken before any job that waits for them, so one worker is enough
+    with ThreadPoolExecutor(max_workers=pool_size()) as ex:
         base_f = {c: ex.submit(_baseline, c, art, work) for c in names}
         STATE["lvs_baseline"] = _Lazy(base_f)
         spacing = ex.submit(_timed, _spacing_all, names, art, work, base)

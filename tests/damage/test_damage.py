@@ -1,12 +1,13 @@
 """Each damage class, on every cell with a definition.json, must be caught by its check
 (or be n/a with a reason); the table is printed at the end of the run (conftest.py)."""
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from damage_suite import CLASSES, cells  # tests/damage/damage_suite.py
+from damage_suite import CLASSES, StaleArtefacts, cells, require_current, stale  # tests/damage/damage_suite.py
 
 from gamma_tally import damage as D
 
@@ -41,14 +42,59 @@ def test_every_class_runs_on_every_family(damage_results):
     assert applied >= {k for k, _, _ in CLASSES} - {"swap"}, applied
 
 
-def test_seed_is_settable(monkeypatch):
+def test_seed_is_a_constant_unless_set(monkeypatch):
+    """The same commit is damaged the same way on every day: the default seed is the named
+    constant; GT_DAMAGE_SEED overrides it, and a seed that is not a number is refused."""
+    monkeypatch.delenv(D.SEED_ENV, raising=False)
+    assert D.seed() == D.DEFAULT_SEED
     monkeypatch.setenv(D.SEED_ENV, "1234")
     assert D.seed() == 1234
     a = D.rng_for(1234, "spacing", "gt_ckbuf_4").random()
     assert a == D.rng_for(1234, "spacing", "gt_ckbuf_4").random()
     assert a != D.rng_for(1234, "spacing", "gt_fill_1").random()
-    monkeypatch.delenv(D.SEED_ENV)
-    assert 20260101 <= D.seed() <= 29991231
+    monkeypatch.setenv(D.SEED_ENV, "today")
+    with pytest.raises(ValueError, match="GT_DAMAGE_SEED='today' is not a whole number"):
+        D.seed()
+
+
+def test_default_seed_does_not_follow_the_date(monkeypatch):
+    """Planted: a seed() that reads the clock gives another value on another day."""
+    import datetime
+    monkeypatch.delenv(D.SEED_ENV, raising=False)
+
+    class Later(datetime.datetime):
+        @classmethod
+        def now(cls, tz=None):
+            return datetime.datetime(2031, 5, 17, tzinfo=tz)
+    monkeypatch.setattr(datetime, "datetime", Later)
+    assert D.seed() == D.DEFAULT_SEED
+
+
+def test_current_artefacts_are_accepted_and_a_stale_one_is_refused_by_name():
+    """The suite's precondition on the artefacts `make test` built: accepted as they are;
+    with gt_ckbuf_4's definition taken as just changed (make -W, nothing is touched) its
+    GDS and its extracted netlist are named, its schematic netlist is not."""
+    require_current(["gt_ckbuf_4"])
+    with pytest.raises(StaleArtefacts) as info:
+        require_current(["gt_ckbuf_4"], assume_new=("cells/gt_ckbuf_4/definition.json",))
+    said = str(info.value)
+    assert "build/gds/gt_ckbuf_4.gds (older than its sources)" in said
+    assert "build/pex/gt_ckbuf_4_pex.spice (older than its sources)" in said
+    assert "build/netlist/gt_ckbuf_4.spice" not in said
+
+
+def test_a_missing_or_older_artefact_is_named(tmp_path):
+    (tmp_path / "Makefile").write_text("out/%.txt: src/%.in\n\tmkdir -p out && cp $< $@\n")
+    (tmp_path / "src").mkdir()
+    (tmp_path / "src" / "a.in").write_text("a")
+    (tmp_path / "src" / "b.in").write_text("b")
+    (tmp_path / "out").mkdir()
+    (tmp_path / "out" / "a.txt").write_text("a")
+    os.utime(tmp_path / "src" / "a.in", (1, 1))       # the source older than its output
+    paths = [tmp_path / "out" / "a.txt", tmp_path / "out" / "b.txt"]
+    assert stale(paths, root=tmp_path) == ["out/b.txt (missing)"]
+    os.utime(tmp_path / "out" / "a.txt", (0, 0))       # now the output is the older one
+    assert stale(paths, root=tmp_path) == ["out/a.txt (older than its sources)", "out/b.txt (missing)"]
 
 
 def test_asymmetric_pairs():

@@ -36,7 +36,7 @@ needs_orfs = pytest.mark.skipif(not (orfs.flow_home() / "Makefile").is_file(),
                                 reason="OpenROAD-flow-scripts not at $FLOW_HOME")
 
 
-VARIANT = "run"
+VARIANT = "ci"          # its own run folder (`make every-cell` uses "run"), emptied by each run
 NETLIST = REPO / "flow/every_cell/every_cell.v"
 
 
@@ -252,6 +252,41 @@ def test_missing_cell_gds_is_named(tmp_path):
         orfs.run("every_cell", "fault", REPO / "flow/every_cell/every_cell.v", gds_dir=gds)
 
 
+def test_an_orfs_run_starts_in_an_emptied_folder(monkeypatch):
+    """A result left by an earlier run is gone before ORFS's make starts (ORFS would take it
+    as done); ORFS itself is replaced by a stand-in that lists the run folder."""
+    variant = "fresh_check"
+    work = orfs.work_dir("every_cell", variant)
+    (work / "results").mkdir(parents=True, exist_ok=True)
+    (work / "results" / "6_final.gds").write_text("left by an earlier run")
+    seen = {}
+
+    def stand_in(args, cwd=None, stdout=None, stderr=None, env=None):
+        seen["files"] = sorted(p.relative_to(work).as_posix() for p in work.rglob("*") if p.is_file())
+        return subprocess.CompletedProcess(args, 0)
+    monkeypatch.setattr(orfs.subprocess, "run", stand_in)
+    try:
+        orfs.run("every_cell", variant, NETLIST, stop="floorplan")
+        assert "results/6_final.gds" not in seen["files"]
+        assert seen["files"] == ["lib/gamma_tally.lef", "lib/gamma_tally_typ_1p20V_25C.lib", "make_floorplan.log"]
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
+def test_a_netlist_inside_the_run_folder_is_refused():
+    variant = "fresh_check_inside"
+    work = orfs.work_dir("every_cell", variant)
+    work.mkdir(parents=True, exist_ok=True)
+    inside = work / "every_cell.v"
+    shutil.copyfile(NETLIST, inside)
+    try:
+        with pytest.raises(orfs.FlowError, match="lies inside the run folder"):
+            orfs.run("every_cell", variant, inside)
+        assert inside.is_file()      # refused before anything was emptied
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
 def test_cell_without_lef_macro_is_named(tmp_path):
     net = tmp_path / "n.v"
     net.write_text((REPO / "flow/every_cell/every_cell.v").read_text()
@@ -275,7 +310,7 @@ def test_pixel_column_place_and_route(background, lib):
     variant = f"ci_{lib}"
     rc = run["proc"].wait()
     work = orfs.work_dir("pixel_column", variant)
-    driver = (work / "driver.log").read_text(errors="replace")
+    driver = orfs.driver_log("pixel_column", variant).read_text(errors="replace")
     print(f"pixel_column/{variant}: {driver.strip().splitlines()[0] if driver.strip() else ''}")
     g = orfs.grt_check("pixel_column", variant)
     assert g["unreachable"] == [], g["unreachable"][:5]

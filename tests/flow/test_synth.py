@@ -8,6 +8,7 @@ import re
 import pytest
 
 from gamma_tally import synth
+from gamma_tally.runs import run_guarded
 
 REPO = Path(__file__).resolve().parents[2]
 RTL = REPO / "flow" / "pixel_column" / "pixel_column.v"
@@ -27,7 +28,8 @@ def readout(tmp: Path, *sources, params=SMALL, defines=()) -> str:
     cmd += [f"-D{d}" for d in defines] + [str(TB)] + [str(s) for s in sources]
     r = subprocess.run(cmd, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
-    out = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=600).stdout
+    out = run_guarded(["vvp", "-n", str(vvp)], tool="vvp (readout testbench)", guard_s=600,
+                      capture_output=True, text=True).stdout
     verdict = [ln for ln in out.splitlines() if ln.startswith(("PASS", "FAIL"))]
     assert verdict, out[-2000:]
     return verdict[-1]

@@ -27,3 +27,20 @@ def test_metal1_spacing_fault(tmp_path):
     bad = edit_cell(gds, widen, tmp_path / "inv_m1b.gds")
     res = run_drc(str(bad), INV, str(tmp_path / "run"))
     assert res.counts.get("M1.b", 0) >= 1, res.counts
+
+
+def _threads_in_log(log):
+    import re
+    return {int(n) for n in re.findall(r"will use (\d+) thread", open(log).read())}
+
+
+def test_kit_decks_run_on_the_threads_asked(tmp_path):
+    """run_drc.py would hand every deck os.cpu_count() threads; run_drc asks for one (and
+    for two when told: the deck's log line must follow what was asked, so it is read)."""
+    gds = copy_kit_cell(INV, tmp_path / "inv.gds")
+    one = run_drc(str(gds), INV, str(tmp_path / "one"))
+    assert _threads_in_log(one.log) == {1}
+    two = run_drc(str(gds), INV, str(tmp_path / "two"), threads=2)
+    assert _threads_in_log(two.log) == {2}
+    with pytest.raises(ValueError, match="threads=0"):
+        run_drc(str(gds), INV, str(tmp_path / "zero"), threads=0)

@@ -2,7 +2,6 @@
 draws exactly what its drawing function draws, in Python and inside `klayout -zz`."""
 import os
 import shutil
-import subprocess
 import sys
 
 import klayout.db as kdb
@@ -11,6 +10,7 @@ import pytest
 from conftest import REPO
 from gamma_tally import pcells
 from gamma_tally.build import definitions, make_layout
+from gamma_tally.runs import run_guarded
 
 # Parameters as a user types them (strings), per PCell.
 CASES = {
@@ -127,6 +127,7 @@ def test_loads_in_klayout_batch(tmp_path):
         "c = ly.create_cell('gt_ckbuf', 'gamma_tally', {'fingers': 4})\n"
         "print('BBOX', c.bbox())\n")
     env = dict(os.environ, KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
-    out = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, env=env, timeout=120)
+    out = run_guarded(["klayout", "-zz", "-r", str(script)], tool="klayout -zz (PCell script)", guard_s=120,
+                      capture_output=True, text=True, env=env)
     assert out.returncode == 0, out.stderr
     assert "BBOX (-240,-220;4080,4170)" in out.stdout

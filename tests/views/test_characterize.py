@@ -5,12 +5,12 @@ import json
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from gamma_tally.build import CELLS_DIR, REPO
+from gamma_tally.runs import run_guarded
 from gamma_tally.views.characterize import engine, manifest, resim, spice
 from gamma_tally.views.characterize.__main__ import gate, load_cells, write_libraries
 from gamma_tally.views.characterize.engine import CellRef
@@ -151,14 +151,14 @@ def test_hash_gate_catches_a_changed_characterizer(fresh, monkeypatch):
 def _sta(path):
     script = path.parent / f"{path.stem}_read.tcl"
     script.write_text(f"read_liberty {path}\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                       capture_output=True, text=True, timeout=120)
+    p = run_guarded(["sta", "-no_init", "-no_splash", "-exit", str(script)], tool="OpenSTA (read_liberty)",
+                    guard_s=120, capture_output=True, text=True)
     return p.returncode, (p.stdout + p.stderr).strip()
 
 
 def _yosys(path):
-    p = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
-                       timeout=120, env=dict(os.environ, TMPDIR="/tmp"))
+    p = run_guarded(["yosys", "-q", "-p", f"read_liberty -lib {path}"], tool="yosys (read_liberty)",
+                    guard_s=120, capture_output=True, text=True, env=dict(os.environ, TMPDIR="/tmp"))
     return p.returncode, (p.stdout + p.stderr).strip()
 
 

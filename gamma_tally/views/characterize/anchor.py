@@ -21,6 +21,7 @@ from ..extract import extract
 from . import libparse
 from .__main__ import cell_area, write_libraries
 from .kit import corner as get_corner, kit_path
+from .run import n_jobs
 
 CASES = REPO / "tests" / "cases" / "anchor"
 WORK = REPO / "build" / "anchor"
@@ -171,7 +172,7 @@ def main(argv=None) -> int:
            "characterized by `views/characterize` exactly as our own cells, and compared point by point "
            "with `sg13g2_stdcell_<corner>.lib`. Error = (ours - kit) / max(|kit|, floor) in %; floors: "
            + ", ".join(f"{k} {v:g}" for k, v in FLOOR.items() if v) + " (ns, pJ). "
-           f"Run time {wall:.0f} s wall with JOBS={os.environ.get('JOBS', os.cpu_count())}.", ""]
+           f"Run time {wall:.0f} s wall with JOBS={n_jobs()}.", ""]
     per_cell = {}
     for c, lib in zip(corners, libs):
         rows = compare(lib, get_corner(c).kit_liberty(), names)

@@ -14,6 +14,7 @@ from ...build import REPO
 from ..extract import extract
 from .__main__ import CELLS_DIR, cell_area, load_cells, write_libraries
 from .anchor import CASES, kit_cells
+from ...runs import usable_cpus
 from .run import n_jobs
 
 OUT = REPO / "build" / "bench"
@@ -33,7 +34,8 @@ def timed(label, fn):
 
 
 def main() -> int:
-    print(f"JOBS={n_jobs()} on {os.cpu_count()} cores; load average {os.getloadavg()[0]:.1f}", flush=True)
+    print(f"JOBS={n_jobs()} on {usable_cpus()} usable CPUs ({os.cpu_count()} in the machine); "
+          f"load average {os.getloadavg()[0]:.1f}", flush=True)
     n = "sg13g2_dfrbpq_1"
     gds = kit_cells([n], OUT / "gds")[n]
     net = extract(gds, n, OUT / "pex")

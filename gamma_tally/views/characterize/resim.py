@@ -11,8 +11,12 @@ TOLERANCE = 0.10
 SLEW_INDEX = 3
 
 
-def check(lib_text: str, refs: dict) -> list[str]:
-    """refs: {cell: CellRef at the Liberty's corner}. Returns the failures (empty = pass)."""
+def check(lib_text: str, refs: dict, simulated: dict | None = None) -> list[str]:
+    """refs: {cell: CellRef at the Liberty's corner}. Returns the failures (empty = pass).
+
+    simulated: a dict that keeps each fresh simulation ({CellRef: row}) between calls, so
+    two Liberty texts (say an undamaged and a damaged copy) are compared with one run."""
+    simulated = {} if simulated is None else simulated
     lib = libparse.parse(lib_text)
     problems = []
     for name, ref in sorted(refs.items()):
@@ -30,7 +34,9 @@ def check(lib_text: str, refs: dict) -> list[str]:
         if not timing:
             problems.append(f"{name}: no timing {arc.rel}->{arc.out} {arc.ttype} in the Liberty")
             continue
-        fresh = engine.table_job(ref, arc.key, SLEW_INDEX)
+        if ref not in simulated:
+            simulated[ref] = engine.table_job(ref, arc.key, SLEW_INDEX)
+        fresh = simulated[ref]
         for d in sorted(arc.dirs):
             tab = timing[0].find(f"cell_{d}")
             if not tab:

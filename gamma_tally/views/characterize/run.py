@@ -1,6 +1,7 @@
 """Plan every simulation of a set of cells and corners, run them in parallel, gather.
 
-JOBS (environment) sets the number of worker processes, default os.cpu_count(); each
+JOBS (environment) sets the number of worker processes, default the CPUs this process may
+use (its affinity, as `nproc` counts; gamma_tally.runs.usable_cpus); each
 worker runs one single-threaded ngspice at a time. CHAR_CACHE=DIR keeps each job's result
 keyed by its inputs (used by make anchor; never by make liberty or the tests).
 """
@@ -12,6 +13,7 @@ import time
 from dataclasses import dataclass, field
 from multiprocessing import get_context
 
+from ...runs import usable_cpus
 from . import engine
 from .engine import CellRef
 
@@ -31,7 +33,7 @@ class CellResult:
 def n_jobs() -> int:
     v = os.environ.get("JOBS", "").strip()
     if not v:
-        return os.cpu_count() or 1
+        return usable_cpus()
     try:
         n = int(v)
     except ValueError:

@@ -17,6 +17,16 @@ Both need the image's tools (KLayout, xschem, the kit under `$PDK_ROOT`, default
 documents from `../shared/refs/` into `docs/refs/`. CI runs `.ci/run`, which calls
 `make test`.
 
+Runs are reproducible and sized by the CPUs the process may use (`nproc`, its affinity;
+`gamma_tally/runs.py`), not by the machine's count: `make` builds and checks independent
+targets (one cell each) on all of them unless `-jN` is given (`make -j1` for one at a
+time), every worker pool (characterization, damage suite, cell sign-off tests, benches)
+takes that many workers, the kit DRC runs one thread unless told otherwise (the kit's
+`run_drc.py` would start one per machine CPU), every random choice has a fixed seed, the
+CP-SAT re-router stops at a deterministic limit, and a subprocess time limit is only a
+hang guard whose expiry is an error naming the tool. `make test` keeps pytest's temporary
+folders in `build/pytest` (`--basetemp`, emptied by each run).
+
 Built and tested with: KLayout 0.30.8 (`klayout.db` in `/usr/bin/python3`; the kit
 runners use 0.30.12 in `$PYTHON_EXE`), xschem 3.4.7, ngspice 45, Magic 8.3.629,
 Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, kit ihp-sg13g2 0.3.0.
@@ -31,7 +41,8 @@ Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, kit ihp-sg13g2 0.3.0.
 | `gamma_tally/pcells.py` | the PCells and the `gamma_tally` KLayout library |
 | `gamma_tally/build.py`, `netlist.py` | GDS of each cell from its definition; LVS netlist from its schematic via xschem |
 | `gamma_tally/verify/` | harness: `drc.py`, `lvs.py`, `xor.py`, `context.py` (alone / between kit cells and between the kit's fillers / abutment array) |
-| `gamma_tally/check.py` | all checks on all cells, report in `build/reports/verification.md` |
+| `gamma_tally/check.py` | all checks of a cell in its run folder `build/check/<cell>/` (`result.json`); merged into `build/reports/verification.md` |
+| `gamma_tally/runs.py` | usable CPU count (affinity), subprocesses with a hang guard (`ToolHung`), fresh run folders |
 | `cells/<cell>/` | hand-made views: `<cell>.sch` (xschem, drawn first) and `definition.json` (family and PCell parameters) |
 | `library/` | merged LEF and Liberty (later issues) |
 | `flow/` | reference blocks (later issues) |
@@ -88,7 +99,7 @@ kit's own `sg13g2_fill_2` fails the same way), so a filler is compared abutted t
 
 ```sh
 make venv && .venv/bin/python -m pytest -q tests/damage     # part of `make test`; needs `make` artefacts
-GT_DAMAGE_SEED=20261216 .venv/bin/python -m pytest -q tests/damage   # repeat one run
+GT_DAMAGE_SEED=1234 .venv/bin/python -m pytest -q tests/damage       # damage other places
 ```
 
 `tests/damage/` copies each cell's built artefacts (`build/gds`, `build/netlist`,
@@ -100,8 +111,13 @@ LEF pin moved off its shape (`views.lef.check_against_layout`, also run by `--ch
 delay of the re-simulated arc halved (`characterize.resim`), a kit cell renamed into the
 library (XOR), a declared guard ring removed, opened, left uncontacted or cut from its rail,
 or declared on the wrong rail (`verify.guard`; n/a for cells without rings). Every cell with a `definition.json` gets every class; where one cannot apply
-(a filler has no inputs) the table says n/a and why. Places are drawn from a seed (default:
-the UTC date, printed with the table). The table ends the pytest output and goes to
+(a filler has no inputs) the table says n/a and why. Places are drawn from a seed
+(`damage.DEFAULT_SEED`, a constant, so one commit is damaged alike every day; printed with
+the table; `GT_DAMAGE_SEED` sets another). The suite damages only current artefacts: `make -q`
+must find every `build/gds`, `build/netlist` and `build/pex` file it copies up to date with
+its sources, else it refuses and names the stale or missing files (`make gds netlists pex`).
+A damage counts as caught only where the undamaged copy passes the same check (LVS, LEF
+against the layout, re-simulation). The table ends the pytest output and goes to
 `build/reports/damage.md`; any "no" fails. Jobs run in parallel and class 1 checks all cells in
 one kit DRC run (the damaged copies side by side): with a core per job the wall time is
 about one DRC plus one LVS; the table's header gives the run's wall time, each row its seconds.
@@ -169,8 +185,8 @@ make bench-char   # wall/CPU time: one flip-flop at one corner, the whole librar
 kit's models, on the kit's own grids (read from the kit's Liberty at run time). What to
 characterize comes from the `"liberty"` section of each `definition.json`
 (schema: `cells/README.md`): arcs, constraints and leakage states are derived from the
-cell's function. `JOBS=N` sets the number of parallel ngspice processes (default: all
-cores). `make test` regenerates both Liberty files from fresh layouts and compares them
+cell's function. `JOBS=N` sets the number of parallel ngspice processes (default: the
+CPUs the process may use). `make test` regenerates both Liberty files from fresh layouts and compares them
 with the committed ones byte for byte, through a hash gate: beside each Liberty file,
 `library/<lib>.hashes.json` records per cell the hash of everything its group is computed
 from (definition, canonical extracted netlist, area, corner, characterizer sources, kit
@@ -268,8 +284,10 @@ copies are older). `flow/<design>/config.mk` and `constraint.sdc` hold the rest:
 at 40 % core utilisation, the small blocks on a fixed 140 x 140 um die (the power ring needs a
 core of 100 um, 20 um inside the die). Clock: 25 ns (40 MHz class) for every block, the same
 SDC for kit and mixed. `NUM_CORES` (default 2) per ORFS run. Everything goes to
-`build/flow/<design>/<variant>/` (ORFS's `WORK_HOME`), with `times.json` (wall time of the
-synthesis and of the ORFS run). The driver calls ORFS's make once, for the last stage wanted:
+`build/flow/<design>/<variant>/` (ORFS's `WORK_HOME`), emptied before each run (ORFS would
+take an earlier run's results as done), with `times.json` (wall time of the synthesis and of
+the ORFS run); a run started in the background (`orfs.start`) writes its output beside it,
+`<variant>.driver.log`. The driver calls ORFS's make once, for the last stage wanted:
 with `SYNTH_NETLIST_FILES` ORFS copies the netlist keeping its old time stamp, so a second
 make call (say `make route` after `make grt`) redoes every stage from synthesis. Each stage's
 own time is read from ORFS's logs. Every gamma-tally instance is do-not-touch in ORFS
@@ -428,7 +446,8 @@ variants (cells/gt_cntsh_1/NOTES.md).
 in every orientation and Metal2 offset (no pin unreachable); a Metal2 obstruction planted
 over gt_ckbuf_4's A and gt_tsbuf_2's A with the old jumper beside its pad must be reported
 (`tests/views/test_access.py`: the geometric check on synthetic pads and on gt_tsbuf_2's
-abstract); the every-cell block (`flow/every_cell/every_cell.v`) in full: every row cell
+abstract); the every-cell block (`flow/every_cell/every_cell.v`) in full, in its own run folder
+`build/flow/every_cell/ci` emptied first (`make every-cell` uses `run`): every row cell
 MACRO of `library/gamma_tally.lef` (not CLASS CORE SPACER) instantiated in the routed
 netlist and no kit flop or latch standing in for one, every instance of our netlist
 survives, gt_cfglatd_1 once (routed Verilog, DEF, GDS) on an N row, gt_fill_1 as often in the
