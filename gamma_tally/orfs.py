@@ -108,10 +108,8 @@ def run(design: str, variant: str, netlist: Path, stop: str = "finish", cores: i
     lib_files = {}
     for name in ("gamma_tally.lef", "gamma_tally_typ_1p20V_25C.lib"):
         # a snapshot: editing library/ while the run goes on does not make ORFS start over
-        src, dst = REPO / "library" / name, snap / name
-        if not dst.is_file() or dst.read_bytes() != src.read_bytes():
-            shutil.copyfile(src, dst)
-        lib_files[name] = dst
+        lib_files[name] = snap / name
+        shutil.copyfile(REPO / "library" / name, lib_files[name])
     env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp",
                PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     args = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={cfg}",

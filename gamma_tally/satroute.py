@@ -27,7 +27,10 @@ Measured on gt_tffr_1 (15 nets, 53 x 7 grid, 8 threads, before the single worker
 1-6 nets freed around the rest of its routing are routed again in 0.1-5 s; 9 nets half the
 time get no answer in 20 s; the whole cell from nothing gets none in 100 s, even with every
 terminal's place given. So this answers questions about a neighbourhood; it is not a router
-for whole cells (the model's connectivity is local and CP-SAT searches it slowly).
+for whole cells (the model's connectivity is local and CP-SAT searches it slowly). On one
+worker: CLK, cn and cp of gt_tffr_1 freed give no routing at 0.5 units, a routing at 1 (not
+proved optimal at 30); CLK alone, Q and T, or cn are optimal within 0.7 units; the
+infeasible cases of the tests and of gt_cntsh_1's CLK are proved at once (0.0 units).
 
     python3 -m gamma_tally.satroute gt_cntsh_1 --access CLK --near 6
 
@@ -40,8 +43,9 @@ from collections import deque
 
 from .assembler import AROUND, BASE, BESIDE, M1, M2, Routing, Terminal
 
-# CP-SAT deterministic time per question (its own count of work done, one worker)
-DETERMINISTIC_LIMIT = 10.0
+# CP-SAT deterministic time per question (its own count of work done, one worker): one
+# unit took 4-7 s of wall time on one core of the shared 8-core machine (load 8-12)
+DETERMINISTIC_LIMIT = 2.0
 
 # integer wire costs for the objective, in the proportions of the maze router's BASE
 _COST = {kind: int(round(2 * v)) for kind, v in BASE.items()}

@@ -43,6 +43,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..runs import pool_size
 from .extract import ExtractionError, extract
 from .funcheck import (CORNERS, FuncheckError, Corner, _deck_head, _run_ngspice, corner,
                        full_vectors)
@@ -224,7 +225,7 @@ def _pairs(d: dict, names: dict, pairs) -> list[tuple[str, str]]:
     return out
 
 
-def cell_qcrit(name: str, corners=("typ",), shapes=("fast",), jobs: int = 4,
+def cell_qcrit(name: str, corners=("typ",), shapes=("fast",), jobs: int | None = None,
                gds: Path | None = None, netlist: Path | None = None, schematic: Path | None = None,
                pairs=None) -> dict:
     """{"cell", "states": [...], "nets": {net: {state: {corner/shape: fC|None}}}} of one cell.
@@ -286,7 +287,8 @@ def cell_qcrit(name: str, corners=("typ",), shapes=("fast",), jobs: int = 4,
                         continue
                     for sh in shapes:
                         pair_jobs.append((c, cn, st, (a_, b_), (int(va > cn.vdd / 2), int(vb > cn.vdd / 2)), sh))
-        with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        # one ngspice per worker; default: the CPUs this process may use
+        with ThreadPoolExecutor(max_workers=max(1, jobs) if jobs else pool_size()) as pool:
             pfuts = {pool.submit(pair_qcrit, name, netlist, ports, pins, st, cn, tuple(magic[n] for n in pr),
                                  lv, SHAPES[sh], observe): (c, st, pr, lv, sh)
                      for c, cn, st, pr, lv, sh in pair_jobs}
@@ -341,7 +343,7 @@ def main(argv=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--corner", action="append", choices=list(CORNERS))
     ap.add_argument("--shape", action="append", choices=list(SHAPES))
-    ap.add_argument("--jobs", type=int, default=4)
+    ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: usable CPUs)")
     ap.add_argument("--netlist", help="extracted netlist (default: extract build/gds/CELL.gds)")
     ap.add_argument("--out", help="write the result as JSON")
     ap.add_argument("--pairs", action="store_true",

@@ -88,7 +88,7 @@ def test_check_catches_a_via_without_its_metal2(hitlat):
         _check(hitlat, bad)
 
 
-def _reroute(asm, free, fixed=None, deterministic_limit=30):
+def _reroute(asm, free, fixed=None, deterministic_limit=2):
     held = S.trees(asm.routing, asm.terms, asm.fixed)
     keep = {n: tree for n, tree in held.items() if n not in free}
     via_m1 = A.BESIDE if asm.grid.via_clear else A.AROUND
@@ -98,20 +98,22 @@ def _reroute(asm, free, fixed=None, deterministic_limit=30):
 
 def _as_data(routing):
     """A routing as plain sorted data (terminal choices by their place in the list)."""
-    return ({layer: sorted(occ.items()) for layer, occ in routing.occ.items()},
+    return ([sorted(occ.items()) for occ in routing.occ],
             {n: sorted(e) for n, e in sorted(routing.edges.items())},
             {n: sorted(v) for n, v in sorted(routing.vias.items())},
             sorted(routing.chosen.items()))
 
 
 def test_reroute_gives_the_same_routing_twice():
-    """One worker, a fixed seed and a deterministic limit: one small re-route run twice
-    gives the same status and the same routing, wire for wire."""
-    asm = _assembled("gt_hitlat_1")
-    free = set(sorted(n for n in asm.routing.edges if n not in A.SUPPLIES)[:2])
-    (first, status1), _ = _reroute(asm, free, deterministic_limit=5)
-    (second, status2), _ = _reroute(asm, free, deterministic_limit=5)
-    assert status1 == status2 and status1 in ("OPTIMAL", "FEASIBLE")
+    """One worker, a fixed seed and a deterministic limit: a re-route that stops at its
+    limit with a routing not yet proved optimal (where a limit in seconds gives whatever
+    the machine's load allowed) gives, run twice, the same status and the same routing,
+    wire for wire."""
+    asm = _assembled("gt_tffr_1")
+    free = {"CLK", "cn", "cp"}
+    (first, status1), _ = _reroute(asm, free, deterministic_limit=1)
+    (second, status2), _ = _reroute(asm, free, deterministic_limit=1)
+    assert status1 == status2 == "FEASIBLE"
     assert _as_data(first) == _as_data(second)
     moved = copy.deepcopy(first)     # planted: the comparison sees one wire less
     net = next(n for n in sorted(free) if moved.edges.get(n))

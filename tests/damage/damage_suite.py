@@ -68,7 +68,7 @@ def cells() -> dict[str, dict]:
 # ---------------------------------------------------------------- artefact copies
 
 class StaleArtefacts(RuntimeError):
-    """A built artefact the suite would damage is missing or older than its sources."""
+    """A built artefact the suite would damage is missing or out of date with its sources."""
 
 
 def built_artefacts(cell: str) -> dict[str, Path]:
@@ -95,7 +95,7 @@ def stale(paths: list[Path], root: Path = REPO, assume_new: tuple = ()) -> list[
         r = run_guarded(cmd, tool=f"make -q {rel}", guard_s=120, cwd=root, capture_output=True, text=True,
                         env=env)
         if r.returncode == 1:
-            out.append(f"{rel} ({'missing' if not (root / rel).exists() else 'older than its sources'})")
+            out.append(f"{rel} ({'missing' if not (root / rel).exists() else 'out of date with its sources'})")
         elif r.returncode != 0:
             raise StaleArtefacts(f"make -q {rel} could not tell (exit {r.returncode}): "
                                  f"{(r.stdout + r.stderr).strip()[-500:]}")
@@ -324,7 +324,7 @@ class _Lazy:
 
 def table() -> list[str]:
     fam = {c: cells()[c].get("family", "?") for c in STATE.get("cells", [])}
-    lines = [f"damage suite: seed {STATE.get('seed')} (set {D.SEED_ENV} to repeat), "
+    lines = [f"damage suite: seed {STATE.get('seed')} ({D.SEED_ENV} sets another), "
              f"{len(RESULTS)} damages on {len(fam)} cells in {STATE.get('seconds', 0):.1f} s wall",
              "| damage | cell | check | caught | where / why n/a | check said | s |",
              "|---|---|---|---|---|---|---|"]

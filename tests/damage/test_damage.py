@@ -78,8 +78,8 @@ def test_current_artefacts_are_accepted_and_a_stale_one_is_refused_by_name():
     with pytest.raises(StaleArtefacts) as info:
         require_current(["gt_ckbuf_4"], assume_new=("cells/gt_ckbuf_4/definition.json",))
     said = str(info.value)
-    assert "build/gds/gt_ckbuf_4.gds (older than its sources)" in said
-    assert "build/pex/gt_ckbuf_4_pex.spice (older than its sources)" in said
+    assert "build/gds/gt_ckbuf_4.gds (out of date with its sources)" in said
+    assert "build/pex/gt_ckbuf_4_pex.spice (out of date with its sources)" in said
     assert "build/netlist/gt_ckbuf_4.spice" not in said
 
 
@@ -94,7 +94,7 @@ def test_a_missing_or_older_artefact_is_named(tmp_path):
     paths = [tmp_path / "out" / "a.txt", tmp_path / "out" / "b.txt"]
     assert stale(paths, root=tmp_path) == ["out/b.txt (missing)"]
     os.utime(tmp_path / "out" / "a.txt", (0, 0))       # now the output is the older one
-    assert stale(paths, root=tmp_path) == ["out/a.txt (older than its sources)", "out/b.txt (missing)"]
+    assert stale(paths, root=tmp_path) == ["out/a.txt (out of date with its sources)", "out/b.txt (missing)"]
 
 
 def test_asymmetric_pairs():

@@ -1,4 +1,6 @@
 """run_drc finds a planted Metal1 spacing fault and reports a clean kit cell as clean."""
+import re
+
 import klayout.db as db
 import pytest
 from conftest import copy_kit_cell, edit_cell, find_shape, needs_kit
@@ -15,6 +17,8 @@ def test_clean_copy(tmp_path):
     gds = copy_kit_cell(INV, tmp_path / "inv.gds")
     res = run_drc(str(gds), INV, str(tmp_path / "run"))
     assert res.total == 0, res.counts
+    # run_drc.py alone hands every deck os.cpu_count() threads; run_drc asks for one
+    assert _threads_in_log(res.log) == {1}
 
 
 def test_metal1_spacing_fault(tmp_path):
@@ -30,16 +34,13 @@ def test_metal1_spacing_fault(tmp_path):
 
 
 def _threads_in_log(log):
-    import re
     return {int(n) for n in re.findall(r"will use (\d+) thread", open(log).read())}
 
 
 def test_kit_decks_run_on_the_threads_asked(tmp_path):
-    """run_drc.py would hand every deck os.cpu_count() threads; run_drc asks for one (and
-    for two when told: the deck's log line must follow what was asked, so it is read)."""
+    """The decks' own log line follows what run_drc asked for (so reading it above shows
+    the default of one thread, not a line that never changes); a count below 1 is refused."""
     gds = copy_kit_cell(INV, tmp_path / "inv.gds")
-    one = run_drc(str(gds), INV, str(tmp_path / "one"))
-    assert _threads_in_log(one.log) == {1}
     two = run_drc(str(gds), INV, str(tmp_path / "two"), threads=2)
     assert _threads_in_log(two.log) == {2}
     with pytest.raises(ValueError, match="threads=0"):

@@ -76,7 +76,16 @@ python3 -m gamma_tally.netlist cells/gt_ckbuf_4/gt_ckbuf_4.sch build/netlist
 python3 -m gamma_tally.verify.drc build/gds/gt_ckbuf_4.gds gt_ckbuf_4 --context all
 python3 -m gamma_tally.verify.lvs build/gds/gt_ckbuf_4.gds gt_ckbuf_4 build/netlist/gt_ckbuf_4.spice
 python3 -m gamma_tally.verify.xor build/gds/gt_ckbuf_4.gds gt_ckbuf_4
+python3 -m gamma_tally.check --cell gt_ckbuf_4        # all of them: build/check/gt_ckbuf_4/result.json
 ```
+
+`make check` (part of `make`) is one target per cell, `gamma_tally.check --cell`, each in
+its own run folder `build/check/<cell>/` (emptied first; a failing check is recorded, a tool
+error leaves no result), then `--merge` writes `build/reports/verification.md` and fails if
+any check did; `make -jN` checks N cells at once (default: every usable CPU), each kit DRC on
+one thread. Measured on 3 pinned CPUs (`taskset -c 0-2 make check`, 14 cells, machine load
+7-15): 2076 s one cell after the other (kit DRC on its default 8 threads), 629 s per cell in
+parallel; the same 70 results.
 
 DRC is the kit's `run_drc.py --no_density` with the extra rules (`sg13g2_maximal.drc`)
 on. LVS is the kit's `run_lvs.py`; it exits 0 on a mismatch, so `verify.lvs` judges the
@@ -434,9 +443,13 @@ OR-Tools CP-SAT model for the nets it is given, holding the others as routed: it
 routing or proves (INFEASIBLE) there is none for those nets. `satroute.check_routing` checks
 any routing against the grid rules independently of the router (every assembled cell passes;
 tests plant a cut wire, Metal1 beside another net, diagonal Metal2, a lost supply strap and a
-via without its Metal2). Measured: 1-6 freed nets of gt_tffr_1 route again in 0.1-5 s; 9 nets
-or a whole cell get no answer in 20-100 s, so it answers questions about a neighbourhood and
-is not a whole-cell router. Its answer for gt_cntsh_1 CLK: the stored placement cannot give
+via without its Metal2). CP-SAT runs on one worker with a fixed seed and stops at a
+deterministic limit (`max_deterministic_time`, a count of work; `--deterministic-time`,
+default 2 units, one unit 4-7 s of wall time on one core of this shared machine), so a
+question gets the same answer on every run whatever the load (a test runs a re-route that
+stops at its limit twice and compares the routings). Measured (8 threads, before): 1-6 freed
+nets of gt_tffr_1 route again in 0.1-5 s; 9 nets or a whole cell get no answer in 20-100 s,
+so it answers questions about a neighbourhood and is not a whole-cell router. Its answer for gt_cntsh_1 CLK: the stored placement cannot give
 CLK a Via1 landing by re-routing CLK and its four nearest nets (proved), nor can nearby
 variants (cells/gt_cntsh_1/NOTES.md).
 
