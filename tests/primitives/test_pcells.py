@@ -1,7 +1,6 @@
 """The gamma_tally KLayout library: every PCell re-instantiated from parameter strings
 draws exactly what its drawing function draws, in Python and inside `klayout -zz`."""
 import os
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
@@ -9,6 +8,7 @@ import pytest
 
 from gamma_tally import pcells
 from gamma_tally.build import definitions, make_layout
+from gamma_tally.runs import run_guarded
 from gamma_tally.tech import kit_root
 
 REPO = Path(__file__).resolve().parents[2]
@@ -142,6 +142,7 @@ def test_loads_in_klayout_batch(tmp_path):
         "c = ly.create_cell('gt_ckbuf', 'gamma_tally', {'fingers': 4})\n"
         "print('BBOX', c.bbox())\n")
     env = dict(os.environ, KLAYOUT_PATH=str(kit_root() / "libs.tech" / "klayout"))
-    out = subprocess.run(["klayout", "-zz", "-r", str(script)], capture_output=True, text=True, env=env, timeout=120)
+    out = run_guarded(["klayout", "-zz", "-r", str(script)], tool="klayout -zz (PCell script)", guard_s=120,
+                      capture_output=True, text=True, env=env)
     assert out.returncode == 0, out.stderr
     assert "BBOX (-240,-220;4080,4170)" in out.stdout
