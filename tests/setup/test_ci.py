@@ -3,11 +3,13 @@ missing tool, and the Python packages pinned in requirements.txt, installed by `
 import json
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
 from packaging.requirements import Requirement
+
+from gamma_tally.runs import run_guarded
 
 REPO = Path(__file__).resolve().parents[2]
 CHECK_TOOLS = REPO / ".ci" / "check-tools"
@@ -18,8 +20,8 @@ def check_tools(tmp_path, path=None, **env):
     run_env = dict(os.environ, **env)
     if path is not None:
         run_env["PATH"] = str(path)
-    return subprocess.run(["/bin/sh", str(CHECK_TOOLS)], env=run_env, capture_output=True, text=True,
-                          timeout=60, cwd=tmp_path)
+    return run_guarded(["/bin/sh", str(CHECK_TOOLS)], tool=".ci/check-tools", guard_s=60,
+                       env=run_env, capture_output=True, text=True, cwd=tmp_path)
 
 
 def tools_but(tmp_path, absent):
@@ -91,7 +93,8 @@ def fake_ci(tmp_path, test_status=0, tools_status=0, unmet_status=0):
 
 def run_fake(tmp_path, *args, **kw):
     repo, env = fake_ci(tmp_path, **kw)
-    r = subprocess.run([str(repo / ".ci" / "run"), *args], env=env, capture_output=True, text=True, timeout=60)
+    r = run_guarded([str(repo / ".ci" / "run"), *args], tool=".ci/run (with stand-ins)", guard_s=60,
+                    env=env, capture_output=True, text=True)
     calls = (tmp_path / "calls").read_text().splitlines() if (tmp_path / "calls").exists() else []
     return r.returncode, [c for c in calls if not c.startswith("sudo ")]  # as root or not
 
@@ -157,6 +160,7 @@ def pip_installs(makefile_text):
 def test_make_venv_is_the_one_install():
     assert pip_installs((REPO / "Makefile").read_text()) == ["$(VENV)/bin/pip install --quiet -r requirements.txt"]
     assert len(pip_installs("venv:\n\tpip install -r requirements.txt\nx:\n\tpip install pytest\n")) == 2
-    dry = subprocess.run(["make", "-n", "-B", "venv"], cwd=REPO, capture_output=True, text=True, timeout=60)
+    dry = run_guarded(["make", "-n", "-B", "venv"], tool="make -n venv", guard_s=60,
+                      cwd=REPO, capture_output=True, text=True)
     assert dry.returncode == 0, dry.stderr
     assert ".venv/bin/pip install --quiet -r requirements.txt" in dry.stdout.splitlines()

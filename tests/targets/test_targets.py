@@ -5,12 +5,12 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from gamma_tally.runs import run_guarded
 from gamma_tally.verify import schematic, targets
 
 REPO = Path(__file__).resolve().parents[2]
@@ -151,9 +151,9 @@ def test_the_list_holds_what_issue_15_names(listed):
 def test_a_skip_must_name_an_unmet_row_and_a_missing_tool_is_named(tmp_path):
     results = tmp_path / "results.json"
     env = dict(os.environ, GT_TEST_RESULTS=str(results))
-    proc = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rs", "-p", "no:cacheprovider",
-                           "--basetemp", str(tmp_path / "base"), str(CASES / "planted_session.py")],
-                          cwd=REPO, env=env, capture_output=True, text=True, timeout=600)
+    proc = run_guarded([sys.executable, "-m", "pytest", "-q", "-rs", "-p", "no:cacheprovider",
+                        "--basetemp", str(tmp_path / "base"), str(CASES / "planted_session.py")],
+                       tool="pytest (planted session)", guard_s=600, cwd=REPO, env=env, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     assert proc.returncode == 1, out
     assert "needs gt-no-such-tool: gt-no-such-tool is not on PATH" in out
@@ -178,17 +178,18 @@ def test_make_unmet_prints_the_list_with_the_figure_beside_the_target(tmp_path):
     results = tmp_path / "tests.json"
     results.write_text(json.dumps({"outcomes": {}, "figures": {"column_cell_area_ratio": 0.744}}))
     out = tmp_path / "unmet.md"
-    proc = subprocess.run([sys.executable, "-m", "gamma_tally.verify.targets", "--results", str(results),
-                           "--ci", str(tmp_path / "no_ci.json"), "--out", str(out)],
-                          cwd=REPO, capture_output=True, text=True, timeout=300)
+    proc = run_guarded([sys.executable, "-m", "gamma_tally.verify.targets", "--results", str(results),
+                        "--ci", str(tmp_path / "no_ci.json"), "--out", str(out)],
+                       tool="gamma_tally.verify.targets", guard_s=300, cwd=REPO, capture_output=True, text=True)
     assert proc.returncode == 0, proc.stderr
     assert re.search(r"^figure.column_60_percent .*\n +- +target <= 0.6 +measured 0.744$", proc.stdout, re.M)
     assert re.search(r"^figure.sites.gt_cntsh_1.must .*\n +- +target <= 36 +measured 38 sites$", proc.stdout,
                      re.M)
     assert out.read_text() in proc.stdout + "\n"
-    release = subprocess.run([sys.executable, "-m", "gamma_tally.verify.targets", "--results", str(results),
-                              "--out", str(out), "--release"], cwd=REPO, capture_output=True, text=True,
-                             timeout=300)
+    release = run_guarded([sys.executable, "-m", "gamma_tally.verify.targets", "--results", str(results),
+                           "--out", str(out), "--release"],
+                          tool="gamma_tally.verify.targets --release", guard_s=300, cwd=REPO, capture_output=True,
+                          text=True)
     assert release.returncode == 1 and "release refused" in release.stdout
 
 

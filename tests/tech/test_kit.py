@@ -2,13 +2,13 @@
 the kit stops Python and make with an error naming the kit or the path, leaving nothing."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 from gamma_tally import tech as techmod
+from gamma_tally.runs import run_guarded
 
 REPO = Path(__file__).resolve().parents[2]
 WRONG_KIT = "PDK=nokit: gamma-tally draws for ihp-sg13g2 only; set PDK=ihp-sg13g2"
@@ -90,13 +90,13 @@ def test_make_stops_naming_kit_or_path(tmp_path, how):
     expected = WRONG_KIT if var == "PDK" else f"kit ihp-sg13g2 not found: no folder {tmp_path / 'ihp-sg13g2'}"
     built = [REPO / "build" / d for d in ("gds", "netlist", "pex")]
     before = [_tree(d) for d in built]
-    dry = subprocess.run(["make", "-n", f"{var}={value}"], cwd=REPO, env=_env(), capture_output=True,
-                         text=True, timeout=60)
+    dry = run_guarded(["make", "-n", f"{var}={value}"], tool="make -n (wrong kit)", guard_s=60,
+                      cwd=REPO, env=_env(), capture_output=True, text=True)
     assert dry.returncode != 0 and expected in dry.stderr, dry.stderr
     assert dry.stdout == ""  # stopped before planning any command
     # the same from the environment, on real targets: nothing built, nothing touched
-    real = subprocess.run(["make", "gds", "netlists"], cwd=REPO, env=_env(**{var: value}),
-                          capture_output=True, text=True, timeout=60)
+    real = run_guarded(["make", "gds", "netlists"], tool="make gds netlists (wrong kit)", guard_s=60,
+                       cwd=REPO, env=_env(**{var: value}), capture_output=True, text=True)
     assert real.returncode != 0 and expected in real.stderr, real.stderr
     assert [_tree(d) for d in built] == before
     assert list(tmp_path.iterdir()) == []
@@ -104,8 +104,8 @@ def test_make_stops_naming_kit_or_path(tmp_path, how):
 
 def test_make_without_kit_keeps_clean_refs_venv(tmp_path):
     """The goals that never read the kit are not stopped by it."""
-    dry = subprocess.run(["make", "-n", "PDK=nokit", "clean", "refs", "venv"], cwd=REPO, env=_env(),
-                         capture_output=True, text=True, timeout=60)
+    dry = run_guarded(["make", "-n", "PDK=nokit", "clean", "refs", "venv"], tool="make -n (kit-free goals)",
+                      guard_s=60, cwd=REPO, env=_env(), capture_output=True, text=True)
     assert dry.returncode == 0, dry.stderr
     assert "rm -rf build" in dry.stdout
 
@@ -116,8 +116,9 @@ def test_make_without_kit_keeps_clean_refs_venv(tmp_path):
 ])
 def test_cli_stops_and_writes_nothing(tmp_path, module, args):
     out = tmp_path / "out"
-    r = subprocess.run([sys.executable, "-m", module, *[a.format(out=out) for a in args]], cwd=REPO,
-                       env=_env(PDK="nokit"), capture_output=True, text=True, timeout=120)
+    r = run_guarded([sys.executable, "-m", module, *[a.format(out=out) for a in args]],
+                    tool=f"python3 -m {module} (wrong kit)", guard_s=120, cwd=REPO, env=_env(PDK="nokit"),
+                    capture_output=True, text=True)
     assert r.returncode != 0
     assert WRONG_KIT in r.stderr and "Traceback" not in r.stderr, r.stderr
     assert not out.exists()

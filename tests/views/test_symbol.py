@@ -1,12 +1,13 @@
 """xschem symbols (gamma_tally.views.symbol): committed equal to regenerated, pins equal to the
 schematic's ports, and a user's schematic that places every symbol netlists as calls of the
 cells' subcircuits with the cells' own transistors below."""
+import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from gamma_tally.runs import run_guarded
 from gamma_tally.tech import kit_root
 from gamma_tally.verify.schematic import read_symbol, schematic_ports, symbol_problems
 from gamma_tally.views import symbol
@@ -49,12 +50,12 @@ def test_a_schematic_placing_every_symbol_netlists_the_cells(tmp_path):
     home = tmp_path / "home"
     home.mkdir()
     rc = kit_root() / "libs.tech" / "xschem" / "xschemrc"
-    proc = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
-                           f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{REPO / 'cells'}",
-                           "-o", str(tmp_path), "-N", "every_symbol.spice", str(tb)],
-                          cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                          env={"HOME": str(home), "PATH": __import__("os").environ["PATH"], "PDK": "ihp-sg13g2",
-                               "PDK_ROOT": str(kit_root().parent)})
+    env = {"HOME": str(home), "PATH": os.environ["PATH"], "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit_root().parent)}
+    proc = run_guarded(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc), "--tcl",
+                        f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{REPO / 'cells'}",
+                        "-o", str(tmp_path), "-N", "every_symbol.spice", str(tb)],
+                       tool="xschem (netlist of every symbol)", guard_s=300, cwd=tmp_path, env=env,
+                       capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
     text = (tmp_path / "every_symbol.spice").read_text()
     for k, cell in enumerate(CELLS):
