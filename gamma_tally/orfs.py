@@ -36,6 +36,20 @@ class FlowError(RuntimeError):
     """A missing input or a failed ORFS stage, with the log to read."""
 
 
+# A make above us (`make test -j`) hands its flags and jobserver down through the
+# environment; ORFS's Makefile is not written for parallel goals (a -j run stops with "No rule
+# to make target 2_1_floorplan.sdc"), so its make starts as from a shell. NUM_CORES is its
+# parallelism.
+PARENT_MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES", "MAKE_TERMOUT", "MAKE_TERMERR")
+
+
+def flow_env() -> dict:
+    """Environment of an ORFS run: the kit, a short TMPDIR, no flags of a parent make."""
+    env = {k: v for k, v in os.environ.items() if k not in PARENT_MAKE_VARIABLES}
+    env.update(PDK="ihp-sg13g2", TMPDIR="/tmp", PDK_ROOT=str(kit_root().parent))
+    return env
+
+
 def flow_home() -> Path:
     return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 
@@ -111,8 +125,7 @@ def run(design: str, variant: str, netlist: Path, stop: str = "finish", cores: i
         # a snapshot: editing library/ while the run goes on does not make ORFS start over
         lib_files[name] = snap / name
         shutil.copyfile(REPO / "library" / name, lib_files[name])
-    env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp",
-               PDK_ROOT=str(kit_root().parent))
+    env = flow_env()
     args = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={cfg}",
             f"WORK_HOME={work}", f"FLOW_VARIANT={variant}", f"NUM_CORES={cores}",
             f"GT_REPO={REPO}", f"GT_NETLIST={netlist}", f"GT_GDS_DIR={gds_dir}",

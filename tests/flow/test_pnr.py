@@ -243,6 +243,18 @@ def test_lvs_catches_swapped_pins_in_the_routed_netlist(every_cell, tmp_path):
     assert not res.ok
 
 
+def test_orfs_starts_without_the_flags_of_a_parent_make(monkeypatch):
+    """Under `make test -j4` the environment carries make's flags and jobserver; ORFS's make
+    must not inherit them (its goals are not parallel-safe: a -j run stopped with "No rule to
+    make target 2_1_floorplan.sdc")."""
+    monkeypatch.setenv("MAKEFLAGS", "-j4 --jobserver-auth=fifo:/tmp/GMfifo1")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("MFLAGS", "-j4")
+    env = orfs.flow_env()
+    assert not {"MAKEFLAGS", "MAKELEVEL", "MFLAGS"} & set(env)
+    assert env["PATH"] == os.environ["PATH"] and env["PDK"] == "ihp-sg13g2" and env["TMPDIR"] == "/tmp"
+
+
 def test_missing_cell_gds_is_named(tmp_path):
     gds = tmp_path / "gds"
     shutil.copytree(GDS, gds)
