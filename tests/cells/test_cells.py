@@ -44,10 +44,10 @@ def _drc_in_context(built, root, name, ctx):
 @pytest.fixture(scope="module")
 def signoff(built, tmp_path_factory):
     """Kit DRC of every cell in every context and kit LVS of every cell, run side by side
-    (each run is one single-threaded kit runner, half the usable CPUs at once: the other half
-    is left to the background jobs of the session); {("drc", name, ctx) | ("lvs", name): future}."""
+    (each run is one single-threaded kit runner, one per usable CPU; the session's background
+    jobs run niced); {("drc", name, ctx) | ("lvs", name): future}."""
     root = tmp_path_factory.mktemp("signoff")
-    pool = ThreadPoolExecutor(max_workers=pool_size(share=2))
+    pool = ThreadPoolExecutor(max_workers=pool_size())
     jobs = {("drc", n, c): pool.submit(_drc_in_context, built, root, n, c)
             for n in CELLS for c in context.CONTEXTS}
     jobs.update({("lvs", n): pool.submit(lvs_of, built, n, built[n][0], root / f"lvs_{n}") for n in CELLS})
