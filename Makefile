@@ -73,11 +73,12 @@ $(VENV)/.requirements: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	cp requirements.txt $@
 
-# -rs lists every skip; a skip must name an unmet row of targets.toml (tests/conftest.py).
+# -rfEs lists every failure, error and skip; a skip must name an unmet row of targets.toml
+# (tests/conftest.py).
 # pytest's temporary folders live in this checkout's build/pytest (emptied by pytest at
 # the start of each run), not in the machine-wide folder other runs prune.
 test: venv $(GDS) $(NETLISTS)
-	$(VENV)/bin/python -m pytest -q -rs --durations=15 --basetemp=$(CURDIR)/build/pytest tests
+	$(VENV)/bin/python -m pytest -q -rfEs --durations=15 --basetemp=$(CURDIR)/build/pytest tests
 
 # The unmet list (targets.toml): the rows not met by what this checkout built and the last
 # test session measured (build/reports/tests.json). CHECK_MARKS=1 (CI, after the full

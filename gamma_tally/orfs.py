@@ -25,7 +25,7 @@ import sys
 import time
 from pathlib import Path
 
-from .runs import fresh_dir
+from .runs import fresh_dir, without_parent_make
 from .tech import KitError, kit_root
 
 REPO = Path(__file__).resolve().parents[1]
@@ -36,16 +36,11 @@ class FlowError(RuntimeError):
     """A missing input or a failed ORFS stage, with the log to read."""
 
 
-# A make above us (`make test -j`) hands its flags and jobserver down through the
-# environment; ORFS's Makefile is not written for parallel goals (a -j run stops with "No rule
-# to make target 2_1_floorplan.sdc"), so its make starts as from a shell. NUM_CORES is its
-# parallelism.
-PARENT_MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES", "MAKE_TERMOUT", "MAKE_TERMERR")
-
-
 def flow_env() -> dict:
-    """Environment of an ORFS run: the kit, a short TMPDIR, no flags of a parent make."""
-    env = {k: v for k, v in os.environ.items() if k not in PARENT_MAKE_VARIABLES}
+    """Environment of an ORFS run: the kit, a short TMPDIR, no flags of a parent make (ORFS's
+    Makefile is not written for parallel goals: under `make test -j` it stopped with "No rule
+    to make target 2_1_floorplan.sdc"; NUM_CORES is its parallelism)."""
+    env = without_parent_make()
     env.update(PDK="ihp-sg13g2", TMPDIR="/tmp", PDK_ROOT=str(kit_root().parent))
     return env
 

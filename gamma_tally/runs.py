@@ -70,3 +70,13 @@ def fresh_dir(path: Path | str) -> Path:
         shutil.rmtree(path)
     path.mkdir(parents=True)
     return path
+
+
+# A make above us (`make test -j`) hands its flags, level and jobserver down through the
+# environment; a make we start (ORFS, a test's `make -n`) must start as from a shell.
+PARENT_MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES", "MAKE_TERMOUT", "MAKE_TERMERR")
+
+
+def without_parent_make(env: dict | None = None) -> dict:
+    """`env` (default os.environ) without the variables a parent make exports."""
+    return {k: v for k, v in (os.environ if env is None else env).items() if k not in PARENT_MAKE_VARIABLES}

@@ -1,6 +1,5 @@
 """One kit lookup (tech.kit_root) for every module; a wrong kit name or a PDK_ROOT without
 the kit stops Python and make with an error naming the kit or the path, leaving nothing."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from gamma_tally import tech as techmod
-from gamma_tally.runs import run_guarded
+from gamma_tally.runs import run_guarded, without_parent_make
 
 REPO = Path(__file__).resolve().parents[2]
 WRONG_KIT = "PDK=nokit: gamma-tally draws for ihp-sg13g2 only; set PDK=ihp-sg13g2"
@@ -74,7 +73,7 @@ def test_empty_settings_are_refused(monkeypatch, tmp_path):
 
 
 def _env(**kw):
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    env = dict(without_parent_make(), PDK="ihp-sg13g2")   # as from a shell, also under make test -j
     env.update(kw)
     return env
 

@@ -206,7 +206,7 @@ either way (a row marked met whose check fails or did not run; a row marked unme
 passes), when a row of the brief is quoted by no item, or when a cell of the brief or of
 `cells/` is missing from the roster (`tests/targets/` plants each case).
 
-Nothing else is skipped: `make test` runs pytest with `-rs`, and a skip fails the session unless
+Nothing else is skipped: `make test` runs pytest with `-rfEs`, and a skip fails the session unless
 its reason starts with `unmet <row>` of a row marked unmet (`targets.skip_unmet(row, why)`). A
 test that needs a tool carries `@pytest.mark.tools("iverilog", ...)` (a command on PATH, or
 `kit`, `orfs`, `ortools`) and fails naming the tool where it is missing.
