@@ -13,13 +13,12 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
-import subprocess
 import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from gamma_tally import ngspice
 from gamma_tally.netlist import lvs_netlist
 
 REPO = Path(__file__).resolve().parents[1]
@@ -110,24 +109,14 @@ def clock_events(n_edges, period, t0):
 
 
 # ---- running -------------------------------------------------------------------------
-def run_deck(text: str, timeout=600) -> dict:
-    with tempfile.TemporaryDirectory(prefix="gtbench") as d:
-        shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", Path(d) / ".spiceinit")
-        (Path(d) / "deck.sp").write_text(text)
-        env = dict(os.environ, PDK="ihp-sg13g2")
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True,
-                           text=True, timeout=timeout)
-        log = p.stdout + p.stderr
-    if "fatal" in log.lower() or ("Error" in log and "measure" not in log.split("Error")[1][:40]):
-        bad = [ln for ln in log.splitlines() if "rror" in ln and "measure" not in ln]
-        if bad:
-            raise RuntimeError("ngspice: " + "\n".join(bad[:10]))
-    res = {}
-    for ln in log.splitlines():
-        m = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)", ln)
-        if m:
-            res[m.group(1).lower()] = float(m.group(2))
-    return res
+def run_deck(text: str, allow_failed_measurements=()) -> dict:
+    """{measurement: value} of a deck run by the project's ngspice runner. Measurements
+    named in allow_failed_measurements may find no event (absent: the caller reads that
+    as a failing case); any other failed measurement or ngspice error raises."""
+    try:
+        return ngspice.run(text, "bench", allow_failed_measurements=allow_failed_measurements).measurements
+    except ngspice.NgspiceError as exc:
+        raise RuntimeError(f"bench: {exc}") from exc
 
 
 def deck(corner, subckts, body, tstop, step=2e-12):
@@ -262,7 +251,8 @@ def sweep_deck(bench, corner, which, sc, kind, offsets, period):
 def sweep(bench, corner, which, sc, kind, offsets, period, tcq_nom):
     """Per offset: pass (True/False) and clock-to-output."""
     text, te = sweep_deck(bench, corner, which, sc, kind, offsets, period)
-    res = run_deck(text)
+    # c{i}: no output crossing when the output does not switch (a failing offset)
+    res = run_deck(text, [f"c{i}" for i in range(len(offsets))])
     vdd = CORNERS[corner][1]
     q_before = sc["q_before"]
     want = sc["q_after_new"] if kind == "setup" else sc["q_after_old"]
@@ -375,8 +365,8 @@ def reset_to_q(bench, corner, which, prep, watch="Q", period=2e-9):
     pins = {"CLK": "clk", "RESET_B": "rb", **{p: f"in_{p.lower()}" for p in bench.inputs}}
     body += bench.inst(which, "", pins)
     body += f".meas tran tr trig v(rb) val={vdd/2} fall=1 targ v({watch.lower()}) val={vdd/2} fall=1\n"
-    res = run_deck(deck(corner, bench.subckts(), body, tr + 1.5e-9, step=2e-12))
-    return res.get("tr")
+    res = run_deck(deck(corner, bench.subckts(), body, tr + 1.5e-9, step=2e-12), ["tr"])
+    return res.get("tr")            # None: the output did not fall (reported as "fail")
 
 
 def characterize(bench, scenarios, rise_sc, fall_sc, reset_prep, e_toggle, e_idle,

@@ -49,6 +49,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from .. import ngspice
 from .extract import ExtractionError, extract
 from .spice import subckt_body
 from .verilog import INPUTS, OUTPUTS, SUPPLY, kit_verilog_dir
@@ -241,21 +242,12 @@ def _instance(cell: str, ports: list[str], pins: dict[str, str]) -> list[str]:
     return [f"Xdut {' '.join(nodes)} {cell}"]
 
 
-def _run_ngspice(deck: str, workdir: Path, timeout: float = 900) -> str:
-    if shutil.which("ngspice") is None:
-        raise FuncheckError("ngspice is not on PATH")
-    init = _kit("libs.tech", "ngspice", ".spiceinit")
-    if not init.is_file():
-        raise FuncheckError(f"kit file missing: {init}")
-    shutil.copy(init, workdir / ".spiceinit")
-    (workdir / "deck.spice").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    proc = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=workdir, capture_output=True, text=True,
-                          env=env, timeout=timeout)
-    out = proc.stdout + proc.stderr
-    if proc.returncode != 0 or re.search(r"^\s*(Error|fatal)", out, re.M | re.I):
-        raise FuncheckError(f"ngspice failed (exit {proc.returncode}):\n{out[-3000:]}")
-    return out
+def _run_ngspice(deck: str, workdir: Path, name: str = "deck") -> str:
+    """Run a deck in workdir through the project's runner; its log. No measurement may fail."""
+    try:
+        return ngspice.run(deck, name, run_dir=workdir).log
+    except ngspice.NgspiceError as exc:
+        raise FuncheckError(str(exc)) from exc
 
 
 def _check_ports(cell: str, ports: list[str], pins: dict[str, str]) -> None:

@@ -169,7 +169,7 @@ def _run(cell, netlist, ports, pins, st, cn, struck, level, q_fc, shape, observe
         sub.write_text(_seu_subckt(netlist, cell, struck))
         deck, _ = _deck(cell, sub, ports, pins, st, cn, struck, level, q_fc, shape, observe, list(probe))
         try:
-            out = _run_ngspice(deck, wd, timeout=600)
+            out = _run_ngspice(deck, wd)
         except FuncheckError as exc:
             raise QcritError(f"{cell}: {exc}") from exc
     for line in out.splitlines():

@@ -1,6 +1,7 @@
 """Sweep the P/N width ratio of both gt_ckbuf_4 stages with tests/cases/ckbuf_balance.spice.
 
-Run from the repo root:  PDK=ihp-sg13g2 python3 tests/cases/ckbuf_balance_sweep.py [build/bench]
+Run from the repo root:  python3 tests/cases/ckbuf_balance_sweep.py [build/bench]
+(ngspice through gamma_tally.ngspice: the kit's .spiceinit, one thread, errors raised).
 Per-finger limits: PMOS <= 1.24 um, NMOS <= 0.86 um; fingers fixed (stage 1: 1, stage 2: 4).
 NMOS per finger is held at 0.60 um while PMOS <= 1.24 um allows the ratio; beyond that
 PMOS sits at 1.24 um and NMOS per finger is reduced.  Prints a table (ps).
@@ -9,10 +10,11 @@ their own ratios (RATIOS="2.4:1.9 2.067:1.9").
 """
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from gamma_tally import ngspice  # noqa: E402
 
 DECK = Path(__file__).with_name("ckbuf_balance.spice")
 WP_MAX, WN_MAX, WN_NOM = 1.24, 0.86, 0.60
@@ -23,11 +25,7 @@ def run(run_dir: Path, wn1, wp1, wn2, wp2):
     text = re.sub(r"^\.param wn1=.*$",
                   f".param wn1={wn1:.3f}u wp1={wp1:.3f}u wn2={wn2:.3f}u wp2={wp2:.3f}u",
                   text, count=1, flags=re.M)
-    deck = run_dir / "ckbuf_balance_sweep.spice"
-    deck.write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    out = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
-                         capture_output=True, text=True, timeout=120).stdout
+    out = ngspice.run(text, "ckbuf_balance_sweep", run_dir=run_dir).log
     m = re.search(r"RESULT (.*)", out)
     if not m:
         raise RuntimeError(f"no RESULT line for {wn1} {wp1} {wn2} {wp2}:\n{out[-2000:]}")
@@ -44,8 +42,6 @@ def sizes(ratio):
 
 def main():
     run_dir = Path(sys.argv[1] if len(sys.argv) > 1 else "build/bench")
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
     ratios = os.environ.get(
         "RATIOS", "1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.0667 2.2 2.4 2.6").split()
     print(f"{'P/N 1':>6} {'P/N 2':>6} {'Wn1':>5} {'Wp1':>5} {'Wn2/f':>5} {'Wp2/f':>5} {'tpLH':>7} {'tpHL':>7} {'dDel%':>6} "

@@ -72,8 +72,9 @@ def delays(corner, which):
                                ("s1_r", "s1", "rise", 1), ("s1_f", "s1", "fall", 1)):
         body += (f".meas tran {name} trig v({pin}) val={vdd / 2} {edge}={n} "
                  f"targ v(x) val={vdd / 2} cross={ {'a_r': 1, 'a_f': 2, 's0_r': 3, 's0_f': 4, 's1_r': 5, 's1_f': 6}[name] }\n")
-    res = run_deck(deck(corner, sub, body, 13e-9, step=10e-12))
-    return {k: round(res[k] * 1e12, 1) if k in res else None for k in ("a_r", "a_f", "s0_r", "s0_f", "s1_r", "s1_f")}
+    names = ("a_r", "a_f", "s0_r", "s0_f", "s1_r", "s1_f")
+    res = run_deck(deck(corner, sub, body, 13e-9, step=10e-12), names)   # no crossing: None
+    return {k: round(res[k] * 1e12, 1) if k in res else None for k in names}
 
 
 def main():

@@ -106,7 +106,7 @@ def delays(corner, which):
     body = sources(ev, vdd) + inst + f"CQ q 0 {CLOAD}\n"
     body += f".meas tran hit_q trig v(hit) val={vdd / 2} rise=1 targ v(q) val={vdd / 2} rise=1\n"
     body += f".meas tran clr_q trig v(clrb) val={vdd / 2} fall=1 targ v(q) val={vdd / 2} fall=1\n"
-    res = run_deck(deck(corner, sub, body, 8 * NS, step=5e-12))
+    res = run_deck(deck(corner, sub, body, 8 * NS, step=5e-12), ("hit_q", "clr_q"))   # no crossing: None
     return {k: round(res[k] * 1e12, 1) if k in res else None for k in ("hit_q", "clr_q")}
 
 

@@ -199,9 +199,10 @@ def _edge(level_after) -> str:
     return "rise" if level_after else "fall"
 
 
-def run_each(ref: CellRef, parts, name: str, tmax=None) -> dict:
+def run_each(ref: CellRef, parts, name: str, tmax=None, allow_failed_measurements: bool = False) -> dict:
     """Run every (instance, measurements, tstop) in a deck of its own (the instance is
-    number 0 there; measurement names must differ between parts); merged measurements.
+    number 0 there; measurement names must differ between parts); merged measurements
+    (with allow_failed_measurements, one that found no event is absent; else an error).
 
     One instance per deck, not many: the device models (OSDI PSP, no bypass) are
     evaluated for every instance at every time point of the deck, and the time points
@@ -212,7 +213,8 @@ def run_each(ref: CellRef, parts, name: str, tmax=None) -> dict:
     vals = {}
     for k, (inst, meas, tstop) in enumerate(parts):
         vals.update(spice.run(spice.build_deck(Path(ref.netlist), ref.name, ports, spec.supplies, c, [inst],
-                                               tstop, meas, g.slew_lo, g.slew_hi, tmax), f"{name}_{k}"))
+                                               tstop, meas, g.slew_lo, g.slew_hi, tmax), f"{name}_{k}",
+                              allow_failed_measurements))
     return vals
 
 
@@ -267,7 +269,8 @@ def table_job(ref: CellRef, arc_key: tuple, si: int) -> dict:
         for o in spec.outputs:
             tl.inst.loads[o] = load if o == arc.out else g.load[0]
         parts.append((tl.inst, meas, tl.t + 0.1))
-    vals = run_each(ref, parts, f"{ref.name}_{arc.out}_{arc.rel}_{arc.ttype}_{si}")
+    # an output that did not switch is reported by _collect, with the arc it belongs to
+    vals = run_each(ref, parts, f"{ref.name}_{arc.out}_{arc.rel}_{arc.ttype}_{si}", allow_failed_measurements=True)
     return _collect(spec, c, g, arc, vals, windows)
 
 
@@ -356,7 +359,7 @@ def _table_single_dir(ref, arc, si, d):
         # disable: the output is pulled towards the level it goes to when released
         inst.pulls[arc.out] = (PULL_KOHM, 1 if d == "rise" else 0)
         parts.append((inst, meas, t + S + 0.1))
-    vals = run_each(ref, parts, f"{ref.name}_{arc.out}_{arc.rel}_dis_{d}_{si}")
+    vals = run_each(ref, parts, f"{ref.name}_{arc.out}_{arc.rel}_dis_{d}_{si}", allow_failed_measurements=True)
     return _collect(spec, c, g, arc, vals, windows, subtract_load=False)
 
 

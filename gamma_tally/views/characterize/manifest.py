@@ -6,7 +6,7 @@ Beside each library/<lib>_<corner>.lib sits library/<lib>_<corner>.hashes.json (
 
 `inputs` hashes everything a cell's Liberty group is computed from: the cell's
 definition.json, its extracted netlist (canonical form: Magic's element order varies),
-its area, the corner, the characterizer's sources (RESULT_MODULES), the kit files it reads (the
+its area, the corner, the characterizer's sources (RESULT_MODULES and the ngspice runner), the kit files it reads (the
 corner's Liberty for grids and header, the ngspice model library), the simulator's
 version and the CHAR_* settings. `liberty` hashes the cell's group in the committed file.
 
@@ -22,12 +22,12 @@ from __future__ import annotations
 import hashlib
 import json
 import os
-import subprocess
 from functools import lru_cache
 from pathlib import Path
 
 from .kit import corner as get_corner, kit_path
-from .spice import canonical
+from ... import ngspice
+from .spice import SimError, canonical
 
 VERSION = "1"
 KNOBS = ("CHAR_TSTEP_PS", "CHAR_TMAX_PS", "CHAR_BISECT_TMAX_PS", "CHAR_WAVE")
@@ -35,6 +35,8 @@ PACKAGE = Path(__file__).resolve().parent
 # the modules that decide a Liberty group's content (run.py only schedules, anchor/bench/
 # resim/manifest do not write library groups)
 RESULT_MODULES = ("engine.py", "kit.py", "liberty.py", "logic.py", "spec.py", "spice.py")
+# the project's ngspice runner: it starts the simulator and parses the measurements
+RUNNER = PACKAGE.parents[1] / "ngspice.py"
 # definition.json sections the characterizer never reads (other benches' inputs): editing
 # them must not re-characterize the cell
 NOT_CHARACTERIZED = ("seu",)
@@ -52,12 +54,11 @@ def _sha(*parts) -> str:
 @lru_cache(maxsize=None)
 def _tool_hash() -> str:
     """Characterizer sources (this package) and the simulator's version."""
-    srcs = [(n, (PACKAGE / n).read_bytes()) for n in RESULT_MODULES]
+    srcs = [(n, (PACKAGE / n).read_bytes()) for n in RESULT_MODULES] + [(RUNNER.name, RUNNER.read_bytes())]
     try:
-        ver = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=30).stdout
-    except (FileNotFoundError, subprocess.TimeoutExpired):
-        ver = "ngspice ?"
-    ver = "\n".join(ln for ln in ver.splitlines() if "ngspice" in ln.lower())
+        ver = ngspice.version()
+    except ngspice.NgspiceError as exc:       # no version, no hash: never a placeholder
+        raise SimError(str(exc)) from exc
     return _sha(VERSION, ver, *[x for n, b in srcs for x in (n, b)])
 
 

@@ -11,14 +11,11 @@ the kit's Liberty (docs/accuracy.md). CHAR_WAVE=linear selects the linear ramp.
 from __future__ import annotations
 
 import os
-import re
-import shutil
-import subprocess
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .kit import Corner, kit_path
+from ... import ngspice
+from .kit import Corner
 
 
 class SimError(RuntimeError):
@@ -220,31 +217,15 @@ def build_deck(netlist: Path, cell: str, ports: list[str], supplies: dict[str, s
     return "\n".join(out)
 
 
-_MEAS = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
-
-
-def run(deck: str, name: str = "deck") -> dict[str, float]:
-    """Run a deck with ngspice -b; {measurement name: value}. Failed measurements are absent."""
-    init = kit_path("libs.tech", "ngspice", ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with tempfile.TemporaryDirectory(prefix="char_") as tmp:
-        shutil.copy(init, Path(tmp, ".spiceinit"))
-        with open(Path(tmp, ".spiceinit"), "a") as f:
-            f.write("\nset num_threads=1\n")   # one process per core: no threads inside
-        Path(tmp, f"{name}.sp").write_text(deck)
-        try:
-            proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp, capture_output=True,
-                                  text=True, env=env, timeout=1800)
-        except FileNotFoundError:
-            raise SimError("ngspice is not on PATH") from None
-        log = proc.stdout + proc.stderr
-        if os.environ.get("CHAR_KEEP"):
-            keep = Path(os.environ["CHAR_KEEP"])
-            keep.mkdir(parents=True, exist_ok=True)
-            (keep / f"{name}.sp").write_text(deck)
-            (keep / f"{name}.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"^\s*(Error|fatal)", log, re.M | re.I) and "tran" not in log:
-        raise SimError(f"ngspice failed on {name} (exit {proc.returncode}):\n{log[-3000:]}")
-    if re.search(r"Transient solution failed|timestep too small", log, re.I):
-        raise SimError(f"ngspice: transient did not converge in {name}:\n{log[-3000:]}")
-    return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log)}
+def run(deck: str, name: str = "deck", allow_failed_measurements: bool = False) -> dict[str, float]:
+    """Run a deck through the project's ngspice runner; {measurement name: value}. A
+    measurement that found no event is absent when allow_failed_measurements (the caller
+    reads its absence), an error otherwise; every other ngspice error raises SimError.
+    CHAR_KEEP=DIR keeps each deck's run folder (deck, .spiceinit, log) as DIR/<name>/."""
+    keep = os.environ.get("CHAR_KEEP")
+    try:
+        res = ngspice.run(deck, name, run_dir=Path(keep, name) if keep else None,
+                          allow_failed_measurements=allow_failed_measurements)
+    except ngspice.NgspiceError as exc:
+        raise SimError(str(exc)) from exc
+    return res.measurements
