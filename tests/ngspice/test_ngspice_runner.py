@@ -54,15 +54,14 @@ def test_spiceinit_in_the_run_folder_sets_one_thread(tmp_path):
     assert "THREADS=1" in res.log                           # and ngspice saw it
 
 
-def test_kit_spiceinit_alone_has_no_thread_setting(tmp_path):
-    """Planted: without our line, ngspice has no num_threads variable (the check above can fail)."""
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
-    (tmp_path / "t.sp").write_text(control('echo "THREADS=$num_threads"', tran="op"))
-    import subprocess
-    p = subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                       env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert "THREADS=1" not in p.stdout
-    assert "num_threads: no such variable" in p.stderr
+def test_kit_spiceinit_alone_has_no_thread_setting(tmp_path, monkeypatch):
+    """Planted: the kit's .spiceinit without our line leaves ngspice without num_threads
+    (so the check above can fail), and the runner reports ngspice's error."""
+    kit_init = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    monkeypatch.setattr(ngspice, "spiceinit_text", lambda: kit_init)
+    with pytest.raises(ngspice.NgspiceError, match=r"Error: num_threads: no such variable"):
+        ngspice.run(control('echo "THREADS=$num_threads"', tran="op"), "threads", run_dir=tmp_path)
+    assert "THREADS=1" not in (tmp_path / "threads.log").read_text()
 
 
 def test_failed_measurement_is_returned_as_failed_and_nothing_else():

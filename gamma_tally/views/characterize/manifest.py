@@ -6,9 +6,10 @@ Beside each library/<lib>_<corner>.lib sits library/<lib>_<corner>.hashes.json (
 
 `inputs` hashes everything a cell's Liberty group is computed from: the cell's
 definition.json, its extracted netlist (canonical form: Magic's element order varies),
-its area, the corner, the characterizer's sources (RESULT_MODULES and the ngspice runner), the kit files it reads (the
-corner's Liberty for grids and header, the ngspice model library), the simulator's
-version and the CHAR_* settings. `liberty` hashes the cell's group in the committed file.
+its area, the corner, the characterizer's sources (RESULT_MODULES and the ngspice runner
+gamma_tally/ngspice.py), the kit files it reads (the corner's Liberty for grids and
+header, the ngspice model library), the simulator's version (no ngspice, no hash: an
+error) and the CHAR_* settings. `liberty` hashes the cell's group in the committed file.
 
 A cell is reused (its group copied, no simulation) only when both agree: same inputs as
 when the committed group was written, and the committed group unchanged since. Anything

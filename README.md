@@ -32,6 +32,7 @@ Yosys 0.69, OpenROAD 26Q2, OpenSTA 3.1.0, kit ihp-sg13g2 0.3.0.
 | `gamma_tally/build.py`, `netlist.py` | GDS of each cell from its definition; LVS netlist from its schematic via xschem |
 | `gamma_tally/verify/` | harness: `drc.py`, `lvs.py`, `xor.py`, `context.py` (alone / between kit cells and between the kit's fillers / abutment array) |
 | `gamma_tally/check.py` | all checks on all cells, report in `build/reports/verification.md` |
+| `gamma_tally/ngspice.py` | the one ngspice runner: kit `.spiceinit` + one thread in the run folder, every error raised, hang guard |
 | `cells/<cell>/` | hand-made views: `<cell>.sch` (xschem, drawn first) and `definition.json` (family and PCell parameters) |
 | `library/` | merged LEF and Liberty (later issues) |
 | `flow/` | reference blocks (later issues) |
@@ -174,7 +175,7 @@ cores). `make test` regenerates both Liberty files from fresh layouts and compar
 with the committed ones byte for byte, through a hash gate: beside each Liberty file,
 `library/<lib>.hashes.json` records per cell the hash of everything its group is computed
 from (definition, canonical extracted netlist, area, corner, characterizer sources, kit
-models and Liberty, ngspice version, `CHAR_*` settings) and the hash of the group itself.
+models and Liberty, ngspice version and runner, `CHAR_*` settings) and the hash of the group itself.
 A cell whose inputs and group still hash as recorded is copied; any other is characterized
 again and must then give the committed bytes (and the committed hashes), so a changed
 layout, netlist or description fails the check until `make liberty` is run and committed.
@@ -185,6 +186,23 @@ characterized). The `"seu"` bench section of a definition is not a characterizer
 Leakage is the DC operating point (`.op`) of each reachable state. The four newest cells
 (gt_satb_1, gt_grayb_1, gt_cntsh_2, gt_cfglatd_1) at typ + slow took 52 min wall,
 17700 s CPU (JOBS=7, shared 8-core machine).
+
+## ngspice runner
+
+Every ngspice start (characterization, funcheck, qcrit, the cell benches,
+`tests/cases/ckbuf_balance_sweep.py`, `ngspice -v` for the hash gate) goes through
+`gamma_tally/ngspice.py`. The run folder (the caller's, or a temporary one) gets the kit's
+`.spiceinit` with `set num_threads=1`, the deck and its log; ngspice runs with
+`PDK=ihp-sg13g2 OMP_NUM_THREADS=1`. A non-zero exit, any `Error`/`fatal` line, an aborted
+analysis (timestep too small) or a print of a missing vector raises, naming the deck and
+quoting the lines. A measurement that found no event (ngspice 45:
+`Error: measure  NAME  KIND(WHICH) : out of interval`, the line echoed with `failed!`) is
+returned as failed only to a caller that allows it: the bench bisections read it as a
+failing offset, the characterizer's delay tables name the arc that did not switch;
+everywhere else it is an error. The timeout (1800 s) is a hang guard: it raises a hang,
+never gives a result. A missing ngspice or a hung `ngspice -v` stops the hash gate.
+`CHAR_KEEP=DIR` keeps each characterization deck's run folder as `DIR/<deck>/`.
+Tests: `tests/ngspice/`.
 
 ## Datasheet
 
