@@ -90,8 +90,8 @@ def test_fresh_dir_empties_a_run_folder(tmp_path):
 
 # The ngspice starts another change rewrites (bench.run_deck, funcheck._run_ngspice,
 # characterize/spice.py run, characterize/manifest.py): their guards are theirs.
-NGSPICE_STARTS = {"gamma_tally/bench.py", "gamma_tally/views/funcheck.py",
-                  "gamma_tally/views/characterize/spice.py", "gamma_tally/views/characterize/manifest.py"}
+# the one ngspice runner: its guard's TimeoutExpired becomes NgspiceHang, an error (tests/ngspice)
+NGSPICE_STARTS = {"gamma_tally/ngspice.py"}
 _SUBPROCESS_CALLS = {"run", "call", "check_call", "check_output", "communicate", "wait"}
 
 
