@@ -185,7 +185,8 @@ inputs hash the same from another library folder, e.g. a worktree where a cell w
 characterized). The `"seu"` bench section of a definition is not a characterizer input.
 Leakage is the DC operating point (`.op`) of each reachable state. The four newest cells
 (gt_satb_1, gt_grayb_1, gt_cntsh_2, gt_cfglatd_1) at typ + slow took 52 min wall,
-17700 s CPU (JOBS=7, shared 8-core machine).
+17700 s CPU (JOBS=7, shared 8-core machine); the whole library (28 cell-corners, 1418
+jobs) 10082 s wall, 42079 s CPU (JOBS=5, shared 8-core machine).
 
 ## ngspice runner
 
