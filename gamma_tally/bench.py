@@ -17,9 +17,9 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gamma_tally import tech
 from gamma_tally import ngspice
 from gamma_tally.netlist import lvs_netlist
+from gamma_tally.tech import kit_root
 
 REPO = Path(__file__).resolve().parents[1]
 CORNERS = {  # name: (model section, VDD, temperature)
@@ -30,10 +30,6 @@ CORNERS = {  # name: (model section, VDD, temperature)
 SLEW = 0.0966e-9            # 20-80 % input slew (kit Liberty grid point)
 RAMP = SLEW / 0.6           # 0-100 % ramp
 CLOAD = 10e-15              # load on every output
-
-
-def kit_root() -> Path:
-    return tech.kit_root()
 
 
 def m_to_x(text: str) -> str:
