@@ -301,9 +301,10 @@ def m_pcell(run: Run, cell: str, args: dict):
 def m_pcells_reinstantiated(run: Run, cell: str | None, args: dict):
     from ..pcells import PCELLS
     test = args["test"]
-    missing = [n for n in PCELLS if _tests(run, [f"{test}[{n}-*"])[0] is not True]
-    if all(_tests(run, [f"{test}[{n}-*"])[0] is None for n in PCELLS):
+    status = {n: _tests(run, [f"{test}[{n}-*"])[0] for n in PCELLS}
+    if all(v is None for v in status.values()):
         return None, "not run"
+    missing = [n for n, v in status.items() if v is not True]
     return not missing, ("not re-instantiated: " + " ".join(missing)) if missing else f"all {len(PCELLS)} PCells"
 
 
