@@ -67,12 +67,14 @@ def via_room(own: kdb.Region, m1_other: kdb.Region, m2_other: kdb.Region,
     s = via_sizes()
     cut = s["cut"][0]
     sp1, sp2, spv = t.rule("M1.b"), t.rule("Mn.b"), t.rule("V1.b")
+    # Region.sized(dx, dy, mode): with two integers KLayout reads (d, mode) and sizes both
+    # ways by the first, so the anisotropic calls below must give the mode (2) themselves
     blocked_cut = cuts_other.sized(spv + cut - 1)
     best = kdb.Region()
     for dx1, dy1 in s["m1"]:
-        b1 = m1_other.sized(sp1 + dx1 - 1, sp1 + dy1 - 1)
+        b1 = m1_other.sized(sp1 + dx1 - 1, sp1 + dy1 - 1, 2)
         for dx2, dy2 in s["m2"]:
-            b2 = m2_other.sized(sp2 + dx2 - 1, sp2 + dy2 - 1)
+            b2 = m2_other.sized(sp2 + dx2 - 1, sp2 + dy2 - 1, 2)
             best += own - b1 - b2 - blocked_cut
     half = t.grid // 2
     # a sliver thinner than a grid step offers no point a router would pick

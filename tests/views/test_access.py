@@ -64,3 +64,39 @@ def test_tsbuf_a_pad_has_room_and_the_old_jumper_takes_it():
     at = text.index("  END\nEND gt_tsbuf_2\n")
     bad = text[:at] + "    LAYER Metal2 ;\n      RECT 0.29 0.85 0.49 2.81 ;\n" + text[at:]
     assert "gt_tsbuf_2/A" in unreachable(bad)
+
+
+def _l_of_metal(dx, dy):
+    """Another net's metal right of and above the origin: a bar whose left edge is `dx`
+    from the origin and one whose bottom edge is `dy` from it (dbu)."""
+    return kdb.Region(kdb.Box(dx, -2000, dx + 300, 2000)) + kdb.Region(kdb.Box(-2000, dy, 2000, dy + 300))
+
+
+def _centre_takes_a_via(dx, dy, metal1=True):
+    # a 0.16 x 0.16 um pad centred on the origin: only its centre counts (shorter than a pitch)
+    pad = kdb.Region(kdb.Box(-80, -80, 80, 80))
+    other = _l_of_metal(dx, dy)
+    return reachable(pad, via_room(pad, other, NONE, NONE) if metal1 else via_room(pad, NONE, other, NONE))
+
+
+def test_via_pads_are_longer_one_way_than_the_other():
+    """The Via1's Metal1 pad (enclosure V1.c1 one way, V1.c the other) and its Metal2 landing
+    (Mn.a wide, end caps the other way) are not square: the room takes them in either
+    orientation, never short both ways. Other-net metal to the right (dx) and above (dy) of
+    the pad's centre at exactly what one orientation needs fits; a grid step closer on either
+    axis does not. The short distance on both axes fits no real via (a square pad would): a
+    check that sized x and y alike (Region.sized(a, b) reads b as the corner mode) took it."""
+    t = tech()
+    g, half_cut = t.grid, t.rule("V1.a") // 2
+    from gamma_tally.tech import M2_C1_ENDCAP_UM, um
+    for metal1, space, short, long_ in (
+            (True, t.rule("M1.b"), half_cut + t.rule("V1.c"), half_cut + t.rule("V1.c1")),
+            (False, t.rule("Mn.b"), t.rule("Mn.a") // 2, half_cut + um(M2_C1_ENDCAP_UM))):
+        lo, hi = space + short, space + long_
+        assert hi > lo, "the via pads are square here: the test plants nothing"
+        cases = {(lo, hi): True, (hi, lo): True,            # just clear, each orientation
+                 (lo - g, hi): False, (lo, hi - g): False,  # one grid step past, on x or y
+                 (hi - g, lo): False, (hi, lo - g): False,
+                 (lo, lo): False, (hi - g, hi - g): False}  # short both ways / long both ways less a step
+        got = {case: _centre_takes_a_via(*case, metal1=metal1) for case in cases}
+        assert got == cases, ("Metal1" if metal1 else "Metal2", got)
