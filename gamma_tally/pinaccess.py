@@ -1,7 +1,7 @@
 """Can OpenROAD's detailed router reach every signal pin of every cell of a LEF?
 
     python3 -m gamma_tally.pinaccess [--lef library/gamma_tally.lef] [--plan orfs|librelane|all]
-                                     [--row-pairs N] [--cores N]
+                                     [--row-pairs N] [--cores N] [--cell NAME ...]
 
 Every non-spacer MACRO is placed in every orientation a block can give it (N and FN on
 rows whose bottom rail is VSS, FS and S on the others; a double-height cell, VSS at both
@@ -62,6 +62,18 @@ def macros(lef_text: str) -> dict[str, dict[str, str]]:
             pins[p.group(1)] = re.search(r"DIRECTION (\w+)", p.group(2)).group(1)
         out[m.group(1)] = pins
     return out
+
+
+def only(cells: dict[str, dict[str, str]], names, lef) -> dict[str, dict[str, str]]:
+    """The entries of `cells` (from macros()) named in `names` (all if None); a name that is
+    not a non-spacer macro of the LEF is an error."""
+    if names is None:
+        return cells
+    names = sorted(set(names))
+    missing = [n for n in names if n not in cells]
+    if missing:
+        raise ValueError(f"no non-spacer MACRO {', '.join(missing)} in {lef}")
+    return {n: cells[n] for n in names}
 
 
 def sizes(lef_text: str) -> dict[str, tuple[int, int]]:
@@ -167,13 +179,14 @@ def script(lef: Path, verilog: Path, placed, n_sites: int, tracks: str) -> str:
 
 
 def check_plan(lef: Path = LEF, plan: str = "orfs", row_pairs: int = 1,
-               threads: int = 1) -> dict[str, set[str]]:
-    """{'cell/pin': orientations (DEF names) without an access point} on one track plan."""
+               threads: int = 1, cells=None) -> dict[str, set[str]]:
+    """{'cell/pin': orientations (DEF names) without an access point} on one track plan;
+    `cells`: place only these macros of the LEF (all non-spacer macros if None)."""
     lef = Path(lef).resolve()
     if not lef.is_file():
         raise ValueError(f"LEF not found: {lef}")
     text = lef.read_text()
-    cells = macros(text)
+    cells = only(macros(text), cells, lef)
     if not cells:
         raise ValueError(f"no MACRO in {lef}")
     tracks = track_commands(plan)
@@ -199,16 +212,16 @@ def check_plan(lef: Path = LEF, plan: str = "orfs", row_pairs: int = 1,
 
 
 def check_plans(lef: Path = LEF, plans=PLANS, row_pairs: int = 1,
-                cores: int = 2) -> dict[str, dict[str, set[str]]]:
+                cores: int = 2, cells=None) -> dict[str, dict[str, set[str]]]:
     """{plan: check_plan(...)}, one plan after the other, each on `cores` threads (the ORFS
     plan holds about 14 times the LibreLane plan's distinct instances)."""
-    return {plan: check_plan(lef, plan, row_pairs, cores) for plan in plans}
+    return {plan: check_plan(lef, plan, row_pairs, cores, cells) for plan in plans}
 
 
-def check(lef: Path = LEF, plans=PLANS, row_pairs: int = 1, cores: int = 2) -> list[str]:
+def check(lef: Path = LEF, plans=PLANS, row_pairs: int = 1, cores: int = 2, cells=None) -> list[str]:
     """'cell/pin' of every pin without an access point on any of the track plans, in any
     orientation, at any Metal2 offset (empty: all reachable)."""
-    return sorted({pin for found in check_plans(lef, plans, row_pairs, cores).values() for pin in found})
+    return sorted({pin for found in check_plans(lef, plans, row_pairs, cores, cells).values() for pin in found})
 
 
 def start(out: Path, cores: int = 2, nice: int = 5) -> subprocess.Popen:
@@ -230,12 +243,13 @@ def main(argv=None) -> int:
     ap.add_argument("--lef", type=Path, default=LEF)
     ap.add_argument("--plan", choices=PLANS + ("all",), default="all")
     ap.add_argument("--row-pairs", type=int, default=1)
+    ap.add_argument("--cell", action="append", help="place only this macro (repeatable; default: all)")
     ap.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", "2")))
     ap.add_argument("--json", type=Path, help="also write {plan: {cell/pin: [orientations]}} here")
     a = ap.parse_args(argv)
     plans = PLANS if a.plan == "all" else (a.plan,)
     try:
-        results = check_plans(a.lef, plans, a.row_pairs, a.cores)
+        results = check_plans(a.lef, plans, a.row_pairs, a.cores, a.cell)
     except (ValueError, RuntimeError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

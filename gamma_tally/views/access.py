@@ -20,17 +20,23 @@ Metal1 as the LEF writes it, the room holds the rectangle's centre or a stretch 
 rectangle's centre line (either way) at least one routing pitch long, so that a track of
 any offset crosses it. A 46 nm sliver along the top of a 0.16 um wire was found by this
 check and missed by the router (gt_colmux4_1 S0, 2026-12-16).
+
+A cell on the flop template draws nothing on Metal2 and Via1 (`ROUTER_LAYERS`), so every
+pin must take its Via1 from the block router: `gds_router_layers` lists a layout's shapes
+on those layers, `lef_router_layers` the PINs and OBS of a LEF macro with geometry on them
+(tests/views/test_template_cells.py).
 """
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
 from ..tech import M2_C1_ENDCAP_UM, tech, um
-from .lef import LIBRARY_LEF, _rects, parse_macros
+from .lef import LIBRARY_LEF, _rects, fmt_um, parse_macros
 
 
 def _region(boxes) -> kdb.Region:
@@ -100,17 +106,90 @@ def reachable(own: kdb.Region, room_: kdb.Region) -> bool:
     return False
 
 
-def unreachable(lef_text: str) -> list[str]:
-    """'cell/pin' of every signal pin with neither Metal2 nor room for a Via1."""
+def pin_reachable(macro: dict, pin: str) -> bool:
+    """Whether signal pin `pin` of a parsed macro (lef.parse_macros) has Metal2 in its PORT
+    or room for a Via1 where the block router looks for one."""
+    if macro["pins2"].get(pin):
+        return True
+    return reachable(_region(macro["pins"][pin]), room(macro, pin))
+
+
+def unreachable(lef_text: str, cells=None, directions=None) -> list[str]:
+    """'cell/pin' of every signal pin with neither Metal2 nor room for a Via1; only the
+    macros named in `cells` (all if None; a name missing from the LEF is an error) and
+    only pins of the DIRECTIONs in `directions` (e.g. {"INPUT"}; all if None)."""
     from ..pinaccess import macros as signal_pins
     signals = signal_pins(lef_text)
+    parsed = parse_macros(lef_text)
+    names = sorted(parsed) if cells is None else sorted(cells)
+    missing = [n for n in names if n not in parsed]
+    if missing:
+        raise ValueError(f"no MACRO {', '.join(missing)} in the LEF")
     out = []
-    for name, m in sorted(parse_macros(lef_text).items()):
-        for pin in sorted(signals.get(name, ())):
-            if m["pins2"].get(pin):
+    for name in names:
+        for pin, direction in sorted(signals.get(name, {}).items()):
+            if directions is not None and direction not in directions:
                 continue
-            if not reachable(_region(m["pins"][pin]), room(m, pin)):
+            if not pin_reachable(parsed[name], pin):
                 out.append(f"{name}/{pin}")
+    return out
+
+
+# The layers a cell on the flop template leaves to the block router: it draws nothing on
+# them, so its abstract blocks no Metal2 track and offers no Metal2 to land on.
+ROUTER_LAYERS = ("Metal2", "Via1")
+
+
+def gds_router_layers(gds: Path, cell: str, layers=ROUTER_LAYERS) -> list[str]:
+    """Shapes of `cell` (with its hierarchy) in `gds` on the `layers` (tech.py's layer
+    keys; every datatype of their GDS layer numbers: drawing, pin, text, ...), one line per
+    layer/datatype with the count and the first shape (empty: none)."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise ValueError(f"layout not found: {gds}")
+    numbers = {tech().layers[key][0]: key for key in layers}
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        raise ValueError(f"{gds}: no cell {cell}")
+    out = []
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer, ly.get_info(i).datatype)):
+        info = ly.get_info(li)
+        if info.layer not in numbers:
+            continue
+        boxes = sorted((it.shape().bbox().transformed(it.trans()) for it in top.begin_shapes_rec(li).each()),
+                       key=lambda b: (b.left, b.bottom, b.right, b.top))
+        if boxes:
+            b = boxes[0]
+            first = " ".join(fmt_um(v) for v in (b.left, b.bottom, b.right, b.top))
+            out.append(f"{cell}: {len(boxes)} shape(s) on {numbers[info.layer]} "
+                       f"({info.layer}/{info.datatype}), first at {first} um")
+    return out
+
+
+def lef_router_layers(lef_text: str, macro: str, layers=ROUTER_LAYERS) -> list[str]:
+    """Each PIN and the OBS of MACRO `macro` that has geometry on one of the LEF `layers`,
+    one line each naming the layer (empty: none; a missing MACRO is one line too)."""
+    m = re.search(rf"^MACRO {re.escape(macro)}\s*\n(.*?)^END {re.escape(macro)}\s*$", lef_text, re.S | re.M)
+    if m is None:
+        return [f"{macro}: no MACRO in the LEF"]
+    body = m.group(1)
+    sections = [(f"PIN {p.group(1)}", p.group(2))
+                for p in re.finditer(r"^\s*PIN (\S+)\s*\n(.*?)^\s*END \1\s*$", body, re.S | re.M)]
+    sections += [("OBS", o.group(1)) for o in re.finditer(r"^\s*OBS\s*\n(.*?)^\s*END\s*$", body, re.S | re.M)]
+    out = []
+    for what, text in sections:
+        # geometry follows a LAYER statement at the start of a line (ANTENNA... LAYER is no geometry)
+        parts = re.split(r"^\s*LAYER\s+(\S+)[^\n]*\n", text, flags=re.M)
+        for lay, geometry in zip(parts[1::2], parts[2::2]):
+            if lay in layers:
+                n = len(re.findall(r"^\s*(RECT|POLYGON|PATH)\b", geometry, re.M))
+                out.append(f"{macro}: {what} has {n} shape(s) on LAYER {lay}")
+        # a placed via: the tech LEF's lowest cut layer is Via1, so any VIA brings Via1 and Metal2
+        vias = len(re.findall(r"^\s*VIA\s", text, re.M))
+        if vias and "Via1" in layers:
+            out.append(f"{macro}: {what} has {vias} VIA statement(s) (Via1 and Metal2)")
     return out
 
 

@@ -486,9 +486,20 @@ on a scratch drawing) gets an access terminal on Metal2 and the placement is rou
 port takes a Via1 with a Metal2 landing that the router keeps clear of other nets as for any
 via, and the block router lands on that Metal2 or stacks a Via2. Definitions without the
 parameter replay as before (gt_tffr_1, gt_lfsrb_1, gt_hitlat_1, gt_cntsh_1 unchanged, checked
-with KLayout's LayoutDiff). The geometric check is stricter than OpenROAD: it flags gt_cntsh_1
-MODE, gt_lfsrb_1 CLK/RESET_B and gt_tffr_1 CLK, which the router does reach; `make
-pin-access` is the judge.
+with KLayout's LayoutDiff). The geometric check is stricter than OpenROAD: on the committed
+LEF it flags gt_grayb_1 RESET_B, gt_lfsrb_1 CLK/RESET_B, gt_satb_1 CLK/EN and gt_tffr_1 T,
+which the router does reach; `make pin-access` is the judge. (Until issue 16 it sized the
+other nets' metal with `Region.sized(dx, dy)`, which KLayout 0.30 reads as `(d, mode)`: each
+via orientation was checked as a square pad, looser than any real Via1. With
+`sized(dx, dy, 2)` the same pins are flagged, the room of 14 shrinks, every cell builds the same.)
+
+Cells on the flop template (`"family": "flop_template"`) draw nothing on Metal2 and Via1:
+`tests/views/test_template_cells.py` requires, for each, no Metal2/Via1 shape in
+`build/gds/<cell>.gds` (`access.gds_router_layers`) nor in any PIN or OBS of its LEF macro
+(`access.lef_router_layers`, library and own LEF), room for a Via1 on every INPUT pin
+(`access.unreachable(..., cells=, directions={"INPUT"})`) and OpenROAD's pin access on both
+track plans for those cells alone (`python3 -m gamma_tally.pinaccess --cell NAME`); it fails
+while no cell has that family.
 
 gt_cntsh_1 CLK: port_via alone did not route its stored 38-site placement (the router ended
 with 30-90 shared nodes; placement searches at 38 sites found nothing). What routes (its
