@@ -4,7 +4,11 @@ The device under test is always the LVS netlist of the cell's xschem schematic (
 at run time with ``gamma_tally.netlist``) with its ``M`` devices turned into ``X`` instances
 of the kit's ``sg13_lv_nmos``/``sg13_lv_pmos`` subckts.  The comparison circuit is built
 from the kit's own CDL (``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl``), read at run
-time and converted the same way.
+time and converted the same way.  With an extracted netlist (``pex_subckt``: a cell's
+``build/pex/<cell>_pex.spice``) the cell is simulated with its layout's parasitics, and the
+kit cells can be taken from their own layout (``kit_pex_subckt``: copied from the kit GDS and
+extracted by ``views.extract``, as the accuracy anchor does); ``call`` instantiates either
+kind by port name, since the extracted port order is Magic's.
 
 A cell bench (``cells/<cell>/bench/bench.py``) describes: the wrapper subckt ``dut`` and
 ``ref`` (same ports), a Python reference model, function vectors, timing scenarios.
@@ -72,9 +76,53 @@ def kit_subckt(names) -> str:
     return "".join(out)
 
 
+def pex_subckt(netlist, cell: str) -> str:
+    """Simulatable subckt text of an extracted netlist of `cell` (its devices are X already)."""
+    text = Path(netlist).read_text()
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.I | re.M):
+        raise RuntimeError(f"{netlist}: no .subckt {cell}")
+    return m_to_x(text)
+
+
+def kit_pex_subckt(names) -> str:
+    """Subckt text of kit cells extracted from the kit's own layout (Magic, views.extract)."""
+    from gamma_tally.views.characterize.anchor import kit_cells
+    from gamma_tally.views.extract import extract
+    key = ("kit-pex",) + tuple(names)
+    with _LOCK:
+        if key not in _NETLIST_CACHE:
+            with tempfile.TemporaryDirectory(prefix="gtkitpex") as d:
+                gds = kit_cells(names, Path(d))
+                _NETLIST_CACHE[key] = "".join(pex_subckt(extract(gds[n], n, Path(d)), n) for n in names)
+        return _NETLIST_CACHE[key]
+
+
 def ports(subckt_text: str, name: str):
-    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", subckt_text, re.I | re.M)
-    return m.group(1).split()
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)$", subckt_text, re.I | re.M)
+    return m.group(1).replace("\n+", " ").split()
+
+
+def call(inst: str, subckt_text: str, name: str, nets=None) -> str:
+    """X line of subckt `name` connected by port name: nets[port], default the port's name."""
+    nets = nets or {}
+    return f"X{inst} " + " ".join(nets.get(p, p) for p in ports(subckt_text, name)) + f" {name}\n"
+
+
+def sites(gds, cell: str) -> int:
+    """Width of the cell's prBoundary (189/4, or 189/0) in kit sites (CoreSite)."""
+    import klayout.db as kdb
+    from gamma_tally.tech import tech, um
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    layers = [i for i in (ly.find_layer(189, 4), ly.find_layer(189, 0)) if i is not None]
+    box = next((b for b in (top.dbbox_per_layer(i) for i in layers) if not b.empty()), None) if top else None
+    if box is None:
+        raise RuntimeError(f"{gds}: no cell {cell} with a prBoundary")
+    n, rest = divmod(um(box.width()), tech().template.site_width)
+    if rest:
+        raise RuntimeError(f"{gds}: {cell} is {box.width():g} um wide, not a whole number of sites")
+    return n
 
 
 # ---- stimulus ------------------------------------------------------------------------
@@ -407,6 +455,8 @@ def fmt_table(table) -> str:
                     row.append(f"{v*1e15:.2f} fJ")
                 elif k == "leak":
                     row.append(f"{v*1e12:.1f} pA")
+                elif isinstance(v, int):
+                    row.append(str(v))
                 else:
                     row.append(f"{v*1e12:.0f} ps")
         lines.append(f"| {k} | " + " | ".join(row) + " |")

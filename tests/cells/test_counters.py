@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from gamma_tally.build import write_cell
 from gamma_tally.netlist import lvs_netlist
+from gamma_tally.views.extract import extract
 
 REPO = Path(__file__).resolve().parents[2]
 pytestmark = pytest.mark.tools("xschem", "ngspice", "kit")
@@ -84,6 +86,22 @@ def test_bench_catches_a_wrong_model():
     b.step = lambda q, i: q
     errors = b.check_function("typ", mod.VECTORS, mod.resets(), mod.PERIOD)
     assert len(errors) >= 5
+
+
+@pytest.mark.tools("magic")
+def test_bench_on_the_extraction(tmp_path):
+    """--pex: the cell's extraction and the kit pair extracted from the kit's layout (both in
+    Magic's port order, instantiated by name) pass at typ; the extraction with its T and
+    RESET_B labels exchanged fails, so the bench simulates the netlist it is given."""
+    mod = bench_module("gt_tffr_1")
+    pex = extract(write_cell("gt_tffr_1", tmp_path), "gt_tffr_1", tmp_path)
+    assert mod.function(("typ",), "dut", pex=pex)["typ"] == []
+    assert mod.function(("typ",), "ref", pex=pex)["typ"] == []
+    bad = tmp_path / "swapped" / pex.name
+    bad.parent.mkdir()
+    bad.write_text(re.sub(r"(?<=\s)(T|RESET_B)(?=\s)", lambda m: {"T": "RESET_B"}.get(m[1], "T"), pex.read_text()))
+    assert bad.read_text() != pex.read_text()
+    assert len(mod.function(("typ",), "dut", pex=bad)["typ"]) >= 5
 
 
 @pytest.mark.tools("iverilog", "vvp")
