@@ -77,11 +77,14 @@ def kit_subckt(names) -> str:
 
 
 def pex_subckt(netlist, cell: str) -> str:
-    """Simulatable subckt text of an extracted netlist of `cell` (its devices are X already)."""
-    text = Path(netlist).read_text()
+    """Simulatable subckt text of an extracted netlist of `cell` (its devices are X already),
+    in the characterizer's canonical order: Magic writes the same extraction in a different
+    order from run to run, and the figures must not depend on it."""
+    from gamma_tally.views.characterize.spice import canonical
+    text = canonical(netlist) + "\n"
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.I | re.M):
         raise RuntimeError(f"{netlist}: no .subckt {cell}")
-    return m_to_x(text)
+    return text
 
 
 def kit_pex_subckt(names) -> str:
