@@ -15,7 +15,7 @@ from __future__ import annotations
 import klayout.db as kdb
 
 from .build import definitions
-from .cells import buffers, drivers, fillers, flops, latches, ringed
+from .cells import buffers, drivers, fillers, flop_template, flops, latches, ringed
 from .primitives import (GATE_CONTACT_SIDES, MOS_TYPES, TAP_KINDS, Canvas, finger_stack, guard_ring,
                          pin, row_frame, tap_strip)
 from .tech import tech, um
@@ -203,6 +203,13 @@ class Flop(_ByName):
     draw = flops.flop
 
 
+class FlopTemplate(_ByName):
+    """Flip-flops drawn from their hand floorplans on the flop template (family
+    ``flop_template``: Metal1 and poly only, pins reachable from Metal2)."""
+    family = "flop_template"
+    draw = flop_template.flop_template
+
+
 class Ringed(_ByName):
     """Hardened cells inside guard rings (family ``ringed``, e.g. the DICE latch gt_cfglatd_1)."""
     family = "ringed"
@@ -223,6 +230,7 @@ PCELLS = {
     "gt_tsbuf": Tsbuf,
     "gt_cfglat": Cfglat,
     "gt_flop": Flop,
+    "gt_flop_template": FlopTemplate,
     "gt_ringed": Ringed,
 }
 

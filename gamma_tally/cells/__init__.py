@@ -1,5 +1,5 @@
 """Cell families. Each cell's definition (family, parameters) is in cells/<name>/definition.json."""
-from . import buffers, drivers, fillers, flops, latches, ringed
+from . import buffers, drivers, fillers, flop_template, flops, latches, ringed
 
 FAMILIES = {
     "fill": fillers.fill,
@@ -7,5 +7,6 @@ FAMILIES = {
     "tsbuf": drivers.tsbuf,
     "cfglat": latches.cfglat,
     "flop": flops.flop,
+    "flop_template": flop_template.flop_template,
     "ringed": ringed.ringed,
 }
