@@ -28,7 +28,8 @@ SHARED ?= ../shared
 CELLS := $(patsubst cells/%/definition.json,%,$(wildcard cells/*/definition.json))
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SOURCES := $(wildcard gamma_tally/*.py gamma_tally/cells/*.py)
+# the assembler sizes its port vias with views/access.py
+SOURCES := $(wildcard gamma_tally/*.py gamma_tally/cells/*.py) gamma_tally/views/access.py
 
 # Independent targets (one cell each) run on every CPU this process may use (nproc counts
 # its affinity), unless the command line gives -jN. Each cell check's kit DRC runs on one
@@ -48,7 +49,8 @@ all: check views
 gds: $(GDS)
 netlists: $(NETLISTS)
 
-build/gds/%.gds: cells/%/definition.json $(SOURCES)
+# a flop-template cell is drawn from its floorplan (and schematic) as well
+build/gds/%.gds: cells/%/definition.json $$(wildcard cells/$$*/floorplan.txt cells/$$*/$$*.sch) $(SOURCES)
 	$(PY) -m gamma_tally.build $* --out build/gds
 
 build/netlist/%.spice: cells/$$*/$$*.sch gamma_tally/netlist.py

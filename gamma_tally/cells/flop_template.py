@@ -452,8 +452,9 @@ def draw(canvas: Canvas, fp: Floorplan, devices, max_sites: int, name: str) -> N
         raise ParameterError(f"{name}: Metal1 of {sorted(set(small))} under the minimum area (M1.d)")
     for p in fp.pins:
         letter = next(k for k, v in fp.nets.items() if v == p)
-        for poly in m1[letter].each():
-            canvas.region("Metal1.pin", kdb.Region(poly))
+        # pin shapes as rectangles (as the kit draws them; Magic makes ports of these)
+        for box in m1[letter].decompose_trapezoids_to_region(1).each():
+            canvas.region("Metal1.pin", kdb.Region(box))
         spot = next(((x[c], f.y_m1[lv]) for lv in GAP + ("N", "P", "rB", "rT") for c in range(fp.width)
                      if fp.at(lv, "m1", c) == letter), None)
         if spot is None:
