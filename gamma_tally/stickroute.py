@@ -307,6 +307,9 @@ def main(argv=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--write", action="store_true", help="store the routed floorplan")
     ap.add_argument("--order", default="", help="net letters routed first, in this order")
+    ap.add_argument("--exact", action="store_true",
+                    help="solve all nets at once with CP-SAT (route_exact): a routing, or a proof that none exists")
+    ap.add_argument("--limit", type=float, default=1000.0, help="CP-SAT deterministic time limit (--exact)")
     a = ap.parse_args(argv)
     from .assembler import read_netlist
     from .netlist import lvs_netlist
@@ -320,6 +323,18 @@ def main(argv=None) -> int:
     l = next(iter(fingers.values())).l
     frame = ft.frame(min(d.w for (r, _), d in fingers.items() if r == "N"),
                      min(d.w for (r, _), d in fingers.items() if r == "P"), l)
+    if a.exact:
+        routes, status = route_exact(fp, fingers, frame, deterministic_limit=a.limit, feasibility_only=True)
+        print(f"# CP-SAT: {status}", file=sys.stderr)
+        if routes is None:
+            return 1
+        apply(fp, routes)
+        out = render(fp)
+        print(out)
+        if a.write:
+            header = "".join(l + "\n" for l in text.splitlines() if l.startswith("#"))
+            path.write_text(header + out)
+        return 0
     try:
         routes, rounds = route(fp, fingers, frame, order=list(a.order))
     except (StickRouteError, ParameterError) as exc:
@@ -356,7 +371,7 @@ EDGE_COST = {"m": 2, "p": 3, "via": 6, "up": 1}
 
 def route_exact(fp: ft.Floorplan, fingers: dict, frame: ft.Frame, margin: int = 6,
                 deterministic_limit: float = 200.0, workers: int = 1, seed: int = 1, log: bool = False,
-                only=None, feasibility_only: bool = False):
+                only=None, feasibility_only: bool = False, hint: dict | None = None):
     """All nets at once as one CP-SAT model on the stick grid: a node per net and grid
     point, an edge per net and grid step, a flow from each net's first terminal to the
     others (connectivity), the neighbour rules as linear constraints, wire cost as the
@@ -503,10 +518,14 @@ def route_exact(fp: ft.Floorplan, fingers: dict, frame: ft.Frame, margin: int = 
         else:
             cost.append(EDGE_COST[a[0]] * var)
     cost += [x[k] for k in x]
-    if feasibility_only:
-        pass
-    else:
+    if not feasibility_only:
         m.Minimize(sum(cost))
+    if hint:  # a known routing (e.g. a feasible one) to start the search from
+        for (n, v), var in x.items():
+            m.AddHint(var, 1 if v in hint.get(n, (set(), set()))[0] else 0)
+        for (n, e), var in y.items():
+            nodes = hint.get(n, (set(), set()))[0]
+            m.AddHint(var, 1 if e[0] in nodes and e[1] in nodes else 0)
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = workers
     solver.parameters.random_seed = seed

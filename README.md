@@ -347,14 +347,40 @@ tracks run at the pitch where a Via1 pad keeps M1.b from a wire on the next trac
 tracks in the row), so a via blocks only its own track; Metal1 pieces below M1.d widen
 off the grid into the room their neighbours leave. Every size comes from `tech.py`.
 
-The flop family (`gamma_tally/cells/flops.py`) builds gt_tffr_1, gt_tffr_2, gt_lfsrb_1 and gt_cntsh_1
-from their schematics. Finding a placement that routes takes minutes and is done once:
+The flop family (`gamma_tally/cells/flops.py`) builds gt_tffr_2, gt_lfsrb_1, gt_cntsh_1 and the
+other flops from their schematics. Finding a placement that routes takes minutes and is done once:
 
-    python3 -m gamma_tally.assembler gt_tffr_1 --max-sites 30
+    python3 -m gamma_tally.assembler gt_lfsrb_1 --max-sites 36
 
 prints the `placement` that `definition.json` stores; each build replays it (seconds) and
 refuses it, naming the devices, when the schematic no longer matches. gt_cntsh_1 (41 T)
 routes at 38 sites, not yet at 36 or 37 (cells/gt_cntsh_1/NOTES.md).
+
+## Flop template (Metal1 and poly only, issue 16)
+
+`gamma_tally/cells/flop_template.py` (family `flop_template`, PCell `gt_flop_template`)
+draws a flip-flop from its hand floorplan `cells/<cell>/floorplan.txt`: a stick diagram,
+one text row per layer (`df` diffusion, `po` poly, `m1` Metal1) and height (`rB`, the NMOS
+row `N`, four gap tracks `g1`-`g4`, the PMOS row `P`, `rT`), written per function block in
+the fixed order clock | input | master | slave | output. Columns are half a contacted gate
+pitch apart; NMOS and PMOS chains are independent; a `=` source is tied to its rail through
+Activ into the tie (no Metal1); poly runs along `rB`/`rT` carry a clock phase; gates jog in
+the gap. Every size comes from `tech.py` (heights from the rails, ties, runs and contact
+rules; finger widths from the schematic). Before drawing, the floorplan is checked against
+the schematic (every finger, width and net; each net one piece) and the grid's rules
+(neighbouring nets, poly contacts, end caps); an error names the block, level and column.
+No Metal2 and no Via1 are drawn; `tests/views/test_template_cells.py` checks that and the
+pins' Via1 access (geometric and OpenROAD, both track plans) for every template cell.
+
+The routes of a floorplan are design work done once and stored in it:
+
+    python3 -m gamma_tally.stickroute gt_tffr_1 --exact --write   # needs .venv (ortools)
+
+`stickroute.route_exact` states the whole cell as one CP-SAT model on the stick grid
+(a Boolean per net and grid node and step, a flow per net for connectivity, the template's
+rules as constraints): it returns a routing or proves there is none (INFEASIBLE, usually in
+under two minutes), which is how placements are compared; `stickroute.route` is a faster,
+incomplete PathFinder router. gt_tffr_1 is on the template at 28 sites (cells/gt_tffr_1/NOTES.md).
 
 ## Synthesis of a block, kit-only or with gamma-tally (issue 6)
 

@@ -75,25 +75,42 @@ sizes are kept: a 40 MHz pixel counter has > 20 ns of slack. Setup is smaller th
 kit's in every case (no separate XOR stage before the master), hold is negative in every
 case (no hold risk), energy per cycle is about half and leakage 40-50 % of the kit pair.
 
-## Layout
+## Layout (flop template, issue 16)
 
-29 sites, 13.92 x 3.78 um = 52.62 um2 (kit sg13g2_dfrbpq_1 + sg13g2_xor2_1: 35 sites, 63.50 um2).
-Assembled from the schematic by `gamma_tally.assembler` (family `flop`,
-`gamma_tally/cells/flops.py`): the gate-column order found once by
-`python3 -m gamma_tally.assembler <cell> --max-sites N` is stored in `definition.json`
-(`placement`) and replayed by every build, which then routes it on the rule grid (Metal1
-both ways, Metal2 for crossings, tracks at the Via1-clear pitch). The output stage is two
-fingers (0.37/0.56 um) so that every finger fits the grid's rows. Sign-off: kit DRC clean
-alone, between kit cells and in the abutment array, kit LVS match, XOR differs from
-every kit cell; the Verilog model agrees with the extracted netlist in ngspice at typ and
-slow (`make funcheck`).
+28 sites, 13.44 x 3.78 um = 50.80 um2 (kit sg13g2_dfrbpq_1 + sg13g2_xor2_1: 35 sites,
+63.50 um2; the assembler's layout before: 29 sites with 9.4 um2 of Metal2 and 31 Via1).
+Drawn by the flop template (family `flop_template`, `gamma_tally/cells/flop_template.py`)
+from the hand floorplan `floorplan.txt`: a stick diagram per function block in the fixed
+order clock inverters | input logic (XOR) | master | slave | output, NMOS and PMOS chains
+ordered independently, sources tied to the rails through Activ into the ties (no strap)
+except under the poly runs, `cn` as horizontal poly under the NMOS row (clock to the
+master and slave) and over the PMOS row (clock to the master), gates jogging in the gap.
+Metal1 and poly only: no Metal2 and no Via1 anywhere in the cell; every pin is a Metal1
+shape a Via1 and its Metal2 landing reach (geometric check and OpenROAD on both track
+plans). Kit DRC clean alone, between kit cells and in the array; kit LVS match; XOR
+differs from every kit cell; the Verilog model agrees with the extracted netlist at typ
+and slow.
 
-Pin access on the kit's LibreLane track plan (Metal2 every 0.48 um at offset 0, i.e. on
-the site edges): OpenROAD found no access point for CLK (a LibreLane run of 8 x gt_tffr_1
-stopped with DRT-0073): the only Metal2 track over the CLK pad (x 0.48) runs over the
-cn strap's Metal2 (x 0.23-0.43), and the pad is too short for an off-track Via1 clear of
-both straps. Fix (session 6): the same placement (29 sites) with `access_ports [CLK]`
-(a Via1 with a clear Metal2 landing on CLK) and `router_seed 3` (seeds 7, 1, 2 do not
-route at the default prices; seed 3 does, as do several PRES_MAX 10/20 settings, one of
-which left RESET_B boxed). Kit DRC 0 alone/between/array, LVS match, XOR clean; every pin
-reached on both track plans, N and FS. The GDS changed.
+The placement (the `df` rows, gates, the CLK pin and the `cn` runs) is by hand; the Metal1
+and poly rows were filled by the exact model of `gamma_tally.stickroute` (`--exact`)
+(CP-SAT on the same grid rules the template checks) and are stored as written.
+
+Why 28 sites and not 27: the same exact model proves (status INFEASIBLE, in 10-150 s)
+that no routing exists on this grid for any of the 30-odd 49-column placements tried
+(XOR orders with shared and separate `x`, straight and crossed clock gates, tied or
+strapped supplies, with the `RESET_B` pin required), while 50 and more columns route.
+The grid puts every column half a contacted gate pitch apart; series diffusion at the
+poly pitch (0.31 um gate to gate) would give the width back, but on this placement the
+two such columns remove the routes it needs (also proved). The crowded cut is the
+master: `s1` and `s2` run from the slave back to the XOR over it, beside `cp`, `m1`,
+`m2` and `RESET_B`.
+
+Extracted (`bench.py --char --pex`, 10 fF on Q), before (assembler, 29 sites) and after:
+
+| quantity | typ before | typ after | typ kit pair | slow before | slow after | slow kit pair |
+|---|---|---|---|---|---|---|
+| clock-to-Q rise | 420 ps | 446 ps | 247 ps | 676 ps | 723 ps | 369 ps |
+| clock-to-Q fall | 431 ps | 465 ps | 250 ps | 672 ps | 730 ps | 379 ps |
+| setup, worst of 4 | 302 ps | 274 ps | 298 ps | 550 ps | 491 ps | 491 ps |
+| energy per toggle cycle (T=1) | 52.7 fJ | 53.0 fJ | 80.5 fJ | 42.3 fJ | 42.5 fJ | 64.5 fJ |
+| energy per idle cycle (T=0) | 22.2 fJ | 21.7 fJ | 26.2 fJ | 17.9 fJ | 17.5 fJ | 21.1 fJ |

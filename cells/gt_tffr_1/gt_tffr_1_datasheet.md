@@ -21,9 +21,9 @@ ff: clocked_on = CLK, next_state = T^IQ, clear = !RESET_B; IQ = stored bit, IQ+ 
 
 | pin | direction | C typ (fF) | kit C typ (fF) |
 |---|---|---|---|
-| CLK | input | 2.89 | 2.77 |
-| RESET_B | input | 4.46 | 5.09 |
-| T | input | 7.96 | – |
+| CLK | input | 2.54 | 2.77 |
+| RESET_B | input | 3.49 | 5.09 |
+| T | input | 7.98 | – |
 | Q | output | – | – |
 | VDD | power | – | – |
 | VSS | ground | – | – |
@@ -32,25 +32,25 @@ ff: clocked_on = CLK, next_state = T^IQ, clear = !RESET_B; IQ = stored bit, IQ+ 
 
 | cell | area (um2) | sites | W x H (um) |
 |---|---|---|---|
-| gt_tffr_1 | 52.618 | 29 | 13.92 x 3.78 |
+| gt_tffr_1 | 50.803 | 28 | 13.44 x 3.78 |
 | sg13g2_dfrbpq_1 | 48.989 | 27 | 12.96 x 3.78 |
 
 ## Timing
 
 | arc | quantity (ps) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→Q (rising_edge) | delay rise | 502.8 | 249.6 | 811.6 | 372.4 |
-| CLK→Q (rising_edge) | delay fall | 482.4 | 238.4 | 762.6 | 361.2 |
-| CLK→Q (rising_edge) | transition rise | 230.8 | 90.0 | 378.9 | 139.2 |
-| CLK→Q (rising_edge) | transition fall | 141.9 | 69.0 | 229.2 | 113.5 |
-| RESET_B→Q (clear) | delay fall | 251.2 | 311.1 | 371.1 | 467.4 |
-| RESET_B→Q (clear) | transition fall | 94.8 | 68.9 | 155.0 | 113.3 |
-| T to CLK | setup_rising rise | 98.1 | 126.1 (CLK→D) | 156.2 | 207.0 (CLK→D) |
-| T to CLK | setup_rising fall | 82.6 | 120.7 (CLK→D) | 143.5 | 187.1 (CLK→D) |
-| T to CLK | hold_rising rise | -96.8 | -71.6 (CLK→D) | -152.1 | -114.3 (CLK→D) |
-| T to CLK | hold_rising fall | -81.3 | -42.8 (CLK→D) | -139.6 | -57.9 (CLK→D) |
-| RESET_B to CLK | recovery_rising rise | -61.7 | 132.8 | -100.3 | 218.1 |
-| RESET_B to CLK | removal_rising rise | 65.9 | -113.6 | 104.4 | -183.1 |
+| CLK→Q (rising_edge) | delay rise | 531.3 | 249.6 | 861.2 | 372.4 |
+| CLK→Q (rising_edge) | delay fall | 519.4 | 238.4 | 824.3 | 361.2 |
+| CLK→Q (rising_edge) | transition rise | 243.3 | 90.0 | 398.6 | 139.2 |
+| CLK→Q (rising_edge) | transition fall | 154.2 | 69.0 | 249.1 | 113.5 |
+| RESET_B→Q (clear) | delay fall | 263.4 | 311.1 | 387.9 | 467.4 |
+| RESET_B→Q (clear) | transition fall | 97.5 | 68.9 | 159.5 | 113.3 |
+| T to CLK | setup_rising rise | 110.4 | 126.1 (CLK→D) | 174.6 | 207.0 (CLK→D) |
+| T to CLK | setup_rising fall | 77.6 | 120.7 (CLK→D) | 135.0 | 187.1 (CLK→D) |
+| T to CLK | hold_rising rise | -106.6 | -71.6 (CLK→D) | -173.0 | -114.3 (CLK→D) |
+| T to CLK | hold_rising fall | -73.5 | -42.8 (CLK→D) | -130.5 | -57.9 (CLK→D) |
+| RESET_B to CLK | recovery_rising rise | -40.2 | 132.8 | -63.7 | 218.1 |
+| RESET_B to CLK | removal_rising rise | 41.5 | -113.6 | 65.0 | -183.1 |
 
 at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins); interpolated in each table
 
@@ -58,10 +58,10 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→Q | rise | 26.81 | 25.04 | 21.22 | 19.91 |
-| CLK→Q | fall | 26.81 | 26.04 | 21.22 | 20.69 |
+| CLK→Q | rise | 29.68 | 25.04 | 23.39 | 19.91 |
+| CLK→Q | fall | 29.68 | 26.04 | 23.39 | 20.69 |
 | RESET_B→Q | rise | – | 0.00 | – | 0.00 |
-| RESET_B→Q | fall | 28.52 | 16.59 | 22.64 | 13.06 |
+| RESET_B→Q | fall | 30.10 | 16.59 | 23.75 | 13.06 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 
