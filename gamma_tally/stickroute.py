@@ -360,8 +360,6 @@ def main(argv=None) -> int:
     return 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # ---- exact routing (CP-SAT) ---------------------------------------------------------------
@@ -561,3 +559,7 @@ def _prune(edges: list, terminals: set):
     nodes = set(adj)
     pads = {(a[1], a[2]) for a in nodes for b in adj[a] if a[0] != b[0]}
     return nodes, pads
+
+
+if __name__ == "__main__":
+    sys.exit(main())

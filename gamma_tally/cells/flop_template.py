@@ -36,7 +36,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..primitives import Canvas, ParameterError, pin, row_frame
+from ..primitives import Canvas, ParameterError, row_frame
 from ..tech import snap_up, tech
 
 CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
@@ -169,9 +169,13 @@ def read_floorplan(text: str, where: str = "floorplan") -> Floorplan:
     names = [b[0] for b in blocks]
     if names != list(BLOCKS):
         raise ParameterError(f"{where}: blocks {names}, the template draws {list(BLOCKS)} in this order")
+    order = {lv: k for k, lv in enumerate(LEVELS)}
     width = 0
     for name, _, w, brows in blocks:
-        for key in set(rows) | set(brows):
+        if w is None:
+            raise ParameterError(f"{where}: block {name} has no rows")
+        # rows in a fixed order (not a set's), so that checks meet problems in one order
+        for key in sorted(set(rows) | set(brows), key=lambda k: (order[k[0]], LAYERS.index(k[1]))):
             rows.setdefault(key, EMPTY * width)
         for key in rows:
             rows[key] += brows.get(key, EMPTY * (w or 0))
@@ -180,15 +184,23 @@ def read_floorplan(text: str, where: str = "floorplan") -> Floorplan:
     for name, _, w, _ in blocks:
         out_blocks.append((name, x, w))
         x += w
-    grid = {k: list(v) for k, v in rows.items()}
+    grid = {k: list(rows[k]) for k in sorted(rows, key=lambda k: (order[k[0]], LAYERS.index(k[1])))}
+    fp = Floorplan(nets={**nets, VSS: "VSS", VDD: "VDD"}, pins=pins, grid=grid, blocks=out_blocks, width=width)
     for (level, layer), row in grid.items():
         for c, ch in enumerate(row):
             if ch == EMPTY or (layer == "df" and ch in (GATE, TIED)):
                 continue
             if ch.lower() not in nets and ch not in (VSS, VDD):
-                raise ParameterError(f"{where}: {level} {layer} column {c}: {ch!r} is no net of the legend")
-    nets = {**nets, VSS: "VSS", VDD: "VDD"}
-    return Floorplan(nets=nets, pins=pins, grid=grid, blocks=out_blocks, width=width)
+                raise ParameterError(f"{where}: {_where(fp, level, c)} {layer}: {ch!r} is no net of the legend")
+            if ch.isupper() and layer == "po" and level not in GAP:
+                raise ParameterError(f"{where}: {_where(fp, level, c)} po: a poly contact ({ch!r}) only "
+                                     "fits on a gap track (Cnt.e from the ties and the rows)")
+            if ch.isupper() and layer == "m1":
+                raise ParameterError(f"{where}: {_where(fp, level, c)} m1: upper case means a contact "
+                                     "only in df and po rows")
+    if len(set(pins)) != len(pins):
+        raise ParameterError(f"{where}: a pin is named twice in {pins}")
+    return fp
 
 
 def floorplan_path(cell: str) -> Path:
@@ -418,7 +430,16 @@ def flop_template(canvas: Canvas, max_sites: int, cell: str = "") -> None:
     missing = [p for p in ports if p not in ("VDD", "VSS") and p not in fp.pins]
     if missing:
         raise ParameterError(f"{name}: ports {missing} have no pin in the floorplan")
-    draw(canvas, fp, devices, max_sites, name)
+    extra = [p for p in fp.pins if p not in ports]
+    if extra:
+        raise ParameterError(f"{name}: pins {extra} are not ports of the schematic")
+    # draw into a scratch cell and copy only a finished layout: an error late in drawing
+    # (a Metal1 piece under M1.d) leaves the target cell untouched
+    scratch_layout = kdb.Layout()
+    scratch_layout.dbu = canvas.layout.dbu
+    scratch = scratch_layout.create_cell(name)
+    draw(Canvas(scratch), fp, devices, max_sites, name)
+    canvas.cell.copy_tree(scratch)
 
 
 def draw(canvas: Canvas, fp: Floorplan, devices, max_sites: int, name: str) -> None:
@@ -442,6 +463,10 @@ def draw(canvas: Canvas, fp: Floorplan, devices, max_sites: int, name: str) -> N
     if width // site > max_sites:
         raise ParameterError(f"{name}: the floorplan is {width // site} sites, over its budget of {max_sites}")
     _check_heights(fp, fingers, f, name)
+    for p in fp.pins:
+        letter = next(k for k, v in fp.nets.items() if v == p)
+        if not any(fp.at(lv, "m1", c) == letter for lv in LEVELS for c in range(fp.width)):
+            raise ParameterError(f"{name}: pin {p} has no Metal1 in the floorplan")
     row_frame(canvas, width * 0.001)
     _activ(canvas, fp, fingers, f, x)
     _poly(canvas, fp, fingers, f, x)
