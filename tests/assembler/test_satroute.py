@@ -26,7 +26,7 @@ def hitlat():
     return _assembled("gt_hitlat_1")
 
 
-@pytest.mark.parametrize("cell", ["gt_hitlat_1", "gt_tffr_1", "gt_colmux4_1", "gt_cntsh_1"])
+@pytest.mark.parametrize("cell", ["gt_hitlat_1", "gt_lfsrb_1", "gt_colmux4_1", "gt_cntsh_1"])
 def test_check_agrees_with_the_maze_router(cell):
     """Every assembled cell's routing (router output plus Metal1 grown to area) keeps the
     grid rules as the check states them independently of the router."""
@@ -88,6 +88,11 @@ def test_check_catches_a_via_without_its_metal2(hitlat):
         _check(hitlat, bad)
 
 
+# the assembled flop whose clock nets the re-route tests free (gt_tffr_1 until it moved to
+# the flop template, which has no assembler placement); its CLK, cn and cp route again
+REROUTED = "gt_lfsrb_1"
+
+
 def _reroute(asm, free, fixed=None, deterministic_limit=2):
     held = S.trees(asm.routing, asm.terms, asm.fixed)
     keep = {n: tree for n, tree in held.items() if n not in free}
@@ -109,7 +114,7 @@ def test_reroute_gives_the_same_routing_twice():
     limit with a routing not yet proved optimal (where a limit in seconds gives whatever
     the machine's load allowed) gives, run twice, the same status and the same routing,
     wire for wire."""
-    asm = _assembled("gt_tffr_1")
+    asm = _assembled(REROUTED)
     free = {"CLK", "cn", "cp"}
     (first, status1), _ = _reroute(asm, free, deterministic_limit=1)
     (second, status2), _ = _reroute(asm, free, deterministic_limit=1)
@@ -128,7 +133,7 @@ def test_reroute_refuses_a_limit_that_is_not_positive():
 
 
 def test_reroute_finds_a_routing_for_freed_nets():
-    asm = _assembled("gt_tffr_1")
+    asm = _assembled(REROUTED)
     free = {"CLK", "cn", "cp"}
     (found, status), _ = _reroute(asm, free)
     assert status in ("OPTIMAL", "FEASIBLE") and found is not None
@@ -140,7 +145,7 @@ def test_reroute_finds_a_routing_for_freed_nets():
 def test_reroute_proves_a_cut_net_infeasible():
     """A wall of supply metal across a slot between a freed net's terminals (on every
     node no held net uses) leaves no routing: CP-SAT must say INFEASIBLE, not time out."""
-    asm = _assembled("gt_tffr_1")
+    asm = _assembled(REROUTED)
     net = _multi_terminal_net(asm)
     slots = sorted(s for tm in asm.terms if tm.net == net for s, _ in tm.options)
     held = S.trees(asm.routing, asm.terms, asm.fixed)

@@ -1,5 +1,6 @@
-"""Flop family (gt_tffr_1, gt_lfsrb_1, ...): stored placements are validated before any
-drawing, the area budget is enforced, and LVS tells count from shift mode."""
+"""Flop family (gt_lfsrb_1, gt_cntsh_1, ...): stored placements are validated before any
+drawing, the area budget is enforced, and LVS tells count from shift mode. (gt_tffr_1 is
+drawn on the flop template: tests/cells/test_flop_template.py.)"""
 import json
 
 import pytest
@@ -14,18 +15,19 @@ FLOPS = sorted(n for n, d in definitions().items() if d["family"] == "flop")
 
 
 def test_counter_cells_are_flops():
-    assert {"gt_tffr_1", "gt_lfsrb_1", "gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"} <= set(FLOPS)
+    assert {"gt_lfsrb_1", "gt_cntsh_1", "gt_cntsh_2", "gt_grayb_1"} <= set(FLOPS)
 
 
 @pytest.mark.parametrize("name", FLOPS)
 def test_within_area_budget(name):
-    """The issue's 'must reach' widths: tffr <= 30 sites, lfsrb/cntsh <= 36. gt_cntsh_1 is
-    a documented shortfall at 38 sites (its NOTES: nothing routed within 36); the kit's
-    equivalent is 47 sites. gt_grayb_1 (46 T) is a shortfall too (its NOTES: no
-    placement of it fits 36), 40 since its pins all take access terminals (was 39, MODE
-    unreachable); gt_cntsh_2 is gt_cntsh_1 with four Q fingers (kit 49 sites), 41 sites
-    since its pins all take access terminals (was 43)."""
-    must = {"gt_tffr_1": 30, "gt_cntsh_1": 38, "gt_lfsrb_1": 36, "gt_cntsh_2": 41, "gt_grayb_1": 40}
+    """The issue's 'must reach' widths: lfsrb/cntsh <= 36 (tffr <= 30: gt_tffr_1 is on
+    the flop template, test_flop_template.py). gt_cntsh_1 is a documented shortfall at 38
+    sites (its NOTES: nothing routed within 36); the kit's equivalent is 47 sites.
+    gt_grayb_1 (46 T) is a shortfall too (its NOTES: no placement of it fits 36), 40
+    since its pins all take access terminals (was 39, MODE unreachable); gt_cntsh_2 is
+    gt_cntsh_1 with four Q fingers (kit 49 sites), 41 sites since its pins all take
+    access terminals (was 43)."""
+    must = {"gt_cntsh_1": 38, "gt_lfsrb_1": 36, "gt_cntsh_2": 41, "gt_grayb_1": 40}
     d = definitions()[name]
     ly = make_layout(name, "flop", d["parameters"])
     # the cell's width is its prBoundary (wells and implants reach past it)
@@ -41,29 +43,43 @@ def _params(name, **change):
     return p
 
 
+# the placement and budget checks on a cell that is assembled (gt_tffr_1 no longer is)
+CELL = "gt_lfsrb_1"
+
+
 def test_placement_missing_device_is_refused():
-    p = _params("gt_tffr_1")
+    p = _params(CELL)
     p["placement"] = [c for c in p["placement"] if not (isinstance(c, list) and "MMN1.0" in c)]
     with pytest.raises(ParameterError, match="MMN1.0"):
-        make_layout("gt_tffr_1", "flop", p)
+        make_layout(CELL, "flop", p)
 
 
 def test_placement_unknown_device_is_refused():
-    p = _params("gt_tffr_1")
+    p = _params(CELL)
     first = next(i for i, c in enumerate(p["placement"]) if isinstance(c, list))
     p["placement"][first] = ["MMN99.0", p["placement"][first][1], False, False]
     with pytest.raises(ParameterError, match="MMN99.0"):
-        make_layout("gt_tffr_1", "flop", p)
+        make_layout(CELL, "flop", p)
+
+
+def _sites(ly) -> int:
+    boundary = ly.layer(*tech().layers["prBoundary"])
+    return ly.top_cell().bbox_per_layer(boundary).width() // tech().template.site_width
 
 
 def test_over_budget_is_refused():
-    with pytest.raises(ParameterError, match="budget"):
-        make_layout("gt_tffr_1", "flop", _params("gt_tffr_1", max_sites=20))
+    """The budget is a limit on the assembled width: max_sites equal to the width the
+    stored placement assembles to passes, one site less is refused naming both."""
+    sites = _sites(make_layout(CELL, "flop", _params(CELL)))
+    assert sites < definitions()[CELL]["parameters"]["max_sites"]
+    assert _sites(make_layout(CELL, "flop", _params(CELL, max_sites=sites))) == sites
+    with pytest.raises(ParameterError, match=rf"{CELL}: assembled {sites} sites, over its budget of {sites - 1}"):
+        make_layout(CELL, "flop", _params(CELL, max_sites=sites - 1))
 
 
 def test_bad_placement_type_is_refused():
     with pytest.raises(ParameterError, match="placement"):
-        make_layout("gt_tffr_1", "flop", _params("gt_tffr_1", placement="auto"))
+        make_layout(CELL, "flop", _params(CELL, placement="auto"))
 
 
 @pytest.mark.parametrize("param,value,message", [
@@ -89,7 +105,7 @@ def test_bad_router_settings_are_refused(param, value, message):
     """The router settings and the access list are definition parameters, each checked
     and named when wrong (before any routing)."""
     with pytest.raises(ParameterError, match=message):
-        make_layout("gt_tffr_1", "flop", _params("gt_tffr_1", **{param: value}))
+        make_layout(CELL, "flop", _params(CELL, **{param: value}))
 
 
 def test_router_defaults_replay_unchanged():

@@ -31,7 +31,8 @@ CASES = {
                  {"fingers": "2", "wn": "0.5", "wp": "1.0", "l": "0.15"}],
     "gt_tsbuf": [{"wn": "0.72", "wp": "0.96", "l": "0.13"}],
     "gt_cfglat": [{"wn": "0.42", "wp": "0.64", "l": "0.13"}],
-    "gt_flop": [{"flop": "gt_tffr_1"}],
+    "gt_flop": [{"flop": "gt_lfsrb_1"}],
+    "gt_flop_template": [{"flop_template": "gt_tffr_1"}],
     "gt_ringed": [{"ringed": "gt_cfglatd_1"}],
 }
 
@@ -105,6 +106,21 @@ def test_flop_pcell_equals_built_cell():
     cell = ly.create_cell("gt_flop", "gamma_tally", {"flop": "gt_lfsrb_1"})
     d = definitions()["gt_lfsrb_1"]
     built = make_layout("gt_lfsrb_1", "flop", d["parameters"])
+    for layer in set(pcells.tech().layers.values()):
+        assert (flat_region(ly, cell, layer) ^ flat_region(built, built.top_cell(), layer)).is_empty()
+
+
+def test_flop_template_pcell_equals_built_cell():
+    """gt_flop_template with flop_template=gt_tffr_1 draws the shapes the build writes for
+    gt_tffr_1."""
+    pcells.register()
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cell = ly.create_cell("gt_flop_template", "gamma_tally", {"flop_template": "gt_tffr_1"})
+    d = definitions()["gt_tffr_1"]
+    assert d["family"] == "flop_template"
+    built = make_layout("gt_tffr_1", "flop_template", d["parameters"])
+    assert not built.top_cell().bbox().empty()
     for layer in set(pcells.tech().layers.values()):
         assert (flat_region(ly, cell, layer) ^ flat_region(built, built.top_cell(), layer)).is_empty()
 

@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
-CELLS = ["gt_hitlat_1", "gt_tffr_1"]   # hand-placed latch, assembled and routed flop
+# hand-placed latch, assembled and routed flop, flop drawn from its floorplan (flop template)
+CELLS = ["gt_hitlat_1", "gt_lfsrb_1", "gt_tffr_1"]
 
 _PROBE = """
 import hashlib, json, sys

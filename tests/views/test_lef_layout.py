@@ -51,9 +51,9 @@ def test_missing_pin_size_and_obs_are_named(gds_dir):
 def test_metal2_obstruction_written_and_checked(gds_dir):
     """Cells with Metal2 jumpers (the assembled flops) carry it as OBS; a LEF without it
     is refused, since a router would drop its own Metal2 onto the cell's."""
-    text = (CELLS_DIR / "gt_tffr_1" / "gt_tffr_1.lef").read_text()
+    text = (CELLS_DIR / "gt_lfsrb_1" / "gt_lfsrb_1.lef").read_text()  # assembled (gt_tffr_1 no longer is)
     assert "    LAYER Metal2 ;" in text
     stripped = re.sub(r"    LAYER Metal2 ;\n(      RECT .*\n)+", "", text)
     assert stripped != text
-    problems = lef.check_against_layout(stripped, gds_dir, names=["gt_tffr_1"])
+    problems = lef.check_against_layout(stripped, gds_dir, names=["gt_lfsrb_1"])
     assert problems and all("OBS Metal2" in p and "not in the LEF" in p for p in problems), problems
