@@ -262,7 +262,7 @@ CASES = {
         rf":\d+: block slave row g2 m1 is {_width('slave') + 1} columns, its first row {_width('slave')}$"),
     "letter_not_in_legend": (
         edit(TEXT, "output", "g4", "m1", 3, "q", "z"), "read",
-        rf"g4 m1 column {OUT + 3}: 'z' is no net of the legend"),
+        rf"block output g4 column 3 \(cell column {OUT + 3}\) m1: 'z' is no net of the legend"),
     "gate_without_diffusion": (
         edit(TEXT, "clock", "P", "df", 3, "N", "."), "match",
         r"block clock P column 2 \(cell column 2\): a gate without its right diffusion"),
@@ -292,7 +292,7 @@ CASES = {
         r"^net Q is drawn in 2 pieces$"),
     "pin_not_in_legend": (
         _pins(TEXT, lambda pins: pins + ["NOPE"]), "connected",
-        r"^pin NOPE is not a net of the legend$"),
+        r"pin NOPE is not a net of the legend$|: pins \['NOPE'\] are not ports of the schematic$"),
     "poly_contact_beside_another_nets_contact": (
         edit(TEXT, "input", "g1", "po", 8, "s", "S"), "poly",
         rf"block input g1 column 8 \(cell column {_offset('input') + 8}\): "
