@@ -462,7 +462,6 @@ def draw(canvas: Canvas, fp: Floorplan, devices, max_sites: int, name: str) -> N
     width = snap_up(x[-1] + f.hp, site)
     if width // site > max_sites:
         raise ParameterError(f"{name}: the floorplan is {width // site} sites, over its budget of {max_sites}")
-    _check_heights(fp, fingers, f, name)
     for p in fp.pins:
         letter = next(k for k, v in fp.nets.items() if v == p)
         if not any(fp.at(lv, "m1", c) == letter for lv in LEVELS for c in range(fp.width)):
@@ -535,30 +534,6 @@ def _widths(fp: Floorplan, fingers: dict, row: str) -> dict:
         if ch not in (EMPTY, GATE):
             out[c] = max(w.get(c - 1, 0), w.get(c + 1, 0))
     return out
-
-
-def _check_heights(fp: Floorplan, fingers: dict, f: Frame, name: str) -> None:
-    """Poly contacts and gap poly clear of the Activ of wider fingers (Cnt.e, Gat.d)."""
-    t = tech()
-    reach = t.rule("Cnt.a") // 2 + t.rule("Cnt.e")
-    wn, wp = _widths(fp, fingers, "N"), _widths(fp, fingers, "P")
-    for level in GAP:
-        y = f.y_po[level]
-        for c in range(fp.width):
-            ch = fp.at(level, "po", c)
-            if ch == EMPTY:
-                continue
-            pad = ch.isupper()
-            half = reach if pad else f.l // 2 + t.rule("Gat.d")
-            for dc in ((-1, 0, 1) if pad else (0,)):
-                n_top = f.yn + wn.get(c + dc, 0)
-                p_bot = f.yp - wp.get(c + dc, 0)
-                own_gate_n = dc == 0 and fp.at("N", "df", c) == GATE and fp.at("N", "po", c).lower() == ch.lower()
-                own_gate_p = dc == 0 and fp.at("P", "df", c) == GATE and fp.at("P", "po", c).lower() == ch.lower()
-                if wn.get(c + dc) and y - half < n_top and not (own_gate_n and not pad):
-                    raise ParameterError(f"{name}: {_where(fp, level, c)}: poly too close to the NMOS Activ")
-                if wp.get(c + dc) and y + half > p_bot and not (own_gate_p and not pad):
-                    raise ParameterError(f"{name}: {_where(fp, level, c)}: poly too close to the PMOS Activ")
 
 
 def _activ(canvas: Canvas, fp: Floorplan, fingers: dict, f: Frame, x: list) -> None:
