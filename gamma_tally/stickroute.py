@@ -310,6 +310,8 @@ def main(argv=None) -> int:
     ap.add_argument("--exact", action="store_true",
                     help="solve all nets at once with CP-SAT (route_exact): a routing, or a proof that none exists")
     ap.add_argument("--limit", type=float, default=1000.0, help="CP-SAT deterministic time limit (--exact)")
+    ap.add_argument("--shorten", default="",
+                    help="comma-separated groups of net letters to re-route shorter, e.g. x,xp,xsu,ab,xt")
     a = ap.parse_args(argv)
     from .assembler import read_netlist
     from .netlist import lvs_netlist
@@ -323,6 +325,15 @@ def main(argv=None) -> int:
     l = next(iter(fingers.values())).l
     frame = ft.frame(min(d.w for (r, _), d in fingers.items() if r == "N"),
                      min(d.w for (r, _), d in fingers.items() if r == "P"), l)
+    if a.shorten:
+        header = "".join(l + "\n" for l in text.splitlines() if l.startswith("#"))
+        out, log = shorten(text, devices, a.shorten.split(","))
+        for group, before, after in log:
+            print(f"# {group}: {before} -> {after}", file=sys.stderr)
+        print(out)
+        if a.write:
+            path.write_text(header + out)
+        return 0
     if a.exact:
         routes, status = route_exact(fp, fingers, frame, deterministic_limit=a.limit, feasibility_only=True)
         print(f"# CP-SAT: {status}", file=sys.stderr)
@@ -559,6 +570,54 @@ def _prune(edges: list, terminals: set):
     nodes = set(adj)
     pads = {(a[1], a[2]) for a in nodes for b in adj[a] if a[0] != b[0]}
     return nodes, pads
+
+
+def wire_cost(fp: ft.Floorplan, nets=None) -> int:
+    """Grid units of a floorplan's routes (Metal1 2, poly 3 per node, 6 per contact), as the
+    exact model counts them; `nets`: only these letters."""
+    total = 0
+    for (lv, ly), row in fp.grid.items():
+        if ly == "df" or (ly == "po" and lv in ("N", "P")):
+            continue
+        for ch in row:
+            if ch in (ft.EMPTY, ft.VSS, ft.VDD) or (nets is not None and ch.lower() not in nets):
+                continue
+            total += EDGE_COST["m"] if ly == "m1" else EDGE_COST["p"]
+            total += EDGE_COST["via"] if ch.isupper() else 0
+    return total
+
+
+def shorten(text: str, devices, groups, deterministic_limit: float = 30.0, workers: int = 1) -> tuple:
+    """Re-route a routed floorplan a few nets at a time (each group of net letters solved
+    exactly with wire cost as the objective, every other net held), keeping a group's new
+    routes only when they are shorter. Returns (floorplan text, [(group, before, after)])."""
+    log = []
+    for group in groups:
+        fp = ft.read_floorplan(text)
+        for (lv, ly), row in fp.grid.items():
+            if ly == "df" or (ly == "po" and lv in ("N", "P")):
+                continue
+            for c, ch in enumerate(row):
+                if ch.lower() in group:
+                    row[c] = ft.EMPTY
+        fingers = ft.match_schematic(fp, devices)
+        ft.complete(fp)
+        l = next(iter(fingers.values())).l
+        frame = ft.frame(min(d.w for (r, _), d in fingers.items() if r == "N"),
+                         min(d.w for (r, _), d in fingers.items() if r == "P"), l)
+        routes, status = route_exact(fp, fingers, frame, margin=14, deterministic_limit=deterministic_limit,
+                                     workers=workers, only=set(group))
+        if routes is None:
+            log.append((group, status, None))
+            continue
+        apply(fp, routes)
+        new = render(fp)
+        before = wire_cost(ft.read_floorplan(text), set(group))
+        after = wire_cost(ft.read_floorplan(new), set(group))
+        log.append((group, before, after))
+        if after < before:
+            text = new
+    return text, log
 
 
 if __name__ == "__main__":

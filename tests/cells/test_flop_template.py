@@ -294,8 +294,8 @@ CASES = {
         _pins(TEXT, lambda pins: pins + ["NOPE"]), "connected",
         r"pin NOPE is not a net of the legend$|: pins \['NOPE'\] are not ports of the schematic$"),
     "poly_contact_beside_another_nets_contact": (
-        edit(TEXT, "input", "g1", "po", 8, "s", "S"), "poly",
-        rf"block input g1 column 8 \(cell column {_offset('input') + 8}\): "
+        edit(TEXT, "input", "g3", "po", 4, "p", "P"), "poly",
+        rf"block input g3 column 4 \(cell column {_offset('input') + 4}\): "
         r"poly contact too close to s2 poly contact \(Gat\.b\)"),
     "poly_contact_without_room": (
         edit(TEXT, "slave", "g1", "po", 9, "r", "R"), "poly",
@@ -457,3 +457,16 @@ def test_poly_contact_limits(rows, clash, tffr_frame):
     else:
         with pytest.raises(ParameterError, match=rf"poly contact too close to B {clash} \(Gat\.b\)"):
             ft.check_poly(fp, {}, tffr_frame)
+
+
+def test_shorten_keeps_a_valid_floorplan_and_never_lengthens(devices):
+    """stickroute.shorten re-routes a net exactly with wire cost as the objective: the
+    result passes every check, and a group's routes are only replaced by shorter ones."""
+
+    out, log = stickroute.shorten(TEXT, devices, ["x"], deterministic_limit=5.0)
+    (group, before, after), = log
+    assert group == "x" and after is not None and after <= before
+    assert stages(out, devices) == (None, None)
+    fp = ft.read_floorplan(out)
+    assert stickroute.wire_cost(fp) <= stickroute.wire_cost(ft.read_floorplan(TEXT))
+    assert stickroute.wire_cost(fp, {"x"}) == min(before, after) > 0

@@ -92,8 +92,11 @@ differs from every kit cell; the Verilog model agrees with the extracted netlist
 and slow.
 
 The placement (the `df` rows, gates, the CLK pin and the `cn` runs) is by hand; the Metal1
-and poly rows were filled by the exact model of `gamma_tally.stickroute` (`--exact`)
-(CP-SAT on the same grid rules the template checks) and are stored as written.
+and poly rows were filled by the exact model of `gamma_tally.stickroute` (`--exact`: CP-SAT
+on the same grid rules the template checks), then shortened with `--shorten
+x,xp,xsu,su,ab,pab,xt,...` (each group re-solved with wire cost as the objective, every
+other net held: 1348 to 1276 grid units, clock-to-Q 446/465 to 432/451 ps typ), and are
+stored as written.
 
 Why 28 sites and not 27: the same exact model proves (status INFEASIBLE, in 10-150 s)
 that no routing exists on this grid for any of the 30-odd 49-column placements tried
@@ -109,8 +112,8 @@ Extracted (`bench.py --char --pex`, 10 fF on Q), before (assembler, 29 sites) an
 
 | quantity | typ before | typ after | typ kit pair | slow before | slow after | slow kit pair |
 |---|---|---|---|---|---|---|
-| clock-to-Q rise | 420 ps | 446 ps | 247 ps | 676 ps | 723 ps | 369 ps |
-| clock-to-Q fall | 431 ps | 465 ps | 250 ps | 672 ps | 730 ps | 379 ps |
-| setup, worst of 4 | 302 ps | 274 ps | 298 ps | 550 ps | 491 ps | 491 ps |
-| energy per toggle cycle (T=1) | 52.7 fJ | 53.0 fJ | 80.5 fJ | 42.3 fJ | 42.5 fJ | 64.5 fJ |
-| energy per idle cycle (T=0) | 22.2 fJ | 21.7 fJ | 26.2 fJ | 17.9 fJ | 17.5 fJ | 21.1 fJ |
+| clock-to-Q rise | 420 ps | 432 ps | 247 ps | 676 ps | 698 ps | 369 ps |
+| clock-to-Q fall | 431 ps | 451 ps | 250 ps | 672 ps | 708 ps | 379 ps |
+| setup, worst of 4 | 302 ps | 267 ps | 298 ps | 550 ps | 473 ps | 491 ps |
+| energy per toggle cycle (T=1) | 52.7 fJ | 52.0 fJ | 80.5 fJ | 42.3 fJ | 41.6 fJ | 64.5 fJ |
+| energy per idle cycle (T=0) | 22.2 fJ | 21.6 fJ | 26.2 fJ | 17.9 fJ | 17.4 fJ | 21.1 fJ |

@@ -21,9 +21,9 @@ ff: clocked_on = CLK, next_state = T^IQ, clear = !RESET_B; IQ = stored bit, IQ+ 
 
 | pin | direction | C typ (fF) | kit C typ (fF) |
 |---|---|---|---|
-| CLK | input | 2.54 | 2.77 |
+| CLK | input | 2.50 | 2.77 |
 | RESET_B | input | 3.49 | 5.09 |
-| T | input | 7.98 | – |
+| T | input | 7.75 | – |
 | Q | output | – | – |
 | VDD | power | – | – |
 | VSS | ground | – | – |
@@ -39,18 +39,18 @@ ff: clocked_on = CLK, next_state = T^IQ, clear = !RESET_B; IQ = stored bit, IQ+ 
 
 | arc | quantity (ps) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→Q (rising_edge) | delay rise | 531.3 | 249.6 | 861.2 | 372.4 |
-| CLK→Q (rising_edge) | delay fall | 519.4 | 238.4 | 824.3 | 361.2 |
-| CLK→Q (rising_edge) | transition rise | 243.3 | 90.0 | 398.6 | 139.2 |
-| CLK→Q (rising_edge) | transition fall | 154.2 | 69.0 | 249.1 | 113.5 |
-| RESET_B→Q (clear) | delay fall | 263.4 | 311.1 | 387.9 | 467.4 |
-| RESET_B→Q (clear) | transition fall | 97.5 | 68.9 | 159.5 | 113.3 |
-| T to CLK | setup_rising rise | 110.4 | 126.1 (CLK→D) | 174.6 | 207.0 (CLK→D) |
-| T to CLK | setup_rising fall | 77.6 | 120.7 (CLK→D) | 135.0 | 187.1 (CLK→D) |
-| T to CLK | hold_rising rise | -106.6 | -71.6 (CLK→D) | -173.0 | -114.3 (CLK→D) |
-| T to CLK | hold_rising fall | -73.5 | -42.8 (CLK→D) | -130.5 | -57.9 (CLK→D) |
-| RESET_B to CLK | recovery_rising rise | -40.2 | 132.8 | -63.7 | 218.1 |
-| RESET_B to CLK | removal_rising rise | 41.5 | -113.6 | 65.0 | -183.1 |
+| CLK→Q (rising_edge) | delay rise | 516.7 | 249.6 | 835.4 | 372.4 |
+| CLK→Q (rising_edge) | delay fall | 504.3 | 238.4 | 798.8 | 361.2 |
+| CLK→Q (rising_edge) | transition rise | 240.1 | 90.0 | 393.4 | 139.2 |
+| CLK→Q (rising_edge) | transition fall | 150.6 | 69.0 | 243.3 | 113.5 |
+| RESET_B→Q (clear) | delay fall | 255.6 | 311.1 | 376.9 | 467.4 |
+| RESET_B→Q (clear) | transition fall | 95.5 | 68.9 | 156.4 | 113.3 |
+| T to CLK | setup_rising rise | 100.3 | 126.1 (CLK→D) | 160.2 | 207.0 (CLK→D) |
+| T to CLK | setup_rising fall | 74.0 | 120.7 (CLK→D) | 127.5 | 187.1 (CLK→D) |
+| T to CLK | hold_rising rise | -96.2 | -71.6 (CLK→D) | -156.3 | -114.3 (CLK→D) |
+| T to CLK | hold_rising fall | -69.8 | -42.8 (CLK→D) | -123.4 | -57.9 (CLK→D) |
+| RESET_B to CLK | recovery_rising rise | -44.2 | 132.8 | -71.2 | 218.1 |
+| RESET_B to CLK | removal_rising rise | 48.3 | -113.6 | 72.5 | -183.1 |
 
 at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins); interpolated in each table
 
@@ -58,10 +58,10 @@ at input slew 0.0966 ns, output load 20 fF (constraints: 0.0966 ns on both pins)
 
 | pins | edge (fJ) | typ | kit typ | slow | kit slow |
 |---|---|---|---|---|---|
-| CLK→Q | rise | 29.68 | 25.04 | 23.39 | 19.91 |
-| CLK→Q | fall | 29.68 | 26.04 | 23.39 | 20.69 |
+| CLK→Q | rise | 28.83 | 25.04 | 22.77 | 19.91 |
+| CLK→Q | fall | 28.83 | 26.04 | 22.77 | 20.69 |
 | RESET_B→Q | rise | – | 0.00 | – | 0.00 |
-| RESET_B→Q | fall | 30.10 | 16.59 | 23.75 | 13.06 |
+| RESET_B→Q | fall | 29.21 | 16.59 | 23.08 | 13.06 |
 
 internal energy at input slew 0.0966 ns, output load 20 fF; input-pin rows: mean over the Liberty's `when` states
 
