@@ -380,7 +380,9 @@ The routes of a floorplan are design work done once and stored in it:
 (a Boolean per net and grid node and step, a flow per net for connectivity, the template's
 rules as constraints): it returns a routing or proves there is none (INFEASIBLE, usually in
 under two minutes), which is how placements are compared; `stickroute.route` is a faster,
-incomplete PathFinder router. gt_tffr_1 is on the template at 28 sites (cells/gt_tffr_1/NOTES.md).
+incomplete PathFinder router. `--shorten x,xp,xsu` re-solves groups of nets of a routed
+floorplan with wire cost as the objective, every other net held, and keeps only shorter
+routes. gt_tffr_1 is on the template at 28 sites (cells/gt_tffr_1/NOTES.md).
 
 ## Synthesis of a block, kit-only or with gamma-tally (issue 6)
 
