@@ -1,46 +1,37 @@
 """Route a flop floorplan's nets on its stick grid (Metal1 and poly), for the designer.
 
-    python3 -m gamma_tally.stickroute CELL [--write]
+    python3 -m gamma_tally.stickroute CELL [--write] [--limit N]   # needs .venv (ortools)
+    python3 -m gamma_tally.stickroute CELL --shorten x,xp,xsu [--write]
 
 The flop template (gamma_tally.cells.flop_template) draws a floorplan exactly as written.
-A designer writes the placement by hand: the diffusion rows, the gates, the pins' Metal1
-nodes and any wire they want to fix. This tool fills in the rest of the Metal1 and poly
-rows with a negotiated-congestion maze router (PathFinder) on the same grid and the same
-neighbour rules the template checks, and prints the result (``--write`` stores it in the
-floorplan, which the build then replays as written). It is deterministic: nets in a fixed
-order, no random choice, a fixed number of rounds.
+A designer writes the placement by hand: the diffusion rows, the gates, the poly runs,
+the pins' Metal1 nodes and any wire they want to fix. This tool fills in the rest of the
+Metal1 and poly rows and prints the result (``--write`` stores it in the floorplan, which
+the build then replays as written).
 
-The grid's rules, from the template's geometry (half a contacted gate pitch between
-columns, tracks at least a Metal1 pitch apart):
-  * on one layer, two different nets never sit on neighbouring columns of one level;
-  * a poly contact (pad) keeps other pads off the levels above and below, in its own and
-    the neighbouring columns;
-  * poly never runs over a diffusion column in the N or P row, nor closer to an Activ
-    than the template allows (Gat.d for a wire, Cnt.e for a contact);
-  * a gate's end cap keeps other poly off the gap node next to its row in its own and
-    the neighbouring columns.
+`route_exact` states all nets as one CP-SAT model on the template's grid and rules
+(`flop_template.poly_rules`; on Metal1, two nets never on neighbouring columns of one
+level): a Boolean per net and grid node and step, a flow per net from its first terminal
+to the others. It returns a routing or proves that none exists (INFEASIBLE). `shorten`
+re-solves groups of nets of a routed floorplan with wire cost as the objective, every other
+net held. The solver runs on one worker with a fixed seed and stops at a deterministic
+limit, never a time limit.
 """
 from __future__ import annotations
 
 import argparse
-import heapq
-import random
 import sys
 import tempfile
 
 from .cells import flop_template as ft
 from .primitives import ParameterError
-from .tech import tech
 
 M, P = "m", "p"
-COST = {M: 1.0, P: 1.6, "via": 3.0, "up": 1.2}
-ROUNDS = 300
-SEED = 1
-PRES_STEP = 0.3
 
 
 class StickRouteError(RuntimeError):
-    """The router left conflicts after its rounds; the message names them."""
+    """A floorplan the router cannot state (a terminal on a forbidden node) or routes that
+    overlap when written back."""
 
 
 class Grid:
@@ -84,29 +75,32 @@ class Grid:
                 return False
         return True
 
-    def neighbours(self, node):
+    def neighbours(self, node) -> list:
+        """Grid nodes one step from `node`: along its level, up or down its column (poly
+        only between gap tracks and from a gate to its row's gap or run), and through a
+        contact between the layers where a poly contact fits."""
         layer, level, c = node
         k = ft.LEVELS.index(level)
         out = []
         for dc in (-1, 1):
             if 0 <= c + dc < self.W:
                 if layer == M or level in ft.GAP + ("rB", "rT"):
-                    out.append(((layer, level, c + dc), COST[layer]))
+                    out.append((layer, level, c + dc))
         for dk in (-1, 1):
             if 0 <= k + dk < len(ft.LEVELS):
                 lv = ft.LEVELS[k + dk]
                 if layer == M:
-                    out.append(((M, lv, c), COST[M] * COST["up"]))
+                    out.append((M, lv, c))
                 else:
                     pair = {level, lv}
                     gap_pair = pair <= set(ft.GAP)
                     gate_n = self.fp.at("N", "df", c) == ft.GATE and (pair == {"N", ft.GAP[0]} or pair == {"N", "rB"})
                     gate_p = self.fp.at("P", "df", c) == ft.GATE and (pair == {"P", ft.GAP[-1]} or pair == {"P", "rT"})
                     if gap_pair or gate_n or gate_p:
-                        out.append(((P, lv, c), COST[P] * COST["up"]))
+                        out.append((P, lv, c))
         if level in ft.GAP and (level, c) in self.pad_ok:
             other = (M if layer == P else P, level, c)
-            out.append((other, COST["via"]))
+            out.append(other)
         return out
 
 
@@ -115,157 +109,6 @@ def _offset(level, dl):
     if 0 <= k < len(ft.LEVELS) and ft.LEVELS[k] in ft.GAP:
         return ft.LEVELS[k]
     return None
-
-
-def _conflicts(node, net, occ, pads, rules=None) -> list:
-    """Other nets whose nodes clash with `net` on `node` (neighbours on its level, and for
-    poly the other nets' contacts around it)."""
-    layer, level, c = node
-    out = []
-    for dc in (-1, 0, 1):
-        o = occ.get((layer, level, c + dc))
-        if o:
-            out += [n for n in o if n != net]
-    if layer == P and rules is not None and level in ft.GAP:
-        for dl, dc in rules.pad_line:
-            lv = _offset(level, dl)
-            if lv:
-                o = pads.get((lv, c + dc))
-                if o and o != net:
-                    out.append(o)
-    return out
-
-
-def _pad_clash(level, c, net, pads, occ=None, rules=None) -> int:
-    """Clashes of a contact of `net` at (level, c) with other nets' contacts and poly."""
-    n = 0
-    for dl, dc in rules.pad_pad:
-        lv = _offset(level, dl)
-        if lv:
-            o = pads.get((lv, c + dc))
-            if o and o != net:
-                n += 1
-    for dl, dc in rules.pad_line:
-        lv = _offset(level, dl)
-        if lv and occ is not None:
-            o = occ.get((P, lv, c + dc))
-            if o:
-                n += len([m for m in o if m != net])
-    return n
-
-
-def route(fp: ft.Floorplan, fingers: dict, frame: ft.Frame, order=None, rounds: int = ROUNDS, only=None):
-    """{net: (nodes, pads)} for every net of the floorplan with two or more terminals."""
-    g = Grid(fp, fingers, frame)
-    terms = {}
-    for node, net in g.fixed.items():
-        if net in (ft.VSS, ft.VDD):
-            continue
-        terms.setdefault(net, []).append(node)
-    for (row, c), d in fingers.items():
-        net = fp.at(row, "po", c).lower()
-        terms.setdefault(net, []).append((P, row, c))
-    nets = sorted(n for n, ts in terms.items() if len(set(ts)) > 1 and (only is None or n in only))
-    if order:
-        nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
-    hist = {}
-    routes = {}
-    pres = 0.5
-    rng = random.Random(SEED)
-    for rnd in range(rounds):
-        if rnd:
-            rng.shuffle(nets)  # a fixed-seed shuffle breaks the oscillations of a fixed order
-        for net in nets:
-            routes.pop(net, None)
-            occ, pads = _occupancy(g, routes)
-            routes[net] = _route_net(g, net, terms[net], occ, pads, hist, pres)
-        occ, pads = _occupancy(g, routes)
-        bad = _all_conflicts(g, routes, occ, pads)
-        if not bad:
-            return routes, rnd + 1
-        for node in bad:
-            hist[node] = hist.get(node, 0) + 1
-        pres += PRES_STEP
-    err = StickRouteError("conflicts left after %d rounds: %s" % (rounds, sorted(bad)[:12]))
-    err.routes, err.bad = routes, bad
-    raise err
-
-
-def _occupancy(g: Grid, routes: dict):
-    occ, pads = {}, {}
-    for node, net in g.fixed.items():
-        occ.setdefault(node, set()).add(net)
-    for net, (nodes, pd) in routes.items():
-        for node in nodes:
-            occ.setdefault(node, set()).add(net)
-        for p in pd:
-            pads[p] = net
-    for (level, layer), row in g.fp.grid.items():
-        if layer == "po" and level in ft.GAP:
-            for c, ch in enumerate(row):
-                if ch.isupper():
-                    pads[(level, c)] = ch.lower()
-    return occ, pads
-
-
-def _all_conflicts(g: Grid, routes, occ, pads) -> set:
-    bad = set()
-    for node, nets in occ.items():
-        layer, level, c = node
-        for net in nets:
-            if _conflicts(node, net, occ, pads, g.rules):
-                bad.add(node)
-    for (level, c), net in pads.items():
-        if _pad_clash(level, c, net, pads, occ, g.rules):
-            bad.add((P, level, c))
-    return bad
-
-
-def _route_net(g: Grid, net, terminals, occ, pads, hist, pres):
-    terminals = sorted(set(terminals), key=lambda n: (n[2], ft.LEVELS.index(n[1]), n[0]))
-    tree = {terminals[0]}
-    used_pads = set()
-    todo = set(terminals[1:]) - tree
-    while todo:
-        dist = {n: 0.0 for n in tree}
-        prev = {}
-        heap = [(0.0, n) for n in sorted(tree)]
-        heapq.heapify(heap)
-        reached = None
-        while heap:
-            d, node = heapq.heappop(heap)
-            if d > dist.get(node, 1e18):
-                continue
-            if node in todo:
-                reached = node
-                break
-            for nb, step in g.neighbours(node):
-                if not g.free(nb, net):
-                    continue
-                via = nb[0] != node[0]
-                if via and not g.via_ok(nb[1], nb[2], net):
-                    continue
-                cost = step * (1 + hist.get(nb, 0))
-                clash = len(_conflicts(nb, net, occ, pads, g.rules))
-                if via:
-                    clash += _pad_clash(nb[1], nb[2], net, pads, occ, g.rules)
-                cost *= 1 + pres * clash * 4
-                nd = d + cost
-                if nd < dist.get(nb, 1e18):
-                    dist[nb] = nd
-                    prev[nb] = node
-                    heapq.heappush(heap, (nd, nb))
-        if reached is None:
-            raise StickRouteError(f"net {g.fp.nets[net]}: terminal unreachable from {sorted(tree)[:3]}")
-        node = reached
-        while node not in tree:
-            p = prev[node]
-            if p[0] != node[0]:
-                used_pads.add((node[1], node[2]))
-            tree.add(node)
-            node = p
-        todo -= tree
-    return tree, used_pads
 
 
 def apply(fp: ft.Floorplan, routes: dict) -> None:
@@ -302,77 +145,6 @@ def render(fp: ft.Floorplan) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("cell")
-    ap.add_argument("--write", action="store_true", help="store the routed floorplan")
-    ap.add_argument("--order", default="", help="net letters routed first, in this order")
-    ap.add_argument("--exact", action="store_true",
-                    help="solve all nets at once with CP-SAT (route_exact): a routing, or a proof that none exists")
-    ap.add_argument("--limit", type=float, default=1000.0, help="CP-SAT deterministic time limit (--exact)")
-    ap.add_argument("--shorten", default="",
-                    help="comma-separated groups of net letters to re-route shorter, e.g. x,xp,xsu,ab,xt")
-    a = ap.parse_args(argv)
-    from .assembler import read_netlist
-    from .netlist import lvs_netlist
-    path = ft.floorplan_path(a.cell)
-    text = path.read_text()
-    fp = ft.read_floorplan(text, str(path))
-    with tempfile.TemporaryDirectory() as tmp:
-        _, devices = read_netlist(lvs_netlist(ft.CELLS_DIR / a.cell / f"{a.cell}.sch", tmp), a.cell)
-    fingers = ft.match_schematic(fp, devices)
-    ft.complete(fp)
-    l = next(iter(fingers.values())).l
-    frame = ft.frame(min(d.w for (r, _), d in fingers.items() if r == "N"),
-                     min(d.w for (r, _), d in fingers.items() if r == "P"), l)
-    if a.shorten:
-        header = "".join(l + "\n" for l in text.splitlines() if l.startswith("#"))
-        out, log = shorten(text, devices, a.shorten.split(","))
-        for group, before, after in log:
-            print(f"# {group}: {before} -> {after}", file=sys.stderr)
-        print(out)
-        if a.write:
-            path.write_text(header + out)
-        return 0
-    if a.exact:
-        routes, status = route_exact(fp, fingers, frame, deterministic_limit=a.limit, feasibility_only=True)
-        print(f"# CP-SAT: {status}", file=sys.stderr)
-        if routes is None:
-            return 1
-        apply(fp, routes)
-        out = render(fp)
-        print(out)
-        if a.write:
-            header = "".join(l + "\n" for l in text.splitlines() if l.startswith("#"))
-            path.write_text(header + out)
-        return 0
-    try:
-        routes, rounds = route(fp, fingers, frame, order=list(a.order))
-    except (StickRouteError, ParameterError) as exc:
-        print(f"{a.cell}: {exc}", file=sys.stderr)
-        if getattr(exc, "routes", None):
-            for net, (nodes, pads) in exc.routes.items():
-                for node in nodes:
-                    if node in exc.bad:
-                        print(f"  conflict {net} at {node}", file=sys.stderr)
-            try:
-                apply(fp, exc.routes)
-            except StickRouteError:
-                pass
-            print(render(fp), file=sys.stderr)
-        return 1
-    apply(fp, routes)
-    out = render(fp)
-    print(out)
-    print(f"# routed in {rounds} rounds", file=sys.stderr)
-    if a.write:
-        header = "".join(l + "\n" for l in text.splitlines() if l.startswith("#"))
-        path.write_text(header + out)
-    return 0
-
-
-
-
 # ---- exact routing (CP-SAT) ---------------------------------------------------------------
 
 EDGE_COST = {"m": 2, "p": 3, "via": 6, "up": 1}
@@ -380,7 +152,7 @@ EDGE_COST = {"m": 2, "p": 3, "via": 6, "up": 1}
 
 def route_exact(fp: ft.Floorplan, fingers: dict, frame: ft.Frame, margin: int = 6,
                 deterministic_limit: float = 200.0, workers: int = 1, seed: int = 1, log: bool = False,
-                only=None, feasibility_only: bool = False, hint: dict | None = None):
+                only=None, feasibility_only: bool = False):
     """All nets at once as one CP-SAT model on the stick grid: a node per net and grid
     point, an edge per net and grid step, a flow from each net's first terminal to the
     others (connectivity), the neighbour rules as linear constraints, wire cost as the
@@ -406,7 +178,7 @@ def route_exact(fp: ft.Floorplan, fingers: dict, frame: ft.Frame, margin: int = 
         nodes.add((P, row, c))
     edges = set()
     for u in nodes:
-        for v, _ in g.neighbours(u):
+        for v in g.neighbours(u):
             if v in nodes:
                 edges.add(tuple(sorted((u, v))))
     m = cp_model.CpModel()
@@ -452,13 +224,12 @@ def route_exact(fp: ft.Floorplan, fingers: dict, frame: ft.Frame, margin: int = 
         if e[0][0] != e[1][0]:
             key = (e[0][1], e[0][2])
             via.setdefault(key, {})[n] = var
-    for (level, c), ch in ((k, fp.at(k[0], "po", k[1])) for k in
-                           [(lv, c) for lv in ft.GAP for c in range(g.W)]):
-        if ch.isalpha() and ch.isupper():
-            n = ch.lower()
+    for level in ft.GAP:  # poly contacts the floorplan fixes
+        for c in range(g.W):
+            ch = fp.at(level, "po", c)
             e = tuple(sorted(((M, level, c), (P, level, c))))
-            if (n, e) in y:
-                m.Add(y[n, e] == 1)
+            if ch.isupper() and (ch.lower(), e) in y:
+                m.Add(y[ch.lower(), e] == 1)
     for (level, c), per in list(via.items()):
         for n, var in list(per.items()):
             if not g.via_ok(level, c, n):
@@ -529,12 +300,6 @@ def route_exact(fp: ft.Floorplan, fingers: dict, frame: ft.Frame, margin: int = 
     cost += [x[k] for k in x]
     if not feasibility_only:
         m.Minimize(sum(cost))
-    if hint:  # a known routing (e.g. a feasible one) to start the search from
-        for (n, v), var in x.items():
-            m.AddHint(var, 1 if v in hint.get(n, (set(), set()))[0] else 0)
-        for (n, e), var in y.items():
-            nodes = hint.get(n, (set(), set()))[0]
-            m.AddHint(var, 1 if e[0] in nodes and e[1] in nodes else 0)
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = workers
     solver.parameters.random_seed = seed
@@ -573,8 +338,9 @@ def _prune(edges: list, terminals: set):
 
 
 def wire_cost(fp: ft.Floorplan, nets=None) -> int:
-    """Grid units of a floorplan's routes (Metal1 2, poly 3 per node, 6 per contact), as the
-    exact model counts them; `nets`: only these letters."""
+    """Grid units of a floorplan's routes: EDGE_COST per Metal1 or poly node and per poly
+    contact (the exact model prices the steps between nodes the same way); `nets`: only
+    these letters."""
     total = 0
     for (lv, ly), row in fp.grid.items():
         if ly == "df" or (ly == "po" and lv in ("N", "P")):
@@ -602,11 +368,8 @@ def shorten(text: str, devices, groups, deterministic_limit: float = 30.0, worke
                     row[c] = ft.EMPTY
         fingers = ft.match_schematic(fp, devices)
         ft.complete(fp)
-        l = next(iter(fingers.values())).l
-        frame = ft.frame(min(d.w for (r, _), d in fingers.items() if r == "N"),
-                         min(d.w for (r, _), d in fingers.items() if r == "P"), l)
-        routes, status = route_exact(fp, fingers, frame, margin=14, deterministic_limit=deterministic_limit,
-                                     workers=workers, only=set(group))
+        routes, status = route_exact(fp, fingers, ft.frame_for(fingers), margin=14,
+                                     deterministic_limit=deterministic_limit, workers=workers, only=set(group))
         if routes is None:
             log.append((group, status, None))
             continue
@@ -618,6 +381,47 @@ def shorten(text: str, devices, groups, deterministic_limit: float = 30.0, worke
         if after < before:
             text = new
     return text, log
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("cell")
+    ap.add_argument("--write", action="store_true", help="store the routed floorplan")
+    ap.add_argument("--limit", type=float, default=1000.0, help="CP-SAT deterministic time limit")
+    ap.add_argument("--shorten", default="",
+                    help="comma-separated groups of net letters of a routed floorplan to re-route "
+                         "shorter, e.g. x,xp,xsu,ab,xt")
+    a = ap.parse_args(argv)
+    from .assembler import read_netlist
+    from .netlist import lvs_netlist
+    path = ft.floorplan_path(a.cell)
+    text = path.read_text()
+    header = "".join(line + "\n" for line in text.splitlines() if line.startswith("#"))
+    with tempfile.TemporaryDirectory() as tmp:
+        _, devices = read_netlist(lvs_netlist(ft.CELLS_DIR / a.cell / f"{a.cell}.sch", tmp), a.cell)
+    try:
+        if a.shorten:
+            out, log = shorten(text, devices, a.shorten.split(","), deterministic_limit=a.limit)
+            for group, before, after in log:
+                print(f"# {group}: {before} -> {after}", file=sys.stderr)
+        else:
+            fp = ft.read_floorplan(text, str(path))
+            fingers = ft.match_schematic(fp, devices)
+            ft.complete(fp)
+            routes, status = route_exact(fp, fingers, ft.frame_for(fingers), deterministic_limit=a.limit,
+                                         feasibility_only=True)
+            print(f"# CP-SAT: {status}", file=sys.stderr)
+            if routes is None:
+                return 1
+            apply(fp, routes)
+            out = render(fp)
+    except (StickRouteError, ParameterError) as exc:
+        print(f"{a.cell}: {exc}", file=sys.stderr)
+        return 1
+    print(out)
+    if a.write:
+        path.write_text(header + out)
+    return 0
 
 
 if __name__ == "__main__":

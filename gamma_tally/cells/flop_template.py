@@ -105,6 +105,22 @@ def frame(wn_min: int, wp_min: int, l: int) -> Frame:
                  diff_end=a // 2 + r("Cnt.c"))
 
 
+def frame_for(fingers: dict) -> Frame:
+    """The frame of a floorplan's fingers ({(row, col): schematic Device}): one gate length,
+    the narrowest NMOS and PMOS widths."""
+    lengths = {d.l for d in fingers.values()}
+    if len(lengths) != 1:
+        raise ParameterError(f"the template draws one gate length, the schematic has {sorted(lengths)}")
+    return frame(min(d.w for (r, _), d in fingers.items() if r == "N"),
+                 min(d.w for (r, _), d in fingers.items() if r == "P"), lengths.pop())
+
+
+def column_x(f: Frame, width: int) -> list:
+    """x of every column (dbu): half a contacted gate pitch apart, the first one that far
+    from the cell's left edge (Act.b/2 past a contact's Activ)."""
+    return [f.hp * (c + 1) for c in range(width)]
+
+
 # ---- the floorplan text -------------------------------------------------------------------
 
 @dataclass
@@ -295,8 +311,8 @@ def complete(fp: Floorplan) -> None:
 
 def check_spacing(fp: Floorplan) -> None:
     """Different nets on horizontally neighbouring nodes of a layer (closer than the rules
-    allow at half a gate pitch); poly at a diffusion column of a row (a stray transistor);
-    poly contacts beside other poly."""
+    allow at half a gate pitch); poly at a diffusion column of a row or a poly run across
+    a tied source (a stray transistor). The poly contacts' rules are check_poly's."""
     for (level, layer), row in fp.grid.items():
         if layer == "df":
             continue
@@ -349,11 +365,6 @@ def check_poly(fp: Floorplan, fingers: dict, f: Frame) -> None:
                     raise ParameterError(f"{where}: poly contact too close to {fp.nets[o.lower()]} {what} (Gat.b)")
 
 
-def _near_levels(level: str) -> tuple:
-    k = LEVELS.index(level)
-    return tuple(LEVELS[j] for j in (k - 1, k, k + 1) if 0 <= j < len(LEVELS))
-
-
 def connectivity(fp: Floorplan) -> dict:
     """Union of the floorplan's nodes per layer: {net letter: number of pieces}. Every
     net with Metal1 or poly must be one piece (supplies through their rails)."""
@@ -383,11 +394,6 @@ def connectivity(fp: Floorplan) -> dict:
                 union((layer, level, c), nb)
         if layer == "po" and level in GAP and fp.at(level, "po", c).isupper():
             union((layer, level, c), ("m1", level, c))
-    for row in ("N", "P"):
-        for c in range(fp.width):
-            ch = fp.at(row, "df", c)
-            if ch.isupper() or ch in (VSS, VDD):
-                pass  # the contact's Metal1 node is the net's; nothing to join
     for c in range(fp.width):
         if nodes.get(("m1", "rB", c)) == VSS:
             union(("m1", "rB", c), "rail0")
@@ -445,20 +451,17 @@ def flop_template(canvas: Canvas, max_sites: int, cell: str = "") -> None:
 def draw(canvas: Canvas, fp: Floorplan, devices, max_sites: int, name: str) -> None:
     """Check the floorplan against the schematic and the grid, then draw it."""
     fingers = match_schematic(fp, devices)
-    lengths = {d.l for d in fingers.values()}
-    if len(lengths) != 1:
-        raise ParameterError(f"{name}: the template draws one gate length, the schematic has {sorted(lengths)}")
+    try:
+        f = frame_for(fingers)
+    except ParameterError as exc:
+        raise ParameterError(f"{name}: {exc}") from None
     complete(fp)
     check_spacing(fp)
     check_connected(fp)
-    l = lengths.pop()
-    wn = min(d.w for (r, _), d in fingers.items() if r == "N")
-    wp = min(d.w for (r, _), d in fingers.items() if r == "P")
-    f = frame(wn, wp, l)
     check_poly(fp, fingers, f)
     t = canvas.t
     site = t.template.site_width
-    x = [f.hp * (c + 1) for c in range(fp.width)]
+    x = column_x(f, fp.width)
     width = snap_up(x[-1] + f.hp, site)
     if width // site > max_sites:
         raise ParameterError(f"{name}: the floorplan is {width // site} sites, over its budget of {max_sites}")
@@ -683,7 +686,8 @@ def poly_rules(fp: Floorplan, fingers: dict, f: Frame) -> PolyRules:
     pad = t.rule("Cnt.a") // 2 + t.rule("Cnt.d")
     reach = t.rule("Cnt.a") // 2 + t.rule("Cnt.e")
     hl = f.l // 2
-    x = lambda c: f.hp * (c + 1)
+    xs = column_x(f, fp.width)
+    x = lambda c: xs[c]
     sq = lambda c, lv, h: (x(c) - h, f.y_po[lv] - h, x(c) + h, f.y_po[lv] + h)
     wn, wp = _widths(fp, fingers, "N"), _widths(fp, fingers, "P")
     blocked, only, pad_ok, pad_only = set(), {}, set(), {}

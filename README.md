@@ -374,13 +374,12 @@ pins' Via1 access (geometric and OpenROAD, both track plans) for every template 
 
 The routes of a floorplan are design work done once and stored in it:
 
-    python3 -m gamma_tally.stickroute gt_tffr_1 --exact --write   # needs .venv (ortools)
+    python3 -m gamma_tally.stickroute gt_tffr_1 --write   # needs .venv (ortools)
 
 `stickroute.route_exact` states the whole cell as one CP-SAT model on the stick grid
 (a Boolean per net and grid node and step, a flow per net for connectivity, the template's
 rules as constraints): it returns a routing or proves there is none (INFEASIBLE, usually in
-under two minutes), which is how placements are compared; `stickroute.route` is a faster,
-incomplete PathFinder router. `--shorten x,xp,xsu` re-solves groups of nets of a routed
+under two minutes), which is how placements are compared. `--shorten x,xp,xsu` re-solves groups of nets of a routed
 floorplan with wire cost as the objective, every other net held, and keeps only shorter
 routes. gt_tffr_1 is on the template at 28 sites (cells/gt_tffr_1/NOTES.md).
 

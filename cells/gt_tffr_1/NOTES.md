@@ -92,8 +92,8 @@ differs from every kit cell; the Verilog model agrees with the extracted netlist
 and slow.
 
 The placement (the `df` rows, gates, the CLK pin and the `cn` runs) is by hand; the Metal1
-and poly rows were filled by the exact model of `gamma_tally.stickroute` (`--exact`: CP-SAT
-on the same grid rules the template checks), then shortened with `--shorten
+and poly rows were filled by the exact model of `gamma_tally.stickroute` (CP-SAT on the
+same grid rules the template checks), then shortened with `--shorten
 x,xp,xsu,su,ab,pab,xt,...` (each group re-solved with wire cost as the objective, every
 other net held: 1348 to 1276 grid units, clock-to-Q 446/465 to 432/451 ps typ), and are
 stored as written.
